@@ -1,0 +1,87 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from beige import measure
+
+STAB_CASES = [(code, switch) for code in (0, 15) for switch in (1, 0)]
+
+
+def read_columns(path, count):
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path.name} was not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise measure.MeasureError(f"{path.name} is garbled: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != count:
+        raise measure.MeasureError(f"{path.name} holds {data.shape} values, expected {count} columns")
+    return data
+
+
+def complex_traces(path, vectors):
+    # wrdata writes scale, real and imaginary part for every vector
+    data = read_columns(path, 3 * vectors)
+    freq = data[:, 0]
+    for index in range(1, vectors):
+        if not np.allclose(data[:, 3 * index], freq):
+            raise measure.MeasureError(f"{Path(path).name} has scales that disagree")
+    return freq, [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(vectors)]
+
+
+def stab_case(folder, code, switch):
+    stem = Path(folder) / f"stab_code{code}_switch{switch}"
+    freq, (return_side, forward_side) = complex_traces(f"{stem}_voltage.dat", 2)
+    freq_i, (series_current,) = complex_traces(f"{stem}_current.dat", 1)
+    if freq.size != freq_i.size or not np.allclose(freq, freq_i):
+        raise measure.MeasureError(f"{stem.name}: voltage and current runs differ in frequency")
+
+    # the series source points from the mirror gates to the M4 diode and the current source feeds the gates
+    voltage_ratio = -return_side / forward_side
+    current_ratio = series_current / (1.0 - series_current)
+    loop_gain = measure.loop_gain_double_injection(voltage_ratio, current_ratio)
+    return measure.loop_margins(freq, loop_gain)
+
+
+def stab(folder):
+    phase, gain = [], []
+    for code, switch in STAB_CASES:
+        pm, gm, unity, cross = stab_case(folder, code, switch)
+        label = f"code{code}_{'on' if switch else 'off'}"
+        print(f"pm_{label}_deg = {pm:.3f}")
+        print(f"gm_{label}_db = {gm:.3f}")
+        print(f"unity_{label}_ghz = {unity / 1e9:.4f}")
+        phase.append(pm)
+        gain.append(gm)
+    print(f"pm_deg = {measure.worst(phase, 'min')[1]:.3f}")
+    print(f"gm_db = {measure.worst(gain, 'min')[1]:.3f}")
+
+
+def startup(folder, ramp_end=1e-6):
+    data = read_columns(Path(folder) / "startup.dat", 2)
+    time, current = data[:, 0], -data[:, 1]
+    settle = measure.settle_time(time, current, ramp_end, tolerance=0.02)
+    print(f"settle_us = {settle * 1e6:.4f}")
+    tail = time >= time[-1] - 0.02 * (time[-1] - time[0])
+    print(f"idd_ma = {np.mean(current[tail]) * 1e3:.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m beige.post")
+    parser.add_argument("bench", choices=["stab", "startup"])
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    try:
+        {"stab": stab, "startup": startup}[args.bench](args.folder)
+    except measure.MeasureError as error:
+        print(f"error: {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

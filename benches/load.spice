@@ -1,0 +1,7 @@
+.subckt sampler OUT HOLD CLK VDD VSS
+* track switch, Ron under 44 ohm at ss_cold and the output common mode
+xsw OUT GATE HOLD VSS sg13_lv_nmos w=80u l=0.13u ng=16
+xdrv GATE CLK VDD VSS sg13g2_buf_8
+* 1 pF at 1.5 fF/um2 with its edge
+xcap HOLD VSS cap_cmim w=25.77u l=25.77u
+.ends sampler

@@ -1,0 +1,35 @@
+beige-driver start-up, supply ramped in 1 us at bias code 0 with the switches static
+.include netlist/beige_driver.spice
+.include benches/load.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supply ramp, reference current ramped with it
+vdd vdd 0 pwl(0 0 1u {vdd})
+vclkdd clkdd 0 {vdd}
+iref vdd iref pwl(0 0 1u 50u)
+
+* lowest bias code, offset at mid scale, pins follow the supply
+vb3 b3 0 0
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 0
+vo4 o4 0 0
+ro3 o3 vdd 1k
+ro2 o2 vdd 1k
+ro1 o1 vdd 1k
+ro0 o0 vdd 1k
+
+vcm cm 0 0.25
+rsp cm inp 50
+rsn cm inn 50
+xdut vdd 0 inp inn outp outn iref b3 b2 b1 b0 o4 o3 o2 o1 o0 beige_driver
+xsp outp holdp clk clkdd 0 sampler
+xsn outn holdn clk clkdd 0 sampler
+vclk clk 0 {vdd}
+
+.control
+* uic keeps every node at zero at the start, as after power-up
+tran 1n 4u 0 2n uic
+wrdata startup.dat i(vdd)
+.endc
+.end

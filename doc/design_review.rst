@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was reviewed once before design work (R1 to R11), and a second reading of the plan and the specification added S1 and S2. Each finding names the failing case, its severity, what was done, and the test or run that covers it. The column "ran" says whether that test or run was executed in the first-cut runs, where the figures came from.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Ran
+   * - R1
+     - An offset current into D2 moves M1 and M2 together and the step nearly cancels.
+     - serious
+     - offset_dac steers between the two M12 diode nodes (NP, NN), which move only M1's current.
+     - ``tests/test_bench.py::test_offset_step`` (code 0 to 31 at tt: step 0.75 mV within 20%, monotonic, falling with code), then the offset row.
+     - yes
+   * - R2
+     - X's peak at ss_cold, 1.14 V and code 15 drives M5 into triode.
+     - serious
+     - M1 at 400 um (gm/ID near 19 at ss_cold), M5A at 300 um, the long-channel M2 of the plan replaced by an L = 0.3 um device whose VGS was checked against OUT's trough.
+     - ``make op CORNER=ss_cold`` prints each device's VDS minus Vdsat, and the thd rows at ss_cold and ss_hot.
+     - yes
+   * - R3
+     - Three internal poles of similar size around the current loop give little phase margin and several dB of peaking.
+     - serious
+     - K = 1.5, faster D2 (M3 and M7 at L = 0.13 um, M7's bulk at VDD), M12 and M5B at L = 0.13 um, M1's current split into M5A and M5B.
+     - stab and ac rows at every corner.
+     - yes
+   * - R4
+     - Double injection at the wrong node, stale values between codes, and the hold state not checked.
+     - serious
+     - The stab bench opens the positive half between the M4 diode (G) and the M9 and M14 gates (GM), sweeps to 200 GHz, and writes each code and switch state to its own file, which the margin script reads, failing on any missing file.
+     - stab rows; ``tests/test_post.py`` (known loop, worst case in both orders, missing and garbled files).
+     - yes
+   * - R5
+     - The trim correction scales with 1/gm1 while the threshold part of the offset does not.
+     - serious
+     - A resistor-drop correction was tried and made the drift worse, because most of the offset is mirror mismatch that scales with 1/gm too (doc/notes). The DAC stays on the M12 nodes. The offset bench prints each sample's correction and its offset at -40, 27 and 125 C.
+     - offset row, 30 samples.
+     - yes
+   * - R6
+     - Switch noise read at OUT is too low, and M12 and M14 noise is multiplied by the M12:M5B ratio.
+     - serious
+     - Noise is read across the two sampling capacitors, M12:M5B is 1:1.
+     - noise row at every corner, OUT noise printed beside it. The largest contributors are not printed yet.
+     - yes
+   * - R7
+     - The plain NMOS switch is nearly off at the output peak at ss_cold.
+     - moderate
+     - Kept as the specification states. The ac bench prints the track bandwidth at the output peak and the thd bench the held-sample THD, as recorded figures.
+     - ac and thd benches.
+     - yes
+   * - R8
+     - Sampling inside the switch kickback.
+     - moderate
+     - OUT is sampled 20 ps before the switch gate starts to fall, found from the gate waveform of the same run.
+     - ``tests/test_measure.py`` (edge detection); the 10 ps shift run at tt and ss_cold has not been run.
+     - partly
+   * - R9
+     - A negative settle time, a clocked supply current, and negative peaking.
+     - moderate
+     - settle_us counts from the ramp end and is never negative, the switches are static in the start-up deck, and peaking includes 10 MHz so it is never below zero.
+     - ``tests/test_measure.py``, ``tests/test_post.py``; startup rows.
+     - yes
+   * - R10
+     - A trim that stops at a rail code says nothing.
+     - moderate
+     - The trim prints both codes and a line starting "trim:" at a rail with its residual.
+     - ``tests/test_bench.py::test_trim_rail`` (targets out of reach above and below).
+     - yes
+   * - R11
+     - The CPU table left out runs.
+     - moderate
+     - Trim by binary search, THD started from the operating point, switches static in start-up. The model and layout are not built yet.
+     - Bench times recorded from the CI run.
+     - yes
+   * - S1
+     - A slow-NMOS, fast-PMOS die lowers OUT, and no corner or trim covers it.
+     - moderate
+     - OUT sits at 0.33 V at tt. The skewed corners are not in the locked corner set and have not been run.
+     - none yet (listed in signoff/pending).
+     - no
+   * - S2
+     - The drift of the 1/gm1 correction is 33 to 49%, so the 1.8 mV sigma bound is too loose.
+     - serious
+     - Confirmed in kind: the untrimmed sigma is 2.4 mV and the 125 C sigma after trim 0.77 mV, so the worst of the fixed 30 samples (1.73 mV) passes with little margin while the population does not clearly do so. A resistor-drop correction was tried and was worse. Still open.
+     - offset row (30 samples); listed in signoff/pending.
+     - yes

@@ -1,0 +1,91 @@
+.subckt bias_dac VDD VSS IREF BIAS3 BIAS2 BIAS1 BIAS0 IBIAS IOFS
+
+* one element carries 50 uA / 140 = 0.36 uA, a bias unit is 5 elements and an offset unit is 2
+* l=4u for matching and a gate voltage that leaves the reference cascode room
+.param element_w=0.5u element_l=4u
+* wide and short cascode runs in weak inversion for a small vdsat
+.param cascode_w=1u cascode_l=1u
+* switch drop stays near 1 mV at every leg because its width scales with the leg
+.param switch_w=0.5u switch_l=0.13u
+
+* reference leg
+* 140 elements take the full 50 uA
+xcas_ref IREF vcas ref_s VSS sg13_lv_nmos w={140*cascode_w} l={cascode_l} ng=140
+* always on, matches the leg switches
+xsw_ref ref_s VDD ref_d VSS sg13_lv_nmos w={140*switch_w} l={switch_l} ng=140
+* diode through the cascode so its vds equals that of every output leg
+xmir_ref ref_d IREF VSS VSS sg13_lv_nmos w={140*element_w} l={element_l} ng=140
+
+* cascode bias
+* 3 elements give about 1.1 uA, no cascode here to avoid a zero-current state
+xmir_vcas pbias IREF VSS VSS sg13_lv_nmos w={3*element_w} l={element_l} ng=3
+* weak pmos diode and 1:1 copy, accuracy not needed
+xpd_vcas pbias pbias VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xpm_vcas vcas pbias VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+* narrow long diode puts vcas 0.2 to 0.35 V above the cascode gate-source voltage
+xdio_vcas vcas vcas VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
+
+* bit buffers
+* minimum-length inverters, static so no supply current
+xinv0n bias0_n BIAS0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinv0p bias0_n BIAS0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xbuf0n bias0_on bias0_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xbuf0p bias0_on bias0_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xinv1n bias1_n BIAS1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinv1p bias1_n BIAS1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xbuf1n bias1_on bias1_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xbuf1p bias1_on bias1_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xinv2n bias2_n BIAS2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinv2p bias2_n BIAS2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xbuf2n bias2_on bias2_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xbuf2p bias2_on bias2_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xinv3n bias3_n BIAS3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinv3p bias3_n BIAS3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xbuf3n bias3_on bias3_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xbuf3p bias3_on bias3_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* bias output, 20 fixed units plus 1, 2, 4 and 8
+* 20 units of 5 elements
+xcas_bf IBIAS vcas bf_s VSS sg13_lv_nmos w={100*cascode_w} l={cascode_l} ng=100
+xsw_bf bf_s VDD bf_d VSS sg13_lv_nmos w={100*switch_w} l={switch_l} ng=100
+xmir_bf bf_d IREF VSS VSS sg13_lv_nmos w={100*element_w} l={element_l} ng=100
+* 1 unit of 5 elements
+xcas_b0 IBIAS vcas b0_s VSS sg13_lv_nmos w={5*cascode_w} l={cascode_l} ng=5
+xsw_b0 b0_s bias0_on b0_d VSS sg13_lv_nmos w={5*switch_w} l={switch_l} ng=5
+xmir_b0 b0_d IREF VSS VSS sg13_lv_nmos w={5*element_w} l={element_l} ng=5
+* 2 units of 5 elements
+xcas_b1 IBIAS vcas b1_s VSS sg13_lv_nmos w={10*cascode_w} l={cascode_l} ng=10
+xsw_b1 b1_s bias1_on b1_d VSS sg13_lv_nmos w={10*switch_w} l={switch_l} ng=10
+xmir_b1 b1_d IREF VSS VSS sg13_lv_nmos w={10*element_w} l={element_l} ng=10
+* 4 units of 5 elements
+xcas_b2 IBIAS vcas b2_s VSS sg13_lv_nmos w={20*cascode_w} l={cascode_l} ng=20
+xsw_b2 b2_s bias2_on b2_d VSS sg13_lv_nmos w={20*switch_w} l={switch_l} ng=20
+xmir_b2 b2_d IREF VSS VSS sg13_lv_nmos w={20*element_w} l={element_l} ng=20
+* 8 units of 5 elements
+xcas_b3 IBIAS vcas b3_s VSS sg13_lv_nmos w={40*cascode_w} l={cascode_l} ng=40
+xsw_b3 b3_s bias3_on b3_d VSS sg13_lv_nmos w={40*switch_w} l={switch_l} ng=40
+xmir_b3 b3_d IREF VSS VSS sg13_lv_nmos w={40*element_w} l={element_l} ng=40
+
+* offset output, same legs at 2 elements a unit
+* 20 units of 2 elements
+xcas_of IOFS vcas of_s VSS sg13_lv_nmos w={40*cascode_w} l={cascode_l} ng=40
+xsw_of of_s VDD of_d VSS sg13_lv_nmos w={40*switch_w} l={switch_l} ng=40
+xmir_of of_d IREF VSS VSS sg13_lv_nmos w={40*element_w} l={element_l} ng=40
+* 1 unit of 2 elements
+xcas_o0 IOFS vcas o0_s VSS sg13_lv_nmos w={2*cascode_w} l={cascode_l} ng=2
+xsw_o0 o0_s bias0_on o0_d VSS sg13_lv_nmos w={2*switch_w} l={switch_l} ng=2
+xmir_o0 o0_d IREF VSS VSS sg13_lv_nmos w={2*element_w} l={element_l} ng=2
+* 2 units of 2 elements
+xcas_o1 IOFS vcas o1_s VSS sg13_lv_nmos w={4*cascode_w} l={cascode_l} ng=4
+xsw_o1 o1_s bias1_on o1_d VSS sg13_lv_nmos w={4*switch_w} l={switch_l} ng=4
+xmir_o1 o1_d IREF VSS VSS sg13_lv_nmos w={4*element_w} l={element_l} ng=4
+* 4 units of 2 elements
+xcas_o2 IOFS vcas o2_s VSS sg13_lv_nmos w={8*cascode_w} l={cascode_l} ng=8
+xsw_o2 o2_s bias2_on o2_d VSS sg13_lv_nmos w={8*switch_w} l={switch_l} ng=8
+xmir_o2 o2_d IREF VSS VSS sg13_lv_nmos w={8*element_w} l={element_l} ng=8
+* 8 units of 2 elements
+xcas_o3 IOFS vcas o3_s VSS sg13_lv_nmos w={16*cascode_w} l={cascode_l} ng=16
+xsw_o3 o3_s bias3_on o3_d VSS sg13_lv_nmos w={16*switch_w} l={switch_l} ng=16
+xmir_o3 o3_d IREF VSS VSS sg13_lv_nmos w={16*element_w} l={element_l} ng=16
+
+.ends bias_dac
