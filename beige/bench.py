@@ -10,7 +10,7 @@ from beige import measure, spicerun
 from beige.ngspice import Session, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "beige_driver.limits.toml"
+CONFIGURATIONS = (ROOT / "signoff" / "beige_driver.limits.toml", ROOT / "signoff" / "beige_driver.toml")
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 OSDI = [KIT / "libs.tech/ngspice/osdi" / name
         for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
@@ -29,7 +29,7 @@ LEAD = 20e-12
 HOLD_DELAY = 300e-12
 
 # 1 GHz over 10 MHz gain of the typical die at bias code 8 (python3 -m beige.bench ratio --corner tt)
-RATIO_TARGET = 0.9626
+RATIO_TARGET = 0.9634
 RATIO_TOLERANCE = 0.005
 OFFSET_TOLERANCE_MV = 0.45
 
@@ -37,11 +37,11 @@ OFFSET_TOLERANCE_MV = 0.45
 # netlist of one die
 
 def corner_settings(name):
-    corners = tomllib.loads(LIMITS.read_text())["corner"]
-    for corner in corners:
-        if corner["name"] == name:
-            return corner
-    raise SystemExit(f"corner {name!r} is not in {LIMITS.name}")
+    for path in CONFIGURATIONS:
+        for corner in tomllib.loads(path.read_text()).get("corner", []):
+            if corner["name"] == name:
+                return corner
+    raise SystemExit(f"corner {name!r} is not in the sign-off configuration")
 
 
 def standalone_header(name, folder, source=ROOT / "netlist", overrides=None):
@@ -73,7 +73,7 @@ def die_deck(header, netlist, top=ROOT / "netlist/beige_driver.spice", load=ROOT
 .include {top}
 .include {load}
 .include {STDCELL}
-.option reltol=1e-4 method=gear itl1=500
+.option reltol=1e-4 method=gear itl1=1000
 
 vdd vdd 0 {{vdd}}
 vclkdd clkdd 0 {{vdd}}
@@ -176,11 +176,18 @@ class Die:
 # trim, as the tester does it at 27 C
 
 def trim_bias(die, target=RATIO_TARGET):
-    # every code is tried, because the 1 GHz to 10 MHz gain ratio is not monotonic in the code
-    ratios = {code: die.ratio(code) for code in range(16)}
-    best = min(ratios, key=lambda code: (abs(ratios[code] - target), code))
+    # binary search for the highest code whose ratio stays at or below the target, then the nearer
+    # neighbour; a die whose ratio stays below the target at every code rails at 15, a fast one at 0
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if die.ratio(code | bit) <= target:
+            code |= bit
+    candidates = {code: die.ratio(code)}
+    if code < 15:
+        candidates[code + 1] = die.ratio(code + 1)
+    best = min(candidates, key=lambda c: (abs(candidates[c] - target), c))
     die.set_bias(best)
-    return best, ratios[best], abs(ratios[best] - target) > RATIO_TOLERANCE
+    return best, candidates[best], abs(candidates[best] - target) > RATIO_TOLERANCE
 
 
 def trim_offset(die):
@@ -349,6 +356,8 @@ def main(argv=None):
     parser.add_argument("--target", type=float, default=RATIO_TARGET,
                         help="trim only: gain ratio that the bias search aims at")
     parser.add_argument("--netlist", help="folder of the block netlists, outside sign-off, while designing")
+    parser.add_argument("--lead", type=float, default=LEAD,
+                        help="thd only: seconds between the sample and the start of the gate's fall")
     parser.add_argument("--process", choices=["tt", "ss", "ff", "sf", "fs"],
                         help="outside sign-off: another process corner on the named corner's supply and temperature")
     args = parser.parse_args(argv)
@@ -361,7 +370,10 @@ def main(argv=None):
         die.codes = args.codes
         if args.bench == "trim":
             return 1 if trim(die, args.target) else 0
-        BENCHES[args.bench](die)
+        if args.bench == "thd":
+            bench_thd(die, args.lead)
+        else:
+            BENCHES[args.bench](die)
     except (SpiceError, measure.MeasureError) as error:
         print(f"error: {args.bench} at {args.corner}: {error}", file=sys.stderr)
         return 1

@@ -22,7 +22,7 @@ The plan was reviewed once before design work (R1 to R11), and a second reading 
    * - R2
      - X's peak at ss_cold, 1.14 V and code 15 drives M5 into triode.
      - serious
-     - M1 at 400 um (gm/ID near 19 at ss_cold), M5A at 300 um, the long-channel M2 of the plan replaced by an L = 0.3 um device whose VGS was checked against OUT's trough.
+     - M1 at 400 um (gm/ID near 19 at ss_cold), M5A at 300 um and M2 at 300 um with L = 0.3 um, its VGS checked against OUT's trough. A longer M2 (L = 0.5 um) lifted OUT by only 8 mV and cost bandwidth, so it was not kept.
      - ``make op CORNER=ss_cold`` prints each device's VDS minus Vdsat, and the thd rows at ss_cold and ss_hot.
      - yes
    * - R3
@@ -40,14 +40,14 @@ The plan was reviewed once before design work (R1 to R11), and a second reading 
    * - R5
      - The trim correction scales with 1/gm1 while the threshold part of the offset does not.
      - serious
-     - A resistor-drop correction was tried and made the drift worse, because most of the offset is mirror mismatch that scales with 1/gm too (doc/notes). The DAC stays on the M12 nodes. The offset bench prints each sample's correction and its offset at -40, 27 and 125 C.
+     - A resistor-drop correction was tried and made the drift worse, because most of the offset is mirror mismatch that scales with 1/gm too (design note "Offset trim through a gate resistor made the drift worse"). The DAC stays on the M12 nodes. The offset bench prints each sample's correction and its offset at -40, 27 and 125 C.
      - offset row, 30 samples.
      - yes
    * - R6
      - Switch noise read at OUT is too low, and M12 and M14 noise is multiplied by the M12:M5B ratio.
      - serious
      - Noise is read across the two sampling capacitors, M12:M5B is 1:1.
-     - noise row at every corner, OUT noise printed beside it. The largest contributors are not printed yet.
+     - noise row at every corner, OUT noise printed beside it. The largest contributors are not printed yet (listed in signoff/pending).
      - yes
    * - R7
      - The plain NMOS switch is nearly off at the output peak at ss_cold.
@@ -59,8 +59,8 @@ The plan was reviewed once before design work (R1 to R11), and a second reading 
      - Sampling inside the switch kickback.
      - moderate
      - OUT is sampled 20 ps before the switch gate starts to fall, found from the gate waveform of the same run.
-     - ``tests/test_measure.py`` (edge detection); the 10 ps shift run at tt and ss_cold has not been run.
-     - partly
+     - ``tests/test_measure.py`` (edge detection), and ``python3 -m beige.bench thd --lead 30e-12`` against the 20 ps default: 0.17 dB at tt (-63.37 to -63.20 dBc) but 0.83 dB at ss_cold (-58.58 to -57.74 dBc), so at ss_cold OUT is still settling from the start of the track phase. Still open, listed in signoff/pending.
+     - yes
    * - R9
      - A negative settle time, a clocked supply current, and negative peaking.
      - moderate
@@ -70,8 +70,8 @@ The plan was reviewed once before design work (R1 to R11), and a second reading 
    * - R10
      - A trim that stops at a rail code says nothing.
      - moderate
-     - The trim prints both codes and a line starting "trim:" at a rail with its residual.
-     - ``tests/test_bench.py::test_trim_rail`` (targets out of reach above and below).
+     - The trim prints both codes, and a line starting "trim:" with the residual whenever the ratio misses the target by more than 0.005, saying "at a rail" at code 0 or 15.
+     - ``tests/test_bench.py::test_trim_rail`` (targets out of reach above and below) and ``test_slow_die_rails_high``.
      - yes
    * - R11
      - The CPU table left out runs.
@@ -82,9 +82,9 @@ The plan was reviewed once before design work (R1 to R11), and a second reading 
    * - S1
      - A slow-NMOS, fast-PMOS die lowers OUT, and no corner or trim covers it.
      - moderate
-     - OUT sits at 0.33 V at tt. The skewed corners are not in the locked corner set and have not been run.
-     - none yet (listed in signoff/pending).
-     - no
+     - Confirmed in part: at sf, 125 C and 1.14 V, OUT falls to 0.286 V and M9 keeps only 0.089 V above Vdsat at code 15, but the trimmed THD there is -57.3 dBc. The corner sf_hot is added to the project's configuration so that every row is checked there.
+     - every row at sf_hot in each sign-off run.
+     - yes
    * - S2
      - The drift of the 1/gm1 correction is 33 to 49%, so the 1.8 mV sigma bound is too loose.
      - serious

@@ -39,14 +39,37 @@ IREF-|             bias_dac               |<-- BIAS3..0
 | VDD | supply | 1.14 to 1.32 V | core supply |
 | VSS | ground | 0 V | ground and substrate |
 | INP, INN | input | 0.25 V common mode, 0.15 V peak each | from a 50 ohm source on each side |
-| OUTP, OUTN | output | 0.33 V common mode at tt | each drives an NMOS sampling switch and 1 pF |
+| OUTP, OUTN | output | 0.35 V common mode at tt, 0.29 V at sf_hot | each drives an NMOS sampling switch and 1 pF |
 | IREF | input | 50 uA into the pin | reference current |
 | BIAS3..BIAS0 | input | CMOS | bias trim code, 8 is nominal |
 | OFST4..OFST0 | input | CMOS | offset trim code, 15 and 16 straddle zero, a higher code lowers OUTP - OUTN |
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/beige_driver.toml` (the run inside `make test`) on the schematics with estimated wire loads, at the corners tt, ss_cold, ss_hot, ff_cold and the project's sf_hot, each die trimmed at its own corner before it is measured. No layout is drawn yet, so no figure is from an extracted netlist, and the model row is not measured.
+
+| Row | Limit | Worst | Where | Status |
+| --- | --- | --- | --- | --- |
+| function_tt: SINAD at tt | at least 56 dB | 63.4 dB | tt | met, schematic |
+| function: SINAD at every corner | at least 56 dB | 57.3 dB | sf_hot | met, schematic |
+| bandwidth | at least 1.0 GHz | 1.70 GHz | tt (code 1) | met, schematic |
+| bandwidth_stretch | at least 1.5 GHz | 1.70 GHz | tt | met, schematic |
+| peaking | at most 1.0 dB | 0.0001 dB | every corner | met, schematic |
+| thd | at most -56 dBc | -57.3 dBc | sf_hot | met, schematic |
+| thd_stretch | at most -62 dBc | -57.3 dBc | sf_hot | missed (stretch, gates nothing) |
+| noise (.noise estimate, across the capacitors) | at most 150 uVrms | 99.7 uVrms | ss_hot | met, schematic |
+| offset, 30 mismatch samples, -40/27/125 C | at most 2 mV | 1.71 mV | tt, sample 21 | met, schematic |
+| power | at most 15 mW | 5.98 mW | tt | met, schematic |
+| switch_bw | at least 3 GHz | 4.84 GHz | ss_cold | met, schematic |
+| loop_phase_margin | at least 45 deg | 100.6 deg | ff_cold | met, schematic |
+| loop_gain_margin | at least 10 dB | 10.2 dB | ff_cold | met, schematic |
+| startup | at most 2 us | 0 us | every corner | met, schematic |
+| startup_current | at least 2 mA | 3.64 mA | ss_cold | met, schematic |
+| model_thd | at most 3 dB | not measured | | open, the model is not built |
+
+Recorded figures printed beside the rows in the same run: THD at X from -65.8 dBc (ss_hot) to -75.5 dBc (ff_cold), held-sample THD down to -49.6 dBc at ss_cold, where the plain NMOS switch and not the buffer limits the held value, switch track bandwidth at the output peak of 1.23 GHz at ss_cold, and noise at OUT from 67 to 95 uVrms. The sign-off verdict of that run is SIGNOFF OPEN: everything that failed is on the open-items list (signoff/pending). The operating point of every core device at tt is in doc/operating_point.md.
+
+The trim acts mainly as a corner detector: slow dies rail at bias code 15 and the typical die lands on code 1, because the 1 GHz to 10 MHz gain ratio spans less than 0.6% over the code range and is lowest near code 8 (design note "Bias trim ratio is flat and not monotonic").
 
 ## Use
 

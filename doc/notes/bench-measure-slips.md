@@ -3,3 +3,4 @@
 - `ac lin 2 10e6 1e9` returned a single point in ngspice 45. The trim now runs `ac dec 1 10e6 1e9` and checks that the first and last points are 10 MHz and 1 GHz.
 - The noise sweep ended at 999999999.99 Hz, so the 1 MHz to 1 GHz integral was refused as outside the data. The sweep now runs to 1.2 GHz and the integral stops at 1 GHz by interpolation.
 - A stab deck that compared `$switch` against the words on and off was read by ngspice as vector names and failed. The cases are numbered instead.
+- The stab deck's operating point at ss_cold needed ngspice's transient fallback once the code was set to 15, which sign-off reports as a possibly unsettled node. `itl1=1000` in the simulator options lets the plain operating point converge (500 was enough before the inter-block wire loads were added).
