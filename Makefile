@@ -2,7 +2,7 @@ CONFIG := signoff/beige_driver.toml
 CORNER ?= tt
 PYTHON ?= python3
 BENCHES := ac thd noise offset stab startup
-CORNERS := tt ss_cold ss_hot ff_cold
+CORNERS := tt ss_cold ss_hot ff_cold sf_hot
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2

@@ -112,16 +112,15 @@ class Die:
     def __init__(self, corner, folder, source=None, overrides=None):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
+        source = Path(source or ROOT / "netlist")
         if os.environ.get("SIGNOFF_HEADER"):
             header = Path(os.environ["SIGNOFF_HEADER"])
             netlist = Path(os.environ["SIGNOFF_NETLIST"])
             self.vdd = float(os.environ["SIGNOFF_VDD"])
         else:
-            source = Path(source or ROOT / "netlist")
             header, netlist, self.vdd = standalone_header(corner, self.folder, source, overrides)
         self.session = Session(osdi=OSDI)
         self.session.log_to(self.folder / "ngspice.log")
-        source = Path(source or ROOT / "netlist")
         load = source / "load.spice" if (source / "load.spice").exists() else ROOT / "benches/load.spice"
         self.session.load(die_deck(header, netlist, source / "beige_driver.spice", load))
         self.bias_code = 8
@@ -167,10 +166,6 @@ class Die:
         self.session.command("op")
         output = self.session.vector("v(outp)")[0] - self.session.vector("v(outn)")[0]
         return 1e3 * output / low
-
-    def supply_current(self):
-        self.session.command("op")
-        return -self.session.vector("i(vdd)")[0]
 
 
 # trim, as the tester does it at 27 C

@@ -1,13 +1,10 @@
 import argparse
 import math
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from beige.spicerun import PDK, check_output, pdk_root, write_spiceinit
+from beige.spicerun import PDK, execute, pdk_root, write_spiceinit
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 CORNERS = ("tt", "ss", "ff")
@@ -130,22 +127,9 @@ def deck_text(kind, length_um, corner="tt", temp=27):
 # simulation
 
 def run_ngspice(deck):
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on the PATH")
     RUN_FOLDER.mkdir(parents=True, exist_ok=True)
     write_spiceinit(RUN_FOLDER)
-
-    environment = dict(os.environ, PDK=PDK, PDK_ROOT=str(pdk_root()))
-    result = subprocess.run(
-        ["ngspice", "-b", str(Path(deck).resolve())],
-        cwd=RUN_FOLDER,
-        env=environment,
-        capture_output=True,
-        text=True,
-        stdin=subprocess.DEVNULL,
-    )
-    check_output(result.stdout + "\n" + result.stderr, result.returncode)
-    return result.stdout
+    return execute(deck, RUN_FOLDER)
 
 
 def parse_sweep(path, kind, vds):

@@ -72,10 +72,16 @@ def run_deck(body, folder, corner="tt", temp=27, vdd=1.2, includes=()):
     deck = folder / "deck.sp"
     deck.write_text("\n".join(lines) + "\n")
 
+    return execute(deck, folder)
+
+
+def execute(deck, folder):
     # ngspice runs once, so a failed simulation is reported and never retried
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not on the PATH")
     environment = dict(os.environ, PDK=PDK, PDK_ROOT=str(pdk_root()))
     result = subprocess.run(
-        ["ngspice", "-b", deck.name],
+        ["ngspice", "-b", str(Path(deck).resolve())],
         cwd=folder,
         env=environment,
         capture_output=True,

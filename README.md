@@ -67,7 +67,7 @@ The figures below come from `signoff run signoff/beige_driver.toml` (the run ins
 | startup_current | at least 2 mA | 3.64 mA | ss_cold | met, schematic |
 | model_thd | at most 3 dB | not measured | | open, the model is not built |
 
-Recorded figures printed beside the rows in the same run: THD at X from -65.8 dBc (ss_hot) to -75.5 dBc (ff_cold), held-sample THD down to -49.6 dBc at ss_cold, where the plain NMOS switch and not the buffer limits the held value, switch track bandwidth at the output peak of 1.23 GHz at ss_cold, and noise at OUT from 67 to 95 uVrms. The sign-off verdict of that run is SIGNOFF OPEN: everything that failed is on the open-items list (signoff/pending). The operating point of every core device at tt is in doc/operating_point.md.
+Recorded figures printed beside the rows in the same run: THD at X from -65.8 dBc (ss_hot) to -75.5 dBc (ff_cold), held-sample THD down to -49.6 dBc at ss_cold, where the plain NMOS switch and not the buffer limits the held value, switch track bandwidth at the output peak of 1.23 GHz at ss_cold, and noise at OUT from 67 to 95 uVrms. The sign-off verdict of that run is SIGNOFF OPEN: everything that failed is on the open-items list (signoff/pending). The operating point of every core device at tt is in doc/operating_point.md. The planted fault of the same run, M9 drawn with twice its fingers (a 1:3 mirror), was caught by the peaking row.
 
 The trim acts mainly as a corner detector: slow dies rail at bias code 15 and the typical die lands on code 1, because the 1 GHz to 10 MHz gain ratio spans less than 0.6% over the code range and is lowest near code 8 (design note "Bias trim ratio is flat and not monotonic").
 
@@ -92,5 +92,5 @@ Other targets: `make corners` (every bench at every corner and the 30-sample off
 | benches/ | the stab and startup decks and the bench load (switch, kit clock buffer, 1 pF) |
 | beige/ | gm/ID tables, the ngspice session, the trim and the command benches, the measurements |
 | signoff/ | sign-off configuration, the copy of the locked limits, the open items |
-| tests/ | unit tests, planted faults (tests/faults) and project-written inputs (tests/cases) |
+| tests/ | unit tests and planted faults (tests/faults) |
 | doc/ | design review, operating point, gm/ID summary, design notes |
