@@ -279,6 +279,16 @@ def bench_noise(die):
     for label, value in results.items():
         print(f"{label} = {value * 1e6:.3f}")
 
+    # largest contributors across the capacitors, from ngspice's per-device totals
+    die.session.command("noise v(holdp,holdn) vip dec 20 1e6 1e9 1")
+    prefix = "onoise_total_"
+    totals = {name.strip()[len(prefix):]: float(np.real(die.session.vector(name)[0]))
+              for name in die.session.vectors() if name.startswith(prefix)}
+    ranked = measure.noise_shares(totals)[:5]
+    for rank, (device, share) in enumerate(ranked, 1):
+        print(f"noise contributor {rank}: {device} {share:.1f}%")
+        print(f"noise_top{rank}_pct = {share:.2f}")
+
 
 def bench_offset(die):
     untrimmed = die.offset_mv(15)

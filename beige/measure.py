@@ -353,6 +353,30 @@ def loop_margins(freq, loop_gain):
     return phase_margin_deg, -float(level[-1]), unity_hz, None
 
 
+def noise_shares(totals):
+    """Rank devices by their share of the integrated output noise power, in percent.
+
+    totals maps each name to an rms total; a name that extends another one by "_part"
+    is a part of that device and is left out, so every device counts once.
+    """
+    if not totals:
+        raise MeasureError("no noise totals")
+    names = set(totals)
+    powers = {}
+    for name, value in totals.items():
+        if any(name[:index] in names for index, letter in enumerate(name) if letter == "_"):
+            continue
+        rms = _scalar(value, f"total of {name}")
+        if rms < 0:
+            raise MeasureError(f"total of {name} is negative")
+        powers[name] = rms ** 2
+    whole = sum(powers.values())
+    if whole <= 0:
+        raise MeasureError("no noise power in the totals")
+    ranked = sorted(powers.items(), key=lambda item: (-item[1], item[0]))
+    return [(name, 100 * power / whole) for name, power in ranked]
+
+
 # settling
 
 def _average(time, value):

@@ -47,7 +47,7 @@ The plan was reviewed once before design work (R1 to R11), and a second reading 
      - Switch noise read at OUT is too low, and M12 and M14 noise is multiplied by the M12:M5B ratio.
      - serious
      - Noise is read across the two sampling capacitors, M12:M5B is 1:1.
-     - noise row at every corner, OUT noise printed beside it. The largest contributors are not printed yet (listed in signoff/pending).
+     - noise row at every corner, OUT noise and the five largest contributors printed beside it (at ss_hot: M2 10% and M1 9.4% on each side, then each switch 7.3%).
      - yes
    * - R7
      - The plain NMOS switch is nearly off at the output peak at ss_cold.

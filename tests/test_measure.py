@@ -10,6 +10,7 @@ from beige.measure import (
     integrated_noise,
     loop_gain_double_injection,
     loop_margins,
+    noise_shares,
     sample_before_fall,
     settle_time,
     sinad_db,
@@ -368,3 +369,24 @@ def test_non_monotonic_axis_fails(name):
     shuffled[[10, 11]] = shuffled[[11, 10]]
     with pytest.raises(MeasureError):
         PAIRED[name](shuffled, DATA)
+
+
+# noise shares
+
+def test_noise_shares_rank_devices_once():
+    totals = {"rsp": 3e-6, "rsp_thermal": 3e-6, "m2": 4e-6, "m2_id": 3.9e-6, "m2_igig": 0.1e-6}
+    ranked = noise_shares(totals)
+    assert [name for name, _ in ranked] == ["m2", "rsp"]
+    assert ranked[0][1] == pytest.approx(64.0)
+    assert ranked[1][1] == pytest.approx(36.0)
+
+
+@pytest.mark.parametrize("totals", [{"a": 1e-6, "b": 2e-6}, {"b": 2e-6, "a": 1e-6}])
+def test_noise_shares_order_does_not_matter(totals):
+    assert noise_shares(totals) == [("b", pytest.approx(80.0)), ("a", pytest.approx(20.0))]
+
+
+@pytest.mark.parametrize("totals", [{}, {"a": float("nan")}, {"a": -1e-6}, {"a": 0.0}, {"a": "x"}])
+def test_noise_shares_fail_on_garbled_totals(totals):
+    with pytest.raises(MeasureError):
+        noise_shares(totals)

@@ -5,3 +5,5 @@ The first cut with a 1:3 mirror, M3 at L = 0.3 um and M7's well at D2 peaked by 
 Fix: K = 1.5 (M4 to M9 as 2 to 3 in fingers), M3 and M7 at L = 0.13 um, M7's bulk at VDD so the D2 node does not carry an n-well, and M12 and M5B at L = 0.13 um. Peaking fell to 0.3 dB at tt and at most 0.55 dB at ss_cold and ff_cold in the same run set, and the stab bench reads about 108 degrees and 12 dB at tt.
 
 A cap at G alone (up to 500 fF) only brought the peaking to 0.8 to 1.2 dB and cost 20% of the bandwidth, so it was not kept.
+
+The gain margin is the thinnest loop figure, 10.2 dB at ff_cold. A 200 fF MIM cap at G raised it to 11.1 dB, but cost 0.6 to 2 dB of THD at the slow corners (-56.8 dBc at ss_hot and ss_cold, -56.4 dBc at sf_hot) and 10% of the bandwidth at tt, so it was not kept.
