@@ -82,7 +82,7 @@ make setup typ     # installs the Python packages, then every bench at the typic
 make setup test    # installs them, then the whole sign-off run and the unit tests
 ```
 
-Other targets: `make corners` (every bench at every corner and the 30-sample offset run), `make trim CORNER=ss_cold` (the tester trim of one die, printing both codes and any "trim:" line), `make op CORNER=tt` (operating point after trim), `make gmid` (gm/ID tables, doc/gmid.md). The targets `layout`, `model` and `datasheet` exit with an error, because those parts are not built yet.
+Other targets: `make corners` (every bench at every corner and the 30-sample offset run), `make trim CORNER=ss_cold` (the tester trim of one die, printing both codes and any "trim:" line, and failing when it prints one), `make op CORNER=tt` (operating point after trim), `make gmid` (gm/ID tables, doc/gmid.md). The targets `layout`, `model` and `datasheet` exit with an error, because those parts are not built yet.
 
 ## Files
 
