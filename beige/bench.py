@@ -36,6 +36,10 @@ OFFSET_TOLERANCE_MV = 0.45
 
 # netlist of one die
 
+def simulator_options():
+    return tomllib.loads(CONFIGURATIONS[1].read_text())["spice"]["options"]
+
+
 def corner_settings(name):
     for path in CONFIGURATIONS:
         for corner in tomllib.loads(path.read_text()).get("corner", []):
@@ -73,7 +77,7 @@ def die_deck(header, netlist, top=ROOT / "netlist/beige_driver.spice", load=ROOT
 .include {top}
 .include {load}
 .include {STDCELL}
-.option reltol=1e-4 method=gear itl1=1000
+.option {simulator_options()}
 
 vdd vdd 0 {{vdd}}
 vclkdd clkdd 0 {{vdd}}
@@ -126,6 +130,7 @@ class Die:
         self.bias_code = 8
         self.offset_code = 15
         self.codes = None
+        self.lead = LEAD
 
     def prepare(self):
         if self.codes is None:
@@ -236,7 +241,8 @@ def bench_ac(die):
     print(f"output_common_mode_v = {common:.4f}")
 
 
-def bench_thd(die, lead=LEAD):
+def bench_thd(die):
+    lead = die.lead
     die.prepare()
     stop = SETTLE + (SAMPLES + 1) * CLOCK
     die.session.command("save v(outp) v(outn) v(holdp) v(holdn) v(xsp.gate) i(vdd) v(xdut.xcore.xp.x) v(xdut.xcore.xn.x)")
@@ -373,12 +379,10 @@ def main(argv=None):
             raise SystemExit("--process is for runs outside sign-off")
         die = Die(args.corner, folder, args.netlist, overrides)
         die.codes = args.codes
+        die.lead = args.lead
         if args.bench == "trim":
             return 1 if trim(die, args.target) else 0
-        if args.bench == "thd":
-            bench_thd(die, args.lead)
-        else:
-            BENCHES[args.bench](die)
+        BENCHES[args.bench](die)
     except (SpiceError, measure.MeasureError) as error:
         print(f"error: {args.bench} at {args.corner}: {error}", file=sys.stderr)
         return 1
