@@ -1,43 +1,66 @@
 CONFIG := signoff/beige_driver.toml
 CORNER ?= tt
-PYTHON ?= python3
+SYSTEM_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+SAMPLES ?= 200
+JOBS ?= 4
 BENCHES := ac thd noise offset stab startup
 CORNERS := tt ss_cold ss_hot ff_cold sf_hot
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup typ corners trim op gmid test unit signoff layout model datasheet clean
+.PHONY: all setup typ corners trim op gmid optable mismatch test unit signoff layout model datasheet clean
 
 all: typ
 
-setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+setup: $(VENV)/installed
 
-typ:
+# the benches run through signoff call build/venv/bin/python, so every target that simulates needs it
+$(VENV)/installed: requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
+typ: setup
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
-corners:
+corners: setup
 	@for corner in $(CORNERS); do for bench in ac thd noise stab startup; do \
 		signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
 	signoff sim $(CONFIG) offset --corner tt
 
-trim:
+trim: setup
 	$(PYTHON) -m beige.bench trim --corner $(CORNER)
 
-op:
+op: setup
 	$(PYTHON) -m beige.bench op --corner $(CORNER)
 
-gmid:
+gmid: setup
 	$(PYTHON) -m beige.gmid --summary doc/gmid.md
 
-unit:
+optable: setup
+	$(PYTHON) -m beige.optable --jobs $(JOBS) --output doc/operating_point.md
+
+# a sample over the offset limit makes signoff exit 1, so beige.mismatch judges every record instead
+mismatch: setup
+	signoff sim $(CONFIG) offset --corner tt --samples $(SAMPLES) -j $(JOBS) --out build/mismatch/signoff; \
+	test $$? -le 1
+	$(PYTHON) -m beige.mismatch build/mismatch/signoff --samples $(SAMPLES) --summary build/mismatch/summary.md
+
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: setup
 	signoff run $(CONFIG)
 
-test: signoff unit
+# the unit tests run after a failed sign-off too, so the log still ends with pytest's count
+test: setup
+	@failed=0; \
+	$(MAKE) --no-print-directory signoff || failed=1; \
+	$(MAKE) --no-print-directory unit || failed=1; \
+	exit $$failed
 
 layout model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1

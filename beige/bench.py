@@ -28,8 +28,12 @@ EDGE = 50e-12
 LEAD = 20e-12
 HOLD_DELAY = 300e-12
 
+# the tester trims at these conditions, whatever the corner
+TRIM_TEMP = 27
+TRIM_VDD = 1.2
+
 # 1 GHz over 10 MHz gain of the typical die at bias code 8 (python3 -m beige.bench ratio --corner tt)
-RATIO_TARGET = 0.9634
+RATIO_TARGET = 0.9359
 RATIO_TOLERANCE = 0.005
 OFFSET_TOLERANCE_MV = 0.45
 
@@ -66,17 +70,19 @@ def standalone_header(name, folder, source=ROOT / "netlist", overrides=None):
     path.write_text(text)
     netlist = Path(folder) / "cells.spice"
     netlist.write_text("".join((Path(source) / f"{block}.spice").read_text() + "\n" for block in BLOCKS))
-    return path, netlist, float(corner["vdd"])
+    return path, netlist, float(corner["vdd"]), float(corner["temp"])
 
 
 def die_deck(header, netlist, top=ROOT / "netlist/beige_driver.spice", load=ROOT / "benches/load.spice"):
     clock_low = CLOCK / 2 - EDGE
+    # the sign-off header includes the standard cells from its [spice] list, and a second copy redefines them
+    stdcell = "" if STDCELL.name in Path(header).read_text() else f".include {STDCELL}"
     return f"""beige-driver die
 .include {header}
 .include {netlist}
 .include {top}
 .include {load}
-.include {STDCELL}
+{stdcell}
 .option {simulator_options()}
 
 vdd vdd 0 {{vdd}}
@@ -112,8 +118,21 @@ vclkon clkon 0 {{vdd}}
 """
 
 
+def held_loops_top(top, folder):
+    # design runs only: the mirror gates are held at their own DC level, which opens both current loops
+    text = Path(top).read_text()
+    tied = "GP GP GN GN csf_core"
+    if tied not in text:
+        raise SystemExit(f"{top} does not tie the mirror gates as expected")
+    text = text.replace(tied, "GP GMP GN GMN csf_core")
+    text = text.replace(".ends beige_driver", "rholdp GP GMP 1g\ncholdp GMP VSS 1u\nrholdn GN GMN 1g\ncholdn GMN VSS 1u\n.ends beige_driver")
+    path = Path(folder) / "beige_driver_held.spice"
+    path.write_text(text)
+    return path
+
+
 class Die:
-    def __init__(self, corner, folder, source=None, overrides=None):
+    def __init__(self, corner, folder, source=None, overrides=None, held=False):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         source = Path(source or ROOT / "netlist")
@@ -121,12 +140,15 @@ class Die:
             header = Path(os.environ["SIGNOFF_HEADER"])
             netlist = Path(os.environ["SIGNOFF_NETLIST"])
             self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
         else:
-            header, netlist, self.vdd = standalone_header(corner, self.folder, source, overrides)
+            header, netlist, self.vdd, self.temp = standalone_header(corner, self.folder, source, overrides)
+        self.corner_conditions = (self.temp, self.vdd)
         self.session = Session(osdi=OSDI)
         self.session.log_to(self.folder / "ngspice.log")
         load = source / "load.spice" if (source / "load.spice").exists() else ROOT / "benches/load.spice"
-        self.session.load(die_deck(header, netlist, source / "beige_driver.spice", load))
+        top = held_loops_top(source / "beige_driver.spice", self.folder) if held else source / "beige_driver.spice"
+        self.session.load(die_deck(header, netlist, top, load))
         self.bias_code = 8
         self.offset_code = 15
         self.codes = None
@@ -140,6 +162,17 @@ class Die:
         print(f"bias_code = {self.codes[0]}")
         print(f"offset_code = {self.codes[1]}")
         return False
+
+    def move(self, temp, vdd):
+        self.session.set_temp(temp)
+        self.temp = temp
+        self.vdd = vdd
+        for source in ("vdd", "vclkdd", "vclkon"):
+            self.session.alter(source, vdd)
+        self.session.command(f"alter @vclk[pulse] = [ {vdd} 0 {CLOCK / 2} {EDGE} {EDGE} {CLOCK / 2 - EDGE} {CLOCK} ]")
+        self.session.alter("vclk", vdd)
+        self.set_bias(self.bias_code)
+        self.set_offset(self.offset_code)
 
     def set_bias(self, code):
         for bit in range(4):
@@ -205,8 +238,12 @@ def trim_offset(die):
 
 
 def trim(die, target=RATIO_TARGET):
+    die.move(TRIM_TEMP, TRIM_VDD)
     bias, ratio, bias_miss = trim_bias(die, target)
     offset, residual, offset_rail = trim_offset(die)
+    die.move(*die.corner_conditions)
+    print(f"trim_temp_c = {TRIM_TEMP}")
+    print(f"trim_vdd_v = {TRIM_VDD}")
     print(f"bias_code = {bias}")
     print(f"gain_ratio = {ratio:.5f}")
     print(f"offset_code = {offset}")
@@ -332,7 +369,7 @@ def bench_op(die):
         print(f"{label}_ma = {current * 1e3:.4f}")
         print(f"{label}_margin_v = {vds - vdsat:.4f}")
         print(f"{label}_gm_id = {gm_id:.2f}")
-    for label, node in (("x", "xdut.xcore.xp.x"), ("d2", "xdut.xcore.xp.d2"), ("g", "xdut.xcore.gp"),
+    for label, node in (("x", "xdut.xcore.xp.x"), ("d2", "xdut.xcore.xp.d2"), ("g", "xdut.gp"),
                         ("n12", "xdut.np")):
         print(f"{label}_v = {np.real(die.session.vector(f'v({node})')[0]):.4f}")
     print(f"out_v = {np.real(die.session.vector('v(outp)')[0]):.4f}")
@@ -342,6 +379,16 @@ def bench_op(die):
 def bench_ratio(die):
     code = die.codes[0] if die.codes else 8
     print(f"gain_ratio = {die.ratio(code):.5f}")
+
+
+def bench_ratios(die):
+    die.move(TRIM_TEMP, TRIM_VDD)
+    values = [die.ratio(code) for code in range(16)]
+    for code, value in enumerate(values):
+        print(f"gain_ratio_code{code} = {value:.5f}")
+    steps = np.diff(values)
+    print(f"ratio_step_min = {steps.min():.5f}")
+    print(f"ratio_step_max = {steps.max():.5f}")
 
 
 def bench_steps(die):
@@ -354,7 +401,7 @@ def bench_steps(die):
     print(f"step_max_mv = {steps.max():.4f}")
 
 
-BENCHES = {"ratio": bench_ratio, "steps": bench_steps, "ac": bench_ac, "thd": bench_thd, "noise": bench_noise, "offset": bench_offset, "op": bench_op}
+BENCHES = {"ratio": bench_ratio, "ratios": bench_ratios, "steps": bench_steps, "ac": bench_ac, "thd": bench_thd, "noise": bench_noise, "offset": bench_offset, "op": bench_op}
 
 
 def main(argv=None):
@@ -371,13 +418,20 @@ def main(argv=None):
                         help="thd only: seconds between the sample and the start of the gate's fall")
     parser.add_argument("--process", choices=["tt", "ss", "ff", "sf", "fs"],
                         help="outside sign-off: another process corner on the named corner's supply and temperature")
+    parser.add_argument("--held", action="store_true",
+                        help="outside sign-off: mirror gates held at DC, which opens both current loops")
+    parser.add_argument("--temp", type=float, help="outside sign-off: another temperature for the named corner")
+    parser.add_argument("--vdd", type=float, help="outside sign-off: another supply for the named corner")
     args = parser.parse_args(argv)
     folder = args.folder or str(ROOT / "build" / "bench" / f"{args.bench}_{args.corner}")
     try:
-        overrides = {"process": args.process} if args.process else None
+        overrides = {key: value for key, value in
+                     (("process", args.process), ("temp", args.temp), ("vdd", args.vdd)) if value is not None}
         if overrides and os.environ.get("SIGNOFF_HEADER"):
-            raise SystemExit("--process is for runs outside sign-off")
-        die = Die(args.corner, folder, args.netlist, overrides)
+            raise SystemExit("--process, --temp and --vdd are for runs outside sign-off")
+        if args.held and os.environ.get("SIGNOFF_HEADER"):
+            raise SystemExit("--held is for runs outside sign-off")
+        die = Die(args.corner, folder, args.netlist, overrides, args.held)
         die.codes = args.codes
         die.lead = args.lead
         if args.bench == "trim":

@@ -1,8 +1,6 @@
 beige-driver loop stability, positive half broken between the M4 diode and the M9 and M14 gates
 .include netlist/beige_driver.spice
-.include netlist/csf_core.spice
 .include benches/load.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -29,8 +27,7 @@ rsn cm inn 50
 xbias vdd 0 iref b3 b2 b1 b0 vbp iofs bias_dac
 xreplica vdd 0 vbp vbp1 vcasp vbnc replica_bias
 xoffset vdd 0 iofs o4 o3 o2 o1 o0 np nn offset_dac
-xp vdd 0 inp outp vbp vbp1 vcasp vbnc np gp gmp csf_loop
-xn vdd 0 inn outn vbp vbp1 vcasp vbnc nn gn gn csf_loop
+xcore vdd 0 inp inn outp outn vbp vbp1 vcasp vbnc np nn gp gmp gn gn csf_core
 vinj gmp gp dc 0 ac 0
 iinj 0 gmp dc 0 ac 0
 

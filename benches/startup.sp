@@ -1,7 +1,6 @@
 beige-driver start-up, supply ramped in 1 us at bias code 0 with the switches static
 .include netlist/beige_driver.spice
 .include benches/load.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supply ramp, reference current ramped with it
 vdd vdd 0 pwl(0 0 1u {vdd})

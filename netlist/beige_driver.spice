@@ -2,7 +2,8 @@
 xbias VDD VSS IREF BIAS3 BIAS2 BIAS1 BIAS0 VBP IOFS bias_dac
 xreplica VDD VSS VBP VBP1 VCASP VBNC replica_bias
 xoffset VDD VSS IOFS OFST4 OFST3 OFST2 OFST1 OFST0 NP NN offset_dac
-xcore VDD VSS INP INN OUTP OUTN VBP VBP1 VCASP VBNC NP NN csf_core
+* mirror diode and mirror gates tied here, the loop bench opens them
+xcore VDD VSS INP INN OUTP OUTN VBP VBP1 VCASP VBNC NP NN GP GP GN GN csf_core
 
 * estimated wire loads between the blocks
 xcvbp VBP VSS cparasitic c=40f

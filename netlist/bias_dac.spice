@@ -45,25 +45,30 @@ xbuf3n bias3_on bias3_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xbuf3p bias3_on bias3_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * bias output, 20 fixed units plus 1, 2, 4 and 8
+* a switched leg steers its current to VDD when off, so no leg node is left floating
 * 20 units of 5 elements
 xcas_bf IBIAS vcas bf_s VSS sg13_lv_nmos w={100*cascode_w} l={cascode_l} ng=100
 xsw_bf bf_s VDD bf_d VSS sg13_lv_nmos w={100*switch_w} l={switch_l} ng=100
 xmir_bf bf_d IREF VSS VSS sg13_lv_nmos w={100*element_w} l={element_l} ng=100
 * 1 unit of 5 elements
-xcas_b0 IBIAS vcas b0_s VSS sg13_lv_nmos w={5*cascode_w} l={cascode_l} ng=5
-xsw_b0 b0_s bias0_on b0_d VSS sg13_lv_nmos w={5*switch_w} l={switch_l} ng=5
+xsw_b0 IBIAS bias0_on b0_c VSS sg13_lv_nmos w={5*switch_w} l={switch_l} ng=5
+xdump_b0 VDD bias0_n b0_c VSS sg13_lv_nmos w={5*switch_w} l={switch_l} ng=5
+xcas_b0 b0_c vcas b0_d VSS sg13_lv_nmos w={5*cascode_w} l={cascode_l} ng=5
 xmir_b0 b0_d IREF VSS VSS sg13_lv_nmos w={5*element_w} l={element_l} ng=5
 * 2 units of 5 elements
-xcas_b1 IBIAS vcas b1_s VSS sg13_lv_nmos w={10*cascode_w} l={cascode_l} ng=10
-xsw_b1 b1_s bias1_on b1_d VSS sg13_lv_nmos w={10*switch_w} l={switch_l} ng=10
+xsw_b1 IBIAS bias1_on b1_c VSS sg13_lv_nmos w={10*switch_w} l={switch_l} ng=10
+xdump_b1 VDD bias1_n b1_c VSS sg13_lv_nmos w={10*switch_w} l={switch_l} ng=10
+xcas_b1 b1_c vcas b1_d VSS sg13_lv_nmos w={10*cascode_w} l={cascode_l} ng=10
 xmir_b1 b1_d IREF VSS VSS sg13_lv_nmos w={10*element_w} l={element_l} ng=10
 * 4 units of 5 elements
-xcas_b2 IBIAS vcas b2_s VSS sg13_lv_nmos w={20*cascode_w} l={cascode_l} ng=20
-xsw_b2 b2_s bias2_on b2_d VSS sg13_lv_nmos w={20*switch_w} l={switch_l} ng=20
+xsw_b2 IBIAS bias2_on b2_c VSS sg13_lv_nmos w={20*switch_w} l={switch_l} ng=20
+xdump_b2 VDD bias2_n b2_c VSS sg13_lv_nmos w={20*switch_w} l={switch_l} ng=20
+xcas_b2 b2_c vcas b2_d VSS sg13_lv_nmos w={20*cascode_w} l={cascode_l} ng=20
 xmir_b2 b2_d IREF VSS VSS sg13_lv_nmos w={20*element_w} l={element_l} ng=20
 * 8 units of 5 elements
-xcas_b3 IBIAS vcas b3_s VSS sg13_lv_nmos w={40*cascode_w} l={cascode_l} ng=40
-xsw_b3 b3_s bias3_on b3_d VSS sg13_lv_nmos w={40*switch_w} l={switch_l} ng=40
+xsw_b3 IBIAS bias3_on b3_c VSS sg13_lv_nmos w={40*switch_w} l={switch_l} ng=40
+xdump_b3 VDD bias3_n b3_c VSS sg13_lv_nmos w={40*switch_w} l={switch_l} ng=40
+xcas_b3 b3_c vcas b3_d VSS sg13_lv_nmos w={40*cascode_w} l={cascode_l} ng=40
 xmir_b3 b3_d IREF VSS VSS sg13_lv_nmos w={40*element_w} l={element_l} ng=40
 
 * offset output, same legs at 2 elements a unit
@@ -72,20 +77,24 @@ xcas_of IOFS vcas of_s VSS sg13_lv_nmos w={40*cascode_w} l={cascode_l} ng=40
 xsw_of of_s VDD of_d VSS sg13_lv_nmos w={40*switch_w} l={switch_l} ng=40
 xmir_of of_d IREF VSS VSS sg13_lv_nmos w={40*element_w} l={element_l} ng=40
 * 1 unit of 2 elements
-xcas_o0 IOFS vcas o0_s VSS sg13_lv_nmos w={2*cascode_w} l={cascode_l} ng=2
-xsw_o0 o0_s bias0_on o0_d VSS sg13_lv_nmos w={2*switch_w} l={switch_l} ng=2
+xsw_o0 IOFS bias0_on o0_c VSS sg13_lv_nmos w={2*switch_w} l={switch_l} ng=2
+xdump_o0 VDD bias0_n o0_c VSS sg13_lv_nmos w={2*switch_w} l={switch_l} ng=2
+xcas_o0 o0_c vcas o0_d VSS sg13_lv_nmos w={2*cascode_w} l={cascode_l} ng=2
 xmir_o0 o0_d IREF VSS VSS sg13_lv_nmos w={2*element_w} l={element_l} ng=2
 * 2 units of 2 elements
-xcas_o1 IOFS vcas o1_s VSS sg13_lv_nmos w={4*cascode_w} l={cascode_l} ng=4
-xsw_o1 o1_s bias1_on o1_d VSS sg13_lv_nmos w={4*switch_w} l={switch_l} ng=4
+xsw_o1 IOFS bias1_on o1_c VSS sg13_lv_nmos w={4*switch_w} l={switch_l} ng=4
+xdump_o1 VDD bias1_n o1_c VSS sg13_lv_nmos w={4*switch_w} l={switch_l} ng=4
+xcas_o1 o1_c vcas o1_d VSS sg13_lv_nmos w={4*cascode_w} l={cascode_l} ng=4
 xmir_o1 o1_d IREF VSS VSS sg13_lv_nmos w={4*element_w} l={element_l} ng=4
 * 4 units of 2 elements
-xcas_o2 IOFS vcas o2_s VSS sg13_lv_nmos w={8*cascode_w} l={cascode_l} ng=8
-xsw_o2 o2_s bias2_on o2_d VSS sg13_lv_nmos w={8*switch_w} l={switch_l} ng=8
+xsw_o2 IOFS bias2_on o2_c VSS sg13_lv_nmos w={8*switch_w} l={switch_l} ng=8
+xdump_o2 VDD bias2_n o2_c VSS sg13_lv_nmos w={8*switch_w} l={switch_l} ng=8
+xcas_o2 o2_c vcas o2_d VSS sg13_lv_nmos w={8*cascode_w} l={cascode_l} ng=8
 xmir_o2 o2_d IREF VSS VSS sg13_lv_nmos w={8*element_w} l={element_l} ng=8
 * 8 units of 2 elements
-xcas_o3 IOFS vcas o3_s VSS sg13_lv_nmos w={16*cascode_w} l={cascode_l} ng=16
-xsw_o3 o3_s bias3_on o3_d VSS sg13_lv_nmos w={16*switch_w} l={switch_l} ng=16
+xsw_o3 IOFS bias3_on o3_c VSS sg13_lv_nmos w={16*switch_w} l={switch_l} ng=16
+xdump_o3 VDD bias3_n o3_c VSS sg13_lv_nmos w={16*switch_w} l={switch_l} ng=16
+xcas_o3 o3_c vcas o3_d VSS sg13_lv_nmos w={16*cascode_w} l={cascode_l} ng=16
 xmir_o3 o3_d IREF VSS VSS sg13_lv_nmos w={16*element_w} l={element_l} ng=16
 
 .ends bias_dac

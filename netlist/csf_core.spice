@@ -1,4 +1,4 @@
-* one half: G is the M4 diode, GM the gates of M9 and M14 (tied in csf_core, split only by the loop bench)
+* one half: G is the M4 diode, GM the gates of M9 and M14, tied one level up so the loop bench can open them
 .subckt csf_loop VDD VSS IN OUT VBP VBP1 VCASP VBNC N12 G GM
 
 * input follower, 1.3 mA at gm/ID 15 (pmos table, L=0.13: 3.0 uA/um), well at its own source
@@ -9,7 +9,7 @@ xm5a X VBP1 VDD VDD sg13_lv_pmos w=300u l=0.3u ng=60
 xm5b X N12 VDD VDD sg13_lv_pmos w=100u l=0.13u ng=20
 xm12 N12 N12 VDD VDD sg13_lv_pmos w=100u l=0.13u ng=20
 * negative-loop tap, 1:1 with M4 (I14 = I7)
-xm14 N12 GM VSS VSS sg13_lv_nmos w=90u l=0.3u ng=18
+xm14 N12 GM VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18
 
 * second follower, gm/ID 18: a low VGS2 lifts OUT's trough clear of M9's Vdsat
 xm2 D2 X OUT VSS sg13_lv_nmos w=300u l=0.3u ng=60
@@ -18,21 +18,17 @@ xm3 D2 VBP VDD VDD sg13_lv_pmos w=250u l=0.13u ng=50
 
 * common-gate sensor, bulk at VDD because a well at D2 doubles the D2 capacitance
 xm7 G VCASP D2 VDD sg13_lv_pmos w=150u l=0.13u ng=30
-* wide-swing mirror 2:3 (K = 1.5), gm/ID 15 at 0.41 mA (nmos table, L=0.3: 4.7 uA/um)
-xm8 G VBNC S4 VSS sg13_lv_nmos w=90u l=0.3u ng=18
-xm4 S4 G VSS VSS sg13_lv_nmos w=90u l=0.3u ng=18
+* cascode twice the mirror width, so its vdsat is near the weak-inversion floor
+xm8 G VBNC S4 VSS sg13_lv_nmos w=180u l=0.13u ng=36
+* wide-swing mirror 2:3 (K = 1.5) at minimum length: the higher VT lifts G by 85 mV,
+* which gives M4 and M8 room to stay saturated at sf_hot
+xm4 S4 G VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18
 * output of the mirror, no cascode
-xm9 OUT GM VSS VSS sg13_lv_nmos w=135u l=0.3u ng=27
+xm9 OUT GM VSS VSS sg13_lv_nmos w=135u l=0.13u ng=27
 
-* estimated wire loads
-xcx X VSS cparasitic c=20f
-xco OUT VSS cparasitic c=30f
-xcd D2 VSS cparasitic c=15f
-xcg G VSS cparasitic c=15f
-xcn N12 VSS cparasitic c=10f
 .ends csf_loop
 
-.subckt csf_core VDD VSS INP INN OUTP OUTN VBP VBP1 VCASP VBNC NP NN
-xp VDD VSS INP OUTP VBP VBP1 VCASP VBNC NP GP GP csf_loop
-xn VDD VSS INN OUTN VBP VBP1 VCASP VBNC NN GN GN csf_loop
+.subckt csf_core VDD VSS INP INN OUTP OUTN VBP VBP1 VCASP VBNC NP NN GP GMP GN GMN
+xp VDD VSS INP OUTP VBP VBP1 VCASP VBNC NP GP GMP csf_loop
+xn VDD VSS INN OUTN VBP VBP1 VCASP VBNC NN GN GMN csf_loop
 .ends csf_core

@@ -1,7 +1,19 @@
 # Bias trim ratio is flat and not monotonic
 
-The bias trim searches the code for the 1 GHz to 10 MHz gain ratio nearest the typical die's ratio at code 8. On the typical die it returned code 1 where code 8 was expected. A scan of all sixteen codes at tt (27 C, 1.2 V, with the inter-block wire loads) gave 0.9685 at code 0, a minimum of 0.9634 at codes 8 and 9, and 0.9645 at code 15. The bandwidth is near 2 GHz with the switches on, so the 1 GHz gain hardly depends on the bias, while the 10 MHz gain falls by about 1% from code 0 to code 15. The ratio is therefore U-shaped and spans less than 0.6%, and the mismatch of one die moves it by a sigma of 0.4% (offset bench, 30 samples).
+The bias trim searches the code for the 1 GHz to 10 MHz gain ratio nearest the typical die's ratio at code 8. In the first cut it returned code 1 on the typical die. A scan of all sixteen codes at tt (27 C, 1.2 V) gave 0.9685 at code 0, a minimum of 0.9634 at codes 8 and 9, and 0.9645 at code 15, so the ratio was U-shaped and spanned less than 0.6%. Slow dies railed at 15 and the typical die landed on code 1.
 
-An exhaustive search that kept the code nearest the target was tried. At ss_cold every ratio lies below the target, the two ends of the U differ by less than 0.1%, and a 40 fF change of the wire loads moved the choice from code 15 to code 0, where the THD fell to -52.9 dBc (sign-off run of that change).
+## Attempt 1: mirror headroom
 
-Fix: the binary search of the plan is kept. It assumes a ratio that rises with the code, so a die whose ratio stays below the target at every code rails at 15 and one above it rails at 0 or 1, each with a "trim:" line where the residual exceeds 0.005. Slow dies, which need the current for their THD, so always get code 15. The typical die lands on code 1 and the mismatch samples at tt scatter between 1 and 15. The test that expects code 8 on the typical die is kept as a known miss. The circuit meets its rows at the codes that the trim picks, and the THD at tt is -63.7 dBc at code 0 (thd bench with the codes held).
+Most of the flat and U-shaped behaviour came from M4 and M8 sitting at the edge of triode (design note "Wide-swing mirror without headroom"). With the mirror at L = 0.13 um the ratio now rises with the code at four of the five process corners (`python3 -m beige.bench ratios --corner tt --process P`, 27 C and 1.2 V, typical passives).
+
+| Process | Code 0 | Code 8 | Code 15 | Smallest step | Trimmed code |
+| --- | ---: | ---: | ---: | ---: | ---: |
+| tt | 0.9282 | 0.9360 | 0.9438 | +0.00062 | 8 |
+| ss | 0.9247 | 0.9303 | 0.9378 | +0.00017 | 13 |
+| ff | 0.9283 | 0.9390 | 0.9476 | +0.00112 | 6 |
+| sf | 0.9176 | 0.9309 | 0.9408 | +0.00127 | 12 |
+| fs | 0.9400 | 0.9413 | 0.9468 | -0.00060 | 1 |
+
+The target is now the typical die's ratio at code 8, 0.9359. The fs die falls from code 0 to code 3 before it rises, and lies above the target at every code, so it trims to code 1 only because the residual there is inside the tolerance. The slow corners of the sign-off configuration carry worst-case capacitors as well, which lower the ratio, so the ss_cold and ss_hot dies still rail at code 15 with a "trim:" line (0.9278 against 0.9359).
+
+The tests `test_trim_reaches_the_typical_codes` and `test_every_process_trims_inside_the_range` (tt, ss, ff and sf) pass. The fs case stays a listed known miss, and the item trim_typical_code stays open with these figures.
