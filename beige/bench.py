@@ -278,11 +278,23 @@ def bench_ac(die):
     print(f"output_common_mode_v = {common:.4f}")
 
 
+def follower_nodes(die):
+    # the schematic keeps the hierarchy, an extracted core is flat with x1/n written as x1_n
+    die.session.command("op")
+    names = {name.lower() for name in die.session.vectors()}
+    for pattern in ("xdut.xcore.{}.x", "xdut.xcore.{}_x"):
+        nodes = [pattern.format(half) for half in ("xp", "xn")]
+        if all(node in names for node in nodes):
+            return [f"v({node})" for node in nodes]
+    raise measure.MeasureError("follower nodes X of the two halves not found in the netlist")
+
+
 def bench_thd(die):
     lead = die.lead
     die.prepare()
     stop = SETTLE + (SAMPLES + 1) * CLOCK
-    die.session.command("save v(outp) v(outn) v(holdp) v(holdn) v(xsp.gate) i(vdd) v(xdut.xcore.xp.x) v(xdut.xcore.xn.x)")
+    followers = follower_nodes(die)
+    die.session.command("save v(outp) v(outn) v(holdp) v(holdn) v(xsp.gate) i(vdd) " + " ".join(followers))
     die.session.command(f"tran 5p {stop} 0 5p")
     time = np.real(die.session.vector("time"))
     gate = np.real(die.session.vector("v(xsp.gate)"))
@@ -297,7 +309,7 @@ def bench_thd(die):
     print(f"thd_dbc = {measure.thd_dbc(samples, TONE_BIN):.3f}")
     print(f"sinad_db = {measure.sinad_db(samples, TONE_BIN):.3f}")
 
-    follower = np.real(die.session.vector("v(xdut.xcore.xp.x)") - die.session.vector("v(xdut.xcore.xn.x)"))
+    follower = np.real(die.session.vector(followers[0]) - die.session.vector(followers[1]))
     print(f"x_thd_dbc = {measure.thd_dbc(np.interp(instants, time, follower), TONE_BIN):.3f}")
     held_samples = np.interp(instants + lead + HOLD_DELAY, time, held)
     print(f"held_thd_dbc = {measure.thd_dbc(held_samples, TONE_BIN):.3f}")
@@ -420,15 +432,18 @@ def main(argv=None):
                         help="outside sign-off: another process corner on the named corner's supply and temperature")
     parser.add_argument("--held", action="store_true",
                         help="outside sign-off: mirror gates held at DC, which opens both current loops")
+    parser.add_argument("--passives", choices=["typ", "bcs", "wcs"],
+                        help="outside sign-off: another resistor and capacitor corner for the named corner")
     parser.add_argument("--temp", type=float, help="outside sign-off: another temperature for the named corner")
     parser.add_argument("--vdd", type=float, help="outside sign-off: another supply for the named corner")
     args = parser.parse_args(argv)
     folder = args.folder or str(ROOT / "build" / "bench" / f"{args.bench}_{args.corner}")
     try:
         overrides = {key: value for key, value in
-                     (("process", args.process), ("temp", args.temp), ("vdd", args.vdd)) if value is not None}
+                     (("process", args.process), ("temp", args.temp), ("vdd", args.vdd),
+                      ("res", args.passives), ("cap", args.passives)) if value is not None}
         if overrides and os.environ.get("SIGNOFF_HEADER"):
-            raise SystemExit("--process, --temp and --vdd are for runs outside sign-off")
+            raise SystemExit("--process, --passives, --temp and --vdd are for runs outside sign-off")
         if args.held and os.environ.get("SIGNOFF_HEADER"):
             raise SystemExit("--held is for runs outside sign-off")
         die = Die(args.corner, folder, args.netlist, overrides, args.held)
