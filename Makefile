@@ -11,7 +11,7 @@ CORNERS := tt ss_cold ss_hot ff_cold sf_hot
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup typ corners trim op gmid optable mismatch test unit signoff layout model datasheet clean
+.PHONY: all setup typ corners trim op gmid optable mismatch test unit signoff layout extract layout-plot model datasheet clean
 
 all: typ
 
@@ -49,11 +49,16 @@ mismatch: setup
 	test $$? -le 1
 	$(PYTHON) -m beige.mismatch build/mismatch/signoff --samples $(SAMPLES) --summary build/mismatch/summary.md
 
-unit: setup
+# the trim tests run on the extracted core, as the sign-off benches do
+unit: setup extract
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
-	signoff run $(CONFIG)
+# both configurations run whole, and the drawn core is built from source first
+signoff: setup layout
+	@failed=0; \
+	signoff run signoff/csf_core.toml || failed=1; \
+	signoff run $(CONFIG) || failed=1; \
+	exit $$failed
 
 # the unit tests run after a failed sign-off too, so the log still ends with pytest's count
 test: setup
@@ -62,7 +67,20 @@ test: setup
 	$(MAKE) --no-print-directory unit || failed=1; \
 	exit $$failed
 
-layout model datasheet:
+layout: build/gds/csf_core.gds
+
+build/gds/csf_core.gds: layout/csf_core.py | $(VENV)/installed
+	$(PYTHON) layout/csf_core.py
+
+extract: build/extracted/csf_core.spice
+
+build/extracted/csf_core.spice: build/gds/csf_core.gds netlist/csf_core.spice signoff/csf_core.toml
+	signoff extract signoff/csf_core.toml csf_core
+
+layout-plot: build/gds/csf_core.gds
+	$(PYTHON) layout/plot.py
+
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:

@@ -32,8 +32,9 @@ HOLD_DELAY = 300e-12
 TRIM_TEMP = 27
 TRIM_VDD = 1.2
 
-# 1 GHz over 10 MHz gain of the typical die at bias code 8 (python3 -m beige.bench ratio --corner tt)
-RATIO_TARGET = 0.9359
+# 1 GHz over 10 MHz gain of the typical die, drawn and extracted, at bias code 8
+# (python3 -m beige.bench ratios --corner tt --extracted)
+RATIO_TARGET = 0.9324
 RATIO_TOLERANCE = 0.005
 OFFSET_TOLERANCE_MV = 0.45
 
@@ -52,7 +53,10 @@ def corner_settings(name):
     raise SystemExit(f"corner {name!r} is not in the sign-off configuration")
 
 
-def standalone_header(name, folder, source=ROOT / "netlist", overrides=None):
+EXTRACTED = ROOT / "build" / "extracted"
+
+
+def standalone_header(name, folder, source=ROOT / "netlist", overrides=None, extracted=False):
     corner = dict(corner_settings(name), **(overrides or {}))
     models = KIT / "libs.tech/ngspice/models"
     process = corner["process"]
@@ -69,7 +73,12 @@ def standalone_header(name, folder, source=ROOT / "netlist", overrides=None):
     path = Path(folder) / "header.spice"
     path.write_text(text)
     netlist = Path(folder) / "cells.spice"
-    netlist.write_text("".join((Path(source) / f"{block}.spice").read_text() + "\n" for block in BLOCKS))
+    paths = {block: Path(source) / f"{block}.spice" for block in BLOCKS}
+    if extracted:
+        paths["csf_core"] = EXTRACTED / "csf_core.spice"
+        if not paths["csf_core"].exists():
+            raise SystemExit(f"{paths['csf_core']} is missing, run make extract first")
+    netlist.write_text("".join(path.read_text() + "\n" for path in paths.values()))
     return path, netlist, float(corner["vdd"]), float(corner["temp"])
 
 
@@ -132,7 +141,7 @@ def held_loops_top(top, folder):
 
 
 class Die:
-    def __init__(self, corner, folder, source=None, overrides=None, held=False):
+    def __init__(self, corner, folder, source=None, overrides=None, held=False, extracted=False):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         source = Path(source or ROOT / "netlist")
@@ -142,7 +151,7 @@ class Die:
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.temp = float(os.environ["SIGNOFF_TEMP"])
         else:
-            header, netlist, self.vdd, self.temp = standalone_header(corner, self.folder, source, overrides)
+            header, netlist, self.vdd, self.temp = standalone_header(corner, self.folder, source, overrides, extracted)
         self.corner_conditions = (self.temp, self.vdd)
         self.session = Session(osdi=OSDI)
         self.session.log_to(self.folder / "ngspice.log")
@@ -430,6 +439,8 @@ def main(argv=None):
                         help="thd only: seconds between the sample and the start of the gate's fall")
     parser.add_argument("--process", choices=["tt", "ss", "ff", "sf", "fs"],
                         help="outside sign-off: another process corner on the named corner's supply and temperature")
+    parser.add_argument("--extracted", action="store_true",
+                        help="outside sign-off: csf_core from build/extracted in place of its schematic")
     parser.add_argument("--held", action="store_true",
                         help="outside sign-off: mirror gates held at DC, which opens both current loops")
     parser.add_argument("--passives", choices=["typ", "bcs", "wcs"],
@@ -446,7 +457,9 @@ def main(argv=None):
             raise SystemExit("--process, --passives, --temp and --vdd are for runs outside sign-off")
         if args.held and os.environ.get("SIGNOFF_HEADER"):
             raise SystemExit("--held is for runs outside sign-off")
-        die = Die(args.corner, folder, args.netlist, overrides, args.held)
+        if args.extracted and os.environ.get("SIGNOFF_HEADER"):
+            raise SystemExit("--extracted is for runs outside sign-off")
+        die = Die(args.corner, folder, args.netlist, overrides, args.held, args.extracted)
         die.codes = args.codes
         die.lead = args.lead
         if args.bench == "trim":

@@ -27,7 +27,7 @@ def test_offset_step(tmp_path):
 # out of reach above: every ratio is below, so the search rails at 15; out of reach below it stops at 0
 @pytest.mark.parametrize("target, codes", [(2.0, (15,)), (0.5, (0,))])
 def test_trim_rail(tmp_path, target, codes):
-    returned, stdout, stderr = run_bench(tmp_path, "trim", "--corner", "tt", "--target", str(target))
+    returned, stdout, stderr = run_bench(tmp_path, "trim", "--extracted", "--corner", "tt", "--target", str(target))
     assert returned == 1, stderr
     code = int(spicerun.figures(stdout, ["bias_code"])["bias_code"])
     assert code in codes
@@ -35,14 +35,14 @@ def test_trim_rail(tmp_path, target, codes):
 
 
 def test_slow_die_rails_high(tmp_path):
-    returned, stdout, stderr = run_bench(tmp_path, "trim", "--corner", "ss_cold")
+    returned, stdout, stderr = run_bench(tmp_path, "trim", "--extracted", "--corner", "ss_cold")
     assert returned == 1, stderr
     assert spicerun.figures(stdout, ["bias_code"])["bias_code"] == 15
     assert "trim: bias code 15 at a rail" in stdout
 
 
 def test_trim_reaches_the_typical_codes(tmp_path):
-    code, stdout, stderr = run_bench(tmp_path, "trim", "--corner", "tt")
+    code, stdout, stderr = run_bench(tmp_path, "trim", "--extracted", "--corner", "tt")
     assert code == 0, stderr
     values = spicerun.figures(stdout, ["bias_code", "offset_code", "trim_residual_mv"])
     assert values["bias_code"] == 8
@@ -56,10 +56,10 @@ def test_trim_reaches_the_typical_codes(tmp_path):
                                      pytest.param("fs", marks=pytest.mark.xfail(
                                          strict=True, reason="fs ratio is not monotonic below code 4"))])
 def test_every_process_trims_inside_the_range(tmp_path, process):
-    code, stdout, stderr = run_bench(tmp_path / "ratios", "ratios", "--corner", "tt", "--process", process)
+    code, stdout, stderr = run_bench(tmp_path / "ratios", "ratios", "--extracted", "--corner", "tt", "--process", process)
     assert code == 0, stderr
     assert spicerun.figures(stdout, ["ratio_step_min"])["ratio_step_min"] > 0
-    code, stdout, stderr = run_bench(tmp_path / "trim", "trim", "--corner", "tt", "--process", process)
+    code, stdout, stderr = run_bench(tmp_path / "trim", "trim", "--extracted", "--corner", "tt", "--process", process)
     assert code == 0, stderr
     assert 1 <= spicerun.figures(stdout, ["bias_code"])["bias_code"] <= 14
     assert "trim:" not in stdout
@@ -67,9 +67,9 @@ def test_every_process_trims_inside_the_range(tmp_path, process):
 
 def test_trim_runs_at_tester_conditions(tmp_path):
     names = ["trim_temp_c", "trim_vdd_v", "bias_code", "offset_code", "gain_ratio", "trim_residual_mv"]
-    _, cold, stderr = run_bench(tmp_path / "cold", "trim", "--corner", "ss_cold")
+    _, cold, stderr = run_bench(tmp_path / "cold", "trim", "--extracted", "--corner", "ss_cold")
     assert "bias_code" in cold, stderr
-    _, tester, stderr = run_bench(tmp_path / "tester", "trim", "--corner", "ss_cold", "--temp", "27", "--vdd", "1.2")
+    _, tester, stderr = run_bench(tmp_path / "tester", "trim", "--extracted", "--corner", "ss_cold", "--temp", "27", "--vdd", "1.2")
     assert "bias_code" in tester, stderr
     cold, tester = spicerun.figures(cold, names), spicerun.figures(tester, names)
     assert (cold["trim_temp_c"], cold["trim_vdd_v"]) == (27, 1.2)

@@ -1,0 +1,14 @@
+# Offset population after the mirror change
+
+`make mismatch` ran the offset bench on 200 fixed-seed mismatch samples at tt (seeds 1 to 200, schematic with the mirror at L = 0.13 um). Each sample was trimmed at 27 C and 1.2 V and then measured at -40, 27 and 125 C.
+
+| Condition | Sigma (mV) | Over 2 mV | Worst (mV) |
+| --- | ---: | ---: | ---: |
+| 27 C, before trim | 3.51 | 111 of 200 | 11.98 |
+| -40 C, after trim | 0.67 | 1 of 200 | -2.08 |
+| 27 C, after trim | 0.24 | 0 of 200 | 0.45 |
+| 125 C, after trim | 0.92 | 6 of 200 | 3.29 |
+
+The untrimmed sigma rose from about 2.4 mV to 3.5 mV when M4, M9 and M14 went from L = 0.3 um to L = 0.13 um, because most of the offset is mirror mismatch and the mirror area fell from 27 to 11.7 um² per device. The trim removes it at 27 C, but the correction is a current over gm1 and the mirror part drifts with temperature, so 7 of the 200 samples leave the 2 mV limit at a temperature end. The 30 samples of the offset row all stay inside (worst 1.68 mV, sample 5), so the row is met while the population is not, and offset_drift stays open.
+
+A wider mirror at the same length would restore the area, at the cost of G's level (about 25 mV for twice the width in weak inversion) and of G's capacitance in the current loop. That trade has not been run.
