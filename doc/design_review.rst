@@ -76,7 +76,7 @@ The plan was reviewed once before design work (R1 to R11), and a second reading 
    * - R11
      - The CPU table left out runs.
      - moderate
-     - Trim by binary search, THD started from the operating point, switches static in start-up. The model and layout are not built yet.
+     - Trim by binary search, THD started from the operating point, switches static in start-up. With the extracted core the thd bench takes about 31 minutes a corner (design note "Run time with the extracted core").
      - Bench times recorded from the CI run.
      - yes
    * - S1
@@ -128,7 +128,7 @@ The first cut on transistors was read as netlists, benches and waveforms, with a
    * - C4
      - THD and gain margin were too thin to survive extraction.
      - moderate
-     - The schematic now reads -70.1, -60.9 and -63.2 dBc at tt, ss_hot and sf_hot with held trim codes, and a gain margin of at least 11.0 dB. Every locked row is judged on the extracted core.
+     - The schematic read -70.1, -60.9 and -63.2 dBc at tt, ss_hot and sf_hot with held trim codes, and a gain margin of at least 11.0 dB, before drawing. On the extracted core every locked row but model_thd is met: the worst THD is -58.6 dBc (ss_cold), the gain margin 12.2 dB (ff_cold) and the bandwidth 1.80 GHz (ss_hot).
      - Every row of ``signoff run signoff/beige_driver.toml`` on the extracted csf_core.
      - yes
    * - C5

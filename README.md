@@ -26,7 +26,7 @@ IREF-|             bias_dac               |<-- BIAS3..0
 
 | Block | File | Contents |
 | --- | --- | --- |
-| csf_core | netlist/csf_core.spice | both halves (M1, M5A, M5B, M12, M14, M2, M3, M7, M8, M4, M9) |
+| csf_core | netlist/csf_core.spice, layout/csf_core.py | both halves (M1, M5A, M5B, M12, M14, M2, M3, M7, M8, M4, M9), drawn and extracted |
 | replica_bias | netlist/replica_bias.spice | VBP, VBP1, VCASP and VBNC from the bias current |
 | bias_dac | netlist/bias_dac.spice | IREF mirror, 20 fixed units plus 1, 2, 4 and 8 |
 | offset_dac | netlist/offset_dac.spice | 31 units of 10 uA steered between NP and NN |
@@ -46,51 +46,82 @@ IREF-|             bias_dac               |<-- BIAS3..0
 
 ## Results
 
-The figures below come from `signoff run signoff/beige_driver.toml` (the run inside `make test`) on the schematics with estimated wire loads, at the corners tt, ss_cold, ss_hot, ff_cold and the project's sf_hot, each die trimmed at its own corner before it is measured. No layout is drawn yet, so no figure is from an extracted netlist, and the model row is not measured.
+The figures below come from `signoff run signoff/beige_driver.toml`, the run inside `make test` (CI run of this revision on a clean clone), at the corners tt, ss_cold, ss_hot, ff_cold and the project's sf_hot. csf_core is simulated as drawn and extracted (Magic, capacitance only), and replica_bias, bias_dac and offset_dac as schematics with their estimated wire loads. Each die is trimmed at 27 C and 1.2 V in its own session and then moved to the corner.
 
-| Row | Limit | Worst | Where | Status |
-| --- | --- | --- | --- | --- |
-| function_tt: SINAD at tt | at least 56 dB | 63.4 dB | tt | met, schematic |
-| function: SINAD at every corner | at least 56 dB | 57.3 dB | sf_hot | met, schematic |
-| bandwidth | at least 1.0 GHz | 1.70 GHz | tt (code 1) | met, schematic |
-| bandwidth_stretch | at least 1.5 GHz | 1.70 GHz | tt | met, schematic |
-| peaking | at most 1.0 dB | 0.0001 dB | every corner | met, schematic |
-| thd | at most -56 dBc | -57.3 dBc | sf_hot | met, schematic |
-| thd_stretch | at most -62 dBc | -57.3 dBc | sf_hot | missed (stretch, gates nothing) |
-| noise (.noise estimate, across the capacitors) | at most 150 uVrms | 99.7 uVrms | ss_hot | met, schematic |
-| offset, 30 mismatch samples, -40/27/125 C | at most 2 mV | 1.71 mV | tt, sample 21 | met, schematic |
-| power | at most 15 mW | 5.98 mW | tt | met, schematic |
-| switch_bw | at least 3 GHz | 4.84 GHz | ss_cold | met, schematic |
-| loop_phase_margin | at least 45 deg | 100.6 deg | ff_cold | met, schematic |
-| loop_gain_margin | at least 10 dB | 10.2 dB | ff_cold | met, schematic |
-| startup | at most 2 us | 0 us | every corner | met, schematic |
-| startup_current | at least 2 mA | 3.64 mA | ss_cold | met, schematic |
-| model_thd | at most 3 dB | not measured | | open, the model is not built |
+| Row | Limit | Worst | Where | Netlist | Status |
+| --- | --- | --- | --- | --- | --- |
+| function_tt: SINAD at tt | at least 56 dB | 68.0 dB | tt | extracted core | met |
+| function: SINAD at every corner | at least 56 dB | 58.6 dB | ss_cold | extracted core | met |
+| bandwidth | at least 1.0 GHz | 1.80 GHz | ss_hot | extracted core | met |
+| bandwidth_stretch | at least 1.5 GHz | 1.80 GHz | ss_hot | extracted core | met |
+| peaking | at most 1.0 dB | 0.0002 dB | ss_hot | extracted core | met |
+| thd | at most -56 dBc | -58.6 dBc | ss_cold | extracted core | met |
+| thd_stretch | at most -62 dBc | -58.6 dBc | ss_cold and ss_hot miss it | extracted core | missed (stretch, gates nothing) |
+| noise (.noise estimate, across the capacitors) | at most 150 uVrms | 98.5 uVrms | ss_hot | extracted core | met |
+| offset, 30 mismatch samples, -40/27/125 C | at most 2 mV | 0.68 mV | tt, sample 3 | extracted core | met |
+| power | at most 15 mW | 7.76 mW | tt | extracted core | met |
+| switch_bw | at least 3 GHz | 4.73 GHz | ss_cold | extracted core | met |
+| loop_phase_margin | at least 45 deg | 105.8 deg | tt | extracted core | met |
+| loop_gain_margin | at least 10 dB | 12.2 dB | ff_cold | extracted core | met |
+| startup | at most 2 us | 0 us | every corner | extracted core | met |
+| startup_current | at least 2 mA | 3.60 mA | ss_cold | extracted core | met |
+| model_thd | at most 3 dB | not measured | | | open, the model is not built |
 
-Recorded figures printed beside the rows in the same run: THD at X from -65.8 dBc (ss_hot) to -75.5 dBc (ff_cold), held-sample THD down to -49.6 dBc at ss_cold, where the plain NMOS switch and not the buffer limits the held value, switch track bandwidth at the output peak of 1.23 GHz at ss_cold, and noise at OUT from 67 to 95 uVrms. The sign-off verdict of that run is SIGNOFF OPEN: everything that failed is on the open-items list (signoff/pending). The operating point of every core device at tt is in doc/operating_point.md. The planted fault of the same run, M9 drawn with twice its fingers (a 1:3 mirror), was caught by the peaking row.
+THD by corner is -68.0 dBc at tt, -58.6 at ss_cold, -59.8 at ss_hot, -68.8 at ff_cold and -62.3 at sf_hot, with trimmed bias codes 8, 15, 15, 0 and 15. Recorded figures of the same run: THD at X from -66.7 dBc (ss_cold) to -75.9 dBc (tt), and held-sample THD down to -49.4 dBc at ss_cold, where the plain NMOS switch and not the buffer limits the held value. The sign-off verdict is SIGNOFF OPEN, with only model_thd failing, and it is listed in signoff/pending.
 
-The trim acts mainly as a corner detector: slow dies rail at bias code 15 and the typical die lands on code 1, because the 1 GHz to 10 MHz gain ratio spans less than 0.6% over the code range and is lowest near code 8 (design note "Bias trim ratio is flat and not monotonic").
+The analog configuration of the core, `signoff run signoff/csf_core.toml` in the same CI run, passes DRC with no error, LVS with a match, and its own row: the bandwidth of the whole buffer with the extracted core and bias code 8 held is 2.02 GHz at tt, 1.92 GHz at ss_cold and 2.48 GHz at ff_cold (at least 1.0 GHz). Its planted fault, M9 of the positive half drawn with two extra fingers, is caught by LVS. The planted circuit fault of the buffer's configuration, the fixed bias leg's mirror written with 10 elements in place of 100, is caught by the start-up current row.
+
+![csf_core layout](doc/figures/csf_core_layout.png)
+
+The core is 97.5 um by 80.1 um (figure from `make layout-plot`). The M1 and M2 pairs are common-centroid, M4, M9 and M14 of each half are interdigitated in one row, M12 and M5B share an island, and each half is the mirror image of the other. The extracted wire load per half is 180 fF at X, 107 fF at D2, 72 fF at OUT and G and 55 fF at the M12 node (design note "Extracted wire loads of csf_core").
+
+Runs outside CI, each recorded in its design note and in doc/design_review.rst:
+
+| Run | Result |
+| --- | --- |
+| Loops closed against held, schematic (`python3 -m beige.bench thd --held`) | closed -70.1, -60.9 and -63.2 dBc against held -66.1, -60.5 and -62.5 dBc at tt, ss_hot and sf_hot |
+| Trim ratio at 27 C and 1.2 V, extracted core (`python3 -m beige.bench ratios --extracted --process P`) | rises with the code at tt, ss, ff and sf; the typical die trims to code 8; the fs die dips from code 0 to 3 |
+| Crossings, schematic (ff 125 C 1.14 V, ss with bcs passives, ff with wcs passives, fs at -40 C and 125 C) | every row of the ac, stab and startup benches held; bandwidth at least 1.62 GHz, gain margin at least 11.0 dB |
+| `make mismatch`, 200 samples at tt, schematic | untrimmed sigma 3.51 mV; after the 27 C trim 0.67, 0.24 and 0.92 mV at -40, 27 and 125 C, with 1, 0 and 6 samples over 2 mV |
+| Sample instant 10 ps earlier at ss_cold, schematic | -60.57 to -59.74 dBc, 0.83 dB against 0.5 dB allowed |
+
+The trim now acts on the bandwidth as intended on four of the five process corners. Slow dies with worst-case capacitors still rail at bias code 15, and the fs die sits on a shallow dip at the low codes (design note "Bias trim ratio is flat and not monotonic"). Every item that is not met is in signoff/pending with its best figure.
 
 ## Use
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), Python 3.11 with numpy, matplotlib and pytest, GNU make, and `signoff`, the project's sign-off command. A run is signed off only when the last line that `signoff run` prints reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice 45, Magic, netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), Python 3 with its venv module, GNU make, and `signoff`, the project's sign-off command. `make setup` makes a virtual environment in build/venv and installs numpy, matplotlib, pytest and gdstk there, and every target runs that interpreter. A run is signed off only when the last line that `signoff run` prints reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Two commands do everything on a fresh machine:
 
 ```
 make setup typ     # installs the Python packages, then every bench at the typical corner
-make setup test    # installs them, then the whole sign-off run and the unit tests
+make setup test    # installs them, draws csf_core, runs both sign-off configurations and the unit tests
 ```
 
-Other targets: `make corners` (every bench at every corner and the 30-sample offset run), `make trim CORNER=ss_cold` (the tester trim of one die, printing both codes and any "trim:" line, and failing when it prints one), `make op CORNER=tt` (operating point after trim), `make gmid` (gm/ID tables, doc/gmid.md). The targets `layout`, `model` and `datasheet` exit with an error, because those parts are not built yet.
+Other targets:
+
+| Target | What it does |
+| --- | --- |
+| `make layout` | draws csf_core into build/gds/csf_core.gds |
+| `make extract` | extracts it to build/extracted/csf_core.spice for runs outside sign-off (`--extracted`) |
+| `make layout-plot` | writes doc/figures/csf_core_layout.png |
+| `make corners` | every bench at every corner and the 30-sample offset run |
+| `make trim CORNER=ss_cold` | the tester trim of one die at 27 C and 1.2 V, printing both codes and any "trim:" line, and failing when it prints one |
+| `make op CORNER=tt` | operating point after the trim |
+| `make optable` | doc/operating_point.md, every corner at bias codes 0 and 15 |
+| `make mismatch SAMPLES=200` | the offset bench on fixed-seed mismatch samples at tt, with the sigma and the count over 2 mV at each temperature (about 35 minutes at four jobs) |
+| `make gmid` | gm/ID tables, doc/gmid.md |
+
+The targets `model` and `datasheet` exit with an error, because those parts are not built yet.
 
 ## Files
 
 | Folder | Contents |
 | --- | --- |
 | netlist/ | one block a file, hand-written SPICE |
-| benches/ | the stab and startup decks and the bench load (switch, kit clock buffer, 1 pF) |
+| layout/ | the gdstk script that draws csf_core and the script that plots it |
+| benches/ | the stab, startup and core_ac decks and the bench load (switch, kit clock buffer, 1 pF) |
 | beige/ | gm/ID tables, the ngspice session, the trim and the command benches, the measurements |
-| signoff/ | sign-off configuration, the copy of the locked limits, the open items |
+| signoff/ | the models configuration of the whole buffer, the analog configuration of csf_core, the copy of the locked limits, the open items |
 | tests/ | unit tests and planted faults (tests/faults) |
-| doc/ | design review, operating point, gm/ID summary, design notes |
+| doc/ | design review, operating point, gm/ID summary, design notes, figures |

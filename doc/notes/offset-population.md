@@ -12,3 +12,5 @@
 The untrimmed sigma rose from about 2.4 mV to 3.5 mV when M4, M9 and M14 went from L = 0.3 um to L = 0.13 um, because most of the offset is mirror mismatch and the mirror area fell from 27 to 11.7 um² per device. The trim removes it at 27 C, but the correction is a current over gm1 and the mirror part drifts with temperature, so 7 of the 200 samples leave the 2 mV limit at a temperature end. The 30 samples of the offset row all stay inside (worst 1.68 mV, sample 5), so the row is met while the population is not, and offset_drift stays open.
 
 A wider mirror at the same length would restore the area, at the cost of G's level (about 25 mV for twice the width in weak inversion) and of G's capacitance in the current loop. That trade has not been run.
+
+The offset row of the sign-off run on the extracted core gave a worst of 0.68 mV over the same 30 seeds (CI run of this revision), against 1.68 mV on the schematic. The extracted core draws an independent mismatch sample for every finger, where the schematic draws one for each multi-finger device, so the two disagree on the mismatch of the same layout. Which one the kit intends for ng was not settled here. The 200-sample run above was made before csf_core had its layout key, so on the schematic. `make mismatch` now runs the extracted core and has not been rerun, so offset_drift stays open on the schematic figures.
