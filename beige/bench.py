@@ -84,14 +84,12 @@ def standalone_header(name, folder, source=ROOT / "netlist", overrides=None, ext
 
 def die_deck(header, netlist, top=ROOT / "netlist/beige_driver.spice", load=ROOT / "benches/load.spice"):
     clock_low = CLOCK / 2 - EDGE
-    # the sign-off header includes the standard cells from its [spice] list, and a second copy redefines them
-    stdcell = "" if STDCELL.name in Path(header).read_text() else f".include {STDCELL}"
     return f"""beige-driver die
 .include {header}
 .include {netlist}
 .include {top}
 .include {load}
-{stdcell}
+.include {STDCELL}
 .option {simulator_options()}
 
 vdd vdd 0 {{vdd}}
@@ -453,12 +451,8 @@ def main(argv=None):
         overrides = {key: value for key, value in
                      (("process", args.process), ("temp", args.temp), ("vdd", args.vdd),
                       ("res", args.passives), ("cap", args.passives)) if value is not None}
-        if overrides and os.environ.get("SIGNOFF_HEADER"):
-            raise SystemExit("--process, --passives, --temp and --vdd are for runs outside sign-off")
-        if args.held and os.environ.get("SIGNOFF_HEADER"):
-            raise SystemExit("--held is for runs outside sign-off")
-        if args.extracted and os.environ.get("SIGNOFF_HEADER"):
-            raise SystemExit("--extracted is for runs outside sign-off")
+        if (overrides or args.held or args.extracted) and os.environ.get("SIGNOFF_HEADER"):
+            raise SystemExit("--process, --passives, --temp, --vdd, --held and --extracted are for runs outside sign-off")
         die = Die(args.corner, folder, args.netlist, overrides, args.held, args.extracted)
         die.codes = args.codes
         die.lead = args.lead
