@@ -80,8 +80,20 @@ build/extracted/csf_core.spice: build/gds/csf_core.gds netlist/csf_core.spice si
 layout-plot: build/gds/csf_core.gds
 	$(PYTHON) layout/plot.py
 
-model datasheet:
-	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+# one model bench a corner, on the extracted core; each writes model_record.json and model_card.spice
+model: setup extract build/model/beige_driver.osdi
+	@printf '%s\n' $(CORNERS) | xargs -P $(JOBS) -I{} sh -c \
+		'$(PYTHON) -m beige.bench model --extracted --corner {} --folder build/model/{} > build/model/{}.log 2>&1 \
+		&& echo "model {}: done" || { echo "model {}: failed, see build/model/{}.log"; exit 1; }'
+	@grep -H "thd_error_db\|model_thd_dbc\|transistor_thd_dbc" build/model/*.log
+
+build/model/beige_driver.osdi: model/beige_driver.va
+	mkdir -p build/model
+	openvaf model/beige_driver.va -o $@
+
+# the model sweeps read the records that make model writes in build/model, and stop on a missing one
+datasheet: setup extract layout-plot
+	$(PYTHON) -m beige.datasheet all --jobs $(JOBS)
 
 clean:
 	rm -rf build

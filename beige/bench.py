@@ -1,5 +1,6 @@
 import argparse
 import os
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -7,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from beige import measure, spicerun
+from beige import model as beige_model
 from beige.ngspice import Session, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,6 +20,7 @@ STDCELL = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BLOCKS = ("csf_core", "replica_bias", "bias_dac", "offset_dac")
 
 VCMI = 0.25
+IREF = 50e-6
 AMPLITUDE = 0.15
 SAMPLES = 256
 TONE_BIN = 25
@@ -27,6 +30,7 @@ SETTLE = 24e-9
 EDGE = 50e-12
 LEAD = 20e-12
 HOLD_DELAY = 300e-12
+TRAN_STEP = 5e-12
 
 # the tester trims at these conditions, whatever the corner
 TRIM_TEMP = 27
@@ -82,19 +86,23 @@ def standalone_header(name, folder, source=ROOT / "netlist", overrides=None, ext
     return path, netlist, float(corner["vdd"]), float(corner["temp"])
 
 
-def die_deck(header, netlist, top=ROOT / "netlist/beige_driver.spice", load=ROOT / "benches/load.spice"):
+DUT = "xdut vdd 0 inp inn outp outn iref b3 b2 b1 b0 o4 o3 o2 o1 o0 beige_driver"
+
+
+def die_deck(header, netlist, top=ROOT / "netlist/beige_driver.spice", load=ROOT / "benches/load.spice",
+             dut=DUT, title="beige-driver die"):
     clock_low = CLOCK / 2 - EDGE
-    return f"""beige-driver die
+    cells = f".include {netlist}\n.include {top}" if netlist else f".include {top}"
+    return f"""{title}
 .include {header}
-.include {netlist}
-.include {top}
+{cells}
 .include {load}
 .include {STDCELL}
 .option {simulator_options()}
 
 vdd vdd 0 {{vdd}}
 vclkdd clkdd 0 {{vdd}}
-iref vdd iref 50u
+iref vdd iref {IREF}
 
 vb3 b3 0 {{vdd}}
 vb2 b2 0 0
@@ -112,7 +120,7 @@ vin sn cm dc 0 ac -0.5 sin(0 {-AMPLITUDE} {TONE})
 rsp sp inp 50
 rsn sn inn 50
 
-xdut vdd 0 inp inn outp outn iref b3 b2 b1 b0 o4 o3 o2 o1 o0 beige_driver
+{dut}
 xsp outp holdp clk clkdd 0 sampler
 xsn outn holdn clk clkdd 0 sampler
 vclk clk 0 dc {{vdd}} pulse({{vdd}} 0 {CLOCK / 2} {EDGE} {EDGE} {clock_low} {CLOCK})
@@ -153,9 +161,10 @@ class Die:
         self.corner_conditions = (self.temp, self.vdd)
         self.session = Session(osdi=OSDI)
         self.session.log_to(self.folder / "ngspice.log")
-        load = source / "load.spice" if (source / "load.spice").exists() else ROOT / "benches/load.spice"
+        self.corner_name = corner
+        self.load = source / "load.spice" if (source / "load.spice").exists() else ROOT / "benches/load.spice"
         top = held_loops_top(source / "beige_driver.spice", self.folder) if held else source / "beige_driver.spice"
-        self.session.load(die_deck(header, netlist, top, load))
+        self.session.load(die_deck(header, netlist, top, self.load))
         self.bias_code = 8
         self.offset_code = 15
         self.codes = None
@@ -296,37 +305,45 @@ def follower_nodes(die):
     raise measure.MeasureError("follower nodes X of the two halves not found in the netlist")
 
 
-def bench_thd(die):
-    lead = die.lead
-    die.prepare()
+def thd_run(session, vdd, lead, followers=()):
+    """Figures of one clocked run of the loaded circuit: OUT sampled just before each gate's fall."""
     stop = SETTLE + (SAMPLES + 1) * CLOCK
-    followers = follower_nodes(die)
-    die.session.command("save v(outp) v(outn) v(holdp) v(holdn) v(xsp.gate) i(vdd) " + " ".join(followers))
-    die.session.command(f"tran 5p {stop} 0 5p")
-    time = np.real(die.session.vector("time"))
-    gate = np.real(die.session.vector("v(xsp.gate)"))
-    output = np.real(die.session.vector("v(outp)") - die.session.vector("v(outn)"))
-    held = np.real(die.session.vector("v(holdp)") - die.session.vector("v(holdn)"))
+    session.command("save v(outp) v(outn) v(holdp) v(holdn) v(xsp.gate) i(vdd) " + " ".join(followers))
+    session.command(f"tran {TRAN_STEP} {stop} 0 {TRAN_STEP}")
+    time = np.real(session.vector("time"))
+    gate = np.real(session.vector("v(xsp.gate)"))
+    output = np.real(session.vector("v(outp)") - session.vector("v(outn)"))
+    held = np.real(session.vector("v(holdp)") - session.vector("v(holdn)"))
+    follower = np.real(session.vector(followers[0]) - session.vector(followers[1])) if followers else None
+    current = -np.real(session.vector("i(vdd)"))
+    # a save list outlives its analysis, and later operating points would keep only these vectors
+    session.command("delete all")
 
     samples, instants = measure.sample_before_fall(time, output, time, gate, lead)
     keep = instants >= SETTLE
     samples, instants = samples[keep][:SAMPLES], instants[keep][:SAMPLES]
     if samples.size != SAMPLES:
         raise measure.MeasureError(f"{samples.size} samples after settling, expected {SAMPLES}")
-    print(f"thd_dbc = {measure.thd_dbc(samples, TONE_BIN):.3f}")
-    print(f"sinad_db = {measure.sinad_db(samples, TONE_BIN):.3f}")
-
-    follower = np.real(die.session.vector(followers[0]) - die.session.vector(followers[1]))
-    print(f"x_thd_dbc = {measure.thd_dbc(np.interp(instants, time, follower), TONE_BIN):.3f}")
+    figures = {"thd_dbc": measure.thd_dbc(samples, TONE_BIN), "sinad_db": measure.sinad_db(samples, TONE_BIN)}
+    if followers:
+        figures["x_thd_dbc"] = measure.thd_dbc(np.interp(instants, time, follower), TONE_BIN)
     held_samples = np.interp(instants + lead + HOLD_DELAY, time, held)
-    print(f"held_thd_dbc = {measure.thd_dbc(held_samples, TONE_BIN):.3f}")
-    amplitude = np.sqrt(measure.coherent_spectrum(samples)[TONE_BIN] * 2)
-    print(f"output_amplitude_v = {amplitude:.4f}")
+    figures["held_thd_dbc"] = measure.thd_dbc(held_samples, TONE_BIN)
+    figures["output_amplitude_v"] = np.sqrt(measure.coherent_spectrum(samples)[TONE_BIN] * 2)
 
     window = (time >= instants[0]) & (time <= instants[-1])
-    current = -np.real(die.session.vector("i(vdd)"))
-    power = die.vdd * np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
-    print(f"power_mw = {power * 1e3:.4f}")
+    power = vdd * np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+    figures["power_mw"] = power * 1e3
+    return figures
+
+
+def bench_thd(die):
+    die.prepare()
+    figures = thd_run(die.session, die.vdd, die.lead, follower_nodes(die))
+    for name in ("thd_dbc", "sinad_db", "x_thd_dbc", "held_thd_dbc"):
+        print(f"{name} = {figures[name]:.3f}")
+    print(f"output_amplitude_v = {figures['output_amplitude_v']:.4f}")
+    print(f"power_mw = {figures['power_mw']:.4f}")
 
 
 def bench_noise(die):
@@ -420,7 +437,134 @@ def bench_steps(die):
     print(f"step_max_mv = {steps.max():.4f}")
 
 
-BENCHES = {"ratio": bench_ratio, "ratios": bench_ratios, "steps": bench_steps, "ac": bench_ac, "thd": bench_thd, "noise": bench_noise, "offset": bench_offset, "op": bench_op}
+# behavioural model: block runs of the transistors at the corner, the fit, and the model in the same bench
+
+FIT_TONE = 10e6
+FIT_PERIODS = 2
+FIT_POINTS = 256
+FIT_STEP = 0.2e-9
+
+
+def compile_model(folder):
+    """The model compiled by OpenVAF into folder, so that no run shares a build with another."""
+    target = Path(folder) / "beige_driver.osdi"
+    result = subprocess.run(["openvaf", str(beige_model.SOURCE), "-o", str(target)], capture_output=True, text=True)
+    if result.returncode != 0 or not target.is_file():
+        raise SpiceError(f"openvaf failed on {beige_model.SOURCE}:\n{result.stdout}{result.stderr}")
+    return target
+
+
+def pair_table(die):
+    table = {"gain": [], "f0": [], "q": [], "fit_error": []}
+    for code in range(beige_model.CODES):
+        die.set_bias(code)
+        low, high = beige_model.FIT_BAND
+        die.session.command(f"ac dec 20 {low} {high}")
+        freq = np.real(die.session.vector("frequency"))
+        fit = beige_model.fit_pole_pair(freq, die.session.vector("v(outp)") - die.session.vector("v(outn)"))
+        for key in table:
+            table[key].append(fit[key])
+    return table
+
+
+def large_signal_record(die):
+    """OUT over one period of a 10 MHz tone of the thd bench's amplitude, switches held on."""
+    amplitude = 2 * AMPLITUDE
+    period = 1 / FIT_TONE
+    die.session.command(f"alter @vip[sin] = [ 0 {AMPLITUDE} {FIT_TONE} ]")
+    die.session.command(f"alter @vin[sin] = [ 0 {-AMPLITUDE} {FIT_TONE} ]")
+    vdd = die.vdd
+    die.session.command(f"alter @vclk[pulse] = [ {vdd} {vdd} 0 {EDGE} {EDGE} {CLOCK / 2 - EDGE} {CLOCK} ]")
+    die.session.command("save v(outp) v(outn)")
+    die.session.command(f"tran {FIT_STEP} {FIT_PERIODS * period} 0 {FIT_STEP}")
+    time = np.real(die.session.vector("time"))
+    output = np.real(die.session.vector("v(outp)") - die.session.vector("v(outn)"))
+    die.session.command("delete all")
+    instants = (FIT_PERIODS - 1) * period + np.arange(FIT_POINTS) * period / FIT_POINTS
+    if time[-1] < instants[-1]:
+        raise measure.MeasureError(f"the 10 MHz run stopped at {time[-1]:.3g} s")
+    return np.interp(instants, time, output), amplitude
+
+
+def fit_die(die):
+    """Parameter set of the model at the die's corner, from its codes as trimmed."""
+    bias, offset = die.bias_code, die.offset_code
+    record = {"corner": os.environ.get("SIGNOFF_CORNER", die.corner_name), "bias_code": bias,
+              "offset_code": offset}
+    table = pair_table(die)
+    die.set_bias(bias)
+    offsets = [die.offset_mv(code) * 1e-3 for code in range(beige_model.OFFSET_CODES)]
+    steps = beige_model.fit_offset_steps(offsets)
+    die.set_offset(offset)
+    die.session.command("op")
+    point = {name: float(np.real(die.session.vector(name)[0])) for name in ("v(outp)", "v(outn)", "i(vdd)", "v(iref)")}
+    record["vocm"] = 0.5 * (point["v(outp)"] + point["v(outn)"])
+    record["idd"] = -point["i(vdd)"] - IREF
+    record["riref"] = point["v(iref)"] / IREF
+    samples, amplitude = large_signal_record(die)
+    polynomial = beige_model.fit_polynomial(samples, amplitude, 1)
+    record.update(c2=polynomial["c2"], c3=polynomial["c3"], offset0=steps["offset0"],
+                  offset_step=steps["offset_step"], gain=table["gain"], f0=table["f0"], q=table["q"])
+    details = {"pair_fit_error": max(table["fit_error"]), "offset_fit_residual_mv": steps["residual"] * 1e3,
+               "large_signal_gain_ratio": polynomial["a1"] / table["gain"][bias],
+               "polynomial_quadrature": polynomial["quadrature"]}
+    return record, details
+
+
+def model_session_run(die, card, osdi):
+    """The model in the die's place, in the same session: same sources, switches, clock and load."""
+    die.session.command(f"osdi {osdi}")
+    header = os.environ.get("SIGNOFF_HEADER") or die.folder / "header.spice"
+    dut = "ndut vdd 0 inp inn outp outn iref b3 b2 b1 b0 o4 o3 o2 o1 o0 beige_model"
+    die.session.load(die_deck(header, None, card, die.load, dut, "beige-driver model"))
+    die.move(*die.corner_conditions)
+    return thd_run(die.session, die.vdd, die.lead)
+
+
+def bench_model(die):
+    die.prepare()
+    record, details = fit_die(die)
+    beige_model.write_record(die.folder / "model_record.json", record)
+    card = die.folder / "model_card.spice"
+    card.write_text(beige_model.model_card(record))
+
+    # back to the thd bench's tone and clock, then the long run last
+    die.session.command(f"alter @vip[sin] = [ 0 {AMPLITUDE} {TONE} ]")
+    die.session.command(f"alter @vin[sin] = [ 0 {-AMPLITUDE} {TONE} ]")
+    die.move(*die.corner_conditions)
+    bias = record["bias_code"]
+    gain, f0, q = record["gain"][bias], record["f0"][bias], record["q"][bias]
+    die.session.command("ac dec 40 1e6 20e9")
+    freq = np.real(die.session.vector("frequency"))
+    transistor_bw, _ = measure.bandwidth(freq, die.session.vector("v(outp)") - die.session.vector("v(outn)"))
+    model_bw, _ = measure.bandwidth(freq, beige_model.pair_response(freq, gain, f0, q))
+
+    print(f"model_gain = {gain:.5f}")
+    print(f"model_f0_ghz = {f0 / 1e9:.4f}")
+    print(f"model_q = {q:.4f}")
+    print(f"model_c2 = {record['c2']:.5f}")
+    print(f"model_c3 = {record['c3']:.5f}")
+    print(f"model_offset0_mv = {record['offset0'] * 1e3:.4f}")
+    print(f"model_offset_step_mv = {record['offset_step'] * 1e3:.4f}")
+    print(f"offset_lsb_mv = {abs(record['offset_step']) * 1e3:.4f}")
+    for name, value in details.items():
+        print(f"{name} = {value:.5f}")
+
+    transistors = thd_run(die.session, die.vdd, die.lead, follower_nodes(die))
+    model = model_session_run(die, card, compile_model(die.folder))
+    error = abs(model["thd_dbc"] - transistors["thd_dbc"])
+    print(f"model_bw_ghz = {model_bw / 1e9:.4f}")
+    print(f"transistor_bw_ghz = {transistor_bw / 1e9:.4f}")
+    print(f"model_power_mw = {model['power_mw']:.4f}")
+    print(f"transistor_power_mw = {transistors['power_mw']:.4f}")
+    print(f"model_thd_dbc = {model['thd_dbc']:.3f}")
+    print(f"transistor_thd_dbc = {transistors['thd_dbc']:.3f}")
+    print(f"model_sinad_db = {model['sinad_db']:.3f}")
+    print(f"transistor_sinad_db = {transistors['sinad_db']:.3f}")
+    print(f"thd_error_db = {error:.3f}")
+
+
+BENCHES = {"ratio": bench_ratio, "ratios": bench_ratios, "steps": bench_steps, "ac": bench_ac, "thd": bench_thd, "noise": bench_noise, "offset": bench_offset, "op": bench_op, "model": bench_model}
 
 
 def main(argv=None):

@@ -181,7 +181,7 @@ def sinad_db(samples, tone_bin):
 
 # sampling
 
-def sample_before_fall(time, value, gate_time, gate_value, lead, high_fraction=0.9):
+def sample_before_fall(time, value, gate_time, gate_value, lead, high_fraction=0.9, periodic=True):
     """Sample value at lead seconds before the start of each falling gate edge.
 
     The edge starts where the gate falls through high_fraction of its maximum.
@@ -206,6 +206,17 @@ def sample_before_fall(time, value, gate_time, gate_value, lead, high_fraction=0
         raise MeasureError("gate has no falling edge")
     start, stop = gate_time[edges], gate_time[edges + 1]
     falls = start + (threshold - before[edges]) / (after[edges] - before[edges]) * (stop - start)
+
+    # the switch couples the signal onto its own gate, which moves each crossing by a signal-dependent
+    # fraction of a picosecond, so the edges go onto their best-fit periodic grid
+    if periodic and falls.size >= 3:
+        period = np.median(np.diff(falls))
+        index = np.rint((falls - falls[0]) / period)
+        slope, intercept = np.polyfit(index, falls, 1)
+        grid = intercept + slope * index
+        if np.max(np.abs(falls - grid)) > 0.1 * slope:
+            raise MeasureError("falling gate edges do not follow one clock period")
+        falls = grid
 
     instants = falls - lead
     if instants[0] < time[0]:

@@ -76,7 +76,7 @@ The plan was reviewed once before design work (R1 to R11), and a second reading 
    * - R11
      - The CPU table left out runs.
      - moderate
-     - Trim by binary search, THD started from the operating point, switches static in start-up. With the extracted core the thd bench takes about 31 minutes a corner (design note "Run time with the extracted core").
+     - Trim by binary search, THD started from the operating point, switches static in start-up. With the extracted core the thd bench takes about 31 minutes a corner (design note "Run time with the extracted core"). The model-moving fault is aimed at the offset step, a short DC figure, but the model bench also repeats the clocked transistor run to compare the model's THD, so the fault costs a whole model bench (about 40 minutes on one core). CI time is listed as open.
      - Bench times recorded from the CI run.
      - yes
    * - S1

@@ -117,6 +117,30 @@ def test_sample_before_fall_uses_start_of_falling_edge():
     assert samples == pytest.approx(expected, abs=1e-6)
 
 
+def test_sample_instants_keep_the_clock_period_through_edge_ripple():
+    gate_time, gate_value = clock()
+    # edges cross 3 ps late, early, early and late, as signal coupled onto the gate does
+    shifted = gate_value.copy()
+    for edge, shift in ((0, 3e-12), (1, -3e-12), (2, -3e-12), (3, 3e-12)):
+        window = (gate_time > (edge + 0.5) * 1e-9) & (gate_time < (edge + 0.8) * 1e-9)
+        shifted[window] = np.interp(gate_time[window] - shift, gate_time, gate_value)
+    time = np.arange(0, 4.2e-9, 1e-12)
+    _, instants = sample_before_fall(time, time, gate_time, shifted, lead=50e-12)
+    assert instants * 1e9 == pytest.approx(np.arange(4) + 0.56, abs=1e-6)
+    _, raw = sample_before_fall(time, time, gate_time, shifted, lead=50e-12, periodic=False)
+    assert (raw[1] - raw[0]) - 1e-9 == pytest.approx(-6e-12, abs=1e-13)
+
+
+def test_an_edge_off_the_clock_grid_fails():
+    gate_time, gate_value = clock()
+    moved = gate_value.copy()
+    window = (gate_time > 2.5e-9) & (gate_time < 2.9e-9)
+    moved[window] = np.interp(gate_time[window] - 0.2e-9, gate_time, gate_value)
+    time = np.arange(0, 4.2e-9, 1e-12)
+    with pytest.raises(MeasureError, match="period"):
+        sample_before_fall(time, time, gate_time, moved, lead=50e-12)
+
+
 def test_sample_before_fall_failures():
     gate_time, gate_value = clock()
     time = np.arange(0, 4.2e-9, 7e-12)

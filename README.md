@@ -111,8 +111,9 @@ Other targets:
 | `make optable` | doc/operating_point.md, every corner at bias codes 0 and 15 |
 | `make mismatch SAMPLES=200` | the offset bench on fixed-seed mismatch samples at tt, with the sigma and the count over 2 mV at each temperature (about 35 minutes at four jobs) |
 | `make gmid` | gm/ID tables, doc/gmid.md |
+| `make model` | the model bench at every corner on the extracted core: parameter sets in build/model/CORNER/, and the model's THD against the transistors' (about 45 minutes at five jobs) |
+| `make datasheet` | after `make model` and a sign-off run, the model's THD sweeps, the extracted AC curves and the closed and held loop runs, the figures in doc/figures and the generated tables of doc/datasheet.md (about 25 minutes at three jobs) |
 
-The targets `model` and `datasheet` exit with an error, because those parts are not built yet.
 
 ## Files
 
@@ -122,6 +123,7 @@ The targets `model` and `datasheet` exit with an error, because those parts are 
 | layout/ | the gdstk script that draws csf_core and the script that plots it |
 | benches/ | the stab, startup and core_ac decks and the bench load (switch, kit clock buffer, 1 pF) |
 | beige/ | gm/ID tables, the ngspice session, the trim and the command benches, the measurements |
+| model/ | the Verilog-A behavioural model, compiled by OpenVAF |
 | signoff/ | the models configuration of the whole buffer, the analog configuration of csf_core, the copy of the locked limits, the open items |
 | tests/ | unit tests and planted faults (tests/faults) |
 | doc/ | design review, operating point, gm/ID summary, design notes, figures |
