@@ -146,6 +146,25 @@ def held_loops_top(top, folder):
     return path
 
 
+def set_supply(session, vdd):
+    """Supply, switch drivers and sample clock of the loaded deck at vdd."""
+    for source in ("vdd", "vclkdd", "vclkon"):
+        session.alter(source, vdd)
+    session.command(f"alter @vclk[pulse] = [ {vdd} 0 {CLOCK / 2} {EDGE} {EDGE} {CLOCK / 2 - EDGE} {CLOCK} ]")
+    session.alter("vclk", vdd)
+
+
+def set_code(session, vdd, prefix, bits, code):
+    for bit in range(bits):
+        session.alter(f"{prefix}{bit}", vdd if code >> bit & 1 else 0.0)
+
+
+def set_tone(session, amplitude, frequency):
+    """The input tone, amplitude in volts on each side."""
+    session.command(f"alter @vip[sin] = [ 0 {amplitude} {frequency} ]")
+    session.command(f"alter @vin[sin] = [ 0 {-amplitude} {frequency} ]")
+
+
 class Die:
     def __init__(self, corner, folder, source=None, overrides=None, held=False, extracted=False):
         self.folder = Path(folder)
@@ -183,21 +202,16 @@ class Die:
         self.session.set_temp(temp)
         self.temp = temp
         self.vdd = vdd
-        for source in ("vdd", "vclkdd", "vclkon"):
-            self.session.alter(source, vdd)
-        self.session.command(f"alter @vclk[pulse] = [ {vdd} 0 {CLOCK / 2} {EDGE} {EDGE} {CLOCK / 2 - EDGE} {CLOCK} ]")
-        self.session.alter("vclk", vdd)
+        set_supply(self.session, vdd)
         self.set_bias(self.bias_code)
         self.set_offset(self.offset_code)
 
     def set_bias(self, code):
-        for bit in range(4):
-            self.session.alter(f"vb{bit}", self.vdd if code >> bit & 1 else 0.0)
+        set_code(self.session, self.vdd, "vb", 4, code)
         self.bias_code = code
 
     def set_offset(self, code):
-        for bit in range(5):
-            self.session.alter(f"vo{bit}", self.vdd if code >> bit & 1 else 0.0)
+        set_code(self.session, self.vdd, "vo", 5, code)
         self.offset_code = code
 
     def gains(self):
@@ -305,7 +319,7 @@ def follower_nodes(die):
     raise measure.MeasureError("follower nodes X of the two halves not found in the netlist")
 
 
-def thd_run(session, vdd, lead, followers=()):
+def thd_run(session, vdd, lead, followers=(), tone_bin=TONE_BIN):
     """Figures of one clocked run of the loaded circuit: OUT sampled just before each gate's fall."""
     stop = SETTLE + (SAMPLES + 1) * CLOCK
     session.command("save v(outp) v(outn) v(holdp) v(holdn) v(xsp.gate) i(vdd) " + " ".join(followers))
@@ -324,12 +338,13 @@ def thd_run(session, vdd, lead, followers=()):
     samples, instants = samples[keep][:SAMPLES], instants[keep][:SAMPLES]
     if samples.size != SAMPLES:
         raise measure.MeasureError(f"{samples.size} samples after settling, expected {SAMPLES}")
-    figures = {"thd_dbc": measure.thd_dbc(samples, TONE_BIN), "sinad_db": measure.sinad_db(samples, TONE_BIN)}
+    figures = {"samples": samples, "thd_dbc": measure.thd_dbc(samples, tone_bin),
+               "sinad_db": measure.sinad_db(samples, tone_bin)}
     if followers:
-        figures["x_thd_dbc"] = measure.thd_dbc(np.interp(instants, time, follower), TONE_BIN)
+        figures["x_thd_dbc"] = measure.thd_dbc(np.interp(instants, time, follower), tone_bin)
     held_samples = np.interp(instants + lead + HOLD_DELAY, time, held)
-    figures["held_thd_dbc"] = measure.thd_dbc(held_samples, TONE_BIN)
-    figures["output_amplitude_v"] = np.sqrt(measure.coherent_spectrum(samples)[TONE_BIN] * 2)
+    figures["held_thd_dbc"] = measure.thd_dbc(held_samples, tone_bin)
+    figures["output_amplitude_v"] = np.sqrt(measure.coherent_spectrum(samples)[tone_bin] * 2)
 
     window = (time >= instants[0]) & (time <= instants[-1])
     power = vdd * np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
@@ -468,11 +483,11 @@ def pair_table(die):
 
 
 def large_signal_record(die):
-    """OUT over one period of a 10 MHz tone of the thd bench's amplitude, switches held on."""
+    """OUT over one period of a 10 MHz tone of the thd bench's amplitude, switches held on; the thd bench's
+    tone and clock are back in place afterwards."""
     amplitude = 2 * AMPLITUDE
     period = 1 / FIT_TONE
-    die.session.command(f"alter @vip[sin] = [ 0 {AMPLITUDE} {FIT_TONE} ]")
-    die.session.command(f"alter @vin[sin] = [ 0 {-AMPLITUDE} {FIT_TONE} ]")
+    set_tone(die.session, AMPLITUDE, FIT_TONE)
     vdd = die.vdd
     die.session.command(f"alter @vclk[pulse] = [ {vdd} {vdd} 0 {EDGE} {EDGE} {CLOCK / 2 - EDGE} {CLOCK} ]")
     die.session.command("save v(outp) v(outn)")
@@ -480,6 +495,8 @@ def large_signal_record(die):
     time = np.real(die.session.vector("time"))
     output = np.real(die.session.vector("v(outp)") - die.session.vector("v(outn)"))
     die.session.command("delete all")
+    set_tone(die.session, AMPLITUDE, TONE)
+    set_supply(die.session, vdd)
     instants = (FIT_PERIODS - 1) * period + np.arange(FIT_POINTS) * period / FIT_POINTS
     if time[-1] < instants[-1]:
         raise measure.MeasureError(f"the 10 MHz run stopped at {time[-1]:.3g} s")
@@ -528,10 +545,6 @@ def bench_model(die):
     card = die.folder / "model_card.spice"
     card.write_text(beige_model.model_card(record))
 
-    # back to the thd bench's tone and clock, then the long run last
-    die.session.command(f"alter @vip[sin] = [ 0 {AMPLITUDE} {TONE} ]")
-    die.session.command(f"alter @vin[sin] = [ 0 {-AMPLITUDE} {TONE} ]")
-    die.move(*die.corner_conditions)
     bias = record["bias_code"]
     gain, f0, q = record["gain"][bias], record["f0"][bias], record["q"][bias]
     die.session.command("ac dec 40 1e6 20e9")
@@ -550,6 +563,7 @@ def bench_model(die):
     for name, value in details.items():
         print(f"{name} = {value:.5f}")
 
+    # the long runs last, so that a failed fit shows early
     transistors = thd_run(die.session, die.vdd, die.lead, follower_nodes(die))
     model = model_session_run(die, card, compile_model(die.folder))
     error = abs(model["thd_dbc"] - transistors["thd_dbc"])

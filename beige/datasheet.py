@@ -14,7 +14,7 @@ from pathlib import Path
 import matplotlib
 import numpy as np
 
-from beige import bench, measure, sheet
+from beige import bench, fom, measure, sheet
 from beige import model as beige_model
 from beige.ngspice import Session, SpiceError
 
@@ -117,26 +117,10 @@ def check_tone(samples, tone_bin):
 # figures printed by the benches
 
 def read_figures(text, names):
-    """Values of the "name = number" lines for every name, failing on a missing, garbled or contradicted one."""
-    found = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition("=")
-        name = name.strip()
-        if not equals or name not in names:
-            continue
-        try:
-            number = float(value)
-        except ValueError:
-            raise DatasheetError(f"{name} is not a number in {line.strip()!r}") from None
-        if not math.isfinite(number):
-            raise DatasheetError(f"{name} is not finite in {line.strip()!r}")
-        if found.get(name, number) != number:
-            raise DatasheetError(f"{name} is printed twice, as {found[name]} and {number}")
-        found[name] = number
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise DatasheetError(f"no line for {', '.join(missing)}")
-    return found
+    try:
+        return fom.parse_figures(text, names)
+    except measure.MeasureError as error:
+        raise DatasheetError(str(error)) from None
 
 
 # sign-off results
@@ -215,39 +199,17 @@ def results_table(entries, limits):
 
 def set_conditions(session, vdd, temp, bias_code, offset_code):
     session.set_temp(temp)
-    for source in ("vdd", "vclkdd", "vclkon"):
-        session.alter(source, vdd)
-    session.command(f"alter @vclk[pulse] = [ {vdd} 0 {bench.CLOCK / 2} {bench.EDGE} {bench.EDGE} "
-                    f"{bench.CLOCK / 2 - bench.EDGE} {bench.CLOCK} ]")
-    session.alter("vclk", vdd)
-    for bit in range(4):
-        session.alter(f"vb{bit}", vdd if bias_code >> bit & 1 else 0.0)
-    for bit in range(5):
-        session.alter(f"vo{bit}", vdd if offset_code >> bit & 1 else 0.0)
+    bench.set_supply(session, vdd)
+    bench.set_code(session, vdd, "vb", 4, bias_code)
+    bench.set_code(session, vdd, "vo", 5, offset_code)
 
 
-def set_tone(session, vppd, frequency):
-    amplitude = vppd / 4
-    session.command(f"alter @vip[sin] = [ 0 {amplitude} {frequency} ]")
-    session.command(f"alter @vin[sin] = [ 0 {-amplitude} {frequency} ]")
-
-
-def sampled_thd(session, tone_bin, lead=bench.LEAD):
-    """THD and SINAD of OUT sampled as thd_run samples it, with the tone on any bin."""
-    stop = bench.SETTLE + (bench.SAMPLES + 1) * bench.CLOCK
-    session.command(f"tran {bench.TRAN_STEP} {stop} 0 {bench.TRAN_STEP}")
-    time_axis = np.real(session.vector("time"))
-    gate = np.real(session.vector("v(xsp.gate)"))
-    output = np.real(session.vector("v(outp)") - session.vector("v(outn)"))
-
-    samples, instants = measure.sample_before_fall(time_axis, output, time_axis, gate, lead)
-    samples = samples[instants >= bench.SETTLE][:bench.SAMPLES]
-    if samples.size != bench.SAMPLES:
-        raise measure.MeasureError(f"{samples.size} samples after settling, expected {bench.SAMPLES}")
-    check_tone(samples, tone_bin)
-    return {"thd_dbc": measure.thd_dbc(samples, tone_bin, HARMONICS),
-            "sinad_db": measure.sinad_db(samples, tone_bin),
-            "output_vppd": 2 * math.sqrt(2 * measure.coherent_spectrum(samples)[tone_bin])}
+def sampled_thd(session, vdd, tone_bin):
+    """THD and SINAD of OUT sampled as the thd bench samples it, with the tone on any bin."""
+    figures = bench.thd_run(session, vdd, bench.LEAD, tone_bin=tone_bin)
+    check_tone(figures["samples"], tone_bin)
+    return {"thd_dbc": figures["thd_dbc"], "sinad_db": figures["sinad_db"],
+            "output_vppd": 2 * figures["output_amplitude_v"]}
 
 
 def measure_model(corner, record_path, folder):
@@ -271,12 +233,12 @@ def measure_model(corner, record_path, folder):
     # thd_run saves the nodes that the sweeps read
     amplitude = []
     for vppd in AMPLITUDES_VPPD:
-        set_tone(session, vppd, bench.TONE)
-        amplitude.append(dict(sampled_thd(session, frequency_bin(bench.TONE)), vppd=vppd))
+        bench.set_tone(session, vppd / 4, bench.TONE)
+        amplitude.append(dict(sampled_thd(session, vdd, frequency_bin(bench.TONE)), vppd=vppd))
     frequency = []
     for hz in [bin_frequency(tone_bin) for tone_bin in coherent_bins(*FREQUENCY_RANGE, FREQUENCY_POINTS)]:
-        set_tone(session, FIT_VPPD, hz)
-        frequency.append(dict(sampled_thd(session, frequency_bin(hz)), bin=frequency_bin(hz), hz=hz))
+        bench.set_tone(session, FIT_VPPD / 4, hz)
+        frequency.append(dict(sampled_thd(session, vdd, frequency_bin(hz)), bin=frequency_bin(hz), hz=hz))
 
     for sweep, key, value in ((amplitude, "vppd", FIT_VPPD), (frequency, "bin", bench.TONE_BIN)):
         point = next(point for point in sweep if math.isclose(point[key], value))

@@ -1,12 +1,9 @@
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
 from beige.measure import MeasureError
-
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 # An Energy-Efficient Wideband Input-Buffer for High-Speed CMOS ADCs, Table 1, proposed buffer
 # (1.2 V 130 nm CMOS, simulated): current, bandwidth at 1 pF, input tone, THD from HD2 and HD3, SNDR, FOM-W
@@ -37,23 +34,38 @@ def harmonics_thd_db(*harmonics_db):
     return 10 * math.log10(sum(10 ** (level / 10) for level in harmonics_db))
 
 
+def parse_figures(text, names):
+    """Values of the "name = number" lines for every name, failing on a missing, garbled or contradicted one."""
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or name not in names:
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasureError(f"{name} is not a number in {line.strip()!r}") from None
+        if not math.isfinite(number):
+            raise MeasureError(f"{name} is not finite in {line.strip()!r}")
+        if found.get(name, number) != number:
+            raise MeasureError(f"{name} is printed twice, as {found[name]} and {number}")
+        found[name] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"no line for {', '.join(missing)}")
+    return found
+
+
 def figures(path, names):
-    """The named 'name = number' figures printed by one bench run; a missing or garbled one fails."""
+    """The named figures printed by one bench run, from its log."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"bench log {path} is missing")
-    found = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError as error:
-                raise MeasureError(f"{path}: {line.strip()!r} is not a number") from error
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"{path} does not print {', '.join(missing)}")
-    return found
+    try:
+        return parse_figures(path.read_text(), names)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
 
 
 def comparison(run, corner="tt"):

@@ -24,8 +24,8 @@ FIT_BAND = (1e6, 1e9)
 SCALE = 2 * np.pi * 1e9
 REFINEMENTS = 4
 PHASE_LIMIT_DEG = 30.0
-RECORD_KEYS = ("corner", "bias_code", "offset_code", "vocm", "idd", "riref", "c2", "c3",
-               "offset0", "offset_step", "gain", "f0", "q")
+SCALAR_KEYS = ("vocm", "idd", "riref", "c2", "c3", "offset0", "offset_step")
+RECORD_KEYS = ("corner", "bias_code", "offset_code", *SCALAR_KEYS, "gain", "f0", "q")
 
 
 def _finite(array, name):
@@ -105,11 +105,12 @@ def fit_polynomial(samples, amplitude, cycles):
     if abs(lag) > PHASE_LIMIT_DEG:
         raise MeasureError(f"fundamental lags the input by {lag:.1f} deg, more than {PHASE_LIMIT_DEG} deg")
     # harmonic k of a static polynomial has the phase k * theta, so its in-phase part is the coefficient's
-    a2 = 2 / amplitude ** 2 * float(np.real(second * np.exp(-2j * theta)))
-    a3 = 4 / amplitude ** 3 * float(np.real(third * np.exp(-3j * theta)))
+    second, third = second * np.exp(-2j * theta), third * np.exp(-3j * theta)
+    a2 = 2 / amplitude ** 2 * float(second.real)
+    a3 = 4 / amplitude ** 3 * float(third.real)
     a1 = (abs(first) - 0.75 * a3 * amplitude ** 3) / amplitude
-    quadrature = max(abs(np.imag(second * np.exp(-2j * theta))), abs(np.imag(third * np.exp(-3j * theta))))
-    in_phase = max(abs(np.real(second * np.exp(-2j * theta))), abs(np.real(third * np.exp(-3j * theta))))
+    quadrature = max(abs(second.imag), abs(third.imag))
+    in_phase = max(abs(second.real), abs(third.real))
     return {"a1": a1, "c2": a2 / a1, "c3": a3 / a1, "lag_deg": lag,
             "quadrature": float(quadrature / in_phase) if in_phase > 0 else 0.0}
 
@@ -155,7 +156,7 @@ def read_record(path):
         if not isinstance(values, list) or len(values) != CODES:
             raise MeasureError(f"model record {path}: {key} must list {CODES} values")
         _finite(np.asarray(values, dtype=float), key)
-    for key in RECORD_KEYS[3:10]:
+    for key in SCALAR_KEYS:
         if not isinstance(record[key], (int, float)) or not math.isfinite(record[key]):
             raise MeasureError(f"model record {path}: {key} is not a number")
     return record
