@@ -4,4 +4,4 @@
 - The noise sweep ended at 999999999.99 Hz, so the 1 MHz to 1 GHz integral was refused as outside the data. The sweep now runs to 1.2 GHz and the integral stops at 1 GHz by interpolation.
 - A stab deck that compared `$switch` against the words on and off was read by ngspice as vector names and failed. The cases are numbered instead.
 - The stab deck's operating point at ss_cold needed ngspice's transient fallback once the code was set to 15, which sign-off reports as a possibly unsettled node. `itl1=1000` in the simulator options lets the plain operating point converge (500 was enough before the inter-block wire loads were added).
-- The model bench read the reference pin's voltage as `op1.v(iref)` and ngspice answered that no such vector exists, although `v(iref)` and `op1.iref` were both found. The node shares its name with the reference current source. The bench now reads the four operating-point values by their plain names right after the `op`.
+- The model bench could not read `v(iref)` at the operating point after its clocked run. The run's `save` list outlives the analysis, so every later analysis kept only the saved vectors. Each run that saves a list now ends with `delete all`, and the bench reads the operating-point values by their plain names.
