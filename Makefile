@@ -54,7 +54,7 @@ unit: setup extract
 	$(PYTHON) -m pytest -q tests
 
 # both configurations run whole, and the drawn core is built from source first
-signoff: setup layout
+signoff: setup extract
 	@failed=0; \
 	signoff run signoff/csf_core.toml || failed=1; \
 	signoff run $(CONFIG) || failed=1; \
@@ -72,10 +72,14 @@ layout: build/gds/csf_core.gds
 build/gds/csf_core.gds: layout/csf_core.py | $(VENV)/installed
 	$(PYTHON) layout/csf_core.py
 
-extract: build/extracted/csf_core.spice
+# Magic's netlist has one instance a finger, the benches simulate its fingers merged with m
+extract: build/merged/csf_core.spice
 
 build/extracted/csf_core.spice: build/gds/csf_core.gds netlist/csf_core.spice signoff/csf_core.toml
 	signoff extract signoff/csf_core.toml csf_core
+
+build/merged/csf_core.spice: build/extracted/csf_core.spice beige/merge.py | $(VENV)/installed
+	$(PYTHON) -m beige.merge $< $@
 
 layout-plot: build/gds/csf_core.gds
 	$(PYTHON) layout/plot.py

@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -36,10 +37,10 @@ TRAN_STEP = 5e-12
 TRIM_TEMP = 27
 TRIM_VDD = 1.2
 
-# 1 GHz over 10 MHz gain of the typical die, drawn and extracted, at bias code 8
-# (python3 -m beige.bench ratios --corner tt --extracted)
-RATIO_TARGET = 0.9324
-RATIO_TOLERANCE = 0.005
+# 1 GHz over 10 MHz gain of the typical die at bias code 8 with the samplers in hold, and about half a
+# code step there, measured on each netlist that is simulated
+# (python3 -m beige.bench ratios --corner tt, with and without --extracted)
+RATIO_TARGETS = {"extracted": (0.98845, 0.0003), "schematic": (0.99507, 0.00017)}
 OFFSET_TOLERANCE_MV = 0.45
 
 
@@ -57,7 +58,8 @@ def corner_settings(name):
     raise SystemExit(f"corner {name!r} is not in the sign-off configuration")
 
 
-EXTRACTED = ROOT / "build" / "extracted"
+# the extracted core as the sign-off benches simulate it, fingers merged with m
+EXTRACTED = ROOT / "build" / "merged"
 
 
 def standalone_header(name, folder, source=ROOT / "netlist", overrides=None, extracted=False):
@@ -84,6 +86,13 @@ def standalone_header(name, folder, source=ROOT / "netlist", overrides=None, ext
             raise SystemExit(f"{paths['csf_core']} is missing, run make extract first")
     netlist.write_text("".join(path.read_text() + "\n" for path in paths.values()))
     return path, netlist, float(corner["vdd"]), float(corner["temp"])
+
+
+def netlist_kind(text):
+    """Schematic or extracted, from the cells netlist: only the schematic keeps the half circuit csf_loop."""
+    if not re.search(r"^\s*\.subckt\s+csf_core\b", text, re.MULTILINE | re.IGNORECASE):
+        raise SystemExit("the cells netlist has no csf_core")
+    return "schematic" if re.search(r"^\s*\.subckt\s+csf_loop\b", text, re.MULTILINE | re.IGNORECASE) else "extracted"
 
 
 DUT = "xdut vdd 0 inp inn outp outn iref b3 b2 b1 b0 o4 o3 o2 o1 o0 beige_driver"
@@ -184,6 +193,7 @@ class Die:
         self.load = source / "load.spice" if (source / "load.spice").exists() else ROOT / "benches/load.spice"
         top = held_loops_top(source / "beige_driver.spice", self.folder) if held else source / "beige_driver.spice"
         self.session.load(die_deck(header, netlist, top, self.load))
+        self.netlist = netlist_kind(Path(netlist).read_text())
         self.bias_code = 8
         self.offset_code = 15
         self.codes = None
@@ -223,8 +233,14 @@ class Die:
         return abs(gain[0]), abs(gain[-1])
 
     def ratio(self, code):
+        # the tester holds the samplers during the bias search, so the ratio reads the buffer and not the
+        # 1 pF capacitors, whose own corner would move it further than the whole code range
         self.set_bias(code)
-        low, high = self.gains()
+        self.session.alter("vclk", 0.0)
+        try:
+            low, high = self.gains()
+        finally:
+            self.session.alter("vclk", self.vdd)
         return high / low
 
     def offset_mv(self, code=None):
@@ -238,7 +254,7 @@ class Die:
 
 # trim, as the tester does it at 27 C
 
-def trim_bias(die, target=RATIO_TARGET):
+def trim_bias(die, target, tolerance):
     # binary search for the highest code whose ratio stays at or below the target, then the nearer
     # neighbour; a die whose ratio stays below the target at every code rails at 15, a fast one at 0
     code = 0
@@ -250,7 +266,10 @@ def trim_bias(die, target=RATIO_TARGET):
         candidates[code + 1] = die.ratio(code + 1)
     best = min(candidates, key=lambda c: (abs(candidates[c] - target), c))
     die.set_bias(best)
-    return best, candidates[best], abs(candidates[best] - target) > RATIO_TOLERANCE
+    # two neighbours on either side of the target leave at most half their step, which is wider than the
+    # tolerance at the low codes; a rail, or a ratio that does not rise, is a miss outside the tolerance
+    bracketed = len(candidates) == 2 and min(candidates.values()) <= target <= max(candidates.values())
+    return best, candidates[best], not bracketed and abs(candidates[best] - target) > tolerance
 
 
 def trim_offset(die):
@@ -267,15 +286,18 @@ def trim_offset(die):
     return best, candidates[best], rail
 
 
-def trim(die, target=RATIO_TARGET):
+def trim(die, target=None):
+    default, tolerance = RATIO_TARGETS[die.netlist]
+    target = default if target is None else target
     die.move(TRIM_TEMP, TRIM_VDD)
-    bias, ratio, bias_miss = trim_bias(die, target)
+    bias, ratio, bias_miss = trim_bias(die, target, tolerance)
     offset, residual, offset_rail = trim_offset(die)
     die.move(*die.corner_conditions)
     print(f"trim_temp_c = {TRIM_TEMP}")
     print(f"trim_vdd_v = {TRIM_VDD}")
     print(f"bias_code = {bias}")
     print(f"gain_ratio = {ratio:.5f}")
+    print(f"gain_ratio_target = {target:.5f}")
     print(f"offset_code = {offset}")
     print(f"trim_residual_mv = {residual:.4f}")
     if bias_miss:
@@ -538,7 +560,8 @@ def model_session_run(die, card, osdi):
     return thd_run(die.session, die.vdd, die.lead)
 
 
-def bench_model(die):
+def fitted_model(die):
+    """The die trimmed and fitted, its record and card written into the run folder, the fit's figures printed."""
     die.prepare()
     record, details = fit_die(die)
     beige_model.write_record(die.folder / "model_record.json", record)
@@ -547,11 +570,6 @@ def bench_model(die):
 
     bias = record["bias_code"]
     gain, f0, q = record["gain"][bias], record["f0"][bias], record["q"][bias]
-    die.session.command("ac dec 40 1e6 20e9")
-    freq = np.real(die.session.vector("frequency"))
-    transistor_bw, _ = measure.bandwidth(freq, die.session.vector("v(outp)") - die.session.vector("v(outn)"))
-    model_bw, _ = measure.bandwidth(freq, beige_model.pair_response(freq, gain, f0, q))
-
     print(f"model_gain = {gain:.5f}")
     print(f"model_f0_ghz = {f0 / 1e9:.4f}")
     print(f"model_q = {q:.4f}")
@@ -562,8 +580,22 @@ def bench_model(die):
     print(f"offset_lsb_mv = {abs(record['offset_step']) * 1e3:.4f}")
     for name, value in details.items():
         print(f"{name} = {value:.5f}")
+    return record, card
 
-    # the long runs last, so that a failed fit shows early
+
+def bench_model_fit(die):
+    fitted_model(die)
+
+
+def bench_model(die):
+    record, card = fitted_model(die)
+    bias = record["bias_code"]
+    die.session.command("ac dec 40 1e6 20e9")
+    freq = np.real(die.session.vector("frequency"))
+    transistor_bw, _ = measure.bandwidth(freq, die.session.vector("v(outp)") - die.session.vector("v(outn)"))
+    model_bw, _ = measure.bandwidth(freq, beige_model.pair_response(freq, record["gain"][bias], record["f0"][bias],
+                                                                    record["q"][bias]))
+
     transistors = thd_run(die.session, die.vdd, die.lead, follower_nodes(die))
     model = model_session_run(die, card, compile_model(die.folder))
     error = abs(model["thd_dbc"] - transistors["thd_dbc"])
@@ -578,7 +610,9 @@ def bench_model(die):
     print(f"thd_error_db = {error:.3f}")
 
 
-BENCHES = {"ratio": bench_ratio, "ratios": bench_ratios, "steps": bench_steps, "ac": bench_ac, "thd": bench_thd, "noise": bench_noise, "offset": bench_offset, "op": bench_op, "model": bench_model}
+BENCHES = {"ratio": bench_ratio, "ratios": bench_ratios, "steps": bench_steps, "ac": bench_ac, "thd": bench_thd,
+           "noise": bench_noise, "offset": bench_offset, "op": bench_op, "model_fit": bench_model_fit,
+           "model": bench_model}
 
 
 def main(argv=None):
@@ -588,15 +622,15 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--codes", type=int, nargs=2, metavar=("BIAS", "OFFSET"),
                         help="hold these codes instead of trimming, while designing")
-    parser.add_argument("--target", type=float, default=RATIO_TARGET,
-                        help="trim only: gain ratio that the bias search aims at")
+    parser.add_argument("--target", type=float,
+                        help="trim only: gain ratio that the bias search aims at, in place of the netlist's own")
     parser.add_argument("--netlist", help="folder of the block netlists, outside sign-off, while designing")
     parser.add_argument("--lead", type=float, default=LEAD,
                         help="thd only: seconds between the sample and the start of the gate's fall")
     parser.add_argument("--process", choices=["tt", "ss", "ff", "sf", "fs"],
                         help="outside sign-off: another process corner on the named corner's supply and temperature")
     parser.add_argument("--extracted", action="store_true",
-                        help="outside sign-off: csf_core from build/extracted in place of its schematic")
+                        help="outside sign-off: csf_core as extracted, fingers merged (build/merged), in place of its schematic")
     parser.add_argument("--held", action="store_true",
                         help="outside sign-off: mirror gates held at DC, which opens both current loops")
     parser.add_argument("--passives", choices=["typ", "bcs", "wcs"],

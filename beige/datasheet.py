@@ -501,7 +501,7 @@ def plot_core(data):
     axes.grid(True, which="both", linewidth=0.4)
     axes.legend(fontsize=8, loc="lower left", title="corner, -3 dB", title_fontsize=8)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, "ac_extracted.png", title, "extracted csf_core (build/extracted/csf_core.spice)", data["command"])
+    save(figure, "ac_extracted.png", title, "extracted csf_core (build/merged/csf_core.spice)", data["command"])
 
 
 def plot_loops(data):
@@ -582,7 +582,7 @@ def model_section(data):
 
 def core_section(data):
     lines = ["## Frequency response of the extracted core", "",
-             "The whole buffer runs with csf_core from build/extracted/csf_core.spice, after its own 27 C trim, from "
+             "The whole buffer runs with csf_core from build/merged/csf_core.spice, after its own 27 C trim, from "
              "the 50 ohm sources to OUTP - OUTN with the switches on (`ac dec 40 1e6 20e9`). The curves are in "
              "build/datasheet/ac.", "", f"Made by `{data['command']}`.", "",
              "![Extracted frequency response](figures/ac_extracted.png)", ""]
@@ -731,7 +731,7 @@ def main(argv=None):
         for corner in model_corners if "thd" in parts else ():
             beige_model.read_record(records.get(corner, MODEL_FOLDER / corner / "model_record.json"))
         if "ac" in parts and not (bench.EXTRACTED / "csf_core.spice").is_file():
-            raise DatasheetError("build/extracted/csf_core.spice is missing, run make extract first")
+            raise DatasheetError("build/merged/csf_core.spice is missing, run make extract first")
     except (DatasheetError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,7 @@
 .subckt bias_dac VDD VSS IREF BIAS3 BIAS2 BIAS1 BIAS0 IBIAS IOFS
 
-* one element carries 50 uA / 140 = 0.36 uA, a bias unit is 5 elements and an offset unit is 2
+* one element carries 50 uA / 140 = 0.36 uA, a bias unit is 6 elements and an offset unit is 2
+* 6 elements a bias unit: slow dies that mismatch trims three codes low still keep THD margin at ss_cold
 * l=4u for matching and a gate voltage that leaves the reference cascode room
 .param element_w=0.5u element_l=4u
 * wide and short cascode runs in weak inversion for a small vdsat
@@ -46,30 +47,30 @@ xbuf3p bias3_on bias3_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * bias output, 20 fixed units plus 1, 2, 4 and 8
 * a switched leg steers its current to VDD when off, so no leg node is left floating
-* 20 units of 5 elements
-xcas_bf IBIAS vcas bf_s VSS sg13_lv_nmos w={100*cascode_w} l={cascode_l} ng=100
-xsw_bf bf_s VDD bf_d VSS sg13_lv_nmos w={100*switch_w} l={switch_l} ng=100
-xmir_bf bf_d IREF VSS VSS sg13_lv_nmos w={100*element_w} l={element_l} ng=100
-* 1 unit of 5 elements
-xsw_b0 IBIAS bias0_on b0_c VSS sg13_lv_nmos w={5*switch_w} l={switch_l} ng=5
-xdump_b0 VDD bias0_n b0_c VSS sg13_lv_nmos w={5*switch_w} l={switch_l} ng=5
-xcas_b0 b0_c vcas b0_d VSS sg13_lv_nmos w={5*cascode_w} l={cascode_l} ng=5
-xmir_b0 b0_d IREF VSS VSS sg13_lv_nmos w={5*element_w} l={element_l} ng=5
-* 2 units of 5 elements
-xsw_b1 IBIAS bias1_on b1_c VSS sg13_lv_nmos w={10*switch_w} l={switch_l} ng=10
-xdump_b1 VDD bias1_n b1_c VSS sg13_lv_nmos w={10*switch_w} l={switch_l} ng=10
-xcas_b1 b1_c vcas b1_d VSS sg13_lv_nmos w={10*cascode_w} l={cascode_l} ng=10
-xmir_b1 b1_d IREF VSS VSS sg13_lv_nmos w={10*element_w} l={element_l} ng=10
-* 4 units of 5 elements
-xsw_b2 IBIAS bias2_on b2_c VSS sg13_lv_nmos w={20*switch_w} l={switch_l} ng=20
-xdump_b2 VDD bias2_n b2_c VSS sg13_lv_nmos w={20*switch_w} l={switch_l} ng=20
-xcas_b2 b2_c vcas b2_d VSS sg13_lv_nmos w={20*cascode_w} l={cascode_l} ng=20
-xmir_b2 b2_d IREF VSS VSS sg13_lv_nmos w={20*element_w} l={element_l} ng=20
-* 8 units of 5 elements
-xsw_b3 IBIAS bias3_on b3_c VSS sg13_lv_nmos w={40*switch_w} l={switch_l} ng=40
-xdump_b3 VDD bias3_n b3_c VSS sg13_lv_nmos w={40*switch_w} l={switch_l} ng=40
-xcas_b3 b3_c vcas b3_d VSS sg13_lv_nmos w={40*cascode_w} l={cascode_l} ng=40
-xmir_b3 b3_d IREF VSS VSS sg13_lv_nmos w={40*element_w} l={element_l} ng=40
+* 20 units of 6 elements
+xcas_bf IBIAS vcas bf_s VSS sg13_lv_nmos w={120*cascode_w} l={cascode_l} ng=120
+xsw_bf bf_s VDD bf_d VSS sg13_lv_nmos w={120*switch_w} l={switch_l} ng=120
+xmir_bf bf_d IREF VSS VSS sg13_lv_nmos w={120*element_w} l={element_l} ng=120
+* 1 unit of 6 elements
+xsw_b0 IBIAS bias0_on b0_c VSS sg13_lv_nmos w={6*switch_w} l={switch_l} ng=6
+xdump_b0 VDD bias0_n b0_c VSS sg13_lv_nmos w={6*switch_w} l={switch_l} ng=6
+xcas_b0 b0_c vcas b0_d VSS sg13_lv_nmos w={6*cascode_w} l={cascode_l} ng=6
+xmir_b0 b0_d IREF VSS VSS sg13_lv_nmos w={6*element_w} l={element_l} ng=6
+* 2 units of 6 elements
+xsw_b1 IBIAS bias1_on b1_c VSS sg13_lv_nmos w={12*switch_w} l={switch_l} ng=12
+xdump_b1 VDD bias1_n b1_c VSS sg13_lv_nmos w={12*switch_w} l={switch_l} ng=12
+xcas_b1 b1_c vcas b1_d VSS sg13_lv_nmos w={12*cascode_w} l={cascode_l} ng=12
+xmir_b1 b1_d IREF VSS VSS sg13_lv_nmos w={12*element_w} l={element_l} ng=12
+* 4 units of 6 elements
+xsw_b2 IBIAS bias2_on b2_c VSS sg13_lv_nmos w={24*switch_w} l={switch_l} ng=24
+xdump_b2 VDD bias2_n b2_c VSS sg13_lv_nmos w={24*switch_w} l={switch_l} ng=24
+xcas_b2 b2_c vcas b2_d VSS sg13_lv_nmos w={24*cascode_w} l={cascode_l} ng=24
+xmir_b2 b2_d IREF VSS VSS sg13_lv_nmos w={24*element_w} l={element_l} ng=24
+* 8 units of 6 elements
+xsw_b3 IBIAS bias3_on b3_c VSS sg13_lv_nmos w={48*switch_w} l={switch_l} ng=48
+xdump_b3 VDD bias3_n b3_c VSS sg13_lv_nmos w={48*switch_w} l={switch_l} ng=48
+xcas_b3 b3_c vcas b3_d VSS sg13_lv_nmos w={48*cascode_w} l={cascode_l} ng=48
+xmir_b3 b3_d IREF VSS VSS sg13_lv_nmos w={48*element_w} l={element_l} ng=48
 
 * offset output, same legs at 2 elements a unit
 * 20 units of 2 elements

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 import pytest
 
-from beige import spicerun
+from beige import bench, spicerun
 
 
 def run_bench(tmp_path, *arguments):
@@ -24,6 +24,75 @@ def test_offset_step(tmp_path):
     assert offsets[15] > 0 > offsets[16]
 
 
+class RatioDie:
+    """Stands in for a die in the bias search: a ratio for every code."""
+
+    def __init__(self, ratios):
+        self.ratios = ratios
+        self.code = None
+
+    def ratio(self, code):
+        return self.ratios[code]
+
+    def set_bias(self, code):
+        self.code = code
+
+
+# rising and compressive like the extracted core's ratio, steps from 0.0016 down to 0.0005
+RISING = [0.976 + 0.0166 * (1 - np.exp(-code / 7.0)) for code in range(16)]
+
+
+@pytest.mark.parametrize("code", [0, 1, 7, 8, 14, 15])
+def test_bias_search_finds_the_code_of_its_ratio(code):
+    die = RatioDie(RISING)
+    found, ratio, miss = bench.trim_bias(die, RISING[code], 0.0004)
+    assert (found, ratio, miss) == (code, RISING[code], False)
+    assert die.code == code
+
+
+@pytest.mark.parametrize("low", range(15))
+def test_bias_search_takes_the_nearer_neighbour(low):
+    # a quarter of the step from one code, from above and from below
+    step = RISING[low + 1] - RISING[low]
+    for target, expected in ((RISING[low] + 0.25 * step, low), (RISING[low + 1] - 0.25 * step, low + 1)):
+        found, _, miss = bench.trim_bias(RatioDie(RISING), target, 0.0004)
+        assert (found, miss) == (expected, False)
+
+
+def test_a_wide_low_step_is_no_miss():
+    # half of the step from code 0 to 1 is above the tolerance, and still the nearest code
+    target = 0.5 * (RISING[0] + RISING[1])
+    assert RISING[1] - target > 0.0004
+    found, _, miss = bench.trim_bias(RatioDie(RISING), target, 0.0004)
+    assert found in (0, 1) and not miss
+
+
+@pytest.mark.parametrize("target, code", [(RISING[15] + 0.001, 15), (RISING[0] - 0.001, 0)])
+def test_bias_search_out_of_range_is_a_miss(target, code):
+    found, ratio, miss = bench.trim_bias(RatioDie(RISING), target, 0.0004)
+    assert (found, ratio, miss) == (code, RISING[code], True)
+
+
+@pytest.mark.parametrize("target, code", [(RISING[15] + 0.0003, 15), (RISING[0] - 0.0003, 0)])
+def test_a_rail_inside_the_tolerance_is_no_miss(target, code):
+    assert bench.trim_bias(RatioDie(RISING), target, 0.0004)[::2] == (code, False)
+
+
+def test_a_falling_ratio_is_a_miss():
+    falling = RISING[::-1]
+    found, _, miss = bench.trim_bias(RatioDie(falling), falling[5], 0.0004)
+    assert found == 15 and miss
+
+
+def test_netlist_kind():
+    schematic = ".subckt csf_loop VDD VSS IN OUT\n.ends csf_loop\n.SUBCKT csf_core VDD VSS\n.ends csf_core\n"
+    extracted = "* csf_core, extracted\n.subckt csf_core VDD VSS INP\nX1 a b c d sg13_lv_nmos\n.ends csf_core\n"
+    assert bench.netlist_kind(schematic) == "schematic"
+    assert bench.netlist_kind(extracted) == "extracted"
+    with pytest.raises(SystemExit, match="no csf_core"):
+        bench.netlist_kind(".subckt csf_loop A\n.ends csf_loop\n")
+
+
 # out of reach above: every ratio is below, so the search rails at 15; out of reach below it stops at 0
 @pytest.mark.parametrize("target, codes", [(2.0, (15,)), (0.5, (0,))])
 def test_trim_rail(tmp_path, target, codes):
@@ -34,27 +103,33 @@ def test_trim_rail(tmp_path, target, codes):
     assert f"trim: bias code {code}" in stdout
 
 
-def test_slow_die_rails_high(tmp_path):
-    returned, stdout, stderr = run_bench(tmp_path, "trim", "--extracted", "--corner", "ss_cold")
-    assert returned == 1, stderr
-    assert spicerun.figures(stdout, ["bias_code"])["bias_code"] == 15
-    assert "trim: bias code 15 at a rail" in stdout
+# the bias search reads the buffer with the samplers in hold, so the capacitor corner must not move the code
+def test_slow_die_trims_alike_with_either_capacitor_corner(tmp_path):
+    codes = {}
+    for passives in ("bcs", "wcs"):
+        code, stdout, stderr = run_bench(tmp_path / passives, "trim", "--extracted", "--corner", "ss_cold",
+                                         "--passives", passives)
+        assert code == 0, stderr
+        assert "trim:" not in stdout
+        codes[passives] = spicerun.figures(stdout, ["bias_code"])["bias_code"]
+    assert abs(codes["bcs"] - codes["wcs"]) <= 1
+    assert 1 <= min(codes.values()) and max(codes.values()) <= 14
 
 
-def test_trim_reaches_the_typical_codes(tmp_path):
-    code, stdout, stderr = run_bench(tmp_path, "trim", "--extracted", "--corner", "tt")
+@pytest.mark.parametrize("netlist", ["extracted", "schematic"])
+def test_trim_reaches_the_typical_codes(tmp_path, netlist):
+    options = ["--extracted"] if netlist == "extracted" else []
+    code, stdout, stderr = run_bench(tmp_path, "trim", *options, "--corner", "tt")
     assert code == 0, stderr
-    values = spicerun.figures(stdout, ["bias_code", "offset_code", "trim_residual_mv"])
+    values = spicerun.figures(stdout, ["bias_code", "offset_code", "trim_residual_mv", "gain_ratio_target"])
+    assert values["gain_ratio_target"] == bench.RATIO_TARGETS[netlist][0]
     assert values["bias_code"] == 8
     assert values["offset_code"] in (15, 16)
     assert abs(values["trim_residual_mv"]) < 0.45
     assert "trim:" not in stdout
 
 
-# the fast-nmos, slow-pmos die has a ratio that falls from code 0 to 3 before it rises
-@pytest.mark.parametrize("process", ["tt", "ss", "ff", "sf",
-                                     pytest.param("fs", marks=pytest.mark.xfail(
-                                         strict=True, reason="fs ratio is not monotonic below code 4"))])
+@pytest.mark.parametrize("process", ["tt", "ss", "ff", "sf", "fs"])
 def test_every_process_trims_inside_the_range(tmp_path, process):
     code, stdout, stderr = run_bench(tmp_path / "ratios", "ratios", "--extracted", "--corner", "tt", "--process", process)
     assert code == 0, stderr
