@@ -40,7 +40,7 @@ TRIM_VDD = 1.2
 # 1 GHz over 10 MHz gain of the typical die at bias code 8 with the samplers in hold, and about half a
 # code step there, measured on each netlist that is simulated
 # (python3 -m beige.bench ratios --corner tt, with and without --extracted)
-RATIO_TARGETS = {"extracted": (0.98845, 0.0003), "schematic": (0.99507, 0.00017)}
+RATIO_TARGETS = {"extracted": (0.98861, 0.0004), "schematic": (0.99518, 0.0002)}
 OFFSET_TOLERANCE_MV = 0.45
 
 

@@ -23,6 +23,13 @@ ROLES = {
 }
 NODES = (("X", "v(xdut.xcore.xp.x)"), ("D2", "v(xdut.xcore.xp.d2)"), ("G", "v(xdut.gp)"), ("OUT", "v(outp)"))
 
+# crossings outside the sign-off set, each on the passives of the corner that it names
+CROSSINGS = (
+    {"name": "ff_hot", "corner": "ff_cold", "process": "ff", "vdd": 1.14, "temp": 125},
+    {"name": "fs_hot", "corner": "sf_hot", "process": "fs", "vdd": 1.14, "temp": 125},
+    {"name": "fs_cold", "corner": "ss_cold", "process": "fs", "vdd": 1.14, "temp": -40},
+)
+
 
 class TableError(RuntimeError):
     pass
@@ -35,13 +42,29 @@ def corners():
             found.append(corner)
     if not found:
         raise TableError("the sign-off configuration names no corner")
+    names = {corner["name"] for corner in found}
+    for crossing in CROSSINGS:
+        if crossing["corner"] not in names:
+            raise TableError(f"crossing {crossing['name']} names {crossing['corner']}, not a sign-off corner")
+        found.append(dict(crossing))
     return found
+
+
+def die_arguments(name):
+    """The sign-off corner and the overrides that Die takes for one row of the table."""
+    for corner in corners():
+        if corner["name"] == name:
+            if "corner" not in corner:
+                return name, {}
+            return corner["corner"], {key: corner[key] for key in ("process", "vdd", "temp")}
+    raise TableError(f"{name} is neither a sign-off corner nor a crossing")
 
 
 # one corner, in its own process
 
-def measure_corner(corner, folder):
-    die = bench.Die(corner, folder)
+def measure_corner(name, folder):
+    corner, overrides = die_arguments(name)
+    die = bench.Die(corner, folder, overrides=overrides)
     points = []
     for code in BIAS_CODES:
         die.codes = (code, OFFSET_CODE)
@@ -91,15 +114,16 @@ def table(command, settings, results):
         "# Operating point",
         "",
         f"The tables give the DC operating point of the positive half of csf_core at every corner of the sign-off "
-        f"configuration, with the bias code held at {BIAS_CODES[0]} and at {BIAS_CODES[1]} and the offset code at "
-        f"{OFFSET_CODE}. The trim is not run, and both inputs sit at {bench.VCMI} V. Vdsat is the model's own "
-        "saturation voltage, and the margin is |VDS| minus Vdsat.",
+        f"configuration and at the crossings that sign-off does not hold, with the bias code held at {BIAS_CODES[0]} "
+        f"and at {BIAS_CODES[1]} and the offset code at {OFFSET_CODE}. The trim is not run, and both inputs sit at "
+        f"{bench.VCMI} V. Vdsat is the model's own saturation voltage, and the margin is |VDS| minus Vdsat.",
         "",
-        "| Corner | Process | Supply (V) | Temperature (C) |",
-        "| --- | --- | ---: | ---: |",
+        "| Corner | Process | Supply (V) | Temperature (C) | Set |",
+        "| --- | --- | ---: | ---: | --- |",
     ]
     for corner in settings:
-        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} |")
+        kind = f"crossing, passives of {corner['corner']}" if "corner" in corner else "sign-off"
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} | {kind} |")
 
     lines += ["", "## Node voltages", "",
               "| Corner | Bias code | " + " | ".join(f"{label} (V)" for label, _ in NODES) + " |",
@@ -132,7 +156,7 @@ def interpreter():
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="python3 -m beige.optable")
-    parser.add_argument("--corners", help="some corners, with commas between them, in place of every corner")
+    parser.add_argument("--corners", help="some corners or crossings, with commas between them, in place of all")
     parser.add_argument("--jobs", type=int, default=4, help="corners simulated at once")
     parser.add_argument("--output", help="file to write, in place of standard output")
     parser.add_argument("--measure", metavar="CORNER", help=argparse.SUPPRESS)
@@ -148,7 +172,7 @@ def main(argv=None):
         wanted = args.corners.split(",")
         unknown = sorted(set(wanted) - {corner["name"] for corner in settings})
         if unknown:
-            parser.error(f"not a corner of the sign-off configuration: {', '.join(unknown)}")
+            parser.error(f"neither a sign-off corner nor a crossing: {', '.join(unknown)}")
         settings = [corner for corner in settings if corner["name"] in wanted]
     if args.jobs < 1:
         parser.error("--jobs takes 1 or more")

@@ -44,6 +44,10 @@ xcnn nn 0 cparasitic c=20f
 xsp outp holdp clk clkdd 0 sampler
 xsn outn holdn clk clkdd 0 sampler
 vclk clk 0 {vdd}
+* with the switches off only leakage sets the hold nodes, so 1 GOhm to each output holds them at the
+* output common mode as a held sample would. Above 1 MHz it adds under 1 nS to OUT.
+rholdp outp holdp 1g
+rholdn outn holdn 1g
 
 .control
 let supply = @vdd[dc]

@@ -1,7 +1,6 @@
 .subckt bias_dac VDD VSS IREF BIAS3 BIAS2 BIAS1 BIAS0 IBIAS IOFS
 
-* one element carries 50 uA / 140 = 0.36 uA, a bias unit is 6 elements and an offset unit is 2
-* 6 elements a bias unit: slow dies that mismatch trims three codes low still keep THD margin at ss_cold
+* one element carries 50 uA / 140 = 0.36 uA, a bias unit is 8 elements and an offset unit is 2
 * l=4u for matching and a gate voltage that leaves the reference cascode room
 .param element_w=0.5u element_l=4u
 * wide and short cascode runs in weak inversion for a small vdsat
@@ -45,32 +44,34 @@ xinv3p bias3_n BIAS3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xbuf3n bias3_on bias3_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xbuf3p bias3_on bias3_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
-* bias output, 20 fixed units plus 1, 2, 4 and 8
+* bias output, 13 fixed units plus 1, 2, 4 and 8, so code 8 gives 168 elements
+* 168 elements at code 8 leave slow dies that mismatch trims low 2 dB inside the THD limit at ss_cold,
+* and 13 fixed units let ss trim near code 13 and ff near code 4, with room for mismatch on both sides
 * a switched leg steers its current to VDD when off, so no leg node is left floating
-* 20 units of 6 elements
-xcas_bf IBIAS vcas bf_s VSS sg13_lv_nmos w={120*cascode_w} l={cascode_l} ng=120
-xsw_bf bf_s VDD bf_d VSS sg13_lv_nmos w={120*switch_w} l={switch_l} ng=120
-xmir_bf bf_d IREF VSS VSS sg13_lv_nmos w={120*element_w} l={element_l} ng=120
-* 1 unit of 6 elements
-xsw_b0 IBIAS bias0_on b0_c VSS sg13_lv_nmos w={6*switch_w} l={switch_l} ng=6
-xdump_b0 VDD bias0_n b0_c VSS sg13_lv_nmos w={6*switch_w} l={switch_l} ng=6
-xcas_b0 b0_c vcas b0_d VSS sg13_lv_nmos w={6*cascode_w} l={cascode_l} ng=6
-xmir_b0 b0_d IREF VSS VSS sg13_lv_nmos w={6*element_w} l={element_l} ng=6
-* 2 units of 6 elements
-xsw_b1 IBIAS bias1_on b1_c VSS sg13_lv_nmos w={12*switch_w} l={switch_l} ng=12
-xdump_b1 VDD bias1_n b1_c VSS sg13_lv_nmos w={12*switch_w} l={switch_l} ng=12
-xcas_b1 b1_c vcas b1_d VSS sg13_lv_nmos w={12*cascode_w} l={cascode_l} ng=12
-xmir_b1 b1_d IREF VSS VSS sg13_lv_nmos w={12*element_w} l={element_l} ng=12
-* 4 units of 6 elements
-xsw_b2 IBIAS bias2_on b2_c VSS sg13_lv_nmos w={24*switch_w} l={switch_l} ng=24
-xdump_b2 VDD bias2_n b2_c VSS sg13_lv_nmos w={24*switch_w} l={switch_l} ng=24
-xcas_b2 b2_c vcas b2_d VSS sg13_lv_nmos w={24*cascode_w} l={cascode_l} ng=24
-xmir_b2 b2_d IREF VSS VSS sg13_lv_nmos w={24*element_w} l={element_l} ng=24
-* 8 units of 6 elements
-xsw_b3 IBIAS bias3_on b3_c VSS sg13_lv_nmos w={48*switch_w} l={switch_l} ng=48
-xdump_b3 VDD bias3_n b3_c VSS sg13_lv_nmos w={48*switch_w} l={switch_l} ng=48
-xcas_b3 b3_c vcas b3_d VSS sg13_lv_nmos w={48*cascode_w} l={cascode_l} ng=48
-xmir_b3 b3_d IREF VSS VSS sg13_lv_nmos w={48*element_w} l={element_l} ng=48
+* 13 units of 8 elements
+xcas_bf IBIAS vcas bf_s VSS sg13_lv_nmos w={104*cascode_w} l={cascode_l} ng=104
+xsw_bf bf_s VDD bf_d VSS sg13_lv_nmos w={104*switch_w} l={switch_l} ng=104
+xmir_bf bf_d IREF VSS VSS sg13_lv_nmos w={104*element_w} l={element_l} ng=104
+* 1 unit of 8 elements
+xsw_b0 IBIAS bias0_on b0_c VSS sg13_lv_nmos w={8*switch_w} l={switch_l} ng=8
+xdump_b0 VDD bias0_n b0_c VSS sg13_lv_nmos w={8*switch_w} l={switch_l} ng=8
+xcas_b0 b0_c vcas b0_d VSS sg13_lv_nmos w={8*cascode_w} l={cascode_l} ng=8
+xmir_b0 b0_d IREF VSS VSS sg13_lv_nmos w={8*element_w} l={element_l} ng=8
+* 2 units of 8 elements
+xsw_b1 IBIAS bias1_on b1_c VSS sg13_lv_nmos w={16*switch_w} l={switch_l} ng=16
+xdump_b1 VDD bias1_n b1_c VSS sg13_lv_nmos w={16*switch_w} l={switch_l} ng=16
+xcas_b1 b1_c vcas b1_d VSS sg13_lv_nmos w={16*cascode_w} l={cascode_l} ng=16
+xmir_b1 b1_d IREF VSS VSS sg13_lv_nmos w={16*element_w} l={element_l} ng=16
+* 4 units of 8 elements
+xsw_b2 IBIAS bias2_on b2_c VSS sg13_lv_nmos w={32*switch_w} l={switch_l} ng=32
+xdump_b2 VDD bias2_n b2_c VSS sg13_lv_nmos w={32*switch_w} l={switch_l} ng=32
+xcas_b2 b2_c vcas b2_d VSS sg13_lv_nmos w={32*cascode_w} l={cascode_l} ng=32
+xmir_b2 b2_d IREF VSS VSS sg13_lv_nmos w={32*element_w} l={element_l} ng=32
+* 8 units of 8 elements
+xsw_b3 IBIAS bias3_on b3_c VSS sg13_lv_nmos w={64*switch_w} l={switch_l} ng=64
+xdump_b3 VDD bias3_n b3_c VSS sg13_lv_nmos w={64*switch_w} l={switch_l} ng=64
+xcas_b3 b3_c vcas b3_d VSS sg13_lv_nmos w={64*cascode_w} l={cascode_l} ng=64
+xmir_b3 b3_d IREF VSS VSS sg13_lv_nmos w={64*element_w} l={element_l} ng=64
 
 * offset output, same legs at 2 elements a unit
 * 20 units of 2 elements

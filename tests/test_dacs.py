@@ -16,7 +16,7 @@ BIAS_CODES = range(16)
 
 
 def ibias_nominal(code):
-    return IREF * (20 + code) / 28
+    return IREF * 8 * (13 + code) / 140
 
 
 def iofs_nominal(code):

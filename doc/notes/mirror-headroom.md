@@ -4,7 +4,7 @@ With M4, M9 and M14 at L = 0.3 um the mirror diode G sat at VGS4 = 0.375 V at tt
 
 A shorter, wider M8 alone (180 um at L = 0.13 um) gained only 5 mV, because M8 was already near the weak-inversion floor of its Vdsat. The fix raises VT instead: M4, M9 and M14 at L = 0.13 um lift G by about 85 mV at the same current, since the threshold of sg13_lv_nmos falls with length (process specification, section 2.1). The VBNC diode in replica_bias moved to L = 0.13 um so it tracks M8, and was narrowed to 1 um so that M4 gets the larger share of the slack. D2 was then lowered by the VCASP diode (0.75 um) to keep M7 clear of triode with G higher.
 
-Operating points at codes 0 and 15 on every corner (`make optable`, doc/operating_point.md) now give at least 70 mV for M4, 41 mV for M8, 100 mV for M7 and 132 mV for M3 (sf_hot is the worst for M8 and M7, ss_cold for M3).
+Operating points at codes 0 and 15 on every corner (`make optable`, doc/operating_point.md) then gave at least 70 mV for M4, 41 mV for M8, 100 mV for M7 and 132 mV for M3 (sf_hot is the worst for M8 and M7, ss_cold for M3). VBNC is now a replica of G, which moves the split between M4 and M8 (design note "VBNC that tracks G").
 
 The shorter mirror costs matching: M9 against M14 at 11.7 um² has a VT sigma of 1.1 mV, against 0.75 mV before. The offset row is rechecked on its 30 samples.
 

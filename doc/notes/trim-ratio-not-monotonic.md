@@ -31,3 +31,7 @@ The fs die dips from code 0 to code 2 or 3. Its ratio was scanned on the schemat
 | attempt 3: VBNC higher (VBNC diode 0.8 um) | 0.9354 | 0.9358 | 0.9457 | -0.00009 |
 
 Both directions that help shrink the dip without removing it, and each spends headroom that the slow hot corners need (M7 keeps 55 mV at sf_hot with the 0.6 um diode, and a higher VBNC takes room from M8, which has 41 mV there as built). Neither was kept, and the fs case stays a listed known miss with the figures of the first table.
+
+## Closed
+
+The ratio above was read with the sampling switches on, so the 1 pF capacitors set most of it. The bias search now runs with the switches open, and the ratio rises with the code at all five process corners, fs included (design note "Bias trim that read the sampling capacitor").
