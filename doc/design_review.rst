@@ -70,8 +70,8 @@ The plan was reviewed once before design work (R1 to R11), and a second reading 
    * - R10
      - A trim that stops at a rail code says nothing.
      - moderate
-     - The trim prints both codes, and a line starting "trim:" with the residual whenever the ratio misses the target by more than 0.005, saying "at a rail" at code 0 or 15.
-     - ``tests/test_bench.py::test_trim_rail`` (targets out of reach above and below) and ``test_slow_die_rails_high``.
+     - The trim prints both codes, and a line starting "trim:" with the residual when the two codes that the search ends on do not lie on either side of the target and the residual is above the tolerance (about half a code step), saying "at a rail" at code 0 or 15.
+     - ``tests/test_bench.py::test_trim_rail`` (targets out of reach above and below, extracted core), and the search on stand-in ratios in ``test_bias_search_*`` (rails in and out of tolerance, a falling ratio, both neighbours).
      - yes
    * - R11
      - The CPU table left out runs.
@@ -116,8 +116,8 @@ The first cut on transistors was read as netlists, benches and waveforms, with a
    * - C2
      - The bias code had no authority over the 1 GHz to 10 MHz gain ratio, so the typical die trimmed to code 1 and slow dies railed at 15.
      - serious
-     - With the mirror headroom of C3 the ratio rises with the code at tt, ss, ff and sf, and the typical die trims to code 8 (design note "Bias trim ratio is flat and not monotonic"). The fs ratio still falls from code 0 to 3, and the ss_cold and ss_hot dies, whose worst-case capacitors lower the ratio, still rail at 15. Open as trim_typical_code.
-     - ``test_trim_reaches_the_typical_codes`` passes; ``test_every_process_trims_inside_the_range`` passes at tt, ss, ff and sf, and fs is a listed known miss; ``python3 -m beige.bench ratios --corner tt --process P``.
+     - With the mirror headroom of C3 the ratio rose with the code at tt, ss, ff and sf (design note "Bias trim ratio is flat and not monotonic"). With the samplers in hold during the bias search (D1) it rises at fs too, and the process corners trim to ss 13, fs 9, tt 8, sf 7 and ff 4 on the extracted core.
+     - ``test_trim_reaches_the_typical_codes`` (extracted and schematic) and ``test_every_process_trims_inside_the_range`` at tt, ss, ff, sf and fs pass; ``python3 -m beige.bench ratios --extracted --corner tt --process P``.
      - yes
    * - C3
      - M4 and M8 had no headroom, so at ss_hot the loops added distortion.
@@ -214,3 +214,126 @@ Schematic runs, each die trimmed at 27 C and 1.2 V on its own process and passiv
      - 5.01
 
 The trim follows the capacitor corner more than the transistors: an ss die with best-case capacitors trims to code 1 and an ff die with worst-case capacitors to code 12.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The landing with csf_core drawn and extracted, the behavioural model and the datasheet was read and run again on conditions and mismatch seeds that the project does not use. Its findings D1 to D10 are below. D2, D4, D8 and D10 belong to later work on the offset population, the THD over frequency and the model, and say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Ran
+   * - D1
+     - The bias search read the 1 pF sampling capacitors more than the transistors, so an ss die with best-case passives trimmed to code 2 and failed THD at -40 C and 1.14 V.
+     - serious
+     - The samplers are held open during the bias search, and the target and tolerance were measured again on each netlist (design note "Bias trim that read the sampling capacitor"). The ss die takes code 13 with best-case and with worst-case passives.
+     - ``test_slow_die_trims_alike_with_either_capacitor_corner`` and ``test_every_process_trims_inside_the_range``; trimmed thd on the extracted core at ss with bcs passives, 1.14 V: -62.87 dBc at -40 C and -62.48 dBc at 125 C (crossing table below).
+     - yes
+   * - D2
+     - The offset row fails on held-out seeds, and on the project's own seeds once the extracted core has one mismatch draw a device.
+     - serious
+     - Not mended here. With the fingers merged (D7) the offset row reads 2.021 mV worst on the project's 30 seeds (sample 17, 125 C), and stays open in signoff/pending with that figure.
+     - ``signoff sim signoff/beige_driver.toml offset --corner tt``; the 200-sample ``make mismatch`` belongs to the later offset work.
+     - offset row yes, make mismatch no
+   * - D3
+     - Mismatch moves the bias code nearly as much as process, and a slow die trimmed low loses THD.
+     - moderate
+     - With the switches open, 60 ss dies trim to codes 11 to 15 (sigma 0.95 codes). The first bias DAC left the code-11 die only 0.87 dB inside the limit, so the bias unit and the fixed leg were changed to 13 units of 8 elements (design note "Bias range for slow dies over mismatch").
+     - ``signoff sim signoff/beige_driver.toml offset --corner ss_cold --samples 60``, then ``python3 -m beige.bench thd --extracted --corner ss_cold --codes 11 16``: -59.28 dBc (ss_hot -60.27 dBc).
+     - yes
+   * - D4
+     - The datasheet's maximum input of 1.2 Vppd takes M9 out of saturation.
+     - moderate
+     - Belongs to the later THD work, not run here.
+     - Transistor thd at the stated maximum amplitude at ss_cold, ss_hot and sf_hot.
+     - no
+   * - D5
+     - M8 was out of saturation at fast NMOS and 125 C, a crossing that the configuration does not hold.
+     - moderate
+     - VBNC is 1.5 times a replica of G, so it follows G over temperature (design note "VBNC that tracks G"). M4 and M8 stay saturated at every corner and crossing, with little margin at ff, 125 C, where the slack that they share is small. That remainder is listed in signoff/pending as mirror_slack_hot.
+     - ``make optable`` (doc/operating_point.md, now with ff_hot, fs_hot and fs_cold); thd with the loops closed and held at ff, 125 C, 1.14 V: -66.24 against -66.17 dBc.
+     - yes
+   * - D6
+     - Schematic runs trimmed against the extracted core's target, so the schematic typical die took code 4.
+     - moderate
+     - Each netlist has its own target, chosen from whether csf_core is the schematic's hierarchy or a flat extraction.
+     - ``test_trim_reaches_the_typical_codes[schematic]``: bias code 8.
+     - yes
+   * - D7
+     - CI took about 90 minutes, because each finger of the extracted core was its own instance.
+     - serious
+     - ``python3 -m beige.merge`` merges the parallel fingers with m in every build (design note "Run time with the extracted core"). The model bench is split into model_fit, which the offset-step fault reruns, and model, the clocked comparison.
+     - ac and thd at tt on both netlists: 2.0192 GHz on both, -68.250 dBc on both; the CI run's time is in the README.
+     - yes
+   * - D8
+     - The model's THD has no frequency dependence and is optimistic away from tt.
+     - moderate
+     - Belongs to the later model work, not run here.
+     - Model against extracted transistors at 97.66 MHz at every corner and at about 20 and 500 MHz.
+     - no
+   * - D9
+     - The stab deck's switch-off runs had no DC path at the hold nodes.
+     - minor
+     - The deck ties each hold node to its output through 1 GOhm, part of the testbench load (design note "Hold nodes in the stab testbench"). At ss_cold the runs reached their operating point without the fallback before and after, with the same margins to the printed digit.
+     - ``signoff sim signoff/beige_driver.toml stab --corner ss_cold``.
+     - yes
+   * - D10
+     - THD falls apart above 100 MHz, and no document shows it.
+     - serious
+     - Belongs to the later THD work, not run here.
+     - Transistor thd at bins 5, 25, 45, 65, 91 and 127 at tt and ss_cold on the extracted core.
+     - no
+
+Crossings on the extracted core
+-------------------------------
+
+Each die is trimmed at 27 C and 1.2 V on its own process and passives, then moved to the crossing (``python3 -m beige.bench thd --extracted --corner C --process P --passives X --temp T --vdd V``, and ``ac`` with the same options). Final bias DAC and replica.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bias code
+     - THD (dBc)
+     - SINAD (dB)
+     - Bandwidth (GHz)
+     - Peaking (dB)
+   * - ss, -40 C, 1.14 V, bcs
+     - 13
+     - -62.87
+     - 62.87
+     - 2.56
+     - 0.0001
+   * - ss, 125 C, 1.14 V, bcs
+     - 13
+     - -62.48
+     - 62.48
+     - 2.13
+     - 0.0001
+   * - fs, -40 C, 1.14 V, typ
+     - 9
+     - -66.93
+     - 66.93
+     - 2.35
+     - 0.0001
+   * - fs, 125 C, 1.14 V, typ
+     - 9
+     - -64.25
+     - 64.25
+     - 1.99
+     - 0.0001
+   * - ff, 125 C, 1.14 V, bcs
+     - 4
+     - -66.09
+     - 66.09
+     - 1.91
+     - 0.0001
+
+Every crossing meets the thd, function, bandwidth and peaking rows with at least 6.4 dB and 0.9 GHz to spare, and none is worse than the configured corner of its kind, so the configuration keeps its five corners. The stab and startup benches were not rerun at the crossings with the final circuit. The schematic crossing table above is from the first cut.
