@@ -76,7 +76,7 @@ build/gds/csf_core.gds: layout/csf_core.py | $(VENV)/installed
 extract: build/merged/csf_core.spice
 
 build/extracted/csf_core.spice: build/gds/csf_core.gds netlist/csf_core.spice signoff/csf_core.toml
-	signoff extract signoff/csf_core.toml csf_core
+	signoff extract signoff/csf_core.toml csf_core -D merged=
 
 build/merged/csf_core.spice: build/extracted/csf_core.spice beige/merge.py | $(VENV)/installed
 	$(PYTHON) -m beige.merge $< $@

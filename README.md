@@ -28,7 +28,7 @@ IREF-|             bias_dac               |<-- BIAS3..0
 | --- | --- | --- |
 | csf_core | netlist/csf_core.spice, layout/csf_core.py | both halves (M1, M5A, M5B, M12, M14, M2, M3, M7, M8, M4, M9), drawn and extracted |
 | replica_bias | netlist/replica_bias.spice | VBP, VBP1, VCASP and VBNC from the bias current |
-| bias_dac | netlist/bias_dac.spice | IREF mirror, 20 fixed units plus 1, 2, 4 and 8 |
+| bias_dac | netlist/bias_dac.spice | IREF mirror, 13 fixed units plus 1, 2, 4 and 8 |
 | offset_dac | netlist/offset_dac.spice | 31 units of 10 uA steered between NP and NN |
 | beige_driver | netlist/beige_driver.spice | top level, wires the four blocks |
 
@@ -111,12 +111,12 @@ Other targets:
 | Target | What it does |
 | --- | --- |
 | `make layout` | draws csf_core into build/gds/csf_core.gds |
-| `make extract` | extracts it to build/extracted/csf_core.spice for runs outside sign-off (`--extracted`) |
+| `make extract` | extracts it with Magic to build/extracted/csf_core.spice and merges its parallel fingers with m into build/merged/csf_core.spice, the netlist that the sign-off benches and `--extracted` simulate |
 | `make layout-plot` | writes doc/figures/csf_core_layout.png |
 | `make corners` | every bench at every corner and the 30-sample offset run |
 | `make trim CORNER=ss_cold` | the tester trim of one die at 27 C and 1.2 V, printing both codes and any "trim:" line, and failing when it prints one |
 | `make op CORNER=tt` | operating point after the trim |
-| `make optable` | doc/operating_point.md, every corner at bias codes 0 and 15 |
+| `make optable` | doc/operating_point.md, every corner and the crossings ff and fs at 125 C and fs at -40 C, at bias codes 0 and 15 |
 | `make mismatch SAMPLES=200` | the offset bench on fixed-seed mismatch samples at tt, with the sigma and the count over 2 mV at each temperature (about 35 minutes at four jobs) |
 | `make gmid` | gm/ID tables, doc/gmid.md |
 | `make model` | the model bench at every corner on the extracted core: parameter sets in build/model/CORNER/, and the model's THD against the transistors' (about 45 minutes at five jobs) |

@@ -35,12 +35,22 @@ The sign-off corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14
 
 The trim is done once per die at 27 C and 1.2 V, as a tester does it, and the codes are then held for life.
 
-1. The bias code is chosen from the gain at 1 GHz relative to the gain at 10 MHz, measured with the sampling switches held open, as a tester holds the sampler in hold. The ratio then reads the buffer's own speed and not the 1 pF capacitors, whose 10% corner would move it further than the whole code range. A binary search finds the highest code whose ratio stays at or below the target, and the nearer of that code and the next one is kept. The target is the ratio of the typical die at code 8 on the netlist that is simulated: RATIO_EXTRACTED for the drawn and extracted core and RATIO_SCHEMATIC for the schematic, each with a tolerance of about half a code step (0.0003 and 0.00017). A die whose ratio stays below the target at every code takes code 15, a fast one code 0, and the trim prints a line starting "trim:" when it stops at a rail outside the tolerance.
+1. The bias code is chosen from the gain at 1 GHz relative to the gain at 10 MHz, measured with the sampling switches held open, as a tester holds the sampler in hold. The ratio then reads the buffer's own speed and not the 1 pF capacitors, whose 10% corner would move it further than the whole code range. A binary search finds the highest code whose ratio stays at or below the target, and the nearer of that code and the next one is kept. The target is the ratio of the typical die at code 8 on the netlist that is simulated: 0.98861 for the drawn and extracted core and 0.99518 for the schematic, each with a tolerance of about half a code step (0.0004 and 0.0002). A die whose ratio stays below the target at every code takes code 15, a fast one code 0, and the trim prints a line starting "trim:" when it stops at a rail outside the tolerance.
 2. The offset code is then chosen, with the switches on again, from the input-referred offset, measured as the output at zero input divided by the 10 MHz gain. A binary search over the 32 codes finds the sign change, and the code with the smaller residual is kept. The trim is flagged when the residual stays above 0.45 mV at a rail.
 
 The process corners trim as below at 27 C and 1.2 V (extracted core, `python3 -m beige.bench trim --extracted --corner tt --process P`, and `--passives` for the capacitor corner).
 
-TRIM_TABLE
+| Process | Passives | Bias code | Ratio | Ratio at code 0 | Ratio at code 15 |
+| --- | --- | ---: | ---: | ---: | ---: |
+| tt | typ | 8 | 0.98861 | 0.97703 | 0.99261 |
+| ss | typ | 13 | 0.98865 | 0.96974 | 0.98980 |
+| ss | bcs | 13 | 0.98864 | | |
+| ss | wcs | 13 | 0.98867 | | |
+| ff | typ | 4 | 0.98837 | 0.98260 | 0.99478 |
+| sf | typ | 7 | 0.98865 | 0.97875 | 0.99325 |
+| fs | typ | 9 | 0.98828 | 0.97474 | 0.99177 |
+
+Mismatch moves the code too. Sixty mismatch samples of an ss die trim to codes 11 to 15 (sigma 0.95 codes, `signoff sim signoff/beige_driver.toml offset --corner ss_cold --samples 60`), and held at code 11 the extracted core still reads -59.28 dBc at ss_cold.
 
 `make trim CORNER=C` runs the procedure on one die and prints both codes. The tables below give the model's gain and pole pair for every bias code and the offset for every offset code, at tt.
 
