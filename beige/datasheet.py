@@ -681,11 +681,11 @@ def parse_records(values):
     return records
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+def parse_arguments(argv):
     parser = argparse.ArgumentParser(prog="python -m beige.datasheet")
-    parser.add_argument("parts", nargs="*", choices=["thd", "ac", "loops", "tables", "all"],
-                        help="all, the default, is thd, ac, loops and tables")
+    # no choices here: Python 3.11's argparse checks an empty list against them and refuses it
+    parser.add_argument("parts", nargs="*", metavar="PART",
+                        help="thd, ac, loops, tables or all; all, the default, is every one of them")
     parser.add_argument("--jobs", type=int, default=3, help="simulations at once")
     parser.add_argument("--model-corners", default=",".join(CORNERS),
                         help="corners of the model sweeps, with commas between them")
@@ -696,7 +696,21 @@ def main(argv=None):
     parser.add_argument("--corner", help=argparse.SUPPRESS)
     parser.add_argument("--folder", help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
+    unknown = sorted(set(args.parts) - {"thd", "ac", "loops", "tables", "all"})
+    if unknown:
+        parser.error(f"not a part of the datasheet: {', '.join(unknown)}")
+    if args.jobs < 1:
+        parser.error("--jobs takes 1 or more")
+    unknown = [corner for corner in args.model_corners.split(",") if corner not in CORNERS]
+    if unknown:
+        parser.error(f"not a corner: {', '.join(unknown)}")
     args.parts = args.parts or ["all"]
+    return args
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    args = parse_arguments(argv)
 
     try:
         if args.measure == "model":
@@ -709,12 +723,7 @@ def main(argv=None):
         print(f"error: {args.measure} at {args.corner}: {error}", file=sys.stderr)
         return 1
 
-    if args.jobs < 1:
-        parser.error("--jobs takes 1 or more")
     model_corners = args.model_corners.split(",")
-    unknown = [corner for corner in model_corners if corner not in CORNERS]
-    if unknown:
-        parser.error(f"not a corner: {', '.join(unknown)}")
     command = shlex.join(["build/venv/bin/python", "-m", "beige.datasheet", *argv])
     parts = {"thd", "ac", "loops"} & set(args.parts) if "all" not in args.parts else {"thd", "ac", "loops"}
 

@@ -336,4 +336,4 @@ Each die is trimmed at 27 C and 1.2 V on its own process and passives, then move
      - 1.91
      - 0.0001
 
-Every crossing meets the thd, function, bandwidth and peaking rows with at least 6.4 dB and 0.9 GHz to spare, and none is worse than the configured corner of its kind, so the configuration keeps its five corners. The stab and startup benches were not rerun at the crossings with the final circuit. The schematic crossing table above is from the first cut.
+Every crossing meets the thd, function, bandwidth and peaking rows with at least 6.4 dB and 0.9 GHz to spare. The ss crossings with best-case passives are better than ss_cold and ss_hot (-59.63 and -60.39 dBc, 2.42 and 2.01 GHz in the CI run of 304fba3), and the fs crossings better than sf_hot (-62.33 dBc, 1.89 GHz). The ff crossing at 125 C and 1.14 V is worse than ff_cold (-78.93 dBc, 2.43 GHz) on both rows, so it is listed in signoff/pending as crossing_ff_hot, and the configuration keeps its five corners. The stab and startup benches were not rerun at the crossings with the final circuit. The schematic crossing table above is from the first cut.

@@ -172,3 +172,27 @@ def test_limits_of_the_configuration_have_a_direction():
     assert "max" in limits["thd"] and "min" in limits["bandwidth"]
     assert all("min" in spec or "max" in spec for spec in limits.values())
     assert not math.isnan(limits["offset"]["max"])
+
+
+def test_unknown_part_is_refused(capsys):
+    with pytest.raises(SystemExit) as stop:
+        datasheet.main(["thd", "nokit_part"])
+    assert stop.value.code == 2
+    assert "nokit_part" in capsys.readouterr().err
+
+
+
+def test_no_part_means_every_part():
+    assert datasheet.parse_arguments([]).parts == ["all"]
+    assert datasheet.parse_arguments(["ac", "tables"]).parts == ["ac", "tables"]
+
+
+def test_no_jobs_is_refused():
+    with pytest.raises(SystemExit):
+        datasheet.parse_arguments(["--jobs", "0"])
+
+
+def test_unknown_model_corner_is_refused(capsys):
+    with pytest.raises(SystemExit):
+        datasheet.parse_arguments(["thd", "--model-corners", "tt,nokit_corner"])
+    assert "nokit_corner" in capsys.readouterr().err

@@ -48,35 +48,41 @@ IREF-|             bias_dac               |<-- BIAS3..0
 
 The reference manual, with pins, trim tables, every row at every corner, the model and its curves, is doc/datasheet.md.
 
-The figures below come from `signoff run signoff/beige_driver.toml`, the run inside `make test` (CI run of this revision on a clean clone), at the corners tt, ss_cold, ss_hot, ff_cold and the project's sf_hot. csf_core is simulated as drawn and extracted (Magic, capacitance only), and replica_bias, bias_dac and offset_dac as schematics with their estimated wire loads. Each die is trimmed at 27 C and 1.2 V in its own session and then moved to the corner.
+The figures below come from `signoff run signoff/beige_driver.toml`, the run inside `make test`, in the CI run of commit 304fba3 on a clean clone, at the corners tt, ss_cold, ss_hot, ff_cold and the project's sf_hot. csf_core is simulated as drawn, extracted by Magic (capacitance only) and with the parallel fingers of each device merged with m (build/merged/csf_core.spice), and replica_bias, bias_dac and offset_dac as schematics with their estimated wire loads. Each die is trimmed at 27 C and 1.2 V in its own session, with the samplers held open during the bias search, and then moved to the corner.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 | --- | --- | --- | --- | --- | --- |
-| function_tt: SINAD at tt | at least 56 dB | 68.3 dB | tt | extracted core | met |
-| function: SINAD at every corner | at least 56 dB | 58.7 dB | ss_cold | extracted core | met |
-| bandwidth | at least 1.0 GHz | 1.80 GHz | ss_hot | extracted core | met |
-| bandwidth_stretch | at least 1.5 GHz | 1.80 GHz | ss_hot | extracted core | met |
-| peaking | at most 1.0 dB | 0.0002 dB | ss_hot | extracted core | met |
-| thd | at most -56 dBc | -58.7 dBc | ss_cold | extracted core | met |
-| thd_stretch | at most -62 dBc | -58.7 dBc | ss_cold and ss_hot miss it | extracted core | missed (stretch, gates nothing) |
-| noise (.noise estimate, across the capacitors) | at most 150 uVrms | 98.5 uVrms | ss_hot | extracted core | met |
-| offset, 30 mismatch samples, -40/27/125 C | at most 2 mV | 0.68 mV | tt, sample 3 | extracted core | met |
-| power | at most 15 mW | 7.76 mW | tt | extracted core | met |
-| model_thd: model THD against the transistors | at most 3 dB | 1.80 dB | tt | model against extracted core | met |
-| model_offset_lsb: offset trim step of the model | 0.68 to 0.90 mV | 0.84 mV | tt | model fitted to extracted core | met |
+| function_tt: SINAD at tt | at least 56 dB | 72.11 dB | tt | extracted core | met |
+| function: SINAD at every corner | at least 56 dB | 59.63 dB | ss_cold | extracted core | met |
+| bandwidth | at least 1.0 GHz | 1.89 GHz | sf_hot | extracted core | met |
+| bandwidth_stretch | at least 1.5 GHz | 1.89 GHz | sf_hot | extracted core | met |
+| peaking | at most 1.0 dB | 0.0001 dB | every corner | extracted core | met |
+| thd | at most -56 dBc | -59.63 dBc | ss_cold | extracted core | met |
+| thd_stretch | at most -62 dBc | -59.63 dBc | ss_cold and ss_hot miss it | extracted core | missed (stretch, gates nothing) |
+| noise (.noise estimate, across the capacitors) | at most 150 uVrms | 95.6 uVrms | sf_hot | extracted core | met |
+| offset, 30 mismatch samples, -40/27/125 C | at most 2 mV | 2.021 mV | tt, sample 17, 125 C | extracted core, one draw a device | missed, open in signoff/pending |
+| power | at most 15 mW | 9.14 mW | tt | extracted core | met |
+| model_thd: model THD against the transistors | at most 3 dB | 2.87 dB | tt | model against extracted core | met |
+| model_offset_lsb: offset trim step of the model | 0.68 to 0.90 mV | 0.746 mV | tt | model fitted to extracted core | met |
 | switch_bw | at least 3 GHz | 4.73 GHz | ss_cold | extracted core | met |
-| loop_phase_margin | at least 45 deg | 105.8 deg | tt | extracted core | met |
-| loop_gain_margin | at least 10 dB | 12.2 dB | ff_cold | extracted core | met |
+| loop_phase_margin | at least 45 deg | 107.3 deg | tt | extracted core | met |
+| loop_gain_margin | at least 10 dB | 12.26 dB | ff_cold | extracted core | met |
 | startup | at most 2 us | 0 us | every corner | extracted core | met |
-| startup_current | at least 2 mA | 3.60 mA | ss_cold | extracted core | met |
+| startup_current | at least 2 mA | 3.70 mA | ss_cold | extracted core | met |
 
-THD by corner is -68.3 dBc at tt, -58.7 at ss_cold, -59.9 at ss_hot, -68.8 at ff_cold and -62.4 at sf_hot, with trimmed bias codes 8, 15, 15, 0 and 15. Recorded figures of the same run: THD at X from -67.8 dBc (ss_cold) to -82.8 dBc (tt), and held-sample THD down to -49.4 dBc at ss_cold, where the plain NMOS switch and not the buffer limits the held value. At tt the model gives -70.05 dBc against -68.25 dBc for the transistors in the same bench. The sign-off verdict is SIGNOFF PASS for both configurations (spec 15 of 15 and both planted faults caught for the buffer). The CI run took 94 minutes on 8 cores.
+| Corner | Bias code | THD (dBc) | THD at X (dBc) | Held-sample THD (dBc) | Bandwidth (GHz) | Noise (uVrms) | Power (mW) |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| tt | 8 | -72.11 | -72.55 | -67.94 | 2.26 | 79.6 | 9.14 |
+| ss_cold | 13 | -59.63 | -62.67 | -49.96 | 2.42 | 68.9 | 8.09 |
+| ss_hot | 13 | -60.39 | -65.77 | -55.38 | 2.01 | 95.1 | 9.89 |
+| ff_cold | 4 | -78.93 | -75.22 | -72.91 | 2.43 | 68.1 | 9.46 |
+| sf_hot | 7 | -62.33 | -72.26 | -60.32 | 1.89 | 95.6 | 9.33 |
 
-The sample instants of every THD figure are put on the best-fit periodic grid of the switch-gate edges (design note "Behavioural model against the extracted transistors"). Against the previous CI run, THD moved by 0.1 to 0.2 dB at each corner (-68.0 to -68.3 dBc at tt).
+The held-sample THD is a recorded figure. At ss_cold the plain NMOS switch, not the buffer, limits the held value. At tt the model gives -69.25 dBc against -72.11 dBc for the transistors in the same bench. The sign-off verdict is SIGNOFF OPEN for the buffer (spec 14 of 15, the offset row listed in signoff/pending, both planted faults caught) and SIGNOFF PASS for the core. The whole of .ci/run took 9 min 45 s on 8 cores: csf_core's configuration about 30 s, the buffer's spec check 349 s (each thd corner 163 to 202 s, the model bench 234 s, model_fit 38 s, the 30 offset samples 247 s of one core in all, each ac, noise, stab and startup run under 12 s) and its faults 39 s, then pytest 149 s (268 passed).
 
 The planted circuit faults of the buffer's configuration are caught: the fixed bias leg's mirror written with 10 elements in place of 100, by the start-up current row, and the offset DAC's reference diode drawn one unit wide in place of two, which doubles the trim step (1.65 to 1.74 mV on the schematic, `python3 -m beige.bench steps`), by the model's offset-step row.
 
-The analog configuration of the core, `signoff run signoff/csf_core.toml` in the same CI run, passes DRC with no error, LVS with a match, and its own row: the bandwidth of the whole buffer with the extracted core and bias code 8 held is 2.02 GHz at tt, 1.92 GHz at ss_cold and 2.48 GHz at ff_cold (at least 1.0 GHz). Its planted fault, M9 of the positive half drawn with two extra fingers, is caught by LVS.
+The analog configuration of the core, `signoff run signoff/csf_core.toml` in the same CI run, passes DRC with no error, LVS with a match, and its own row: the bandwidth of the whole buffer with the extracted core and bias code 8 held is 2.26 GHz at tt, 2.13 GHz at ss_cold and 2.77 GHz at ff_cold (at least 1.0 GHz). Its planted fault, M9 of the positive half drawn with two extra fingers, is caught by LVS.
 
 ![csf_core layout](doc/figures/csf_core_layout.png)
 
@@ -86,14 +92,16 @@ Runs outside CI, each recorded in its design note and in doc/design_review.rst:
 
 | Run | Result |
 | --- | --- |
-| Loops closed against held, schematic (`make datasheet`, which runs `python3 -m beige.bench thd --held` and `ac --held`) | bandwidth closed 2.07, 2.02 and 2.19 GHz against held 1.17, 1.12 and 1.21 GHz, THD closed -66.2, -61.1 and -63.3 dBc against held -62.7, -61.1 and -62.7 dBc at tt, ss_hot and sf_hot |
-| Model against extracted transistors at every corner (`make model`) | thd_error_db 1.80, 5.40, 3.94, 4.41 and 0.30 dB at tt, ss_cold, ss_hot, ff_cold and sf_hot; the model is optimistic away from tt |
-| Trim ratio at 27 C and 1.2 V, extracted core (`python3 -m beige.bench ratios --extracted --process P`) | rises with the code at tt, ss, ff and sf; the typical die trims to code 8; the fs die dips from code 0 to 3 |
-| Crossings, schematic (ff 125 C 1.14 V, ss with bcs passives, ff with wcs passives, fs at -40 C and 125 C) | every row of the ac, stab and startup benches held; bandwidth at least 1.62 GHz, gain margin at least 11.0 dB |
-| `make mismatch`, 200 samples at tt, schematic | untrimmed sigma 3.51 mV; after the 27 C trim 0.67, 0.24 and 0.92 mV at -40, 27 and 125 C, with 1, 0 and 6 samples over 2 mV |
-| Sample instant 10 ps earlier at ss_cold, schematic | -60.57 to -59.74 dBc, 0.83 dB against 0.5 dB allowed |
+| Loops closed against held, schematic (`make datasheet`, which runs `python3 -m beige.bench thd --held` and `ac --held`) | bandwidth closed 2.54, 2.31 and 2.13 GHz against held 1.43, 1.28 and 1.17 GHz, THD closed -75.41, -61.35 and -63.45 dBc against held -68.53, -58.63 and -63.27 dBc at tt, ss_hot and sf_hot |
+| Model against extracted transistors at every corner (`make model` on 304fba3) | thd_error_db 2.87, 2.39, 1.39, 6.18 and 0.31 dB at tt, ss_cold, ss_hot, ff_cold and sf_hot; the model is optimistic at the slow corners and pessimistic at tt and ff_cold |
+| Trim at 27 C and 1.2 V with the samplers held open, extracted core (`python3 -m beige.bench trim --extracted --corner tt --process P`) | the ratio rises with the code at tt, ss, ff, sf and fs, which trim to codes 8, 13, 4, 7 and 9; an ss die takes code 13 with best-case and with worst-case passives |
+| Mismatch spread of the slow die (`signoff sim signoff/beige_driver.toml offset --corner ss_cold --samples 60`), then thd at the lowest code | codes 11 to 15, sigma 0.95 codes; at code 11 THD -59.28 dBc at ss_cold and -60.27 dBc at ss_hot, extracted core |
+| Crossings, extracted core, trimmed (ss with bcs passives at -40 C and 125 C, fs at -40 C and 125 C, ff at 125 C, all 1.14 V) | THD -62.87, -62.48, -66.93, -64.25 and -66.09 dBc, bandwidth at least 1.91 GHz (doc/design_review.rst) |
+| ac and thd at tt on the merged against the per-finger extracted netlist | 2.0192 GHz and -68.250 dBc on both, before the bias change (design note "Run time with the extracted core") |
+| `make mismatch`, 200 samples at tt, schematic, before the bias and replica changes | untrimmed sigma 3.51 mV; after the 27 C trim 0.67, 0.24 and 0.92 mV at -40, 27 and 125 C, with 1, 0 and 6 samples over 2 mV |
+| Sample instant 10 ps earlier at ss_cold, schematic, before the sample grid and the bias change | -60.57 to -59.74 dBc, 0.83 dB against 0.5 dB allowed |
 
-The trim now acts on the bandwidth as intended on four of the five process corners. Slow dies with worst-case capacitors still rail at bias code 15, and the fs die sits on a shallow dip at the low codes (design note "Bias trim ratio is flat and not monotonic"). Every item that is not met is in signoff/pending with its best figure.
+Every item that is not met is in signoff/pending with its best figure.
 
 ## Use
 

@@ -59,75 +59,75 @@ Mismatch moves the code too. Sixty mismatch samples of an ss die trim to codes 1
 
 | Bias code | Gain (dB) | f0 (GHz) | q | Model -3 dB bandwidth (GHz) |
 |---|---|---|---|---|
-| 0 | -2.226 | 2.178 | 0.591 | 1.764 |
-| 1 | -2.231 | 2.267 | 0.583 | 1.806 |
-| 2 | -2.236 | 2.352 | 0.577 | 1.846 |
-| 3 | -2.241 | 2.436 | 0.571 | 1.886 |
-| 4 | -2.246 | 2.517 | 0.566 | 1.924 |
-| 5 | -2.251 | 2.596 | 0.561 | 1.962 |
-| 6 | -2.256 | 2.673 | 0.556 | 1.999 |
-| 7 | -2.260 | 2.748 | 0.552 | 2.035 |
-| 8 | -2.264 | 2.822 | 0.549 | 2.070 |
-| 9 | -2.269 | 2.894 | 0.546 | 2.105 |
-| 10 | -2.273 | 2.964 | 0.542 | 2.140 |
-| 11 | -2.277 | 3.033 | 0.540 | 2.173 |
-| 12 | -2.281 | 3.101 | 0.537 | 2.207 |
-| 13 | -2.284 | 3.167 | 0.535 | 2.240 |
-| 14 | -2.288 | 3.232 | 0.532 | 2.272 |
-| 15 | -2.291 | 3.295 | 0.530 | 2.304 |
+| 0 | -2.230 | 2.248 | 0.584 | 1.793 |
+| 1 | -2.239 | 2.384 | 0.574 | 1.861 |
+| 2 | -2.247 | 2.515 | 0.566 | 1.926 |
+| 3 | -2.255 | 2.640 | 0.560 | 1.989 |
+| 4 | -2.262 | 2.761 | 0.554 | 2.051 |
+| 5 | -2.269 | 2.876 | 0.549 | 2.110 |
+| 6 | -2.276 | 2.988 | 0.544 | 2.168 |
+| 7 | -2.283 | 3.097 | 0.541 | 2.225 |
+| 8 | -2.289 | 3.201 | 0.537 | 2.280 |
+| 9 | -2.295 | 3.303 | 0.534 | 2.334 |
+| 10 | -2.300 | 3.401 | 0.532 | 2.387 |
+| 11 | -2.305 | 3.496 | 0.529 | 2.438 |
+| 12 | -2.310 | 3.589 | 0.527 | 2.489 |
+| 13 | -2.315 | 3.679 | 0.525 | 2.538 |
+| 14 | -2.319 | 3.766 | 0.524 | 2.586 |
+| 15 | -2.323 | 3.851 | 0.522 | 2.633 |
 
 | Offset codes | Input-referred offset at each code (mV) |
 |---|---|
-| 0 to 7 | +12.98 +12.14 +11.31 +10.47 +9.63 +8.79 +7.96 +7.12 |
-| 8 to 15 | +6.28 +5.44 +4.61 +3.77 +2.93 +2.09 +1.26 +0.42 |
-| 16 to 23 | -0.42 -1.26 -2.09 -2.93 -3.77 -4.61 -5.44 -6.28 |
-| 24 to 31 | -7.12 -7.96 -8.79 -9.63 -10.47 -11.31 -12.14 -12.98 |
+| 0 to 7 | +11.56 +10.81 +10.07 +9.32 +8.57 +7.83 +7.08 +6.34 |
+| 8 to 15 | +5.59 +4.85 +4.10 +3.36 +2.61 +1.86 +1.12 +0.37 |
+| 16 to 23 | -0.37 -1.12 -1.86 -2.61 -3.36 -4.10 -4.85 -5.59 |
+| 24 to 31 | -6.34 -7.08 -7.83 -8.57 -9.32 -10.07 -10.81 -11.56 |
 
 The typical die trims to bias code 8 and offset code 16.
 <!-- end: codes -->
 
 ## Performance
 
-Each figure below was made by `signoff run signoff/beige_driver.toml` or `signoff run signoff/csf_core.toml` at the corners listed, after the trim, in the CI run (`.ci/run` on a clean clone) of commit aacc19a, whose build/signoff folder the tables were generated from. The model_thd figure compares the behavioural model with the extracted transistors in the same bench, and model_offset_lsb is the model's fitted offset step. csf_core is simulated as drawn and extracted by Magic (capacitance only), and replica_bias, bias_dac and offset_dac as schematics with their estimated wire loads. The sign-off tool labels every figure of the buffer's configuration "schematic" in its own table because that configuration mixes the two, so the Netlist column here says which one each bench used. Noise is an estimate from .noise, because ngspice devices are noiseless in transient.
+Each figure below was made by `signoff run signoff/beige_driver.toml` or `signoff run signoff/csf_core.toml` at the corners listed, after the trim, in the CI run (`.ci/run` on a clean clone) of commit 304fba3, whose build/signoff folder the tables were generated from. The model_thd figure compares the behavioural model with the extracted transistors in the same bench, and model_offset_lsb is the model's fitted offset step. csf_core is simulated as drawn, extracted by Magic (capacitance only) and with the parallel fingers of each device merged with m, and replica_bias, bias_dac and offset_dac as schematics with their estimated wire loads. The sign-off tool labels every figure of the buffer's configuration "schematic" in its own table because that configuration mixes the two, so the Netlist column here says which one each bench used. Noise is an estimate from .noise, because ngspice devices are noiseless in transient.
 
 THD is taken at OUT, sampled 20 ps before each switch gate starts to fall, with the instants put on the clock's periodic grid. The THD of the voltage held on the capacitor is printed beside it as a record and is much worse at ss_cold, because the plain NMOS switch of the sampling network has only tens of millivolts of overdrive at the output peak there. At that corner the switch, not the buffer, limits the held sample.
 
 <!-- generated: results -->
 A cell holds the figure at that corner, and for a row with mismatch samples the worst sample against the limit. A blank cell is a corner at which the row is not judged. The netlist column is the one that the file names.
 
-Made by `build/venv/bin/python -m beige.datasheet tables`.
+Made by `build/venv/bin/python -m beige.datasheet tables --signoff /tmp/ci/main/build/signoff`.
 
 #### beige_driver
 
-From build/signoff/beige_driver/spec/values.csv.
+From /tmp/ci/main/build/signoff/beige_driver/spec/values.csv.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | sf_hot | Netlist |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | --- |
-| function_tt | at least 56 | dB | 68.25 |  |  |  |  | schematic |
-| function | at least 56 | dB | 68.25 | 58.737 | 59.927 | 68.799 | 62.437 | schematic |
-| bandwidth | at least 1 | GHz | 2.0192 | 2.2052 | 1.796 | 2.0079 | 1.9498 | schematic |
-| bandwidth_stretch | at least 1.5 | GHz | 2.0192 | 2.2052 | 1.796 | 2.0079 | 1.9498 | schematic |
-| peaking | at most 1 | dB | 0.0001 | 0.0001 | 0.0002 | 0.0001 | 0.0001 | schematic |
-| thd | at most -56 | dBc | -68.25 | -58.737 | -59.927 | -68.8 | -62.437 | schematic |
-| thd_stretch | at most -62 | dBc | -68.25 | -58.737 | -59.927 | -68.8 | -62.437 | schematic |
-| noise | at most 150 | uVrms | 82.714 | 71.149 | 98.48 | 72.413 | 94.265 | schematic |
-| offset | at most 2 | mV | 0.6777 (sample 3, worst of 30) |  |  |  |  | schematic |
-| power | at most 15 | mW | 7.7569 |  |  |  |  | schematic |
-| model_thd | at most 3 | dB | 1.799 |  |  |  |  | schematic |
-| switch_bw | at least 3 | GHz |  | 4.7287 |  |  |  | schematic |
-| loop_phase_margin | at least 45 | deg | 105.805 | 108.253 | 109.259 | 106.24 | 115.701 | schematic |
-| loop_gain_margin | at least 10 | dB | 13.375 | 14.865 | 14.938 | 12.191 | 14.115 | schematic |
+| function_tt | at least 56 | dB | 72.11 |  |  |  |  | schematic |
+| function | at least 56 | dB | 72.11 | 59.627 | 60.394 | 78.923 | 62.326 | schematic |
+| bandwidth | at least 1 | GHz | 2.2605 | 2.4222 | 2.006 | 2.4329 | 1.8931 | schematic |
+| bandwidth_stretch | at least 1.5 | GHz | 2.2605 | 2.4222 | 2.006 | 2.4329 | 1.8931 | schematic |
+| peaking | at most 1 | dB | 0.0001 | 0.0001 | 0.0001 | 0.0001 | 0.0001 | schematic |
+| thd | at most -56 | dBc | -72.11 | -59.627 | -60.394 | -78.928 | -62.326 | schematic |
+| thd_stretch | at most -62 | dBc | -72.11 | -59.627 | -60.394 | -78.928 | -62.326 | schematic |
+| noise | at most 150 | uVrms | 79.566 | 68.91 | 95.051 | 68.073 | 95.587 | schematic |
+| offset | at most 2 | mV | 2.0211 (sample 17, worst of 30) |  |  |  |  | schematic |
+| power | at most 15 | mW | 9.1374 |  |  |  |  | schematic |
+| model_thd | at most 3 | dB | 2.865 |  |  |  |  | schematic |
+| switch_bw | at least 3 | GHz |  | 4.7257 |  |  |  | schematic |
+| loop_phase_margin | at least 45 | deg | 107.302 | 116.559 | 107.557 | 107.776 | 110.53 | schematic |
+| loop_gain_margin | at least 10 | dB | 13.471 | 14.988 | 14.821 | 12.255 | 13.819 | schematic |
 | startup | at most 2 | us | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | schematic |
-| startup_current | at least 2 | mA | 4.8564 | 3.6012 | 4.6464 | 5.5412 | 5.4924 | schematic |
-| model_offset_lsb | 0.68 to 0.9 | mV | 0.8375 |  |  |  |  | schematic |
+| startup_current | at least 2 | mA | 5.0249 | 3.7039 | 4.8315 | 5.7234 | 5.7268 | schematic |
+| model_offset_lsb | 0.68 to 0.9 | mV | 0.7456 |  |  |  |  | schematic |
 
 #### csf_core
 
-From build/signoff/csf_core/spec/values.csv.
+From /tmp/ci/main/build/signoff/csf_core/spec/values.csv.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | sf_hot | Netlist |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | --- |
-| core_bandwidth | at least 1 | GHz | 2.018463 | 1.920324 |  | 2.477585 |  | layout |
+| core_bandwidth | at least 1 | GHz | 2.259565 | 2.125292 |  | 2.773032 |  | layout |
 <!-- end: results -->
 
 ### Rows not met
@@ -139,12 +139,13 @@ Every item below is in signoff/pending, printed by each sign-off run.
 
 | Item | State |
 |---|---|
-| thd_stretch | stretch goal of -62 dBc; the slow corners miss it on the extracted core: -58.7 dBc at ss_cold and -59.9 dBc at ss_hot (tt -68.3, ff_cold -68.8, sf_hot -62.4) |
-| offset_drift | the offset row holds on its 30 samples (worst 0.68 mV extracted, 1.68 mV schematic), but make mismatch on the schematic (200 samples at tt, before csf_core had its layout) gives an untrimmed sigma of 3.5 mV and a sigma after the 27 C trim of 0.92 mV at 125 C, with 6 samples over 2 mV at 125 C and 1 at -40 C: the mirror part of the offset drifts like the 1/gm1 correction |
+| beige_driver:spec:offset | the extracted core now simulates with its fingers merged, one mismatch draw a device as on the schematic, and 2 of the 30 samples end just over the limit at 125 C (sample 17 at 2.021 mV, sample 22 at 2.000 mV; worst at -40 C 1.29 mV); the sigma after the 27 C trim is 1.0 mV at 125 C against 0.6 mV budgeted, because the mirror part of the offset drifts like the 1/gm1 correction |
+| thd_stretch | stretch goal of -62 dBc; the slow corners miss it on the extracted core: -59.63 dBc at ss_cold and -60.39 dBc at ss_hot (tt -72.11, ff_cold -78.93, sf_hot -62.33), CI run of 304fba3 |
+| offset_drift | make mismatch on the schematic (200 samples at tt, before the bias and replica changes) gives an untrimmed sigma of 3.5 mV and a sigma after the 27 C trim of 0.92 mV at 125 C, with 6 samples over 2 mV at 125 C and 1 at -40 C: the mirror part of the offset drifts like the 1/gm1 correction |
 | sample_instant | thd at ss_cold moved by 0.83 dB (-60.57 to -59.74 dBc on the schematic, codes 15 and 16 held) when the sample was taken 10 ps earlier, against 0.5 dB allowed, in a run made before the sample instants were put on the clock grid; OUT is still settling from the start of the track phase |
-| trim_typical_code | the ratio now rises with the code at tt, ss, ff and sf and the typical die trims to code 8, but the fs ratio falls from code 0 to 3 (0.9400 to 0.9391) and lies above the target at every code, and the ss_cold and ss_hot dies (worst-case capacitors) rail at code 15 with 0.9278 against 0.9359; test_every_process_trims_inside_the_range[fs] is a known miss |
-| model_corners | the model_thd row holds at tt (1.80 dB on the extracted core), but the model's THD is optimistic away from it (make model): thd_error_db 5.40 at ss_cold, 3.94 at ss_hot and 4.41 at ff_cold (0.30 at sf_hot); its cubic comes from a 10 MHz run and the transistors' distortion grows with frequency at those corners |
-| ci_time | .ci/run took 94 minutes on 8 cores against the 30-minute aim: the spec check 3157 s and the faults 1900 s, because the model bench and its planted fault each repeat a clocked extracted run of about 40 minutes on one core; merging the extracted fingers of csf_core is the remedy, not done |
+| model_corners | the model_thd row holds at tt (2.87 dB on the extracted core, CI run of 304fba3), but away from tt the model misses the transistors by more (make model on the same commit): thd_error_db 2.39 at ss_cold and 1.39 at ss_hot, where it is optimistic, 6.19 at ff_cold, where it is pessimistic (-72.74 against -78.93 dBc), and 0.31 at sf_hot; its cubic comes from a 10 MHz run, while the transistors' distortion at 97.66 MHz depends on the load current and the track-phase recovery |
+| mirror_slack_hot | at fast NMOS and 125 C the slack that M4 and M8 share (G - Vdsat4 - Vdsat8) is small, so with VBNC now a replica of G both stay saturated but with little margin: M4 2 mV and M8 10 mV at ff, 125 C, 1.14 V, code 0, and 19 and 19 mV at fs, 125 C, code 0 (make optable); THD at ff, 125 C, 1.14 V is -66.1 dBc with the trimmed code 4; more margin needs a higher G, a change to csf_core |
+| crossing_ff_hot | ff at 125 C and 1.14 V with bcs passives, trimmed to code 4, reads THD -66.09 dBc and a bandwidth of 1.91 GHz on the extracted core, worse than ff_cold (-78.93 dBc, 2.43 GHz) though inside the thd and bandwidth rows by 10 dB and 0.9 GHz; it is not a corner of the configuration, which keeps its five |
 <!-- end: pending -->
 
 ## Curves
@@ -154,15 +155,15 @@ Every item below is in signoff/pending, printed by each sign-off run.
 
 The behavioural model (model/beige_driver.va, compiled by OpenVAF) takes the place of the transistors in the thd bench's deck, with the same 50 ohm sources, sampling switches, clock and 1 pF loads. Each corner runs with its own fitted record and holds the trim codes that the record names. OUT is sampled 20 ps before each fall of the switch gate, 256 coherent samples at 1 GS/s, and THD counts harmonics 2 to 5 folded into the first Nyquist zone.
 
-Made by `build/venv/bin/python -m beige.datasheet thd loops --jobs 2`.
+Made by `build/venv/bin/python -m beige.datasheet all --jobs 7 --signoff /tmp/ci/main/build/signoff`.
 
 | Corner | Record | Bias code | Offset code | c2 (1/V) | c3 (1/V^2) | thd_run, 0.6 Vppd, bin 25 (dBc) |
 | --- | --- | ---: | ---: | ---: | ---: | ---: |
-| tt | build/model/tt/model_record.json | 8 | 16 | 4.97e-05 | -0.014 | -70.05 |
-| ss_cold | build/model/ss_cold/model_record.json | 15 | 16 | 9.3e-05 | -0.0277 | -64.13 |
-| ss_hot | build/model/ss_hot/model_record.json | 15 | 16 | 0.000101 | -0.0287 | -63.87 |
-| ff_cold | build/model/ff_cold/model_record.json | 0 | 16 | 2.86e-05 | -0.00975 | -73.21 |
-| sf_hot | build/model/sf_hot/model_record.json | 15 | 16 | 9.68e-05 | -0.035 | -62.14 |
+| tt | build/model/tt/model_record.json | 8 | 16 | 4.58e-05 | -0.0154 | -69.24 |
+| ss_cold | build/model/ss_cold/model_record.json | 13 | 16 | 9.29e-05 | -0.0353 | -62.02 |
+| ss_hot | build/model/ss_hot/model_record.json | 13 | 16 | 0.000104 | -0.0364 | -61.79 |
+| ff_cold | build/model/ff_cold/model_record.json | 4 | 16 | 2.76e-05 | -0.0103 | -72.74 |
+| sf_hot | build/model/sf_hot/model_record.json | 7 | 16 | 7.51e-05 | -0.033 | -62.64 |
 
 Over amplitude, the tone is on bin 25 (97.656 MHz). The cubic was fitted at 0.6 Vppd, so the rows marked (e) above it are extrapolations of the polynomial.
 
@@ -170,18 +171,18 @@ Over amplitude, the tone is on bin 25 (97.656 MHz). The cubic was fitted at 0.6 
 
 | Input (Vppd) | tt (dBc) | ss_cold (dBc) | ss_hot (dBc) | ff_cold (dBc) | sf_hot (dBc) |
 | ---: | ---: | ---: | ---: | ---: | ---: |
-| 0.1 | -101.03 | -95.15 | -94.83 | -104.24 | -93.16 |
-| 0.2 | -89.11 | -83.20 | -82.93 | -92.27 | -81.21 |
-| 0.3 | -82.08 | -76.18 | -75.91 | -85.25 | -74.18 |
-| 0.4 | -77.09 | -71.18 | -70.91 | -80.25 | -69.19 |
-| 0.5 | -73.22 | -67.30 | -67.04 | -76.37 | -65.31 |
-| 0.6 | -70.05 | -64.13 | -63.87 | -73.21 | -62.14 |
-| 0.7 (e) | -67.37 | -61.45 | -61.18 | -70.53 | -59.45 |
-| 0.8 (e) | -65.05 | -59.13 | -58.86 | -68.21 | -57.13 |
-| 0.9 (e) | -63.00 | -57.07 | -56.81 | -66.16 | -55.07 |
-| 1.0 (e) | -61.16 | -55.23 | -54.97 | -64.32 | -53.23 |
-| 1.1 (e) | -59.50 | -53.57 | -53.30 | -62.66 | -51.56 |
-| 1.2 (e) | -57.99 | -52.05 | -51.78 | -61.15 | -50.04 |
+| 0.1 | -100.27 | -93.08 | -92.81 | -103.79 | -93.70 |
+| 0.2 | -88.31 | -81.10 | -80.86 | -91.80 | -81.72 |
+| 0.3 | -81.28 | -74.07 | -73.83 | -84.78 | -74.69 |
+| 0.4 | -76.29 | -69.07 | -68.84 | -79.79 | -69.69 |
+| 0.5 | -72.41 | -65.19 | -64.96 | -75.91 | -65.81 |
+| 0.6 | -69.24 | -62.02 | -61.79 | -72.74 | -62.64 |
+| 0.7 (e) | -66.56 | -59.34 | -59.10 | -70.06 | -59.95 |
+| 0.8 (e) | -64.24 | -57.01 | -56.77 | -67.74 | -57.63 |
+| 0.9 (e) | -62.19 | -54.95 | -54.72 | -65.69 | -55.57 |
+| 1.0 (e) | -60.36 | -53.11 | -52.88 | -63.86 | -53.73 |
+| 1.1 (e) | -58.70 | -51.44 | -51.21 | -62.20 | -52.07 |
+| 1.2 (e) | -57.18 | -49.92 | -49.68 | -60.68 | -50.54 |
 
 Over frequency, the input is 0.6 Vppd. Every tone is on an odd bin k of the record (k times 1e9/256 Hz), so no harmonic from 2 to 5 folds onto the tone or DC. The row of bin 25 agrees with thd_run within 0.01 dB at every corner.
 
@@ -189,61 +190,61 @@ Over frequency, the input is 0.6 Vppd. Every tone is on an odd bin k of the reco
 
 | Bin | Frequency (MHz) | tt (dBc) | ss_cold (dBc) | ss_hot (dBc) | ff_cold (dBc) | sf_hot (dBc) |
 | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| 3 | 11.72 | -69.99 | -64.08 | -63.78 | -73.17 | -62.06 |
-| 5 | 19.53 | -70.00 | -64.08 | -63.79 | -73.17 | -62.07 |
-| 7 | 27.34 | -70.00 | -64.08 | -63.79 | -73.17 | -62.07 |
-| 9 | 35.16 | -70.00 | -64.08 | -63.79 | -73.17 | -62.07 |
-| 11 | 42.97 | -70.01 | -64.09 | -63.80 | -73.18 | -62.08 |
-| 17 | 66.41 | -70.02 | -64.10 | -63.82 | -73.19 | -62.10 |
-| 25 | 97.66 | -70.05 | -64.13 | -63.87 | -73.21 | -62.14 |
-| 33 | 128.91 | -70.09 | -64.18 | -63.93 | -73.24 | -62.19 |
-| 45 | 175.78 | -70.17 | -64.26 | -64.05 | -73.29 | -62.30 |
-| 65 | 253.91 | -70.38 | -64.46 | -64.34 | -73.45 | -62.56 |
-| 91 | 355.47 | -70.74 | -64.78 | -64.82 | -73.69 | -63.00 |
-| 127 | 496.09 | -71.51 | -65.65 | -65.90 | -74.57 | -63.87 |
+| 3 | 11.72 | -69.20 | -61.97 | -61.71 | -72.71 | -62.56 |
+| 5 | 19.53 | -69.20 | -61.97 | -61.72 | -72.71 | -62.56 |
+| 7 | 27.34 | -69.20 | -61.97 | -61.72 | -72.71 | -62.57 |
+| 9 | 35.16 | -69.20 | -61.98 | -61.72 | -72.71 | -62.57 |
+| 11 | 42.97 | -69.21 | -61.98 | -61.73 | -72.72 | -62.58 |
+| 17 | 66.41 | -69.22 | -61.99 | -61.75 | -72.72 | -62.60 |
+| 25 | 97.66 | -69.24 | -62.02 | -61.79 | -72.74 | -62.64 |
+| 33 | 128.91 | -69.28 | -62.06 | -61.84 | -72.77 | -62.70 |
+| 45 | 175.78 | -69.35 | -62.13 | -61.94 | -72.81 | -62.81 |
+| 65 | 253.91 | -69.53 | -62.31 | -62.19 | -72.93 | -63.08 |
+| 91 | 355.47 | -69.83 | -62.60 | -62.59 | -73.12 | -63.53 |
+| 127 | 496.09 | -70.46 | -63.36 | -63.50 | -73.81 | -64.44 |
 
 ### Frequency response of the extracted core
 
-The whole buffer runs with csf_core from build/extracted/csf_core.spice, after its own 27 C trim, from the 50 ohm sources to OUTP - OUTN with the switches on (`ac dec 40 1e6 20e9`). The curves are in build/datasheet/ac.
+The whole buffer runs with csf_core from build/merged/csf_core.spice, after its own 27 C trim, from the 50 ohm sources to OUTP - OUTN with the switches on (`ac dec 40 1e6 20e9`). The curves are in build/datasheet/ac.
 
-Made by `build/venv/bin/python -m beige.datasheet all --jobs 3`.
+Made by `build/venv/bin/python -m beige.datasheet all --jobs 7 --signoff /tmp/ci/main/build/signoff`.
 
 ![Extracted frequency response](figures/ac_extracted.png)
 
 | Corner | Bias code | Offset code | Gain at 10 MHz (dB) | -3 dB bandwidth (GHz) | Peaking (dB) |
 | --- | ---: | ---: | ---: | ---: | ---: |
-| tt | 8 | 16 | -2.26 | 2.019 | 0.0001 |
-| ss_cold | 15 | 16 | -2.10 | 2.205 | 0.0001 |
-| ss_hot | 15 | 16 | -2.55 | 1.796 | 0.0002 |
-| ff_cold | 0 | 16 | -2.00 | 2.008 | 0.0001 |
-| sf_hot | 15 | 16 | -2.60 | 1.950 | 0.0001 |
+| tt | 8 | 16 | -2.29 | 2.260 | 0.0001 |
+| ss_cold | 13 | 16 | -2.14 | 2.422 | 0.0001 |
+| ss_hot | 13 | 16 | -2.57 | 2.006 | 0.0001 |
+| ff_cold | 4 | 16 | -2.03 | 2.433 | 0.0001 |
+| sf_hot | 7 | 16 | -2.59 | 1.893 | 0.0001 |
 
 ### Current loops closed and held
 
 With the loops held, the mirror gates of the schematic sit at their own DC level through 1 Gohm and 1 uF, which opens both current loops at every frequency of the runs. Each corner is trimmed once with the loops closed, and every run of that corner holds the same codes.
 
-Made by `build/venv/bin/python -m beige.datasheet thd loops --jobs 2`, which runs these commands, each in its own folder under build/datasheet/loops:
+Made by `build/venv/bin/python -m beige.datasheet loops tables --jobs 6 --signoff /tmp/ci/main/build/signoff`, which runs these commands, each in its own folder under build/datasheet/loops:
 
 - `build/venv/bin/python -m beige.bench ac --corner tt`
-- `build/venv/bin/python -m beige.bench ac --corner tt --held --codes 4 16`
-- `build/venv/bin/python -m beige.bench thd --corner tt --codes 4 16`
-- `build/venv/bin/python -m beige.bench thd --corner tt --held --codes 4 16`
+- `build/venv/bin/python -m beige.bench ac --corner tt --held --codes 8 16`
+- `build/venv/bin/python -m beige.bench thd --corner tt --codes 8 16`
+- `build/venv/bin/python -m beige.bench thd --corner tt --held --codes 8 16`
 - `build/venv/bin/python -m beige.bench ac --corner ss_hot`
-- `build/venv/bin/python -m beige.bench ac --corner ss_hot --held --codes 15 16`
-- `build/venv/bin/python -m beige.bench thd --corner ss_hot --codes 15 16`
-- `build/venv/bin/python -m beige.bench thd --corner ss_hot --held --codes 15 16`
+- `build/venv/bin/python -m beige.bench ac --corner ss_hot --held --codes 14 16`
+- `build/venv/bin/python -m beige.bench thd --corner ss_hot --codes 14 16`
+- `build/venv/bin/python -m beige.bench thd --corner ss_hot --held --codes 14 16`
 - `build/venv/bin/python -m beige.bench ac --corner sf_hot`
-- `build/venv/bin/python -m beige.bench ac --corner sf_hot --held --codes 15 16`
-- `build/venv/bin/python -m beige.bench thd --corner sf_hot --codes 15 16`
-- `build/venv/bin/python -m beige.bench thd --corner sf_hot --held --codes 15 16`
+- `build/venv/bin/python -m beige.bench ac --corner sf_hot --held --codes 7 16`
+- `build/venv/bin/python -m beige.bench thd --corner sf_hot --codes 7 16`
+- `build/venv/bin/python -m beige.bench thd --corner sf_hot --held --codes 7 16`
 
 ![Loops closed and held](figures/loops_closed_held.png)
 
 | Corner | Bias code | Offset code | Bandwidth closed (GHz) | Bandwidth held (GHz) | THD closed (dBc) | THD held (dBc) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| tt | 4 | 16 | 2.068 | 1.165 | -66.21 | -62.71 |
-| ss_hot | 15 | 16 | 2.024 | 1.122 | -61.10 | -61.10 |
-| sf_hot | 15 | 16 | 2.187 | 1.209 | -63.31 | -62.73 |
+| tt | 8 | 16 | 2.541 | 1.429 | -75.41 | -68.53 |
+| ss_hot | 14 | 16 | 2.306 | 1.281 | -61.35 | -58.63 |
+| sf_hot | 7 | 16 | 2.129 | 1.165 | -63.45 | -63.27 |
 <!-- end: curves -->
 
 ## Behavioural model
@@ -257,7 +258,7 @@ model/beige_driver.va is a Verilog-A model compiled by OpenVAF, with the same pi
 | pole pair | y = u / (1 + s / (w0 q) + s^2 / w0^2), w0 = 2 pi f0(BIAS) |
 | outputs | V(OUTP) = vocm + y / 2, V(OUTN) = vocm - y / 2 |
 
-The bias code selects gain, f0 and q from a table of sixteen, and the offset code adds its step. The inputs draw no current, so the pole of the 50 ohm source and the input capacitance is part of the fitted pair, and the outputs are ideal sources, so the model holds for the sign-off load only. VDD draws the measured supply current and IREF looks like the resistance that the reference input showed at the operating point. The fitted q lies between 0.499 and 0.585 on the extracted core, so the poles are a complex pair at some corners, which is why the model uses a pair and not two real poles.
+The bias code selects gain, f0 and q from a table of sixteen, and the offset code adds its step. The inputs draw no current, so the pole of the 50 ohm source and the input capacitance is part of the fitted pair, and the outputs are ideal sources, so the model holds for the sign-off load only. VDD draws the measured supply current and IREF looks like the resistance that the reference input showed at the operating point. The fitted q lies between 0.484 and 0.563 on the extracted core at the trimmed codes (`make model`), so the poles are a complex pair at some corners, which is why the model uses a pair and not two real poles.
 
 The parameters of one corner come from the model bench (`python3 -m beige.bench model`), which trims the die, then fits the transistors at the corner:
 
@@ -275,18 +276,18 @@ The same bench then puts the model in the die's place, with the same sources, sw
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | sf_hot |
 |---|---|---|---|---|---|
-| bias and offset codes | 8, 16 | 15, 16 | 15, 16 | 0, 16 | 15, 16 |
-| THD, model (dBc) | -70.05 | -64.13 | -63.87 | -73.21 | -62.14 |
-| THD, extracted transistors (dBc) | -68.25 | -58.74 | -59.93 | -68.80 | -62.44 |
-| thd_error_db (dB) | 1.80 | 5.40 | 3.94 | 4.41 | 0.30 |
-| bandwidth, model (GHz) | 2.069 | 2.206 | 1.796 | 2.195 | 1.908 |
-| bandwidth, extracted transistors (GHz) | 2.019 | 2.205 | 1.796 | 2.008 | 1.950 |
-| f0 (GHz), q | 2.822, 0.549 | 3.386, 0.504 | 2.759, 0.504 | 2.744, 0.585 | 2.978, 0.499 |
-| c2, c3 (1/V, 1/V^2) | 0.0001, -0.0140 | 0.0001, -0.0277 | 0.0001, -0.0287 | 0.0000, -0.0097 | 0.0001, -0.0350 |
-| offset step (mV) | 0.838 | 0.820 | 1.087 | 0.619 | 1.050 |
-| largest pair fit error | 0.026 | 0.023 | 0.039 | 0.017 | 0.033 |
-| 10 MHz gain over AC gain | 1.0006 | 1.0005 | 1.0009 | 1.0007 | 1.0009 |
-| power, model and transistors (mW) | 7.75, 7.76 | 6.88, 6.88 | 8.46, 8.46 | 7.31, 7.32 | 9.88, 9.89 |
+| bias and offset codes | 8, 16 | 13, 16 | 13, 16 | 4, 16 | 7, 16 |
+| THD, model (dBc) | -69.25 | -62.02 | -61.78 | -72.74 | -62.64 |
+| THD, extracted transistors (dBc) | -72.11 | -59.63 | -60.39 | -78.93 | -62.33 |
+| thd_error_db (dB) | 2.87 | 2.39 | 1.39 | 6.18 | 0.31 |
+| bandwidth, model (GHz) | 2.279 | 2.372 | 1.982 | 2.552 | 1.859 |
+| bandwidth, extracted transistors (GHz) | 2.260 | 2.422 | 2.006 | 2.433 | 1.893 |
+| f0 (GHz), q | 3.201, 0.537 | 3.856, 0.484 | 3.139, 0.493 | 3.362, 0.563 | 2.819, 0.509 |
+| c2, c3 (1/V, 1/V^2) | 0.0001, -0.0154 | 0.0001, -0.0353 | 0.0001, -0.0364 | 0.0000, -0.0103 | 0.0001, -0.0330 |
+| offset step (mV) | 0.746 | 0.700 | 0.914 | 0.622 | 0.847 |
+| largest pair fit error | 0.024 | 0.020 | 0.036 | 0.016 | 0.032 |
+| 10 MHz gain over AC gain | 1.0004 | 1.0004 | 1.0006 | 1.0003 | 1.0008 |
+| power, model and transistors (mW) | 9.13, 9.14 | 8.10, 8.09 | 9.89, 9.89 | 9.45, 9.46 | 9.32, 9.33 |
 <!-- end: model -->
 
 ## Comparison with the reference buffer
@@ -294,17 +295,17 @@ The same bench then puts the model in the die's place, with the same sources, sw
 The buffer follows the topology of Leonardo and Goes, "An Energy-Efficient Wideband Input-Buffer for High-Speed CMOS ADCs" (section 3), whose Table 1 gives simulated figures in a 1.2 V, 130 nm standard CMOS process. The figure of merit is that paper's FOM-W, power / (2^((SNDR - 1.76) / 6.02) * 2 * BW). The processes, the source and load and the input tone differ, and the paper's SNDR includes transient noise while here the SINAD of the transient run (distortion only) is combined with the .noise estimate across the sampling capacitors, so the comparison is indicative only.
 
 <!-- generated: comparison -->
-*Generated by `make datasheet` (beige/sheet.py) from the thd, ac and noise runs at tt in build/signoff/beige_driver (`python3 -m beige.fom`).*
+*Generated by `make datasheet` (beige/sheet.py) from the thd, ac and noise runs at tt in /tmp/ci/main/build/signoff/beige_driver (`python3 -m beige.fom`).*
 
 | Figure | Reference buffer (Table 1) | beige-driver |
 |---|---|---|
 | Process | 130 nm CMOS, 1.2 V | IHP SG13G2 sg13_lv, 1.2 V |
 | Input tone (MHz) | 109 | 97.65625 |
-| Bandwidth at 1 pF (GHz) | 2.2 | 2.02 |
-| THD (dBc) | -69.0 (HD2 and HD3) | -68.2 (harmonics 2 to 5) |
-| SNDR (dB) | 60 (transient noise) | 63.9 (SINAD 68.2 with 83 uVrms .noise) |
-| Power (mW) | 6.60 | 7.76 |
-| FOM-W (fJ) | 1.83 (recomputed 1.84) | 1.50 |
+| Bandwidth at 1 pF (GHz) | 2.2 | 2.26 |
+| THD (dBc) | -69.0 (HD2 and HD3) | -72.1 (harmonics 2 to 5) |
+| SNDR (dB) | 60 (transient noise) | 65.2 (SINAD 72.1 with 80 uVrms .noise) |
+| Power (mW) | 6.60 | 9.14 |
+| FOM-W (fJ) | 1.83 (recomputed 1.84) | 1.36 |
 <!-- end: comparison -->
 
 ## Layout

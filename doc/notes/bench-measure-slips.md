@@ -5,3 +5,7 @@
 - A stab deck that compared `$switch` against the words on and off was read by ngspice as vector names and failed. The cases are numbered instead.
 - The stab deck's operating point at ss_cold needed ngspice's transient fallback once the code was set to 15, which sign-off reports as a possibly unsettled node. `itl1=1000` in the simulator options lets the plain operating point converge (500 was enough before the inter-block wire loads were added).
 - The model bench could not read `v(iref)` at the operating point after its clocked run. The run's `save` list outlives the analysis, so every later analysis kept only the saved vectors. Each run that saves a list now ends with `delete all`, and the bench reads the operating-point values by their plain names.
+
+## Datasheet parts refused when none was named
+
+`make datasheet` stopped at every model and core task, because each task starts `python -m beige.datasheet --measure ...` with no part named, and the argparse of the Python 3.11 in build/venv checks the empty part list against the allowed parts and refuses it ("invalid choice: []"). The argparse of /usr/bin/python3 (3.13) accepts the same call. The parts are now checked after parsing, in `parse_arguments`, and tests cover an empty list, an unknown part, an unknown model corner and zero jobs.
