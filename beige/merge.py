@@ -2,7 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
-JUNCTIONS = {"d": ("ad", "pd"), "s": ("as", "ps")}
+# each junction key and its twin on the other side of the channel
+JUNCTIONS = {"ad": "as", "pd": "ps", "as": "ad", "ps": "pd"}
 TITLE = "* {cell}, extracted by Magic, parallel fingers merged with m by python3 -m beige.merge (generated, do not edit)"
 
 
@@ -59,21 +60,19 @@ def device_key(device):
     """Fingers in parallel share model, gate, bulk, sizes and the unordered pair of channel nets."""
     nets = device["nets"]
     sizes = tuple(sorted((key, value) for key, value in device["parameters"].items()
-                         if key not in ("ad", "pd", "as", "ps")))
+                         if key not in JUNCTIONS))
     return device["model"], nets["g"], nets["b"], tuple(sorted((nets["d"], nets["s"]))), sizes
 
 
 def merged_card(group):
     first = group[0]
-    drain, source = first["nets"]["d"], first["nets"]["s"]
-    totals = {key: 0.0 for key in ("ad", "pd", "as", "ps")}
+    totals = {key: 0.0 for key in JUNCTIONS}
     for device in group:
-        flipped = device["nets"]["d"] != drain
-        for side, (area, perimeter) in JUNCTIONS.items():
-            # a finger drawn the other way round brings its drain junction to the first finger's source
-            target = JUNCTIONS[{"d": "s", "s": "d"}[side]] if flipped else (area, perimeter)
-            for key, into in zip((area, perimeter), target):
-                totals[into] += parse_value(device["parameters"].get(key, "0"), device["line"])
+        # a finger drawn the other way round brings its drain junction to the first finger's source
+        flipped = device["nets"]["d"] != first["nets"]["d"]
+        for key in JUNCTIONS:
+            into = JUNCTIONS[key] if flipped else key
+            totals[into] += parse_value(device["parameters"].get(key, "0"), device["line"])
     count = len(group)
     nets = first["nets"]
     words = [first["name"], nets["d"], nets["g"], nets["s"], nets["b"], first["model"]]

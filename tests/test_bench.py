@@ -38,7 +38,7 @@ class RatioDie:
         self.code = code
 
 
-# rising and compressive like the extracted core's ratio, steps from 0.0016 down to 0.0005
+# rising and compressive like the extracted core's ratio, steps from 0.0022 down to 0.0003
 RISING = [0.976 + 0.0166 * (1 - np.exp(-code / 7.0)) for code in range(16)]
 
 
