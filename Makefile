@@ -11,7 +11,7 @@ CORNERS := tt ss_cold ss_hot ff_cold sf_hot
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup typ corners trim op gmid optable mismatch test unit signoff layout extract layout-plot model datasheet clean
+.PHONY: all setup typ corners trim op gmid optable mismatch thd-frequency test unit signoff layout extract layout-plot model datasheet clean
 
 all: typ
 
@@ -44,10 +44,23 @@ optable: setup
 	$(PYTHON) -m beige.optable --jobs $(JOBS) --output doc/operating_point.md
 
 # a sample over the offset limit makes signoff exit 1, so beige.mismatch judges every record instead
-mismatch: setup
-	signoff sim $(CONFIG) offset --corner tt --samples $(SAMPLES) -j $(JOBS) --out build/mismatch/signoff; \
+# the offset row is judged on the schematic, and the drawn core is run too
+mismatch: setup extract
+	signoff sim $(CONFIG) offset --corner tt --samples $(SAMPLES) -j $(JOBS) --schematic --out build/mismatch/schematic; \
 	test $$? -le 1
-	$(PYTHON) -m beige.mismatch build/mismatch/signoff --samples $(SAMPLES) --summary build/mismatch/summary.md
+	$(PYTHON) -m beige.mismatch build/mismatch/schematic --samples $(SAMPLES) --summary build/mismatch/schematic.md
+	signoff sim $(CONFIG) offset --corner tt --samples $(SAMPLES) -j $(JOBS) --out build/mismatch/extracted; \
+	test $$? -le 1
+	$(PYTHON) -m beige.mismatch build/mismatch/extracted --samples $(SAMPLES) --summary build/mismatch/extracted.md
+
+# transistor THD over frequency, extracted core, every corner
+thd-frequency: setup extract
+	$(PYTHON) -m beige.sweep --jobs $(JOBS) --folder build/thd_frequency
+
+.PHONY: shares
+# every device's share of the offset on the schematic at tt, 30 samples a group, two simulations at a time
+shares: setup
+	$(PYTHON) -m beige.shares
 
 # the trim tests run on the extracted core, as the sign-off benches do
 unit: setup extract

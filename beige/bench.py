@@ -40,7 +40,7 @@ TRIM_VDD = 1.2
 # 1 GHz over 10 MHz gain of the typical die at bias code 8 with the samplers in hold, and about half a
 # code step there, measured on each netlist that is simulated
 # (python3 -m beige.bench ratios --corner tt, with and without --extracted)
-RATIO_TARGETS = {"extracted": (0.98861, 0.0004), "schematic": (0.99518, 0.0002)}
+RATIO_TARGETS = {"extracted": (0.98585, 0.0014), "schematic": (1.00056, 0.0008)}
 OFFSET_TOLERANCE_MV = 0.45
 
 
@@ -198,6 +198,8 @@ class Die:
         self.offset_code = 15
         self.codes = None
         self.lead = LEAD
+        self.tone_bin = TONE_BIN
+        self.amplitude = AMPLITUDE
 
     def prepare(self):
         if self.codes is None:
@@ -376,7 +378,9 @@ def thd_run(session, vdd, lead, followers=(), tone_bin=TONE_BIN):
 
 def bench_thd(die):
     die.prepare()
-    figures = thd_run(die.session, die.vdd, die.lead, follower_nodes(die))
+    if (die.tone_bin, die.amplitude) != (TONE_BIN, AMPLITUDE):
+        set_tone(die.session, die.amplitude, die.tone_bin / (SAMPLES * CLOCK))
+    figures = thd_run(die.session, die.vdd, die.lead, follower_nodes(die), die.tone_bin)
     for name in ("thd_dbc", "sinad_db", "x_thd_dbc", "held_thd_dbc"):
         print(f"{name} = {figures[name]:.3f}")
     print(f"output_amplitude_v = {figures['output_amplitude_v']:.4f}")
@@ -627,6 +631,10 @@ def main(argv=None):
     parser.add_argument("--netlist", help="folder of the block netlists, outside sign-off, while designing")
     parser.add_argument("--lead", type=float, default=LEAD,
                         help="thd only: seconds between the sample and the start of the gate's fall")
+    parser.add_argument("--tone-bin", type=int, default=TONE_BIN,
+                        help="thd only, outside sign-off: odd tone bin of the 256-sample record")
+    parser.add_argument("--amplitude", type=float, default=AMPLITUDE,
+                        help="thd only, outside sign-off: tone amplitude on each input, volts")
     parser.add_argument("--process", choices=["tt", "ss", "ff", "sf", "fs"],
                         help="outside sign-off: another process corner on the named corner's supply and temperature")
     parser.add_argument("--extracted", action="store_true",
@@ -643,11 +651,21 @@ def main(argv=None):
         overrides = {key: value for key, value in
                      (("process", args.process), ("temp", args.temp), ("vdd", args.vdd),
                       ("res", args.passives), ("cap", args.passives)) if value is not None}
-        if (overrides or args.held or args.extracted) and os.environ.get("SIGNOFF_HEADER"):
-            raise SystemExit("--process, --passives, --temp, --vdd, --held and --extracted are for runs outside sign-off")
+        signal = (args.tone_bin, args.amplitude) != (TONE_BIN, AMPLITUDE)
+        if (overrides or args.held or args.extracted or signal) and os.environ.get("SIGNOFF_HEADER"):
+            raise SystemExit("--process, --passives, --temp, --vdd, --held, --extracted, --tone-bin and --amplitude "
+                             "are for runs outside sign-off")
+        if signal and args.bench != "thd":
+            raise SystemExit("--tone-bin and --amplitude apply to the thd bench only")
+        if args.tone_bin % 2 == 0 or not 0 < args.tone_bin < SAMPLES // 2:
+            raise SystemExit(f"--tone-bin {args.tone_bin} must be odd and inside 1..{SAMPLES // 2 - 1}")
+        if not 0 < args.amplitude <= VCMI:
+            raise SystemExit(f"--amplitude {args.amplitude} V must be positive and at most the input common mode")
         die = Die(args.corner, folder, args.netlist, overrides, args.held, args.extracted)
         die.codes = args.codes
         die.lead = args.lead
+        die.tone_bin = args.tone_bin
+        die.amplitude = args.amplitude
         if args.bench == "trim":
             return 1 if trim(die, args.target) else 0
         BENCHES[args.bench](die)

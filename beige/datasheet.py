@@ -669,6 +669,16 @@ def write_tables(signoff_folder, command):
     print(f"{relative(DATASHEET)}: written", flush=True)
 
 
+def write_signoff_tables(signoff_folder, command):
+    """The sign-off results, the open items and the comparison alone, without the model's records."""
+    sheet.fill(DATASHEET, {
+        "results": "\n".join(demoted(signoff_section(signoff_folder, command)[2:])) + "\n",
+        "pending": sheet.pending_section(ROOT / "signoff" / "pending"),
+        "comparison": sheet.comparison_section(relative(Path(signoff_folder) / "beige_driver")),
+    })
+    print(f"{relative(DATASHEET)}: sign-off sections written", flush=True)
+
+
 # command line
 
 def parse_records(values):
@@ -685,7 +695,8 @@ def parse_arguments(argv):
     parser = argparse.ArgumentParser(prog="python -m beige.datasheet")
     # no choices here: Python 3.11's argparse checks an empty list against them and refuses it
     parser.add_argument("parts", nargs="*", metavar="PART",
-                        help="thd, ac, loops, tables or all; all, the default, is every one of them")
+                        help="thd, ac, loops, tables, signoff or all; all, the default, is every one of them but "
+                             "signoff, which writes the sign-off sections of tables alone")
     parser.add_argument("--jobs", type=int, default=3, help="simulations at once")
     parser.add_argument("--model-corners", default=",".join(CORNERS),
                         help="corners of the model sweeps, with commas between them")
@@ -696,7 +707,7 @@ def parse_arguments(argv):
     parser.add_argument("--corner", help=argparse.SUPPRESS)
     parser.add_argument("--folder", help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
-    unknown = sorted(set(args.parts) - {"thd", "ac", "loops", "tables", "all"})
+    unknown = sorted(set(args.parts) - {"thd", "ac", "loops", "tables", "signoff", "all"})
     if unknown:
         parser.error(f"not a part of the datasheet: {', '.join(unknown)}")
     if args.jobs < 1:
@@ -767,6 +778,12 @@ def main(argv=None):
             print(f"error: {name}: {reason}", file=sys.stderr)
         return 1
 
+    if "signoff" in args.parts and not {"tables", "all"} & set(args.parts):
+        try:
+            write_signoff_tables(args.signoff, command)
+        except (DatasheetError, measure.MeasureError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
     if {"tables", "all"} & set(args.parts):
         try:
             write_tables(args.signoff, command)

@@ -8,13 +8,13 @@ OUTPUT = Path("build/gds/csf_core.gds")
 
 # device, type, finger width (um), l (um), fingers, drain, gate, source, bulk
 DEVICES = [
-    ("M1", "pmos", 5.0, 0.13, 80, "VSS", "IN", "X", "X"),
+    ("M1", "pmos", 5.0, 0.20, 160, "VSS", "IN", "X", "X"),
     ("M5A", "pmos", 5.0, 0.30, 60, "X", "VBP1", "VDD", "VDD"),
-    ("M5B", "pmos", 5.0, 0.13, 20, "X", "N12", "VDD", "VDD"),
-    ("M12", "pmos", 5.0, 0.13, 20, "N12", "N12", "VDD", "VDD"),
+    ("M5B", "pmos", 5.0, 0.30, 40, "X", "N12", "VDD", "VDD"),
+    ("M12", "pmos", 5.0, 0.30, 40, "N12", "N12", "VDD", "VDD"),
     ("M14", "nmos", 5.0, 0.13, 18, "N12", "GM", "VSS", "VSS"),
-    ("M2", "nmos", 5.0, 0.30, 60, "D2", "X", "OUT", "VSS"),
-    ("M3", "pmos", 5.0, 0.13, 50, "D2", "VBP", "VDD", "VDD"),
+    ("M2", "nmos", 5.0, 0.30, 120, "D2", "X", "OUT", "VSS"),
+    ("M3", "pmos", 5.0, 0.30, 100, "D2", "VBP", "VDD", "VDD"),
     ("M7", "pmos", 5.0, 0.13, 30, "G", "VCASP", "D2", "VDD"),
     ("M8", "nmos", 5.0, 0.13, 36, "G", "VBNC", "S4", "VSS"),
     ("M4", "nmos", 5.0, 0.13, 18, "S4", "G", "VSS", "VSS"),
@@ -25,14 +25,24 @@ DEVICES = [
 # an island is (half, [(device, part, parts)]), and the right side mirrors it with the halves swapped
 FLOORPLAN = [
     ("N3", "nmos", [("p", [("M4", 0, 1), ("M9", 0, 1), ("M14", 0, 1)])]),
+    ("N4", "nmos", [("p", [("M8", 0, 1)])]),
     ("N2", "nmos", [("n", [("M2", 1, 2)])]),
-    ("N1", "nmos", [("p", [("M2", 0, 2)]), ("p", [("M8", 0, 1)])]),
-    ("P1", "vdd", [("p", [("M3", 0, 1), ("M7", 0, 1)])]),
-    ("P3", "vdd", [("p", [("M12", 0, 1), ("M5B", 0, 1)])]),
-    ("P2", "vdd", [("p", [("M5A", 0, 1)])]),
-    ("M1b", "well", [("n", [("M1", 1, 2)])]),
-    ("M1a", "well", [("p", [("M1", 0, 2)])]),
+    ("N1", "nmos", [("p", [("M2", 0, 2)])]),
+    ("P1", "vdd", [("p", [("M3", 0, 2), ("M7", 0, 2)])]),
+    ("P4", "vdd", [("p", [("M7", 1, 2), ("M3", 1, 2)])]),
+    ("P3", "vdd", [("p", [("M12", 0, 2), ("M5B", 0, 2)])]),
+    ("P5", "vdd", [("p", [("M5B", 1, 2), ("M12", 1, 2)])]),
+    ("P2", "vdd", [("p", [("M5A", 0, 2)])]),
+    ("P6", "vdd", [("p", [("M5A", 1, 2)])]),
+    ("M1d", "well", [("p", [("M1", 3, 4)])]),
+    ("M1c", "well", [("n", [("M1", 2, 4)])]),
+    ("M1b", "well", [("n", [("M1", 1, 4)])]),
+    ("M1a", "well", [("p", [("M1", 0, 4)])]),
 ]
+
+# a vdd band ends after these rows and the next starts with its own n+ ring, so that no p+ active
+# lies more than 20 um from a well tie (latch-up rule LU.a)
+BAND_BREAKS = {"P5"}
 
 # half nets and the names of those that are ports
 HALF_NETS = {"IN": "IN", "OUT": "OUT", "N12": "N", "G": "G", "GM": "GM", "X": "X", "D2": "D2", "S4": "S4"}
@@ -330,8 +340,8 @@ row_y, strips, tracks = {}, [(0.0, TAP)], []
 y = TAP
 for index, row in enumerate(rows):
     band = row["band"]
-    starts = index == 0 or band == "well" or rows[index - 1]["band"] != band
-    ends = index == len(rows) - 1 or band == "well" or rows[index + 1]["band"] != band
+    starts = index == 0 or band == "well" or rows[index - 1]["band"] != band or rows[index - 1]["name"] in BAND_BREAKS
+    ends = index == len(rows) - 1 or band == "well" or rows[index + 1]["band"] != band or row["name"] in BAND_BREAKS
     if starts:
         if index:
             strips.append((y + 0.5, y + 0.5 + TAP))
@@ -403,7 +413,8 @@ for index, row in enumerate(rows):
     if "band_bottom" not in row or row["band"] == "nmos":
         continue
     last = index
-    while row["band"] == "vdd" and last + 1 < len(rows) and rows[last + 1]["band"] == "vdd":
+    while (row["band"] == "vdd" and last + 1 < len(rows) and rows[last + 1]["band"] == "vdd"
+           and rows[last]["name"] not in BAND_BREAKS):
         last += 1
     bottom, top = row["band_bottom"] + 0.5 + 0.4, rows[last]["band_top"] - 0.4
     if row["band"] == "vdd":

@@ -1,20 +1,24 @@
 * one half: G is the M4 diode, GM the gates of M9 and M14, tied one level up so the loop bench can open them
 .subckt csf_loop VDD VSS IN OUT VBP VBP1 VCASP VBNC N12 G GM
 
-* input follower, 1.3 mA at gm/ID 15 (pmos table, L=0.13: 3.0 uA/um), well at its own source
-xm1 VSS IN X X sg13_lv_pmos w=400u l=0.13u ng=80
+* input follower, well at its own source. 800 um keeps VSG1 low enough for M5 at the X peak at ss_cold,
+* and L=0.2 cuts the kit's dL draw, whose VT part the 27 C trim cannot follow over temperature
+xm1 VSS IN X X sg13_lv_pmos w=800u l=0.2u ng=160
 * fixed part, 15:1 in fingers to the VBP1 diode, gm/ID 11.5 keeps 0.3 V above Vdsat at tt
 xm5a X VBP1 VDD VDD sg13_lv_pmos w=300u l=0.3u ng=60
-* loop part, 1:1 with M12 so M12 and M14 noise reaches X unscaled
-xm5b X N12 VDD VDD sg13_lv_pmos w=100u l=0.13u ng=20
-xm12 N12 N12 VDD VDD sg13_lv_pmos w=100u l=0.13u ng=20
+* loop part, 1:1 with M12 so M12 and M14 noise reaches X unscaled; L=0.3 for the offset drift after trim
+xm5b X N12 VDD VDD sg13_lv_pmos w=200u l=0.3u ng=40
+xm12 N12 N12 VDD VDD sg13_lv_pmos w=200u l=0.3u ng=40
 * negative-loop tap, 1:1 with M4 (I14 = I7)
 xm14 N12 GM VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18
 
-* second follower, gm/ID 18: a low VGS2 lifts OUT's trough clear of M9's Vdsat
-xm2 D2 X OUT VSS sg13_lv_nmos w=300u l=0.3u ng=60
-* D2 source, 25:1 in fingers to the VBP diode, L=0.13 keeps the D2 pole above 5 GHz
-xm3 D2 VBP VDD VDD sg13_lv_pmos w=250u l=0.13u ng=50
+* second follower, gm/ID 20: a low VGS2 lifts OUT's trough clear of M9's Vdsat. L=0.3 for fT enough to
+* recover from the sampler's charge step (L=0.5 lost 12 dB at ss_cold); L=0.25 gained 1 dB at ss_hot
+* but its DIBL raised the static cubic, and the model then missed the transistors by 4.6 dB at tt
+xm2 D2 X OUT VSS sg13_lv_nmos w=600u l=0.3u ng=120
+* D2 source, 100:4 in fingers to the VBP diode; L=0.3, because at 0.13 its dL draw set a tenth of the
+* offset drift after trim
+xm3 D2 VBP VDD VDD sg13_lv_pmos w=500u l=0.3u ng=100
 
 * common-gate sensor, bulk at VDD because a well at D2 doubles the D2 capacitance
 xm7 G VCASP D2 VDD sg13_lv_pmos w=150u l=0.13u ng=30

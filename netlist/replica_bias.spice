@@ -1,10 +1,10 @@
 .subckt replica_bias VDD VSS VBP VBP1 VCASP VBNC
 
-* M3 reference diode, bias_dac sinks its current here
-xmpb VBP VBP VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
+* M3 reference diode, bias_dac sinks its current here; at the length of M3 and in its 5 um fingers
+xmpb VBP VBP VDD VDD sg13_lv_pmos w=20u l=0.3u ng=4
 
 * copy of the bias current into an nmos reference
-xmpm NB VBP VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
+xmpm NB VBP VDD VDD sg13_lv_pmos w=20u l=0.3u ng=4
 xmnb NB NB VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 
 * M5A reference diode, same 5 um fingers as M5A
@@ -19,7 +19,7 @@ xmnc VCASP NB VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 * M8 gate at 1.5 times a replica of G, so M4's VDS stays near G/2 and M4 and M8 share the slack
 * VGS4 - Vdsat4 - Vdsat8 as G falls with temperature
 * 0.7 of the VBP current puts the replica a little under the mirror's density, because a higher VBNC cost THD at ss_cold
-xmpn VBNC VBP VDD VDD sg13_lv_pmos w=7u l=0.13u ng=2
+xmpn VBNC VBP VDD VDD sg13_lv_pmos w=14u l=0.3u ng=4
 * M8 replica, one ninth of M8 in the same 5 um fingers
 xmnc8 VBNC VBNC NY VSS sg13_lv_nmos w=20u l=0.13u ng=4
 * M4 replica, one ninth of M4 under its own cascode, so its VDS and DIBL match M4's

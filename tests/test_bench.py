@@ -158,3 +158,19 @@ def test_unknown_corner_fails(tmp_path):
     code, _, stderr = run_bench(tmp_path, "trim", "--corner", "nokit_corner")
     assert code != 0
     assert "nokit_corner" in stderr
+
+
+@pytest.mark.parametrize("arguments", [
+    ("thd", "--tone-bin", "24"),
+    ("thd", "--tone-bin", "129"),
+    ("thd", "--tone-bin", "-5"),
+    ("thd", "--amplitude", "0"),
+    ("thd", "--amplitude", "0.3"),
+    ("ac", "--tone-bin", "5"),
+    ("noise", "--amplitude", "0.1"),
+])
+def test_tone_options_refuse_what_the_record_cannot_take(tmp_path, arguments):
+    code, stdout, stderr = run_bench(tmp_path, *arguments, "--corner", "tt")
+    assert code != 0
+    assert "--tone-bin" in stderr or "--amplitude" in stderr
+    assert "thd_dbc" not in stdout

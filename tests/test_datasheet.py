@@ -196,3 +196,11 @@ def test_unknown_model_corner_is_refused(capsys):
     with pytest.raises(SystemExit):
         datasheet.parse_arguments(["thd", "--model-corners", "tt,nokit_corner"])
     assert "nokit_corner" in capsys.readouterr().err
+
+
+def test_signoff_part_alone_fails_without_a_run(tmp_path, capsys):
+    assert datasheet.parse_arguments(["signoff"]).parts == ["signoff"]
+    before = datasheet.DATASHEET.read_text()
+    assert datasheet.main(["signoff", "--signoff", str(tmp_path / "absent")]) == 1
+    assert "error:" in capsys.readouterr().err
+    assert datasheet.DATASHEET.read_text() == before
