@@ -240,7 +240,7 @@ The landing with csf_core drawn and extracted, the behavioural model and the dat
      - The offset row fails on held-out seeds, and on the project's own seeds once the extracted core has one mismatch draw a device.
      - serious
      - The shares of each device were found first (design note "Offset shares"). The drift after the 27 C trim came from M1, M5B, M3 and M12 at L = 0.13 um and from M2, so M1 went to L = 0.2 um and M5B, M12 and M3 to L = 0.3 um at the same current density, and the offset DAC's unit was raised to keep the trim step at 0.753 mV (design note "Offset drift after the 27 C trim").
-     - ``make mismatch SAMPLES=200``: schematic sigma after trim 0.377, 0.218 and 0.453 mV at -40, 27 and 125 C, none of 200 over 2 mV; the offset row on the project's 30 seeds 1.111 mV extracted and 1.115 mV schematic.
+     - ``make mismatch SAMPLES=200``: schematic sigma after trim 0.309, 0.201 and 0.433 mV at -40, 27 and 125 C, none of 200 over 2 mV (worst 1.375 mV); the merged extracted core was run on an intermediate circuit only (0.349, 0.220 and 0.467 mV); the offset row in CI 0.968 mV.
      - yes
    * - D3
      - Mismatch moves the bias code nearly as much as process, and a slow die trimmed low loses THD.
@@ -251,8 +251,8 @@ The landing with csf_core drawn and extracted, the behavioural model and the dat
    * - D4
      - The datasheet's maximum input of 1.2 Vppd takes M9 out of saturation.
      - moderate
-     - The maximum input is 0.64 Vppd, the largest amplitude at which every core device of the positive half stays saturated at the five sign-off corners over each process's trimmed code window (quasi-static points, schematic). M9 at the OUT trough at sf_hot, code 10, sets it (0.2 mV left at 0.16 V a side, negative at 0.17 V). At the ff, 125 C, 1.14 V crossing M4 is below Vdsat already at 0.6 Vppd (E2).
-     - ``python3 -m beige.optable --amplitude 0.16 --corners tt,ss_cold,ss_hot,ff_cold,sf_hot``; transistor thd at 0.16 V a side on the extracted core (``python3 -m beige.bench thd --extracted --amplitude 0.16``): -65.06, -60.59 and -61.97 dBc at ss_cold, ss_hot and sf_hot.
+     - The maximum input is 0.68 Vppd, the largest amplitude at which every core device of the positive half stays saturated at the five sign-off corners over each process's trimmed code window (quasi-static points, schematic). M9 at the OUT trough at sf_hot, code 10, sets it (4.7 mV left at 0.17 V a side, -3.2 mV at 0.18 V). At the ff, 125 C, 1.14 V crossing M4 is below Vdsat already at 0.6 Vppd (E2).
+     - ``python3 -m beige.optable --amplitude 0.17 --corners tt,ss_cold,ss_hot,ff_cold,sf_hot``; transistor thd at 0.17 V a side on the extracted core (``python3 -m beige.bench thd --extracted --amplitude 0.17``): -59.40, -56.69 and -59.11 dBc at ss_cold, ss_hot and sf_hot.
      - yes
    * - D5
      - M8 was out of saturation at fast NMOS and 125 C, a crossing that the configuration does not hold.
@@ -287,14 +287,14 @@ The landing with csf_core drawn and extracted, the behavioural model and the dat
    * - D10
      - THD falls apart above 100 MHz, and no document shows it.
      - serious
-     - The wider M1 and M2, M2 at L = 0.25 um and 25% more core current moved the -56 dBc crossing from about 350 to 423 MHz at tt, from 310 to 340 MHz at ss_cold and from 306 to 347 MHz at sf_hot. ss_hot and ff_cold stay under -56 dBc up to 496 MHz. What sets the crossing is the recovery of OUT from the sampler's charge step in each track phase, a step that grows as 2A sin(pi f / fs), so M2's speed and current set it (design note "THD of -62 dBc at the slow corners"). -56 dBc up to 496 MHz is not reached at tt, ss_cold and sf_hot, and is listed in signoff/pending as thd_frequency.
-     - ``make thd-frequency`` (``python3 -m beige.sweep``, bins 5, 25, 45, 65, 91 and 127 at every corner, extracted core, trimmed): table in the README.
-     - yes
+     - On an intermediate circuit (the wider M1 and M2, M2 at L = 0.25 um and 25% more core current) the -56 dBc crossing moved from about 350 to 423 MHz at tt, from 310 to 340 MHz at ss_cold and from 306 to 347 MHz at sf_hot, with ss_hot and ff_cold under -56 dBc up to 496 MHz. That circuit failed the model row and was not kept, and the sweep was not rerun on the final circuit. What sets the crossing is the recovery of OUT from the sampler's charge step in each track phase, a step that grows as 2A sin(pi f / fs), so M2's speed and current set it (design note "THD of -62 dBc at the slow corners"). -56 dBc up to 496 MHz is not reached at tt, ss_cold and sf_hot, and is listed in signoff/pending as thd_frequency.
+     - ``make thd-frequency`` (``python3 -m beige.sweep``, bins 5, 25, 45, 65, 91 and 127 at every corner, extracted core, trimmed), on the intermediate circuit.
+     - on the intermediate circuit only
 
 Crossings on the extracted core
 -------------------------------
 
-Each die is trimmed at 27 C and 1.2 V on its own process and passives, then moved to the crossing (``python3 -m beige.bench thd --extracted --corner C --process P --passives X --temp T --vdd V``, and ``ac`` with the same options). Circuit of this revision, with the longer M1, M5B, M12 and M3 and 25% more core current.
+Each die is trimmed at 27 C and 1.2 V on its own process and passives, then moved to the crossing (``python3 -m beige.bench thd --extracted --corner C --process P --passives X --temp T --vdd V``, and ``ac`` with the same options). Circuit of this revision. The ac bench was run at the crossings only on an intermediate circuit (M2 at L = 0.25 um, 25% more current), where the bandwidth was at least 1.89 GHz and peaking 0.0001 dB; it was not rerun on this circuit.
 
 .. list-table::
    :header-rows: 1
@@ -302,41 +302,23 @@ Each die is trimmed at 27 C and 1.2 V on its own process and passives, then move
    * - Crossing
      - Bias code
      - THD (dBc)
-     - SINAD (dB)
-     - Bandwidth (GHz)
-     - Peaking (dB)
    * - ss, -40 C, 1.14 V, bcs
-     - 11
-     - -68.41
-     - 68.41
-     - 2.55
-     - 0.0001
+     - 10
+     - -69.09
    * - ss, 125 C, 1.14 V, bcs
-     - 11
-     - -64.48
-     - 64.48
-     - 2.00
-     - 0.0001
+     - 10
+     - -61.89
    * - fs, -40 C, 1.14 V, typ
      - 9
-     - -71.21
-     - 71.21
-     - 2.42
-     - 0.0001
+     - -69.90
    * - fs, 125 C, 1.14 V, typ
      - 9
-     - -66.17
-     - 66.17
-     - 1.92
-     - 0.0001
+     - -63.08
    * - ff, 125 C, 1.14 V, bcs
      - 6
-     - -67.49
-     - 67.49
-     - 1.89
-     - 0.0001
+     - -65.52
 
-Every crossing meets the thd stretch row of -62 dBc and the bandwidth and peaking rows. The ss crossings with best-case passives are better than ss_cold and ss_hot with worst-case ones, and the fs crossings better than sf_hot. The ff crossing at 125 C and 1.14 V is still worse than ff_cold on both figures, so it stays listed in signoff/pending as crossing_ff_hot. The stab and startup benches were not rerun at the crossings.
+Every crossing meets the thd row with at least 5.9 dB to spare. ss at 125 C with best-case passives misses the stretch row (-61.89 dBc) like ss_hot itself, and the fs crossings are better than sf_hot. The ff crossing at 125 C and 1.14 V is still worse than ff_cold on both figures, so it stays listed in signoff/pending as crossing_ff_hot. The stab and startup benches were not rerun at the crossings.
 
 Review of the bias trim, the bias DAC and the merged core
 ---------------------------------------------------------
@@ -354,13 +336,13 @@ Review of the bias trim, the bias DAC and the merged core
    * - E1
      - M9 leaves saturation at the output trough at sf_hot on the 0.6 Vppd swing.
      - moderate
-     - A wider M2 lowers VGS2 and lifts OUT, and was paired with the wider M1 that the slow corners needed, so the trough margin at sf_hot is 8.1 mV at the highest code of the sf window (code 10) against 0.5 mV before, still under 30 mV. Three attempts are recorded in the design note "THD of -62 dBc at the slow corners": M2 at 900 um (M9 kept above Vdsat in the transient, but ss_cold fell to -60.49 dBc), M2 at L = 0.2 um (lower fT is not the limit there, OUT fell and sf_hot read -61.22 dBc), and a mirror 4/3 wider (M9 unchanged, G lower). Listed in signoff/pending as output_trough_sf_hot. THD at sf_hot is -63.38 dBc on the extracted core.
+     - A wider M2 lowers VGS2 and lifts OUT, and was paired with the wider M1 that the slow corners needed, so the trough margin at sf_hot is 20.5 mV at the highest code of the sf window (code 10) against 0.5 mV before, still under 30 mV. Three attempts are recorded in the design note "THD of -62 dBc at the slow corners": M2 at 900 um (M9 kept above Vdsat in the transient, but ss_cold fell to -60.49 dBc), M2 at L = 0.2 um (lower fT is not the limit there, OUT fell and sf_hot read -61.22 dBc), and a mirror 4/3 wider (M9 unchanged, G lower). Listed in signoff/pending as output_trough_sf_hot. THD at sf_hot is -61.72 dBc on the extracted core.
      - ``make optable`` (doc/operating_point.md): trough, peak and DC points at every corner and crossing over each process's trimmed code window; thd at sf_hot.
      - yes
    * - E2
      - M4 leaves saturation on the signal at ff, 125 C, 1.14 V.
      - moderate
-     - Not mended. The slack that M4 and M8 share is VGS4 - Vdsat4 - Vdsat8, under 15 mV at ff, 125 C, 1.14 V at code 2, so no split of it gives both 30 mV. Three attempts: VBNC higher (replica at 1.4 times its current: M4 +27 mV and M8 -27 mV at sf_hot, THD unchanged), the mirror 4/3 wider with VBNC higher (G lower, no gain), and 25% more core current (G higher by the density, M4 +1.4 mV at sf_hot). Listed in signoff/pending as mirror_slack_hot with the figures of doc/operating_point.md.
+     - Not mended. The slack that M4 and M8 share is VGS4 - Vdsat4 - Vdsat8, about 5 mV at ff, 125 C, 1.14 V at code 3 (M4 -7.8 mV, M8 12.9 mV), so no split of it gives both 30 mV. Three attempts: VBNC higher (replica at 1.4 times its current: M4 +27 mV and M8 -27 mV at sf_hot, THD unchanged), the mirror 4/3 wider with VBNC higher (G lower, no gain), and 25% more core current (G higher by the density, M4 +1.4 mV at sf_hot). Listed in signoff/pending as mirror_slack_hot with the figures of doc/operating_point.md.
      - ``make optable``; thd at ff, 125 C, 1.14 V: -67.49 dBc (crossing table).
      - yes
    * - E3

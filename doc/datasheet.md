@@ -88,14 +88,16 @@ The typical die trims to bias code 8 and offset code 16.
 
 ## Performance
 
-Each figure below was made by `signoff run signoff/beige_driver.toml` or `signoff run signoff/csf_core.toml` at the corners listed, after the trim, in the CI run (`.ci/run` on a clean clone) of commit 304fba3, whose build/signoff folder the tables were generated from. The model_thd figure compares the behavioural model with the extracted transistors in the same bench, and model_offset_lsb is the model's fitted offset step. csf_core is simulated as drawn, extracted by Magic (capacitance only) and with the parallel fingers of each device merged with m, and replica_bias, bias_dac and offset_dac as schematics with their estimated wire loads. The sign-off tool labels every figure of the buffer's configuration "schematic" in its own table because that configuration mixes the two, so the Netlist column here says which one each bench used. Noise is an estimate from .noise, because ngspice devices are noiseless in transient.
+Each figure below was made by `signoff run signoff/beige_driver.toml` or `signoff run signoff/csf_core.toml` at the corners listed, after the trim, in the CI run (`.ci/run` on a clean clone) of commit bed59ec, whose build/signoff folder the tables were generated from. The model_thd figure compares the behavioural model with the extracted transistors in the same bench, and model_offset_lsb is the model's fitted offset step. csf_core is simulated as drawn, extracted by Magic (capacitance only) and with the parallel fingers of each device merged with m, and replica_bias, bias_dac and offset_dac as schematics with their estimated wire loads. The sign-off tool labels every figure of the buffer's configuration "schematic" in its own table because that configuration mixes the two, so the Netlist column here says which one each bench used. Noise is an estimate from .noise, because ngspice devices are noiseless in transient.
 
 THD is taken at OUT, sampled 20 ps before each switch gate starts to fall, with the instants put on the clock's periodic grid. The THD of the voltage held on the capacitor is printed beside it as a record and is much worse at ss_cold, because the plain NMOS switch of the sampling network has only tens of millivolts of overdrive at the output peak there. At that corner the switch, not the buffer, limits the held sample.
+
+The trim tables, the THD curves over amplitude and frequency, the loop and AC figures and the model section below were generated for the previous circuit and were not redrawn for this one (`make model` and `make datasheet` were not run). The README lists the transistor runs of this circuit: THD by corner, the crossings, the maximum input of 0.68 Vppd and the offset population.
 
 <!-- generated: results -->
 A cell holds the figure at that corner, and for a row with mismatch samples the worst sample against the limit. A blank cell is a corner at which the row is not judged. The netlist column is the one that the file names.
 
-Made by `build/venv/bin/python -m beige.datasheet tables --signoff /tmp/ci/main/build/signoff`.
+Made by `build/venv/bin/python -m beige.datasheet signoff --signoff /tmp/ci/main/build/signoff`.
 
 #### beige_driver
 
@@ -103,23 +105,23 @@ From /tmp/ci/main/build/signoff/beige_driver/spec/values.csv.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | sf_hot | Netlist |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | --- |
-| function_tt | at least 56 | dB | 72.11 |  |  |  |  | schematic |
-| function | at least 56 | dB | 72.11 | 59.627 | 60.394 | 78.923 | 62.326 | schematic |
-| bandwidth | at least 1 | GHz | 2.2605 | 2.4222 | 2.006 | 2.4329 | 1.8931 | schematic |
-| bandwidth_stretch | at least 1.5 | GHz | 2.2605 | 2.4222 | 2.006 | 2.4329 | 1.8931 | schematic |
-| peaking | at most 1 | dB | 0.0001 | 0.0001 | 0.0001 | 0.0001 | 0.0001 | schematic |
-| thd | at most -56 | dBc | -72.11 | -59.627 | -60.394 | -78.928 | -62.326 | schematic |
-| thd_stretch | at most -62 | dBc | -72.11 | -59.627 | -60.394 | -78.928 | -62.326 | schematic |
-| noise | at most 150 | uVrms | 79.566 | 68.91 | 95.051 | 68.073 | 95.587 | schematic |
-| offset | at most 2 | mV | 2.0211 (sample 17, worst of 30) |  |  |  |  | schematic |
-| power | at most 15 | mW | 9.1374 |  |  |  |  | schematic |
-| model_thd | at most 3 | dB | 2.865 |  |  |  |  | schematic |
-| switch_bw | at least 3 | GHz |  | 4.7257 |  |  |  | schematic |
-| loop_phase_margin | at least 45 | deg | 107.302 | 116.559 | 107.557 | 107.776 | 110.53 | schematic |
-| loop_gain_margin | at least 10 | dB | 13.471 | 14.988 | 14.821 | 12.255 | 13.819 | schematic |
-| startup | at most 2 | us | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | schematic |
-| startup_current | at least 2 | mA | 5.0249 | 3.7039 | 4.8315 | 5.7234 | 5.7268 | schematic |
-| model_offset_lsb | 0.68 to 0.9 | mV | 0.7456 |  |  |  |  | schematic |
+| function_tt | at least 56 | dB | 69.243 |  |  |  |  | schematic |
+| function | at least 56 | dB | 69.243 | 62.939 | 59.308 | 74.009 | 61.721 | schematic |
+| bandwidth | at least 1 | GHz | 1.9324 | 2.1269 | 1.6301 | 2.1947 | 1.5716 | schematic |
+| bandwidth_stretch | at least 1.5 | GHz | 1.9324 | 2.1269 | 1.6301 | 2.1947 | 1.5716 | schematic |
+| peaking | at most 1 | dB | 0.0001 | 0.0001 | 0.0002 | 0.4522 | 0.0002 | schematic |
+| thd | at most -56 | dBc | -69.243 | -62.94 | -59.308 | -74.01 | -61.721 | schematic |
+| thd_stretch | at most -62 | dBc | -69.243 | -62.94 | -59.308 | -74.01 | -61.721 | schematic |
+| noise | at most 150 | uVrms | 76.334 | 65.781 | 93.455 | 64.154 | 94.227 | schematic |
+| offset | at most 2 | mV | 0.9681 (sample 16, worst of 30) |  |  |  |  | schematic |
+| power | at most 15 | mW | 9.6425 |  |  |  |  | schematic |
+| model_thd | at most 3 | dB | 0.566 |  |  |  |  | schematic |
+| switch_bw | at least 3 | GHz |  | 4.9432 |  |  |  | schematic |
+| loop_phase_margin | at least 45 | deg | 87.613 | 96.127 | 88.986 | 86.256 | 88.408 | schematic |
+| loop_gain_margin | at least 10 | dB | 14.923 | 18.316 | 17.644 | 12.75 | 15.463 | schematic |
+| startup | at most 2 | us | 0.2593 | 0.0592 | 0.0773 | 0.192 | 0.0 | schematic |
+| startup_current | at least 2 | mA | 5.2591 | 4.5758 | 5.1618 | 5.6168 | 5.555 | schematic |
+| model_offset_lsb | 0.68 to 0.9 | mV | 0.7346 |  |  |  |  | schematic |
 
 #### csf_core
 
@@ -127,7 +129,7 @@ From /tmp/ci/main/build/signoff/csf_core/spec/values.csv.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | sf_hot | Netlist |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | --- |
-| core_bandwidth | at least 1 | GHz | 2.259565 | 2.125292 |  | 2.773032 |  | layout |
+| core_bandwidth | at least 1 | GHz | 1.93232 | 2.019604 |  | 2.325924 |  | layout |
 <!-- end: results -->
 
 ### Rows not met
@@ -139,13 +141,13 @@ Every item below is in signoff/pending, printed by each sign-off run.
 
 | Item | State |
 |---|---|
-| beige_driver:spec:offset | the extracted core now simulates with its fingers merged, one mismatch draw a device as on the schematic, and 2 of the 30 samples end just over the limit at 125 C (sample 17 at 2.021 mV, sample 22 at 2.000 mV; worst at -40 C 1.29 mV); the sigma after the 27 C trim is 1.0 mV at 125 C against 0.6 mV budgeted, because the mirror part of the offset drifts like the 1/gm1 correction |
-| thd_stretch | stretch goal of -62 dBc; the slow corners miss it on the extracted core: -59.63 dBc at ss_cold and -60.39 dBc at ss_hot (tt -72.11, ff_cold -78.93, sf_hot -62.33), CI run of 304fba3 |
-| offset_drift | make mismatch on the schematic (200 samples at tt, before the bias and replica changes) gives an untrimmed sigma of 3.5 mV and a sigma after the 27 C trim of 0.92 mV at 125 C, with 6 samples over 2 mV at 125 C and 1 at -40 C: the mirror part of the offset drifts like the 1/gm1 correction |
-| sample_instant | thd at ss_cold moved by 0.83 dB (-60.57 to -59.74 dBc on the schematic, codes 15 and 16 held) when the sample was taken 10 ps earlier, against 0.5 dB allowed, in a run made before the sample instants were put on the clock grid; OUT is still settling from the start of the track phase |
-| model_corners | the model_thd row holds at tt (2.87 dB on the extracted core, CI run of 304fba3), but away from tt the model misses the transistors by more (make model on the same commit): thd_error_db 2.39 at ss_cold and 1.39 at ss_hot, where it is optimistic, 6.19 at ff_cold, where it is pessimistic (-72.74 against -78.93 dBc), and 0.31 at sf_hot; its cubic comes from a 10 MHz run, while the transistors' distortion at 97.66 MHz depends on the load current and the track-phase recovery |
-| mirror_slack_hot | at fast NMOS and 125 C the slack that M4 and M8 share (G - Vdsat4 - Vdsat8) is small, so with VBNC now a replica of G both stay saturated but with little margin: M4 2 mV and M8 10 mV at ff, 125 C, 1.14 V, code 0, and 19 and 19 mV at fs, 125 C, code 0 (make optable); THD at ff, 125 C, 1.14 V is -66.1 dBc with the trimmed code 4; more margin needs a higher G, a change to csf_core |
-| crossing_ff_hot | ff at 125 C and 1.14 V with bcs passives, trimmed to code 4, reads THD -66.09 dBc and a bandwidth of 1.91 GHz on the extracted core, worse than ff_cold (-78.93 dBc, 2.43 GHz) though inside the thd and bandwidth rows by 10 dB and 0.9 GHz; it is not a corner of the configuration, which keeps its five |
+| thd_stretch | stretch goal of -62 dBc; on the extracted core (CI run of bed59ec) ss_hot reads -59.31 dBc and sf_hot -61.72 at their trimmed codes (ss_cold -62.94, tt -69.24, ff_cold -74.01), and ss at 125 C with bcs passives -61.89; a faster M2 with 25% more current reached -62.03 at ss_hot, but its static cubic rose and the model then missed the transistors by 4.1 dB at tt against the 3 dB row, so it was not kept; the attempts are in the design note on THD at the slow corners |
+| thd_frequency | THD under -56 dBc up to 496 MHz at every corner is not reached; make thd-frequency was run on the circuit with M2 at L = 0.25 um and 25% more current (crossings near 423 MHz at tt, 340 at ss_cold, 347 at sf_hot), not rerun on this circuit |
+| sample_instant | thd on the extracted core at ss_cold moved by 1.07 dB (-62.94 to -61.87 dBc, codes as trimmed) when the sample was taken 10 ps earlier, against 0.5 dB allowed; OUT is still recovering from the sampler's charge step at the end of the track phase |
+| model_corners | the model_thd row holds at tt (0.57 dB, signoff sim model on the extracted core), but make model was not run on this circuit, so the model's error at the other corners is not known; on the previous circuit it missed by up to 6.19 dB (ff_cold), because its cubic is static while the transistors' distortion depends on the load current and the track-phase recovery |
+| mirror_slack_hot | M4 and M8 share a slack G - Vdsat4 - Vdsat8 that is too small hot on fast NMOS: on the 0.6 Vppd swing M4 keeps -7.8 mV and M8 12.9 mV at ff, 125 C, 1.14 V, code 3, and M4 11.1 mV at fs, 125 C, code 6, against 30 mV (make optable, schematic); three attempts (VBNC higher, a wider mirror, more core current) are in the design review, E2 |
+| output_trough_sf_hot | M9 keeps 20.5 mV above Vdsat at the OUT trough at sf_hot, code 10, on the 0.6 Vppd swing, against 30 mV (make optable, schematic); three attempts (M2 wider, M2 shorter, a wider mirror) are in the design review, E1 |
+| crossing_ff_hot | ff at 125 C and 1.14 V with bcs passives, trimmed to code 6, reads THD -65.52 dBc on the extracted core, worse than ff_cold (-74.01 dBc) though inside the thd row by 9.5 dB; it is not a corner of the configuration, which keeps its five |
 <!-- end: pending -->
 
 ## Curves
@@ -301,11 +303,11 @@ The buffer follows the topology of Leonardo and Goes, "An Energy-Efficient Wideb
 |---|---|---|
 | Process | 130 nm CMOS, 1.2 V | IHP SG13G2 sg13_lv, 1.2 V |
 | Input tone (MHz) | 109 | 97.65625 |
-| Bandwidth at 1 pF (GHz) | 2.2 | 2.26 |
-| THD (dBc) | -69.0 (HD2 and HD3) | -72.1 (harmonics 2 to 5) |
-| SNDR (dB) | 60 (transient noise) | 65.2 (SINAD 72.1 with 80 uVrms .noise) |
-| Power (mW) | 6.60 | 9.14 |
-| FOM-W (fJ) | 1.83 (recomputed 1.84) | 1.36 |
+| Bandwidth at 1 pF (GHz) | 2.2 | 1.93 |
+| THD (dBc) | -69.0 (HD2 and HD3) | -69.2 (harmonics 2 to 5) |
+| SNDR (dB) | 60 (transient noise) | 64.9 (SINAD 69.2 with 76 uVrms .noise) |
+| Power (mW) | 6.60 | 9.64 |
+| FOM-W (fJ) | 1.83 (recomputed 1.84) | 1.73 |
 <!-- end: comparison -->
 
 ## Layout

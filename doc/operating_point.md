@@ -11,9 +11,9 @@ Each code is solved at three quasi-static points: both inputs at 0.25 V (DC), IN
 | tt | tt | 1.2 | 27 | typ, typ | sign-off | 8 | 16 | 5 to 11 |
 | ss_cold | ss | 1.14 | -40 | wcs, wcs | sign-off | 11 | 16 | 8 to 14 |
 | ss_hot | ss | 1.14 | 125 | wcs, wcs | sign-off | 11 | 16 | 8 to 14 |
-| ff_cold | ff | 1.32 | -40 | bcs, bcs | sign-off | 5 | 16 | 2 to 8 |
+| ff_cold | ff | 1.32 | -40 | bcs, bcs | sign-off | 6 | 16 | 3 to 9 |
 | sf_hot | sf | 1.14 | 125 | wcs, wcs | sign-off | 7 | 16 | 4 to 10 |
-| ff_hot | ff | 1.14 | 125 | bcs, bcs | crossing, at ff_cold | 5 | 16 | 2 to 8 |
+| ff_hot | ff | 1.14 | 125 | bcs, bcs | crossing, at ff_cold | 6 | 16 | 3 to 9 |
 | fs_hot | fs | 1.14 | 125 | wcs, wcs | crossing, at sf_hot | 9 | 16 | 6 to 12 |
 | fs_cold | fs | 1.14 | -40 | wcs, wcs | crossing, at ss_cold | 9 | 16 | 6 to 12 |
 | ss_bcs_cold | ss | 1.14 | -40 | bcs, bcs | crossing, at ss_cold | 11 | 16 | 8 to 14 |
@@ -25,51 +25,51 @@ Each cell is the device's smallest margin in mV over the bias codes held and the
 
 | Row | M9 | M4 | M8 | M5A | M5B | M3 | M7 | M2 | M1 | M12 | M14 |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| tt | 69.1 | 79.0 | 124.0 | 149.3 | 132.6 | 158.8 | 130.0 | 231.7 | 424.7 | 345.5 | 476.1 |
-| ss_cold | 66.4 | 137.0 | 208.7 | 43.4 | 33.5 | 128.8 | 63.7 | 281.5 | 529.9 | 437.1 | 382.9 |
-| ss_hot | 50.7 | 56.9 | 108.7 | 53.1 | 33.8 | 99.6 | 44.5 | 161.9 | 387.6 | 314.5 | 377.5 |
-| ff_cold | 82.7 | 88.5 | 123.9 | 316.3 | 301.3 | 166.5 | 323.6 | 392.0 | 426.3 | 341.2 | 649.8 |
-| sf_hot | 8.1 low | 33.7 | 86.2 | 141.4 | 118.5 | 138.1 | 52.6 | 174.5 | 300.5 | 236.4 | 452.4 |
-| ff_hot | 46.8 | -6.5 low | 20.0 low | 171.7 | 150.1 | 146.1 | 138.3 | 116.2 | 270.0 | 206.9 | 479.7 |
-| fs_hot | 87.4 | 12.7 low | 40.5 | 81.7 | 62.9 | 131.8 | 114.0 | 86.0 | 358.1 | 287.2 | 398.2 |
-| fs_cold | 107.1 | 98.8 | 148.1 | 68.8 | 59.5 | 153.2 | 129.6 | 209.3 | 503.0 | 411.7 | 403.5 |
-| ss_bcs_cold | 66.4 | 137.0 | 208.7 | 43.4 | 33.5 | 128.8 | 63.7 | 281.5 | 529.9 | 437.1 | 382.9 |
-| ss_bcs_hot | 50.7 | 56.9 | 108.7 | 53.1 | 33.8 | 99.6 | 44.5 | 161.9 | 387.6 | 314.5 | 377.5 |
+| tt | 82.9 | 79.3 | 116.8 | 152.9 | 156.1 | 147.7 | 173.0 | 243.2 | 417.3 | 337.3 | 501.3 |
+| ss_cold | 82.9 | 139.5 | 203.3 | 45.4 | 54.4 | 133.5 | 92.3 | 277.1 | 523.8 | 430.0 | 407.9 |
+| ss_hot | 63.0 | 56.1 | 100.6 | 57.8 | 61.2 | 115.7 | 70.8 | 153.7 | 378.2 | 304.1 | 406.5 |
+| ff_cold | 95.5 | 89.7 | 119.5 | 314.9 | 317.9 | 158.6 | 358.6 | 402.9 | 422.0 | 336.5 | 668.1 |
+| sf_hot | 20.5 low | 32.7 | 77.6 | 147.4 | 145.3 | 130.3 | 91.3 | 179.5 | 290.9 | 226.0 | 480.5 |
+| ff_hot | 56.8 | -7.8 low | 12.9 low | 174.8 | 173.2 | 138.4 | 175.8 | 125.7 | 262.3 | 198.7 | 503.3 |
+| fs_hot | 98.2 | 11.1 low | 31.3 | 88.4 | 91.6 | 143.5 | 145.6 | 84.3 | 348.1 | 276.2 | 427.7 |
+| fs_cold | 122.3 | 100.4 | 141.9 | 70.9 | 80.2 | 144.4 | 163.8 | 212.7 | 496.9 | 404.6 | 427.4 |
+| ss_bcs_cold | 82.9 | 139.5 | 203.3 | 45.4 | 54.4 | 133.5 | 92.3 | 277.1 | 523.8 | 430.0 | 407.9 |
+| ss_bcs_hot | 63.0 | 56.1 | 100.6 | 57.8 | 61.2 | 115.7 | 70.8 | 153.7 | 378.2 | 304.1 | 406.5 |
 
 ## Node voltages at the trimmed code
 
 | Row | Bias code | Point | INP (V) | X (V) | D2 (V) | G (V) | OUT (V) |
 | --- | ---: | --- | ---: | ---: | ---: | ---: | ---: |
-| tt | 8 | DC | 0.250 | 0.729 | 0.845 | 0.518 | 0.351 |
-| tt | 8 | OUT peak | 0.400 | 0.871 | 0.840 | 0.513 | 0.471 |
-| tt | 8 | OUT trough | 0.100 | 0.586 | 0.850 | 0.524 | 0.231 |
-| ss_cold | 11 | DC | 0.250 | 0.803 | 0.840 | 0.612 | 0.329 |
-| ss_cold | 11 | OUT peak | 0.400 | 0.945 | 0.836 | 0.608 | 0.450 |
-| ss_cold | 11 | OUT trough | 0.100 | 0.661 | 0.844 | 0.617 | 0.207 |
-| ss_hot | 11 | DC | 0.250 | 0.726 | 0.794 | 0.529 | 0.353 |
-| ss_hot | 11 | OUT peak | 0.400 | 0.867 | 0.789 | 0.523 | 0.468 |
-| ss_hot | 11 | OUT trough | 0.100 | 0.585 | 0.801 | 0.536 | 0.236 |
-| ff_cold | 5 | DC | 0.250 | 0.708 | 0.988 | 0.490 | 0.350 |
-| ff_cold | 5 | OUT peak | 0.400 | 0.851 | 0.984 | 0.485 | 0.473 |
-| ff_cold | 5 | OUT trough | 0.100 | 0.565 | 0.993 | 0.495 | 0.226 |
-| sf_hot | 7 | DC | 0.250 | 0.641 | 0.773 | 0.490 | 0.311 |
-| sf_hot | 7 | OUT peak | 0.400 | 0.783 | 0.768 | 0.484 | 0.427 |
-| sf_hot | 7 | OUT trough | 0.100 | 0.500 | 0.780 | 0.498 | 0.195 |
-| ff_hot | 5 | DC | 0.250 | 0.611 | 0.766 | 0.396 | 0.355 |
-| ff_hot | 5 | OUT peak | 0.400 | 0.753 | 0.761 | 0.390 | 0.471 |
-| ff_hot | 5 | OUT trough | 0.100 | 0.470 | 0.773 | 0.403 | 0.238 |
-| fs_hot | 9 | DC | 0.250 | 0.698 | 0.769 | 0.436 | 0.396 |
-| fs_hot | 9 | OUT peak | 0.400 | 0.839 | 0.764 | 0.430 | 0.511 |
-| fs_hot | 9 | OUT trough | 0.100 | 0.556 | 0.775 | 0.442 | 0.280 |
-| fs_cold | 9 | DC | 0.250 | 0.778 | 0.821 | 0.528 | 0.375 |
-| fs_cold | 9 | OUT peak | 0.400 | 0.919 | 0.818 | 0.523 | 0.496 |
-| fs_cold | 9 | OUT trough | 0.100 | 0.635 | 0.826 | 0.533 | 0.254 |
-| ss_bcs_cold | 11 | DC | 0.250 | 0.803 | 0.840 | 0.612 | 0.329 |
-| ss_bcs_cold | 11 | OUT peak | 0.400 | 0.945 | 0.836 | 0.608 | 0.450 |
-| ss_bcs_cold | 11 | OUT trough | 0.100 | 0.661 | 0.844 | 0.617 | 0.207 |
-| ss_bcs_hot | 11 | DC | 0.250 | 0.726 | 0.794 | 0.529 | 0.353 |
-| ss_bcs_hot | 11 | OUT peak | 0.400 | 0.867 | 0.789 | 0.523 | 0.468 |
-| ss_bcs_hot | 11 | OUT trough | 0.100 | 0.585 | 0.801 | 0.536 | 0.236 |
+| tt | 8 | DC | 0.250 | 0.716 | 0.865 | 0.503 | 0.359 |
+| tt | 8 | OUT peak | 0.400 | 0.858 | 0.860 | 0.497 | 0.480 |
+| tt | 8 | OUT trough | 0.100 | 0.573 | 0.871 | 0.509 | 0.238 |
+| ss_cold | 11 | DC | 0.250 | 0.792 | 0.848 | 0.598 | 0.339 |
+| ss_cold | 11 | OUT peak | 0.400 | 0.934 | 0.844 | 0.594 | 0.461 |
+| ss_cold | 11 | OUT trough | 0.100 | 0.649 | 0.852 | 0.603 | 0.217 |
+| ss_hot | 11 | DC | 0.250 | 0.710 | 0.795 | 0.512 | 0.359 |
+| ss_hot | 11 | OUT peak | 0.400 | 0.852 | 0.790 | 0.506 | 0.476 |
+| ss_hot | 11 | OUT trough | 0.100 | 0.569 | 0.801 | 0.518 | 0.242 |
+| ff_cold | 6 | DC | 0.250 | 0.699 | 1.004 | 0.479 | 0.358 |
+| ff_cold | 6 | OUT peak | 0.400 | 0.842 | 1.000 | 0.474 | 0.482 |
+| ff_cold | 6 | OUT trough | 0.100 | 0.556 | 1.009 | 0.485 | 0.234 |
+| sf_hot | 7 | DC | 0.250 | 0.625 | 0.789 | 0.473 | 0.319 |
+| sf_hot | 7 | OUT peak | 0.400 | 0.767 | 0.783 | 0.466 | 0.435 |
+| sf_hot | 7 | OUT trough | 0.100 | 0.484 | 0.795 | 0.480 | 0.202 |
+| ff_hot | 6 | DC | 0.250 | 0.598 | 0.782 | 0.381 | 0.361 |
+| ff_hot | 6 | OUT peak | 0.400 | 0.740 | 0.777 | 0.375 | 0.478 |
+| ff_hot | 6 | OUT trough | 0.100 | 0.456 | 0.788 | 0.389 | 0.244 |
+| fs_hot | 9 | DC | 0.250 | 0.681 | 0.775 | 0.417 | 0.402 |
+| fs_hot | 9 | OUT peak | 0.400 | 0.823 | 0.770 | 0.411 | 0.518 |
+| fs_hot | 9 | OUT trough | 0.100 | 0.539 | 0.781 | 0.424 | 0.285 |
+| fs_cold | 9 | DC | 0.250 | 0.766 | 0.837 | 0.513 | 0.385 |
+| fs_cold | 9 | OUT peak | 0.400 | 0.909 | 0.833 | 0.508 | 0.506 |
+| fs_cold | 9 | OUT trough | 0.100 | 0.624 | 0.841 | 0.518 | 0.262 |
+| ss_bcs_cold | 11 | DC | 0.250 | 0.792 | 0.848 | 0.598 | 0.339 |
+| ss_bcs_cold | 11 | OUT peak | 0.400 | 0.934 | 0.844 | 0.594 | 0.461 |
+| ss_bcs_cold | 11 | OUT trough | 0.100 | 0.649 | 0.852 | 0.603 | 0.217 |
+| ss_bcs_hot | 11 | DC | 0.250 | 0.710 | 0.795 | 0.512 | 0.359 |
+| ss_bcs_hot | 11 | OUT peak | 0.400 | 0.852 | 0.790 | 0.506 | 0.476 |
+| ss_bcs_hot | 11 | OUT trough | 0.100 | 0.569 | 0.801 | 0.518 | 0.242 |
 
 ## tt, trimmed bias code 8
 
@@ -77,17 +77,17 @@ Current, gm/ID and Vdsat are at DC. The margins are at the trimmed code, then th
 
 | Device | Role | Current (mA) | gm/ID (1/V) | Vdsat (V) | DC (mV) | OUT peak (mV) | OUT trough (mV) | Smallest (mV) | Where | Limit (mV) | Check |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- | ---: | --- |
-| M1 | input follower | 1.930 | 14.3 | 0.154 | 574.7 | 719.6 | 429.6 | 424.7 | code 5, trough | 0 | met |
-| M5A | fixed part of I1 | 1.156 | 12.0 | 0.167 | 304.3 | 162.2 | 446.3 | 149.3 | code 11, peak | 0 | met |
-| M5B | loop part of I1 | 0.774 | 10.2 | 0.187 | 284.6 | 146.6 | 421.9 | 132.6 | code 11, peak | 0 | met |
-| M12 | negative-loop diode | 0.786 | 10.1 | 0.187 | 354.5 | 351.2 | 358.2 | 345.5 | code 5, peak | 0 | met |
-| M14 | negative-loop tap | 0.972 | 12.6 | 0.157 | 501.8 | 511.1 | 491.2 | 476.1 | code 11, trough | 0 | met |
-| M2 | second follower | 1.123 | 20.2 | 0.123 | 370.8 | 244.3 | 497.9 | 231.7 | code 11, peak | 0 | met |
-| M3 | D2 source | 1.783 | 10.4 | 0.184 | 171.3 | 176.1 | 165.8 | 158.8 | code 5, trough | 0 | met |
-| M7 | common-gate sensor | 0.660 | 13.3 | 0.168 | 158.9 | 161.8 | 155.6 | 130.0 | code 11, trough | 0 | met |
-| M8 | mirror cascode | 0.660 | 17.4 | 0.141 | 136.2 | 128.7 | 144.6 | 124.0 | code 5, peak | 30 | met |
-| M4 | mirror input | 0.660 | 14.5 | 0.156 | 85.0 | 90.1 | 79.2 | 79.0 | code 11, trough | 30 | met |
-| M9 | mirror output | 1.123 | 13.9 | 0.156 | 194.5 | 316.1 | 72.1 | 69.1 | code 11, trough | 30 | met |
+| M1 | input follower | 1.585 | 15.3 | 0.148 | 567.2 | 712.2 | 422.2 | 417.3 | code 5, trough | 0 | met |
+| M5A | fixed part of I1 | 0.944 | 11.1 | 0.176 | 308.3 | 166.0 | 450.5 | 152.9 | code 11, peak | 0 | met |
+| M5B | loop part of I1 | 0.642 | 11.0 | 0.177 | 307.3 | 168.9 | 445.1 | 156.1 | code 11, peak | 0 | met |
+| M12 | negative-loop diode | 0.647 | 11.0 | 0.177 | 346.3 | 342.8 | 350.1 | 337.3 | code 5, peak | 0 | met |
+| M14 | negative-loop tap | 0.806 | 13.3 | 0.151 | 525.4 | 534.7 | 515.1 | 501.3 | code 11, trough | 0 | met |
+| M2 | second follower | 0.909 | 20.9 | 0.121 | 384.9 | 257.8 | 512.5 | 243.2 | code 11, peak | 0 | met |
+| M3 | D2 source | 1.428 | 11.3 | 0.173 | 161.3 | 166.1 | 155.9 | 147.7 | code 5, trough | 0 | met |
+| M7 | common-gate sensor | 0.520 | 14.6 | 0.160 | 202.9 | 205.7 | 199.8 | 173.0 | code 11, trough | 0 | met |
+| M8 | mirror cascode | 0.520 | 18.4 | 0.138 | 129.2 | 121.5 | 137.8 | 116.8 | code 5, peak | 30 | met |
+| M4 | mirror input | 0.520 | 15.5 | 0.151 | 85.3 | 90.3 | 79.7 | 79.3 | code 5, trough | 30 | met |
+| M9 | mirror output | 0.909 | 14.8 | 0.151 | 208.6 | 330.8 | 85.7 | 82.9 | code 11, trough | 30 | met |
 
 ## ss_cold, trimmed bias code 11
 
@@ -95,17 +95,17 @@ Current, gm/ID and Vdsat are at DC. The margins are at the trimmed code, then th
 
 | Device | Role | Current (mA) | gm/ID (1/V) | Vdsat (V) | DC (mV) | OUT peak (mV) | OUT trough (mV) | Smallest (mV) | Where | Limit (mV) | Check |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- | ---: | --- |
-| M1 | input follower | 1.825 | 16.8 | 0.125 | 678.7 | 823.4 | 533.4 | 529.9 | code 8, trough | 0 | met |
-| M5A | fixed part of I1 | 1.149 | 13.4 | 0.142 | 194.7 | 53.6 | 336.6 | 43.4 | code 14, peak | 0 | met |
-| M5B | loop part of I1 | 0.677 | 11.9 | 0.154 | 182.1 | 44.4 | 320.2 | 33.5 | code 14, peak | 0 | met |
-| M12 | negative-loop diode | 0.730 | 11.8 | 0.155 | 443.8 | 441.4 | 446.6 | 437.1 | code 8, peak | 0 | met |
-| M14 | negative-loop tap | 0.934 | 14.2 | 0.136 | 405.1 | 412.9 | 396.0 | 382.9 | code 14, trough | 0 | met |
-| M2 | second follower | 1.189 | 23.6 | 0.098 | 412.2 | 285.2 | 540.6 | 281.5 | code 14, peak | 0 | met |
-| M3 | D2 source | 1.945 | 11.2 | 0.162 | 138.2 | 142.1 | 133.7 | 128.8 | code 14, trough | 0 | met |
-| M7 | common-gate sensor | 0.756 | 13.7 | 0.146 | 81.3 | 83.8 | 78.3 | 63.7 | code 14, trough | 0 | met |
-| M8 | mirror cascode | 0.756 | 18.8 | 0.116 | 217.1 | 211.6 | 223.5 | 208.7 | code 8, peak | 30 | met |
-| M4 | mirror input | 0.756 | 15.3 | 0.136 | 143.5 | 148.0 | 138.1 | 137.0 | code 14, trough | 30 | met |
-| M9 | mirror output | 1.189 | 15.1 | 0.136 | 193.6 | 316.5 | 69.3 | 66.4 | code 14, trough | 30 | met |
+| M1 | input follower | 1.490 | 18.2 | 0.119 | 672.6 | 817.4 | 527.3 | 523.8 | code 8, trough | 0 | met |
+| M5A | fixed part of I1 | 0.937 | 12.4 | 0.150 | 197.4 | 55.8 | 339.8 | 45.4 | code 14, peak | 0 | met |
+| M5B | loop part of I1 | 0.553 | 13.0 | 0.145 | 202.9 | 64.5 | 341.6 | 54.4 | code 14, peak | 0 | met |
+| M12 | negative-loop diode | 0.592 | 12.9 | 0.145 | 436.7 | 434.2 | 439.6 | 430.0 | code 8, peak | 0 | met |
+| M14 | negative-loop tap | 0.767 | 15.1 | 0.129 | 428.6 | 436.3 | 419.8 | 407.9 | code 14, trough | 0 | met |
+| M2 | second follower | 0.960 | 24.7 | 0.096 | 412.0 | 284.4 | 540.6 | 277.1 | code 14, peak | 0 | met |
+| M3 | D2 source | 1.559 | 12.3 | 0.151 | 140.9 | 144.7 | 136.5 | 133.5 | code 8, trough | 0 | met |
+| M7 | common-gate sensor | 0.599 | 15.3 | 0.137 | 112.6 | 115.0 | 109.8 | 92.3 | code 14, trough | 0 | met |
+| M8 | mirror cascode | 0.599 | 20.1 | 0.111 | 212.0 | 206.3 | 218.4 | 203.3 | code 8, peak | 30 | met |
+| M4 | mirror input | 0.599 | 16.5 | 0.129 | 145.6 | 150.1 | 140.4 | 139.5 | code 14, trough | 30 | met |
+| M9 | mirror output | 0.960 | 16.2 | 0.129 | 210.6 | 334.2 | 85.8 | 82.9 | code 14, trough | 30 | met |
 
 ## ss_hot, trimmed bias code 11
 
@@ -113,35 +113,35 @@ Current, gm/ID and Vdsat are at DC. The margins are at the trimmed code, then th
 
 | Device | Role | Current (mA) | gm/ID (1/V) | Vdsat (V) | DC (mV) | OUT peak (mV) | OUT trough (mV) | Smallest (mV) | Where | Limit (mV) | Check |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- | ---: | --- |
-| M1 | input follower | 2.048 | 11.8 | 0.189 | 537.4 | 681.5 | 392.9 | 387.6 | code 8, trough | 0 | met |
-| M5A | fixed part of I1 | 1.229 | 9.8 | 0.207 | 207.1 | 66.2 | 348.4 | 53.1 | code 14, peak | 0 | met |
-| M5B | loop part of I1 | 0.820 | 8.4 | 0.230 | 184.3 | 47.8 | 320.4 | 33.8 | code 14, peak | 0 | met |
-| M12 | negative-loop diode | 0.843 | 8.4 | 0.230 | 324.5 | 320.6 | 329.0 | 314.5 | code 8, peak | 0 | met |
-| M14 | negative-loop tap | 1.047 | 11.1 | 0.181 | 404.6 | 415.0 | 392.5 | 377.5 | code 14, trough | 0 | met |
-| M2 | second follower | 1.287 | 15.6 | 0.155 | 286.5 | 162.8 | 411.5 | 161.9 | code 14, peak | 0 | met |
-| M3 | D2 source | 2.046 | 8.3 | 0.231 | 115.1 | 120.6 | 108.7 | 99.6 | code 14, trough | 0 | met |
-| M7 | common-gate sensor | 0.759 | 10.7 | 0.204 | 61.6 | 64.6 | 58.0 | 44.5 | code 14, trough | 0 | met |
-| M8 | mirror cascode | 0.759 | 15.0 | 0.164 | 121.2 | 113.2 | 130.6 | 108.7 | code 8, peak | 30 | met |
-| M4 | mirror input | 0.759 | 12.4 | 0.181 | 63.5 | 68.7 | 57.4 | 56.9 | code 8, trough | 30 | met |
-| M9 | mirror output | 1.287 | 11.9 | 0.181 | 172.0 | 289.4 | 53.1 | 50.7 | code 14, trough | 30 | met |
+| M1 | input follower | 1.684 | 12.5 | 0.182 | 527.9 | 672.1 | 383.5 | 378.2 | code 8, trough | 0 | met |
+| M5A | fixed part of I1 | 1.001 | 9.1 | 0.217 | 212.5 | 71.2 | 354.1 | 57.8 | code 14, peak | 0 | met |
+| M5B | loop part of I1 | 0.683 | 9.0 | 0.218 | 211.2 | 74.1 | 347.8 | 61.2 | code 14, peak | 0 | met |
+| M12 | negative-loop diode | 0.697 | 9.0 | 0.219 | 314.3 | 310.1 | 318.9 | 304.1 | code 8, peak | 0 | met |
+| M14 | negative-loop tap | 0.872 | 11.7 | 0.175 | 432.1 | 442.4 | 420.2 | 406.5 | code 14, trough | 0 | met |
+| M2 | second follower | 1.045 | 15.9 | 0.154 | 281.1 | 156.8 | 406.4 | 153.7 | code 14, peak | 0 | met |
+| M3 | D2 source | 1.646 | 9.0 | 0.217 | 127.5 | 133.0 | 121.3 | 115.7 | code 14, trough | 0 | met |
+| M7 | common-gate sensor | 0.601 | 11.7 | 0.194 | 89.0 | 91.9 | 85.7 | 70.8 | code 14, trough | 0 | met |
+| M8 | mirror cascode | 0.601 | 15.9 | 0.161 | 113.5 | 105.2 | 123.0 | 100.6 | code 8, peak | 30 | met |
+| M4 | mirror input | 0.601 | 13.2 | 0.175 | 62.8 | 67.9 | 56.9 | 56.1 | code 8, trough | 30 | met |
+| M9 | mirror output | 1.045 | 12.7 | 0.175 | 184.6 | 302.6 | 65.5 | 63.0 | code 14, trough | 30 | met |
 
-## ff_cold, trimmed bias code 5
+## ff_cold, trimmed bias code 6
 
-Current, gm/ID and Vdsat are at DC. The margins are at the trimmed code, then the smallest over codes 2 to 8.
+Current, gm/ID and Vdsat are at DC. The margins are at the trimmed code, then the smallest over codes 3 to 9.
 
 | Device | Role | Current (mA) | gm/ID (1/V) | Vdsat (V) | DC (mV) | OUT peak (mV) | OUT trough (mV) | Smallest (mV) | Where | Limit (mV) | Check |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- | ---: | --- |
-| M1 | input follower | 1.905 | 16.5 | 0.131 | 576.6 | 722.2 | 431.1 | 426.3 | code 2, trough | 0 | met |
-| M5A | fixed part of I1 | 1.143 | 14.0 | 0.140 | 472.3 | 329.3 | 614.9 | 316.3 | code 8, peak | 0 | met |
-| M5B | loop part of I1 | 0.762 | 11.8 | 0.158 | 454.9 | 315.5 | 593.5 | 301.3 | code 8, peak | 0 | met |
-| M12 | negative-loop diode | 0.744 | 11.9 | 0.157 | 349.4 | 346.8 | 352.4 | 341.2 | code 2, peak | 0 | met |
-| M14 | negative-loop tap | 0.911 | 13.7 | 0.138 | 674.8 | 682.9 | 665.6 | 649.8 | code 8, trough | 0 | met |
-| M2 | second follower | 0.959 | 25.3 | 0.100 | 539.3 | 410.2 | 668.4 | 392.0 | code 8, peak | 0 | met |
-| M3 | D2 source | 1.519 | 12.7 | 0.150 | 181.2 | 185.2 | 176.7 | 166.5 | code 2, trough | 0 | met |
-| M7 | common-gate sensor | 0.560 | 16.3 | 0.141 | 357.8 | 360.4 | 354.8 | 323.6 | code 8, trough | 0 | met |
-| M8 | mirror cascode | 0.560 | 19.6 | 0.123 | 135.0 | 128.4 | 142.4 | 123.9 | code 2, peak | 30 | met |
-| M4 | mirror input | 0.560 | 16.3 | 0.138 | 94.6 | 99.5 | 89.2 | 88.5 | code 8, trough | 30 | met |
-| M9 | mirror output | 0.959 | 15.6 | 0.138 | 211.8 | 337.4 | 86.0 | 82.7 | code 8, trough | 30 | met |
+| M1 | input follower | 1.641 | 17.4 | 0.127 | 571.9 | 717.5 | 426.4 | 422.0 | code 3, trough | 0 | met |
+| M5A | fixed part of I1 | 0.979 | 12.6 | 0.150 | 470.7 | 327.6 | 613.5 | 314.9 | code 9, peak | 0 | met |
+| M5B | loop part of I1 | 0.662 | 12.5 | 0.151 | 470.1 | 330.4 | 609.0 | 317.9 | code 9, peak | 0 | met |
+| M12 | negative-loop diode | 0.643 | 12.6 | 0.151 | 344.4 | 341.6 | 347.4 | 336.5 | code 3, peak | 0 | met |
+| M14 | negative-loop tap | 0.790 | 14.3 | 0.134 | 690.9 | 699.0 | 681.8 | 668.1 | code 9, trough | 0 | met |
+| M2 | second follower | 0.816 | 26.2 | 0.098 | 548.5 | 418.9 | 678.1 | 402.9 | code 9, peak | 0 | met |
+| M3 | D2 source | 1.283 | 13.6 | 0.144 | 172.2 | 176.3 | 167.8 | 158.6 | code 3, trough | 0 | met |
+| M7 | common-gate sensor | 0.467 | 17.5 | 0.136 | 388.9 | 391.5 | 386.0 | 358.6 | code 9, trough | 0 | met |
+| M8 | mirror cascode | 0.467 | 20.6 | 0.120 | 130.6 | 123.8 | 138.1 | 119.5 | code 3, peak | 30 | met |
+| M4 | mirror input | 0.467 | 17.2 | 0.133 | 95.4 | 100.1 | 90.0 | 89.7 | code 9, trough | 30 | met |
+| M9 | mirror output | 0.816 | 16.4 | 0.133 | 224.6 | 350.7 | 98.4 | 95.5 | code 9, trough | 30 | met |
 
 ## sf_hot, trimmed bias code 7
 
@@ -149,35 +149,35 @@ Current, gm/ID and Vdsat are at DC. The margins are at the trimmed code, then th
 
 | Device | Role | Current (mA) | gm/ID (1/V) | Vdsat (V) | DC (mV) | OUT peak (mV) | OUT trough (mV) | Smallest (mV) | Where | Limit (mV) | Check |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- | ---: | --- |
-| M1 | input follower | 1.952 | 12.0 | 0.190 | 451.2 | 595.6 | 307.0 | 300.5 | code 4, trough | 0 | met |
-| M5A | fixed part of I1 | 1.123 | 10.4 | 0.201 | 297.8 | 156.2 | 438.9 | 141.4 | code 10, peak | 0 | met |
-| M5B | loop part of I1 | 0.829 | 8.6 | 0.227 | 271.7 | 134.6 | 407.3 | 118.5 | code 10, peak | 0 | met |
-| M12 | negative-loop diode | 0.825 | 8.6 | 0.227 | 248.1 | 243.8 | 253.2 | 236.4 | code 4, peak | 0 | met |
-| M14 | negative-loop tap | 1.005 | 11.0 | 0.182 | 482.6 | 493.5 | 469.5 | 452.4 | code 10, trough | 0 | met |
-| M2 | second follower | 1.100 | 16.3 | 0.155 | 307.1 | 183.0 | 431.8 | 174.5 | code 10, peak | 0 | met |
-| M3 | D2 source | 1.754 | 9.0 | 0.219 | 147.4 | 153.2 | 140.4 | 138.1 | code 4, trough | 0 | met |
-| M7 | common-gate sensor | 0.654 | 11.4 | 0.203 | 79.6 | 82.7 | 75.8 | 52.6 | code 10, trough | 0 | met |
-| M8 | mirror cascode | 0.654 | 15.3 | 0.167 | 101.0 | 92.0 | 111.7 | 86.2 | code 4, peak | 30 | met |
-| M4 | mirror input | 0.654 | 12.7 | 0.182 | 41.1 | 46.6 | 34.5 | 33.7 | code 4, trough | 30 | met |
-| M9 | mirror output | 1.100 | 12.3 | 0.182 | 129.7 | 247.7 | 11.1 | 8.1 | code 10, trough | 30 | low |
+| M1 | input follower | 1.603 | 12.8 | 0.184 | 441.5 | 585.9 | 297.4 | 290.9 | code 4, trough | 0 | met |
+| M5A | fixed part of I1 | 0.912 | 9.7 | 0.210 | 304.3 | 162.5 | 445.6 | 147.4 | code 10, peak | 0 | met |
+| M5B | loop part of I1 | 0.691 | 9.2 | 0.217 | 297.7 | 160.2 | 433.8 | 145.3 | code 10, peak | 0 | met |
+| M12 | negative-loop diode | 0.683 | 9.2 | 0.217 | 237.9 | 233.3 | 243.0 | 226.0 | code 4, peak | 0 | met |
+| M14 | negative-loop tap | 0.835 | 11.7 | 0.177 | 508.8 | 519.6 | 496.2 | 480.5 | code 10, trough | 0 | met |
+| M2 | second follower | 0.887 | 16.6 | 0.154 | 316.3 | 191.6 | 441.4 | 179.5 | code 10, peak | 0 | met |
+| M3 | D2 source | 1.401 | 9.8 | 0.208 | 143.4 | 149.2 | 136.7 | 130.3 | code 4, trough | 0 | met |
+| M7 | common-gate sensor | 0.514 | 12.4 | 0.195 | 120.8 | 123.7 | 117.2 | 91.3 | code 10, trough | 0 | met |
+| M8 | mirror cascode | 0.514 | 16.2 | 0.164 | 92.7 | 83.4 | 103.4 | 77.6 | code 4, peak | 30 | met |
+| M4 | mirror input | 0.514 | 13.6 | 0.176 | 40.2 | 45.5 | 33.8 | 32.7 | code 4, trough | 30 | met |
+| M9 | mirror output | 0.887 | 13.1 | 0.176 | 142.4 | 261.0 | 23.5 | 20.5 | code 10, trough | 30 | low |
 
-## ff_hot, trimmed bias code 5
+## ff_hot, trimmed bias code 6
 
-Current, gm/ID and Vdsat are at DC. The margins are at the trimmed code, then the smallest over codes 2 to 8.
+Current, gm/ID and Vdsat are at DC. The margins are at the trimmed code, then the smallest over codes 3 to 9.
 
 | Device | Role | Current (mA) | gm/ID (1/V) | Vdsat (V) | DC (mV) | OUT peak (mV) | OUT trough (mV) | Smallest (mV) | Where | Limit (mV) | Check |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- | ---: | --- |
-| M1 | input follower | 1.882 | 12.2 | 0.189 | 421.6 | 566.1 | 277.4 | 270.0 | code 2, trough | 0 | met |
-| M5A | fixed part of I1 | 1.087 | 10.6 | 0.199 | 329.6 | 187.8 | 471.0 | 171.7 | code 8, peak | 0 | met |
-| M5B | loop part of I1 | 0.796 | 8.8 | 0.224 | 305.1 | 167.7 | 441.2 | 150.1 | code 8, peak | 0 | met |
-| M12 | negative-loop diode | 0.783 | 8.8 | 0.224 | 219.7 | 215.3 | 224.6 | 206.9 | code 2, peak | 0 | met |
-| M14 | negative-loop tap | 0.952 | 11.2 | 0.186 | 510.2 | 520.8 | 497.9 | 479.7 | code 8, trough | 0 | met |
-| M2 | second follower | 1.060 | 16.4 | 0.158 | 253.3 | 129.5 | 377.8 | 116.2 | code 8, peak | 0 | met |
-| M3 | D2 source | 1.623 | 9.4 | 0.214 | 159.4 | 164.9 | 153.0 | 146.1 | code 2, trough | 0 | met |
-| M7 | common-gate sensor | 0.563 | 12.2 | 0.199 | 171.0 | 174.1 | 167.3 | 138.3 | code 8, trough | 0 | met |
-| M8 | mirror cascode | 0.563 | 15.5 | 0.173 | 35.8 | 26.8 | 46.1 | 20.0 | code 2, peak | 30 | low |
-| M4 | mirror input | 0.563 | 13.0 | 0.186 | 0.9 | 6.1 | -5.1 | -6.5 | code 2, trough | 30 | low |
-| M9 | mirror output | 1.060 | 12.3 | 0.186 | 168.6 | 286.4 | 50.1 | 46.8 | code 8, trough | 30 | met |
+| M1 | input follower | 1.594 | 12.8 | 0.185 | 413.4 | 557.8 | 269.2 | 262.3 | code 3, trough | 0 | met |
+| M5A | fixed part of I1 | 0.911 | 9.8 | 0.210 | 332.4 | 190.5 | 473.9 | 174.8 | code 9, peak | 0 | met |
+| M5B | loop part of I1 | 0.683 | 9.4 | 0.215 | 326.6 | 188.9 | 463.1 | 173.2 | code 9, peak | 0 | met |
+| M12 | negative-loop diode | 0.667 | 9.4 | 0.215 | 211.1 | 206.6 | 216.2 | 198.7 | code 3, peak | 0 | met |
+| M14 | negative-loop tap | 0.814 | 11.8 | 0.182 | 531.4 | 541.9 | 519.4 | 503.3 | code 9, trough | 0 | met |
+| M2 | second follower | 0.886 | 16.6 | 0.157 | 264.6 | 140.1 | 389.6 | 125.7 | code 9, peak | 0 | met |
+| M3 | D2 source | 1.344 | 10.1 | 0.205 | 152.5 | 158.0 | 146.2 | 138.4 | code 3, trough | 0 | met |
+| M7 | common-gate sensor | 0.458 | 13.0 | 0.193 | 207.6 | 210.6 | 204.2 | 175.8 | code 9, trough | 0 | met |
+| M8 | mirror cascode | 0.458 | 16.2 | 0.171 | 28.5 | 19.2 | 38.9 | 12.9 | code 3, peak | 30 | low |
+| M4 | mirror input | 0.458 | 13.7 | 0.182 | -0.3 | 4.7 | -6.2 | -7.8 | code 3, trough | 30 | low |
+| M9 | mirror output | 0.886 | 12.9 | 0.182 | 178.8 | 297.3 | 59.8 | 56.8 | code 9, trough | 30 | met |
 
 ## fs_hot, trimmed bias code 9
 
@@ -185,17 +185,17 @@ Current, gm/ID and Vdsat are at DC. The margins are at the trimmed code, then th
 
 | Device | Role | Current (mA) | gm/ID (1/V) | Vdsat (V) | DC (mV) | OUT peak (mV) | OUT trough (mV) | Smallest (mV) | Where | Limit (mV) | Check |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- | ---: | --- |
-| M1 | input follower | 2.010 | 11.9 | 0.189 | 508.5 | 652.8 | 364.0 | 358.1 | code 6, trough | 0 | met |
-| M5A | fixed part of I1 | 1.205 | 9.9 | 0.205 | 237.1 | 95.8 | 378.5 | 81.7 | code 12, peak | 0 | met |
-| M5B | loop part of I1 | 0.805 | 8.5 | 0.228 | 214.9 | 78.0 | 351.3 | 62.9 | code 12, peak | 0 | met |
-| M12 | negative-loop diode | 0.819 | 8.5 | 0.228 | 298.1 | 294.0 | 302.6 | 287.2 | code 6, peak | 0 | met |
-| M14 | negative-loop tap | 1.014 | 11.0 | 0.188 | 425.9 | 436.2 | 414.1 | 398.2 | code 12, trough | 0 | met |
-| M2 | second follower | 1.261 | 15.6 | 0.160 | 212.5 | 89.2 | 336.8 | 86.0 | code 12, peak | 0 | met |
-| M3 | D2 source | 1.930 | 8.6 | 0.226 | 145.1 | 150.4 | 139.0 | 131.8 | code 12, trough | 0 | met |
-| M7 | common-gate sensor | 0.669 | 11.5 | 0.199 | 134.1 | 137.2 | 130.5 | 114.0 | code 12, trough | 0 | met |
-| M8 | mirror cascode | 0.669 | 15.0 | 0.174 | 54.1 | 45.8 | 63.6 | 40.5 | code 6, peak | 30 | met |
-| M4 | mirror input | 0.669 | 12.5 | 0.188 | 19.5 | 24.5 | 13.7 | 12.7 | code 6, trough | 30 | low |
-| M9 | mirror output | 1.261 | 11.7 | 0.188 | 208.2 | 325.0 | 89.9 | 87.4 | code 12, trough | 30 | met |
+| M1 | input follower | 1.633 | 12.7 | 0.183 | 498.4 | 642.7 | 354.0 | 348.1 | code 6, trough | 0 | met |
+| M5A | fixed part of I1 | 0.969 | 9.3 | 0.215 | 244.4 | 102.7 | 386.0 | 88.4 | code 12, peak | 0 | met |
+| M5B | loop part of I1 | 0.664 | 9.2 | 0.216 | 242.9 | 105.5 | 379.7 | 91.6 | code 12, peak | 0 | met |
+| M12 | negative-loop diode | 0.669 | 9.2 | 0.216 | 287.2 | 282.9 | 292.0 | 276.2 | code 6, peak | 0 | met |
+| M14 | negative-loop tap | 0.833 | 11.6 | 0.183 | 453.8 | 464.1 | 442.2 | 427.7 | code 12, trough | 0 | met |
+| M2 | second follower | 1.010 | 16.0 | 0.158 | 214.7 | 90.6 | 339.6 | 84.3 | code 12, peak | 0 | met |
+| M3 | D2 source | 1.528 | 9.4 | 0.213 | 152.0 | 157.4 | 146.0 | 143.5 | code 12, trough | 0 | met |
+| M7 | common-gate sensor | 0.518 | 12.5 | 0.191 | 167.8 | 170.8 | 164.3 | 145.6 | code 12, trough | 0 | met |
+| M8 | mirror cascode | 0.518 | 15.8 | 0.171 | 45.4 | 36.7 | 55.2 | 31.3 | code 6, peak | 30 | met |
+| M4 | mirror input | 0.518 | 13.3 | 0.182 | 18.0 | 22.9 | 12.3 | 11.1 | code 6, trough | 30 | low |
+| M9 | mirror output | 1.010 | 12.4 | 0.183 | 219.5 | 337.1 | 100.7 | 98.2 | code 12, trough | 30 | met |
 
 ## fs_cold, trimmed bias code 9
 
@@ -203,17 +203,17 @@ Current, gm/ID and Vdsat are at DC. The margins are at the trimmed code, then th
 
 | Device | Role | Current (mA) | gm/ID (1/V) | Vdsat (V) | DC (mV) | OUT peak (mV) | OUT trough (mV) | Smallest (mV) | Where | Limit (mV) | Check |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- | ---: | --- |
-| M1 | input follower | 1.781 | 16.9 | 0.125 | 652.2 | 797.0 | 506.9 | 503.0 | code 6, trough | 0 | met |
-| M5A | fixed part of I1 | 1.124 | 13.6 | 0.141 | 221.2 | 79.7 | 363.3 | 68.8 | code 12, peak | 0 | met |
-| M5B | loop part of I1 | 0.657 | 12.2 | 0.153 | 209.3 | 71.2 | 347.6 | 59.5 | code 12, peak | 0 | met |
-| M12 | negative-loop diode | 0.698 | 12.1 | 0.153 | 419.0 | 416.4 | 421.8 | 411.7 | code 6, peak | 0 | met |
-| M14 | negative-loop tap | 0.890 | 13.9 | 0.142 | 426.1 | 434.0 | 417.2 | 403.5 | code 12, trough | 0 | met |
-| M2 | second follower | 1.142 | 23.5 | 0.102 | 343.6 | 216.7 | 471.5 | 209.3 | code 12, peak | 0 | met |
-| M3 | D2 source | 1.809 | 11.6 | 0.158 | 160.2 | 164.1 | 155.7 | 153.2 | code 6, trough | 0 | met |
-| M7 | common-gate sensor | 0.667 | 14.8 | 0.142 | 151.6 | 154.2 | 148.6 | 129.6 | code 12, trough | 0 | met |
-| M8 | mirror cascode | 0.667 | 18.7 | 0.124 | 157.9 | 151.8 | 164.6 | 148.1 | code 6, peak | 30 | met |
-| M4 | mirror input | 0.667 | 15.5 | 0.141 | 104.8 | 109.4 | 99.5 | 98.8 | code 12, trough | 30 | met |
-| M9 | mirror output | 1.142 | 14.8 | 0.141 | 234.1 | 356.6 | 110.2 | 107.1 | code 12, trough | 30 | met |
+| M1 | input follower | 1.455 | 18.3 | 0.120 | 646.1 | 791.0 | 500.8 | 496.9 | code 6, trough | 0 | met |
+| M5A | fixed part of I1 | 0.918 | 12.5 | 0.150 | 224.0 | 82.1 | 366.5 | 70.9 | code 12, peak | 0 | met |
+| M5B | loop part of I1 | 0.537 | 13.2 | 0.144 | 229.7 | 90.9 | 368.4 | 80.2 | code 12, peak | 0 | met |
+| M12 | negative-loop diode | 0.567 | 13.2 | 0.144 | 411.9 | 409.2 | 414.8 | 404.6 | code 6, peak | 0 | met |
+| M14 | negative-loop tap | 0.731 | 14.8 | 0.135 | 448.7 | 456.5 | 439.9 | 427.4 | code 12, trough | 0 | met |
+| M2 | second follower | 0.922 | 24.7 | 0.100 | 351.8 | 224.2 | 480.3 | 212.7 | code 12, peak | 0 | met |
+| M3 | D2 source | 1.447 | 12.7 | 0.148 | 155.3 | 159.2 | 151.0 | 144.4 | code 6, trough | 0 | met |
+| M7 | common-gate sensor | 0.525 | 16.4 | 0.134 | 189.2 | 191.8 | 186.3 | 163.8 | code 12, trough | 0 | met |
+| M8 | mirror cascode | 0.525 | 20.0 | 0.120 | 152.1 | 145.7 | 159.1 | 141.9 | code 6, peak | 30 | met |
+| M4 | mirror input | 0.525 | 16.7 | 0.135 | 106.2 | 110.8 | 101.0 | 100.4 | code 12, trough | 30 | met |
+| M9 | mirror output | 0.922 | 15.7 | 0.135 | 249.8 | 373.2 | 125.2 | 122.3 | code 12, trough | 30 | met |
 
 ## ss_bcs_cold, trimmed bias code 11
 
@@ -221,17 +221,17 @@ Current, gm/ID and Vdsat are at DC. The margins are at the trimmed code, then th
 
 | Device | Role | Current (mA) | gm/ID (1/V) | Vdsat (V) | DC (mV) | OUT peak (mV) | OUT trough (mV) | Smallest (mV) | Where | Limit (mV) | Check |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- | ---: | --- |
-| M1 | input follower | 1.825 | 16.8 | 0.125 | 678.7 | 823.4 | 533.4 | 529.9 | code 8, trough | 0 | met |
-| M5A | fixed part of I1 | 1.149 | 13.4 | 0.142 | 194.7 | 53.6 | 336.6 | 43.4 | code 14, peak | 0 | met |
-| M5B | loop part of I1 | 0.677 | 11.9 | 0.154 | 182.1 | 44.4 | 320.2 | 33.5 | code 14, peak | 0 | met |
-| M12 | negative-loop diode | 0.730 | 11.8 | 0.155 | 443.8 | 441.4 | 446.6 | 437.1 | code 8, peak | 0 | met |
-| M14 | negative-loop tap | 0.934 | 14.2 | 0.136 | 405.1 | 412.9 | 396.0 | 382.9 | code 14, trough | 0 | met |
-| M2 | second follower | 1.189 | 23.6 | 0.098 | 412.2 | 285.2 | 540.6 | 281.5 | code 14, peak | 0 | met |
-| M3 | D2 source | 1.945 | 11.2 | 0.162 | 138.2 | 142.1 | 133.7 | 128.8 | code 14, trough | 0 | met |
-| M7 | common-gate sensor | 0.756 | 13.7 | 0.146 | 81.3 | 83.8 | 78.3 | 63.7 | code 14, trough | 0 | met |
-| M8 | mirror cascode | 0.756 | 18.8 | 0.116 | 217.1 | 211.6 | 223.5 | 208.7 | code 8, peak | 30 | met |
-| M4 | mirror input | 0.756 | 15.3 | 0.136 | 143.5 | 148.0 | 138.1 | 137.0 | code 14, trough | 30 | met |
-| M9 | mirror output | 1.189 | 15.1 | 0.136 | 193.6 | 316.5 | 69.3 | 66.4 | code 14, trough | 30 | met |
+| M1 | input follower | 1.490 | 18.2 | 0.119 | 672.6 | 817.4 | 527.3 | 523.8 | code 8, trough | 0 | met |
+| M5A | fixed part of I1 | 0.937 | 12.4 | 0.150 | 197.4 | 55.8 | 339.8 | 45.4 | code 14, peak | 0 | met |
+| M5B | loop part of I1 | 0.553 | 13.0 | 0.145 | 202.9 | 64.5 | 341.6 | 54.4 | code 14, peak | 0 | met |
+| M12 | negative-loop diode | 0.592 | 12.9 | 0.145 | 436.7 | 434.2 | 439.6 | 430.0 | code 8, peak | 0 | met |
+| M14 | negative-loop tap | 0.767 | 15.1 | 0.129 | 428.6 | 436.3 | 419.8 | 407.9 | code 14, trough | 0 | met |
+| M2 | second follower | 0.960 | 24.7 | 0.096 | 412.0 | 284.4 | 540.6 | 277.1 | code 14, peak | 0 | met |
+| M3 | D2 source | 1.559 | 12.3 | 0.151 | 140.9 | 144.7 | 136.5 | 133.5 | code 8, trough | 0 | met |
+| M7 | common-gate sensor | 0.599 | 15.3 | 0.137 | 112.6 | 115.0 | 109.8 | 92.3 | code 14, trough | 0 | met |
+| M8 | mirror cascode | 0.599 | 20.1 | 0.111 | 212.0 | 206.3 | 218.4 | 203.3 | code 8, peak | 30 | met |
+| M4 | mirror input | 0.599 | 16.5 | 0.129 | 145.6 | 150.1 | 140.4 | 139.5 | code 14, trough | 30 | met |
+| M9 | mirror output | 0.960 | 16.2 | 0.129 | 210.6 | 334.2 | 85.8 | 82.9 | code 14, trough | 30 | met |
 
 ## ss_bcs_hot, trimmed bias code 11
 
@@ -239,14 +239,14 @@ Current, gm/ID and Vdsat are at DC. The margins are at the trimmed code, then th
 
 | Device | Role | Current (mA) | gm/ID (1/V) | Vdsat (V) | DC (mV) | OUT peak (mV) | OUT trough (mV) | Smallest (mV) | Where | Limit (mV) | Check |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- | ---: | --- |
-| M1 | input follower | 2.048 | 11.8 | 0.189 | 537.4 | 681.5 | 392.9 | 387.6 | code 8, trough | 0 | met |
-| M5A | fixed part of I1 | 1.229 | 9.8 | 0.207 | 207.1 | 66.2 | 348.4 | 53.1 | code 14, peak | 0 | met |
-| M5B | loop part of I1 | 0.820 | 8.4 | 0.230 | 184.3 | 47.8 | 320.4 | 33.8 | code 14, peak | 0 | met |
-| M12 | negative-loop diode | 0.843 | 8.4 | 0.230 | 324.5 | 320.6 | 329.0 | 314.5 | code 8, peak | 0 | met |
-| M14 | negative-loop tap | 1.047 | 11.1 | 0.181 | 404.6 | 415.0 | 392.5 | 377.5 | code 14, trough | 0 | met |
-| M2 | second follower | 1.287 | 15.6 | 0.155 | 286.5 | 162.8 | 411.5 | 161.9 | code 14, peak | 0 | met |
-| M3 | D2 source | 2.046 | 8.3 | 0.231 | 115.1 | 120.6 | 108.7 | 99.6 | code 14, trough | 0 | met |
-| M7 | common-gate sensor | 0.759 | 10.7 | 0.204 | 61.6 | 64.6 | 58.0 | 44.5 | code 14, trough | 0 | met |
-| M8 | mirror cascode | 0.759 | 15.0 | 0.164 | 121.2 | 113.2 | 130.6 | 108.7 | code 8, peak | 30 | met |
-| M4 | mirror input | 0.759 | 12.4 | 0.181 | 63.5 | 68.7 | 57.4 | 56.9 | code 8, trough | 30 | met |
-| M9 | mirror output | 1.287 | 11.9 | 0.181 | 172.0 | 289.4 | 53.1 | 50.7 | code 14, trough | 30 | met |
+| M1 | input follower | 1.684 | 12.5 | 0.182 | 527.9 | 672.1 | 383.5 | 378.2 | code 8, trough | 0 | met |
+| M5A | fixed part of I1 | 1.001 | 9.1 | 0.217 | 212.5 | 71.2 | 354.1 | 57.8 | code 14, peak | 0 | met |
+| M5B | loop part of I1 | 0.683 | 9.0 | 0.218 | 211.2 | 74.1 | 347.8 | 61.2 | code 14, peak | 0 | met |
+| M12 | negative-loop diode | 0.697 | 9.0 | 0.219 | 314.3 | 310.1 | 318.9 | 304.1 | code 8, peak | 0 | met |
+| M14 | negative-loop tap | 0.872 | 11.7 | 0.175 | 432.1 | 442.4 | 420.2 | 406.5 | code 14, trough | 0 | met |
+| M2 | second follower | 1.045 | 15.9 | 0.154 | 281.1 | 156.8 | 406.4 | 153.7 | code 14, peak | 0 | met |
+| M3 | D2 source | 1.646 | 9.0 | 0.217 | 127.5 | 133.0 | 121.3 | 115.7 | code 14, trough | 0 | met |
+| M7 | common-gate sensor | 0.601 | 11.7 | 0.194 | 89.0 | 91.9 | 85.7 | 70.8 | code 14, trough | 0 | met |
+| M8 | mirror cascode | 0.601 | 15.9 | 0.161 | 113.5 | 105.2 | 123.0 | 100.6 | code 8, peak | 30 | met |
+| M4 | mirror input | 0.601 | 13.2 | 0.175 | 62.8 | 67.9 | 56.9 | 56.1 | code 8, trough | 30 | met |
+| M9 | mirror output | 1.045 | 12.7 | 0.175 | 184.6 | 302.6 | 65.5 | 63.0 | code 14, trough | 30 | met |

@@ -13,21 +13,23 @@ The per-device shares (design note "Offset shares") separate the untrimmed offse
 | M1 | 400 um, L = 0.13 um | 800 um, L = 0.2 um |
 | M5B, M12 | 100 um, L = 0.13 um | 200 um, L = 0.3 um |
 | M3 | 250 um, L = 0.13 um | 500 um, L = 0.3 um (VBP diode and its copies in replica_bias at the same length) |
-| M2 | 300 um, L = 0.3 um | 600 um, L = 0.25 um |
+| M2 | 300 um, L = 0.3 um | 600 um, L = 0.3 um |
 
-The widths keep each device's current density near its old value, so the headroom at the X peak and at the OUT trough is not spent on the offset (design note "THD of -62 dBc at the slow corners"). The larger M1 has more gm, which lowered the trim step to 0.70 mV on the extracted core. The offset DAC's reference diode fingers are therefore 0.85 of a unit wide, which puts the step at 0.753 mV (`signoff sim signoff/beige_driver.toml model_fit --corner tt`, inside 0.68 to 0.90 mV).
+The widths keep each device's current density near its old value, so the headroom at the X peak and at the OUT trough is not spent on the offset (design note "THD of -62 dBc at the slow corners"). A wider M1 at L = 0.13 um alone had lowered the step to 0.62 mV on the schematic (more gm1 for the same current), under the 0.68 mV of the model_offset_lsb row; at L = 0.2 um its gm/ID falls back and the step on the extracted core is 0.735 mV (`signoff sim signoff/beige_driver.toml model --corner tt`, inside 0.68 to 0.90 mV).
 
 A scratch run on copies of the netlist (30 samples, ideal continuous trim at 27 C, seeds 1 to 30) followed each step. The residual sigma at 125 C went from 0.85 mV (landed core) to 0.56 mV (M5B and M12 longer), 0.50 mV (M3 too) and 0.37 mV (M1 at L = 0.2 um).
 
 ## Result
 
-`make mismatch SAMPLES=200 JOBS=3` (offset bench, tt, seeds 1 to 200, each die trimmed at 27 C and 1.2 V):
+`signoff sim signoff/beige_driver.toml offset --corner tt --samples 200 --schematic` and `python3 -m beige.mismatch` (tt, seeds 1 to 200, each die trimmed at 27 C and 1.2 V), final circuit:
 
-| Condition | Schematic sigma (mV) | Over 2 mV | Merged extracted sigma (mV) | Over 2 mV |
-| --- | ---: | ---: | ---: | ---: |
-| 27 C, before trim | 2.626 | 98 | see below | |
-| -40 C | 0.377 | 0 | | |
-| 27 C | 0.218 | 0 | | |
-| 125 C | 0.453 | 0 | | |
+| Condition | Sigma (mV) | Over 2 mV | Worst (mV) |
+| --- | ---: | ---: | ---: |
+| 27 C, before trim | 2.712 | 101 | 7.850 |
+| -40 C | 0.309 | 0 | 0.942 |
+| 27 C | 0.201 | 0 | 0.381 |
+| 125 C | 0.433 | 0 | 1.375 |
 
-The worst schematic sample reads 1.465 mV (sample 176, 125 C). The trim range is 31 steps of 0.76 mV, about 4.5 times the untrimmed sigma. On the project's 30 seeds the offset row reads 1.111 mV on the extracted core and 1.115 mV on the schematic (`signoff sim signoff/beige_driver.toml offset --corner tt --samples 30`, with and without `--schematic`), and the bias code of the typical die spreads over codes 7 to 9 (sigma 0.5 codes) where it spread over 11 codes before.
+The trim range is 31 steps of about 0.74 mV, 4.2 times the untrimmed sigma each way.
+
+The merged extracted core was run with 200 samples on an intermediate circuit (M2 at L = 0.25 um, 25% more core current, the previous bias DAC), where it gave a sigma after trim of 0.349, 0.220 and 0.467 mV at -40, 27 and 125 C, none over 2 mV (worst 1.406 mV), and the schematic 0.377, 0.218 and 0.453 mV. It was not rerun on the final circuit. On the project's 30 seeds the offset row of the final circuit reads 0.968 mV on the extracted core (`signoff sim signoff/beige_driver.toml offset --corner tt --samples 30`).

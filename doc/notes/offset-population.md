@@ -16,3 +16,5 @@ A wider mirror at the same length would restore the area, at the cost of G's lev
 The offset row of the sign-off run on the extracted core gave a worst of 0.68 mV over the same 30 seeds (CI run of this revision), against 1.68 mV on the schematic. The extracted core draws an independent mismatch sample for every finger, where the schematic draws one for each multi-finger device, so the two disagree on the mismatch of the same layout. Which one the kit intends for ng was not settled here. The 200-sample run above was made before csf_core had its layout key, so on the schematic. `make mismatch` now runs the extracted core and has not been rerun, so offset_drift stays open on the schematic figures.
 
 With the extracted fingers merged with m (design note "Run time with the extracted core"), the extracted core draws one mismatch sample a device, as the schematic does, and the offset row of the CI run of 304fba3 reads 2.021 mV at tt, sample 17, 125 C, with sample 22 at 2.000 mV, so the row is open in signoff/pending. That run also has the bias DAC of 13 units of 8 elements, whose larger core current lowers the trim step to 0.746 mV. `make mismatch` was not rerun.
+
+The population was mended by longer channels in M1, M5B, M12 and M3 (design note "Offset drift after the 27 C trim"): `make mismatch` on the schematic then gives a sigma after trim of 0.309, 0.201 and 0.433 mV at -40, 27 and 125 C with none of 200 samples over 2 mV, and offset_drift is closed.

@@ -83,4 +83,8 @@ The trim's correction is a fixed unit current, set from IREF, at the M12 node, r
 - **Threshold part of the dL draw, PMOS at L = 0.13 um.** For M1 this is the measured 2 nm step less the current factor: 0.22, 0.54 and 0.93 mV at -40, 27 and 125 C. It acts at the gate like a VT shift but grows by 71% to 125 C, so the trim leaves 0.31 mV of it. A plain VT draw would not grow at all, and the trim would leave 14% of it (0.04 mV for M1). M5B, M12 and M3 are current sources whose dL draw moves both their current factor and their threshold. Their step grows 63 to 88% to 125 C, partly because I5B, I12 and I3 rise by 29%, 21% and 11% against the fixed unit current. Their untrimmed shares are small (11% together) but their drift is not (61% of the variance at 125 C).
 - **Through gm2.** M2's share is a shift of VGS2, not a current at the M12 node. Its 2 nm step falls from 0.41 to 0.20 mV between -40 and 125 C while the trim step rises, which leaves 0.18 mV at 125 C.
 
-The drift after the trim comes from the dL draw of M1, M5B, M3 and M12, all PMOS at L = 0.13 um, with M2 next. The change that cuts it most is longer channels for these devices. At a longer L, the 2 nm draw is a smaller fraction of the length, and the threshold depends less on L. M5B, M12 and M3 are current sources with headroom to spare (M3 keeps 0.18 V above Vdsat at tt) and carry 61% of the variance at 125 C. M1 needs more width to keep VSG1 at the X peak at ss_cold. A trim step that followed the drift cannot do the same job, because the drifting shares grow 40 to 90% to 125 C while the mirror shares, 46% of the untrimmed variance, follow today's step. A correction scaled to the former would leave a residual on the latter.
+The drift after the trim comes from the dL draw of M1, M5B, M3 and M12, all PMOS at L = 0.13 um, with M2 next. The change that cuts it most is longer channels for these devices. At a longer L, the 2 nm draw is a smaller fraction of the length, and the threshold depends less on L. M5B, M12 and M3 are current sources with headroom to spare (M3 keeps 0.18 V above Vdsat at tt) and carry 61% of the variance at 125 C. M1 needs more width at a longer L, to keep VSG1 low enough for M5 at the X peak at ss_cold. A trim step that followed the drift cannot do the same job, because the drifting shares grow 40 to 90% to 125 C while the mirror shares, 46% of the untrimmed variance, follow today's step. A correction scaled to the former would leave a residual on the latter.
+
+## After the longer channels
+
+`make shares` on commit bed59ec, whose netlist has M1 at 800/0.2 um, M5B and M12 at 200/0.3 um, M3 at 500/0.3 um and M2 at 600/0.3 um (design note "Offset drift after the 27 C trim") reads a summed sigma of 2.53 mV untrimmed and of 0.27 and 0.37 mV after the trim at -40 and 125 C. With every device on, the same run reads 2.17, 0.27 and 0.40 mV. The 2 nm step of M1 falls from 1.60 to 0.34 mV, and that of M5B, M12 and M3 falls to 0.10 mV or less. M1 (47% of the variance at 125 C) and M2 (27%) now carry most of what the trim leaves. M9 and M14 carry 84% of the untrimmed variance, and the trim removes it.

@@ -37,10 +37,14 @@ Schematic, codes 13 and 16 at ss_cold and ss_hot, 7 and 16 at sf_hot, THD at OUT
 | the same, mirror 4/3 wider and VBNC higher | | -62.98 | -63.02 |
 | the same with M2 at L = 0.25 um, 25% more core current | -63.01 | -63.18 | -65.24 |
 | the same with 11% more core current | -66.49 | -63.72 | -64.16 |
-| the same with 11% more current and M5A 450 um (kept) | -67.80 | -64.61 | -64.34 |
+| the same with 11% more current and M5A 450 um | -67.80 | -64.61 | -64.34 |
 
 A wider M1 lowers VSG1 and so X, which gives M5 room at the X peak, and a wider M2 gives back the drop of OUT that M9 needs at sf_hot. A long M2 is slow: at L = 0.5 um its fT is near 3 GHz and the recovery from the charge step costs 12 dB. More current helps the recovery at sf_hot and ss_hot but raises X at ss_cold, so the current rise is paired with a wider M5A (and its VBP1 diode) for a lower Vdsat. Raising VBNC gave M4 more room without changing THD, so M4 did not limit the slow corners.
 
+## The model row decided the last step
+
+The best circuit, the last row of the table with 25% more current in place of 11%, read -62.03 dBc at ss_hot, -63.38 dBc at sf_hot and -66.99 dBc at ss_cold on the extracted core, trimmed, but failed the model_thd row: `signoff sim signoff/beige_driver.toml model --corner tt` read the model 4.72 dB pessimistic against 3 dB allowed (-67.43 against -72.15 dBc). The model's cubic comes from a 10 MHz record and holds the followers' static distortion. In the clocked bench at 97.66 MHz part of that distortion is cancelled by the dynamic part, which the model does not have, and the faster M2 made the cancellation deeper while its DIBL raised the static cubic (c3 from -0.0164 at L = 0.3 um to -0.0180 at L = 0.25 um, `python3 -m beige.bench model_fit --corner tt --codes 8 16` on the schematic). Fitting the cubic at 97.66 MHz with the samplers held on gave the same c3 (-0.0188), and a series output resistance in the model made its THD worse (-65.1 dBc at 40 ohm), so neither closes the gap. With M2 back at L = 0.3 um and 25% more current the model still missed by 4.08 dB on the extracted core.
+
 ## Kept
 
-M1 800 um at L = 0.2 um, M5A 450 um (VBP1 diode 30 um, ratio unchanged), M2 600 um at L = 0.25 um, M5B, M12 and M3 at L = 0.3 um for the offset (design note "Offset shares"), and the VBP diode of replica_bias at 18 um against 20 um of equal fingers, which puts 11% more current into every branch. Power at tt rose from 9.1 to 10.7 mW (`python3 -m beige.bench op --corner tt --codes 8 16`, 8.89 mA). The figures on the extracted core are in the README and doc/datasheet.md.
+M1 800 um at L = 0.2 um, M2 600 um at L = 0.3 um, and M5B, M12 and M3 at L = 0.3 um for the offset (design note "Offset drift after the 27 C trim"), with the core current of the landed design. On the extracted core, trimmed, the thd bench reads -69.24, -62.94, -59.31, -74.01 and -61.72 dBc at tt, ss_cold, ss_hot, ff_cold and sf_hot (`python3 -m beige.bench thd --extracted --corner C`), against -72.11, -59.63, -60.39, -78.93 and -62.33 dBc before, and the model is 0.57 dB from the transistors at tt. The stretch row is missed at ss_hot and sf_hot and stays listed in signoff/pending. It needs a model that carries the dynamic distortion before the faster output stage can be kept.
