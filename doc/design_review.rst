@@ -287,9 +287,9 @@ The landing with csf_core drawn and extracted, the behavioural model and the dat
    * - D10
      - THD falls apart above 100 MHz, and no document shows it.
      - serious
-     - On an intermediate circuit (the wider M1 and M2, M2 at L = 0.25 um and 25% more core current) the -56 dBc crossing moved from about 350 to 423 MHz at tt, from 310 to 340 MHz at ss_cold and from 306 to 347 MHz at sf_hot, with ss_hot and ff_cold under -56 dBc up to 496 MHz. That circuit failed the model row and was not kept, and the sweep was not rerun on the final circuit. What sets the crossing is the recovery of OUT from the sampler's charge step in each track phase, a step that grows as 2A sin(pi f / fs), so M2's speed and current set it (design note "THD of -62 dBc at the slow corners"). -56 dBc up to 496 MHz is not reached at tt, ss_cold and sf_hot, and is listed in signoff/pending as thd_frequency.
-     - ``make thd-frequency`` (``python3 -m beige.sweep``, bins 5, 25, 45, 65, 91 and 127 at every corner, extracted core, trimmed), on the intermediate circuit.
-     - on the intermediate circuit only
+     - On an intermediate circuit (the wider M1 and M2, M2 at L = 0.25 um and 25% more core current) the -56 dBc crossing moved from about 350 to 423 MHz at tt, from 310 to 340 MHz at ss_cold and from 306 to 347 MHz at sf_hot, with ss_hot and ff_cold under -56 dBc up to 496 MHz. That circuit failed the model row and was not kept. The final circuit crosses near 264 MHz at tt, 220 at ss_cold, 165 at ss_hot, 269 at ff_cold and 283 at sf_hot, below the previous circuit, because its wider followers run at the landed current. What sets the crossing is the recovery of OUT from the sampler's charge step in each track phase, a step that grows as 2A sin(pi f / fs), so M2's speed and current set it (design note "THD of -62 dBc at the slow corners"). -56 dBc up to 496 MHz is not reached, and is listed in signoff/pending as thd_frequency.
+     - ``make thd-frequency`` (``python3 -m beige.sweep``, bins 5, 25, 45, 65, 91 and 127 at every corner, extracted core, trimmed), on the intermediate and the final circuit; table in the README.
+     - yes
 
 Crossings on the extracted core
 -------------------------------

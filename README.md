@@ -96,7 +96,7 @@ Runs outside CI, each recorded in its design note and in doc/design_review.rst. 
 | `make mismatch SAMPLES=200` (merged extracted part) | intermediate | after the 27 C trim 0.349, 0.220 and 0.467 mV, none over 2 mV, worst 1.406 mV; not rerun on the final circuit |
 | `make shares` (offset share of each device, schematic, 30 samples a group) | previous and final | on the previous circuit the drift after trim came from M1, M5B, M3 and M12 at L = 0.13 um and from M2; on the final circuit the groups add up to 2.53 mV untrimmed and 0.27 and 0.37 mV after trim at -40 and 125 C (design note "Offset shares") |
 | `make optable` (0.6 Vppd swing, trimmed code windows) | final | M9 20.5 mV at sf_hot (code 10, trough), M4 -7.8 mV and M8 12.9 mV at ff, 125 C, 1.14 V (code 3), M4 11.1 mV at fs, 125 C; every other device above 0 mV |
-| `make thd-frequency` | intermediate | -56 dBc crossed near 423 MHz at tt, 340 MHz at ss_cold and 347 MHz at sf_hot; ss_hot and ff_cold under -56 dBc to 496 MHz; not rerun on the final circuit |
+| `make thd-frequency` | final | THD at 19.5, 97.7, 175.8, 253.9, 355.5 and 496.1 MHz: tt -68.23, -69.24, -64.93, -56.80, -49.07, -43.42; ss_cold -63.24, -62.94, -58.59, -53.98, -50.55, -52.09; ss_hot -63.66, -59.31, -55.46, -53.48, -52.60, -53.46; ff_cold -72.25, -74.01, -67.48, -57.28, -48.57, -43.50; sf_hot -64.00, -61.72, -58.84, -57.05, -53.36, -46.48 dBc. -56 dBc is crossed near 264, 220, 165, 269 and 283 MHz (the intermediate circuit crossed near 423 MHz at tt) |
 | Crossings, extracted core, trimmed (`python3 -m beige.bench thd --extracted` with --process, --passives, --temp, --vdd) | final | THD -69.09 and -61.89 dBc for ss with bcs passives at -40 C and 125 C (code 10), -69.90 and -63.08 dBc for fs at -40 C and 125 C (code 9), -65.52 dBc for ff at 125 C and 1.14 V (code 6) |
 | Largest input with every core device saturated at the five corners (`python3 -m beige.optable --amplitude A --corners tt,ss_cold,ss_hot,ff_cold,sf_hot`) | final | 0.68 Vppd (0.17 V a side), set by M9 at the sf_hot trough, code 10: 4.7 mV left, -3.2 mV at 0.18 V |
 | Transistor THD at 0.68 Vppd, extracted core (`python3 -m beige.bench thd --extracted --amplitude 0.17`) | final | -59.40, -56.69 and -59.11 dBc at ss_cold, ss_hot and sf_hot |
