@@ -31,6 +31,24 @@ def iofs_nominal(code):
     return 20e-6 * (20 + code) / 28
 
 
+def bias_dac_deck(vdd, steps):
+    """The bias DAC alone, its outputs held at 0.6 V, with the control steps given."""
+    return f"""
+vsupply vdd 0 {vdd}
+iref 0 iref {IREF}
+vbit0 bit0 0 0
+vbit1 bit1 0 0
+vbit2 bit2 0 0
+vbit3 bit3 0 0
+vibias ibias 0 0.6
+viofs iofs 0 0.6
+xdac vdd 0 iref bit3 bit2 bit1 bit0 ibias iofs bias_dac
+.control
+{steps}
+.endc
+"""
+
+
 def bit_steps(prefix, width, code, vdd):
     return [f"alter {prefix}{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(width)]
 
@@ -49,20 +67,7 @@ def run_bias_dac(points, corner="tt", temp=27, vdd=1.2):
             f"print ibias_{index} iofs_{index} idd_{index}",
         ]
     steps = "\n".join(steps)
-    body = f"""
-vsupply vdd 0 {vdd}
-iref 0 iref {IREF}
-vbit0 bit0 0 0
-vbit1 bit1 0 0
-vbit2 bit2 0 0
-vbit3 bit3 0 0
-vibias ibias 0 0.6
-viofs iofs 0 0.6
-xdac vdd 0 iref bit3 bit2 bit1 bit0 ibias iofs bias_dac
-.control
-{steps}
-.endc
-"""
+    body = bias_dac_deck(vdd, steps)
     stdout = run_deck(body, RUN_FOLDER, corner, temp, vdd, includes=[BIAS_DAC])
     kinds = ("ibias", "iofs", "idd")
     values = figures(stdout, [f"{kind}_{index}" for index in range(len(points)) for kind in kinds])
@@ -231,20 +236,7 @@ def reference_points(corner, overrides, codes, shifts, folder, source=ROOT / "ne
                       f"let {leg}_ids_{index} = @n.xdac.xmir_{leg}.nsg13_lv_nmos[ids]"]
         steps.append("print " + " ".join(f"{name}_{index}" for name in point_names()))
     steps = "\n".join(steps)
-    body = f"""
-vsupply vdd 0 {vdd}
-iref 0 iref {IREF}
-vbit0 bit0 0 0
-vbit1 bit1 0 0
-vbit2 bit2 0 0
-vbit3 bit3 0 0
-vibias ibias 0 0.6
-viofs iofs 0 0.6
-xdac vdd 0 iref bit3 bit2 bit1 bit0 ibias iofs bias_dac
-.control
-{steps}
-.endc
-"""
+    body = bias_dac_deck(vdd, steps)
     stdout = run_condition(body, folder / "dac", corner, overrides, source)
     points = read_points(stdout, len(cases))
     for point, (code, shift) in zip(points, cases):
