@@ -55,7 +55,7 @@ mismatch: setup extract
 
 # transistor THD over frequency, extracted core, every corner
 thd-frequency: setup extract
-	$(PYTHON) -m beige.sweep --jobs $(JOBS) --folder build/thd_frequency
+	$(PYTHON) -m beige.sweep --jobs $(JOBS) --folder build/thd_frequency --record doc/records/thd_frequency.json
 
 .PHONY: shares
 # every device's share of the offset on the schematic at tt, 30 samples a group, two simulations at a time

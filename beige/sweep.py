@@ -66,6 +66,8 @@ def read_records(path):
         records = json.loads(Path(path).read_text())
     except (OSError, ValueError) as error:
         raise SweepError(f"cannot read {path}: {error}") from error
+    if isinstance(records, dict):
+        records = records.get("records")
     if not isinstance(records, list) or not records:
         raise SweepError(f"{path} holds no records")
     for record in records:
@@ -101,6 +103,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--schematic", action="store_true", help="the schematic core in place of the extracted one")
     parser.add_argument("--folder", default=str(RUN_FOLDER))
+    parser.add_argument("--record", help="also write the records here, with the command that made them")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     grid = [(corner, b) for corner in args.corners for b in args.bins]
@@ -114,6 +117,11 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     (folder / "summary.md").write_text(text)
+    if args.record:
+        core = "schematic" if args.schematic else "merged extracted core"
+        command = "python3 -m beige.sweep " + " ".join(argv if argv is not None else sys.argv[1:])
+        Path(args.record).write_text(json.dumps({"generated_by": command, "core": core, "records": records},
+                                                indent=1) + "\n")
     print(text, end="")
     return 0
 

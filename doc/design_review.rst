@@ -240,7 +240,7 @@ The landing with csf_core drawn and extracted, the behavioural model and the dat
      - The offset row fails on held-out seeds, and on the project's own seeds once the extracted core has one mismatch draw a device.
      - serious
      - The shares of each device were found first (design note "Offset shares"). The drift after the 27 C trim came from M1, M5B, M3 and M12 at L = 0.13 um and from M2, so M1 went to L = 0.2 um and M5B, M12 and M3 to L = 0.3 um at the same current density, and the offset DAC's unit was raised to keep the trim step at 0.753 mV (design note "Offset drift after the 27 C trim").
-     - ``make mismatch SAMPLES=200``: schematic sigma after trim 0.309, 0.201 and 0.433 mV at -40, 27 and 125 C, none of 200 over 2 mV (worst 1.375 mV); the merged extracted core was run on an intermediate circuit only (0.349, 0.220 and 0.467 mV); the offset row in CI 0.968 mV.
+     - ``make mismatch SAMPLES=200``: schematic sigma after trim 0.309, 0.201 and 0.433 mV at -40, 27 and 125 C, none of 200 over 2 mV (worst 1.375 mV); the merged extracted core 0.307, 0.220 and 0.479 mV, none of 200 over 2 mV (worst 1.337 mV); the offset row in CI 0.968 mV.
      - yes
    * - D3
      - Mismatch moves the bias code nearly as much as process, and a slow die trimmed low loses THD.
@@ -294,7 +294,7 @@ The landing with csf_core drawn and extracted, the behavioural model and the dat
 Crossings on the extracted core
 -------------------------------
 
-Each die is trimmed at 27 C and 1.2 V on its own process and passives, then moved to the crossing (``python3 -m beige.bench thd --extracted --corner C --process P --passives X --temp T --vdd V``, and ``ac`` with the same options). Circuit of this revision. The ac bench was run at the crossings only on an intermediate circuit (M2 at L = 0.25 um, 25% more current), where the bandwidth was at least 1.89 GHz and peaking 0.0001 dB; it was not rerun on this circuit.
+Each die is trimmed at 27 C and 1.2 V on its own process and passives, then moved to the crossing: ``python3 -m beige.bench thd --extracted --corner C --process P --passives X --temp T --vdd V``, and ``ac`` with the same options. The stab and startup decks need no trim (stab runs codes 0 and 15, startup code 0); they were run on the merged extracted core as ``signoff sim signoff/beige_driver.toml stab --corner ff_cold`` writes them, with the header's process, passives, temperature and supply changed by a scratch script, and read by ``python -m beige.post``. Circuit of this revision; phase and gain margins are the worse of codes 0 and 15, switches on and off.
 
 .. list-table::
    :header-rows: 1
@@ -302,23 +302,68 @@ Each die is trimmed at 27 C and 1.2 V on its own process and passives, then move
    * - Crossing
      - Bias code
      - THD (dBc)
+     - Bandwidth (GHz)
+     - Peaking (dB)
+     - Phase margin (deg)
+     - Gain margin (dB)
+     - Start-up (us)
+     - Start-up current (mA)
    * - ss, -40 C, 1.14 V, bcs
      - 10
      - -69.09
+     - 2.19
+     - 0.0001
+     - 97.8
+     - 18.1
+     - 0.06
+     - 4.58
    * - ss, 125 C, 1.14 V, bcs
      - 10
      - -61.89
+     - 1.68
+     - 0.0002
+     - 90.5
+     - 17.6
+     - 0.08
+     - 5.16
    * - fs, -40 C, 1.14 V, typ
      - 9
      - -69.90
+     - 2.12
+     - 0.0001
+     - 89.0
+     - 16.2
+     - 0.51
+     - 4.74
    * - fs, 125 C, 1.14 V, typ
      - 9
      - -63.08
+     - 1.64
+     - 0.0002
+     - 80.2
+     - 15.7
+     - 0.52
+     - 5.29
    * - ff, 125 C, 1.14 V, bcs
      - 6
      - -65.52
+     - 1.59
+     - 0.0002
+     - 80.7
+     - 14.4
+     - 0.36
+     - 5.67
+   * - ff, -40 C, 1.32 V, wcs
+     - 6
+     - -70.22
+     - 2.15
+     - 0.47
+     - 83.9
+     - 12.3
+     - 0.19
+     - 5.62
 
-Every crossing meets the thd row with at least 5.9 dB to spare. ss at 125 C with best-case passives misses the stretch row (-61.89 dBc) like ss_hot itself, and the fs crossings are better than sf_hot. The ff crossing at 125 C and 1.14 V is still worse than ff_cold on both figures, so it stays listed in signoff/pending as crossing_ff_hot. The stab and startup benches were not rerun at the crossings.
+Every crossing meets the thd row with at least 5.9 dB to spare, and the bandwidth (at least 1.59 GHz), peaking (at most 0.47 dB), loop margins (at least 80.2 deg and 12.3 dB) and start-up rows (at most 0.52 us, at least 4.58 mA) with margin. ss at 125 C with best-case passives misses the stretch row (-61.89 dBc) like ss_hot itself, and the fs crossings are better than sf_hot. The ff crossing at 125 C and 1.14 V is worse than ff_cold on THD and bandwidth, so it stays listed in signoff/pending as crossing_ff_hot.
 
 Review of the bias trim, the bias DAC and the merged core
 ---------------------------------------------------------

@@ -63,3 +63,12 @@ def test_table_and_reader_fail_on_missing_or_garbled_records(tmp_path):
         sweep.read_records(path)
     path.write_text(json.dumps(records([-70, -68, -64, -60, -54, -50])))
     assert len(sweep.read_records(path)) == 6
+
+
+def test_records_read_from_the_committed_form(tmp_path):
+    path = tmp_path / "thd_frequency.json"
+    path.write_text(json.dumps({"generated_by": "python3 -m beige.sweep", "records": records([-70] * 6)}))
+    assert len(sweep.read_records(path)) == 6
+    path.write_text(json.dumps({"generated_by": "python3 -m beige.sweep", "records": []}))
+    with pytest.raises(sweep.SweepError):
+        sweep.read_records(path)

@@ -93,7 +93,7 @@ Runs outside CI, each recorded in its design note and in doc/design_review.rst. 
 | Run | Circuit | Result |
 | --- | --- | --- |
 | `make mismatch SAMPLES=200` (schematic part) | final | untrimmed sigma 2.71 mV; after the 27 C trim 0.309, 0.201 and 0.433 mV at -40, 27 and 125 C, none of 200 over 2 mV, worst 1.375 mV |
-| `make mismatch SAMPLES=200` (merged extracted part) | intermediate | after the 27 C trim 0.349, 0.220 and 0.467 mV, none over 2 mV, worst 1.406 mV; not rerun on the final circuit |
+| `make mismatch SAMPLES=200` (merged extracted part) | final | after the 27 C trim 0.307, 0.220 and 0.479 mV at -40, 27 and 125 C, none of 200 over 2 mV, worst 1.337 mV (sample 193, 125 C); untrimmed 2.61 mV; 3 min 54 s at four jobs |
 | `make shares` (offset share of each device, schematic, 30 samples a group) | previous and final | on the previous circuit the drift after trim came from M1, M5B, M3 and M12 at L = 0.13 um and from M2; on the final circuit the groups add up to 2.53 mV untrimmed and 0.27 and 0.37 mV after trim at -40 and 125 C (design note "Offset shares") |
 | `make optable` (0.6 Vppd swing, trimmed code windows) | final | M9 20.5 mV at sf_hot (code 10, trough), M4 -7.8 mV and M8 12.9 mV at ff, 125 C, 1.14 V (code 3), M4 11.1 mV at fs, 125 C; every other device above 0 mV |
 | `make thd-frequency` | final | THD at 19.5, 97.7, 175.8, 253.9, 355.5 and 496.1 MHz: tt -68.23, -69.24, -64.93, -56.80, -49.07, -43.42; ss_cold -63.24, -62.94, -58.59, -53.98, -50.55, -52.09; ss_hot -63.66, -59.31, -55.46, -53.48, -52.60, -53.46; ff_cold -72.25, -74.01, -67.48, -57.28, -48.57, -43.50; sf_hot -64.00, -61.72, -58.84, -57.05, -53.36, -46.48 dBc. -56 dBc is crossed near 264, 220, 165, 269 and 283 MHz (the intermediate circuit crossed near 423 MHz at tt) |
@@ -129,7 +129,7 @@ Other targets:
 | `make op CORNER=tt` | operating point after the trim |
 | `make optable` | doc/operating_point.md: each device's smallest VDS - Vdsat at the DC point and at the peak and trough of the 0.6 Vppd swing, every corner and crossing, over the bias codes within 3 of each process's trimmed code |
 | `make thd-frequency` | transistor THD at bins 5, 25, 45, 65, 91 and 127 at every corner on the extracted core, and the frequency where it crosses -56 dBc (build/thd_frequency/summary.md) |
-| `make mismatch SAMPLES=200` | the offset bench on fixed-seed mismatch samples at tt, on the schematic and then on the merged extracted core, with the sigma and the count over 2 mV at each temperature (about 30 minutes at three jobs) |
+| `make mismatch SAMPLES=200` | the offset bench on fixed-seed mismatch samples at tt, on the schematic and then on the merged extracted core, with the sigma and the count over 2 mV at each temperature (the extracted part took 3 min 54 s at four jobs in this revision) |
 | `make shares` | each device's share of the untrimmed offset and of the drift after the 27 C trim, schematic at tt (build/shares/shares.md) |
 | `make gmid` | gm/ID tables, doc/gmid.md |
 | `make model` | the model bench at every corner on the extracted core: parameter sets in build/model/CORNER/, and the model's THD against the transistors' (about 45 minutes at five jobs) |

@@ -32,4 +32,4 @@ A scratch run on copies of the netlist (30 samples, ideal continuous trim at 27 
 
 The trim range is 31 steps of about 0.74 mV, 4.2 times the untrimmed sigma each way.
 
-The merged extracted core was run with 200 samples on an intermediate circuit (M2 at L = 0.25 um, 25% more core current, the previous bias DAC), where it gave a sigma after trim of 0.349, 0.220 and 0.467 mV at -40, 27 and 125 C, none over 2 mV (worst 1.406 mV), and the schematic 0.377, 0.218 and 0.453 mV. It was not rerun on the final circuit. On the project's 30 seeds the offset row of the final circuit reads 0.968 mV on the extracted core (`signoff sim signoff/beige_driver.toml offset --corner tt --samples 30`).
+The merged extracted core was run with 200 samples on an intermediate circuit (M2 at L = 0.25 um, 25% more core current, the previous bias DAC), where it gave a sigma after trim of 0.349, 0.220 and 0.467 mV at -40, 27 and 125 C, none over 2 mV (worst 1.406 mV), and the schematic 0.377, 0.218 and 0.453 mV. On the final circuit the merged extracted core gives 0.307, 0.220 and 0.479 mV, none of 200 over 2 mV (worst 1.337 mV at 125 C, untrimmed sigma 2.61 mV; `signoff sim signoff/beige_driver.toml offset --corner tt --samples 200 -j 4` and `python -m beige.mismatch`, the second half of `make mismatch`). On the project's 30 seeds the offset row of the final circuit reads 0.968 mV on the extracted core (`signoff sim signoff/beige_driver.toml offset --corner tt --samples 30`).
