@@ -108,7 +108,8 @@ build/model/beige_driver.osdi: model/beige_driver.va
 	mkdir -p build/model
 	openvaf model/beige_driver.va -o $@
 
-# the model sweeps read the records that make model writes in build/model, and stop on a missing one
+# the model sweeps read the records that make model writes in build/model, the transistor points of
+# make thd-frequency in doc/records and the sign-off run in build/signoff, and stop on a missing one
 datasheet: setup extract layout-plot
 	$(PYTHON) -m beige.datasheet all --jobs $(JOBS)
 

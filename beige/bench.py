@@ -98,8 +98,18 @@ def netlist_kind(text):
 DUT = "xdut vdd 0 inp inn outp outn iref b3 b2 b1 b0 o4 o3 o2 o1 o0 beige_driver"
 
 
+# current drawn out of each output, zero except in the model fit's own runs; with the samplers off only
+# leakage would set the hold nodes, so 1 GOhm ties each to its output (under 1 nS above 1 MHz)
+PROBES = """
+iprobep outp 0 dc 0 ac 0 sin(0 0 1e8)
+iproben outn 0 dc 0 ac 0 sin(0 0 1e8)
+rprobep outp holdp 1g
+rproben outn holdn 1g
+"""
+
+
 def die_deck(header, netlist, top=ROOT / "netlist/beige_driver.spice", load=ROOT / "benches/load.spice",
-             dut=DUT, title="beige-driver die"):
+             dut=DUT, title="beige-driver die", probes=False):
     clock_low = CLOCK / 2 - EDGE
     cells = f".include {netlist}\n.include {top}" if netlist else f".include {top}"
     return f"""{title}
@@ -138,6 +148,7 @@ vclk clk 0 dc {{vdd}} pulse({{vdd}} 0 {CLOCK / 2} {EDGE} {EDGE} {clock_low} {CLO
 vswitch swin 0 dc 0.3 ac 1
 xswitch swin swhold clkon clkdd 0 sampler
 vclkon clkon 0 {{vdd}}
+{PROBES if probes else ""}
 .end
 """
 
@@ -175,7 +186,7 @@ def set_tone(session, amplitude, frequency):
 
 
 class Die:
-    def __init__(self, corner, folder, source=None, overrides=None, held=False, extracted=False):
+    def __init__(self, corner, folder, source=None, overrides=None, held=False, extracted=False, probes=False):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         source = Path(source or ROOT / "netlist")
@@ -192,7 +203,7 @@ class Die:
         self.corner_name = corner
         self.load = source / "load.spice" if (source / "load.spice").exists() else ROOT / "benches/load.spice"
         top = held_loops_top(source / "beige_driver.spice", self.folder) if held else source / "beige_driver.spice"
-        self.session.load(die_deck(header, netlist, top, self.load))
+        self.session.load(die_deck(header, netlist, top, self.load, probes=probes))
         self.netlist = netlist_kind(Path(netlist).read_text())
         self.bias_code = 8
         self.offset_code = 15
@@ -484,6 +495,10 @@ FIT_TONE = 10e6
 FIT_PERIODS = 2
 FIT_POINTS = 256
 FIT_STEP = 0.2e-9
+# a current tone on the thd bench's tone, about the peak charge current of a track start at tt
+OUTPUT_FIT_CURRENT = 0.4e-3
+OUTPUT_FIT_PERIODS = 3
+OUTPUT_FIT_POINTS_A_PERIOD = 400
 
 
 def compile_model(folder):
@@ -495,8 +510,17 @@ def compile_model(folder):
     return target
 
 
+def switches_held(session, vdd, on):
+    """Both samplers held on or off, in ac and in transient runs alike."""
+    level = vdd if on else 0.0
+    session.alter("vclk", level)
+    session.command(f"alter @vclk[pulse] = [ {level} {level} 0 {EDGE} {EDGE} {CLOCK / 2 - EDGE} {CLOCK} ]")
+
+
 def pair_table(die):
+    """Gain and pole pair of every bias code without the load: the samplers held off."""
     table = {"gain": [], "f0": [], "q": [], "fit_error": []}
+    switches_held(die.session, die.vdd, False)
     for code in range(beige_model.CODES):
         die.set_bias(code)
         low, high = beige_model.FIT_BAND
@@ -505,7 +529,45 @@ def pair_table(die):
         fit = beige_model.fit_pole_pair(freq, die.session.vector("v(outp)") - die.session.vector("v(outn)"))
         for key in table:
             table[key].append(fit[key])
+    set_supply(die.session, die.vdd)
     return table
+
+
+def output_stage(die):
+    """Output resistance from the impedance of each pin, and the drop's polynomial from a current tone drawn
+    out of OUTP, inputs held and samplers off; the deck's probes are back at zero afterwards."""
+    session, vdd = die.session, die.vdd
+    switches_held(session, vdd, False)
+    for source in ("vip", "vin"):
+        session.command(f"alter @{source}[acmag] = 0")
+    session.command("alter @iprobep[acmag] = 0.5")
+    session.command("alter @iproben[acmag] = -0.5")
+    low, high = beige_model.OUTPUT_BAND
+    session.command(f"ac dec 20 {low} {high}")
+    freq = np.real(session.vector("frequency"))
+    # half an ampere out of each pin in antiphase: the differential voltage is the impedance of one pin
+    impedance = -(session.vector("v(outp)") - session.vector("v(outn)"))
+    resistance = beige_model.fit_output_resistance(freq, impedance)
+    for source, level in (("vip", 0.5), ("vin", -0.5), ("iprobep", 0), ("iproben", 0)):
+        session.command(f"alter @{source}[acmag] = {level}")
+
+    period = 1 / TONE
+    step = period / OUTPUT_FIT_POINTS_A_PERIOD
+    set_tone(session, 0.0, TONE)
+    session.command(f"alter @iprobep[sin] = [ 0 {OUTPUT_FIT_CURRENT} {TONE} ]")
+    session.command("save v(outp)")
+    session.command(f"tran {step} {OUTPUT_FIT_PERIODS * period} 0 {step}")
+    time = np.real(session.vector("time"))
+    voltage = np.real(session.vector("v(outp)"))
+    session.command("delete all")
+    session.command(f"alter @iprobep[sin] = [ 0 0 {TONE} ]")
+    set_tone(session, AMPLITUDE, TONE)
+    set_supply(session, vdd)
+    instants = (OUTPUT_FIT_PERIODS - 1) * period + np.arange(FIT_POINTS) * period / FIT_POINTS
+    if time[-1] < instants[-1]:
+        raise measure.MeasureError(f"the output current run stopped at {time[-1]:.3g} s")
+    polynomial = beige_model.fit_output_polynomial(np.interp(instants, time, voltage), OUTPUT_FIT_CURRENT, 1)
+    return resistance, polynomial
 
 
 def large_signal_record(die):
@@ -546,11 +608,16 @@ def fit_die(die):
     record["riref"] = point["v(iref)"] / IREF
     samples, amplitude = large_signal_record(die)
     polynomial = beige_model.fit_polynomial(samples, amplitude, 1)
-    record.update(c2=polynomial["c2"], c3=polynomial["c3"], offset0=steps["offset0"],
+    resistance, output = output_stage(die)
+    record.update(c2=polynomial["c2"], c3=polynomial["c3"], rout=resistance["rout"], r2=output["r2"],
+                  r3=output["r3"], offset0=steps["offset0"],
                   offset_step=steps["offset_step"], gain=table["gain"], f0=table["f0"], q=table["q"])
     details = {"pair_fit_error": max(table["fit_error"]), "offset_fit_residual_mv": steps["residual"] * 1e3,
                "large_signal_gain_ratio": polynomial["a1"] / table["gain"][bias],
-               "polynomial_quadrature": polynomial["quadrature"]}
+               "polynomial_quadrature": polynomial["quadrature"],
+               "output_impedance_spread": resistance["spread"],
+               "output_tone_resistance_ratio": output["r1"] / resistance["rout"],
+               "output_polynomial_quadrature": output["quadrature"]}
     return record, details
 
 
@@ -579,6 +646,9 @@ def fitted_model(die):
     print(f"model_q = {q:.4f}")
     print(f"model_c2 = {record['c2']:.5f}")
     print(f"model_c3 = {record['c3']:.5f}")
+    print(f"model_rout_ohm = {record['rout']:.4f}")
+    print(f"model_r2 = {record['r2']:.5g}")
+    print(f"model_r3 = {record['r3']:.5g}")
     print(f"model_offset0_mv = {record['offset0'] * 1e3:.4f}")
     print(f"model_offset_step_mv = {record['offset_step'] * 1e3:.4f}")
     print(f"offset_lsb_mv = {abs(record['offset_step']) * 1e3:.4f}")
@@ -597,11 +667,16 @@ def bench_model(die):
     die.session.command("ac dec 40 1e6 20e9")
     freq = np.real(die.session.vector("frequency"))
     transistor_bw, _ = measure.bandwidth(freq, die.session.vector("v(outp)") - die.session.vector("v(outn)"))
-    model_bw, _ = measure.bandwidth(freq, beige_model.pair_response(freq, record["gain"][bias], record["f0"][bias],
-                                                                    record["q"][bias]))
+    unloaded_bw, _ = measure.bandwidth(freq, beige_model.pair_response(freq, record["gain"][bias],
+                                                                       record["f0"][bias], record["q"][bias]))
 
     transistors = thd_run(die.session, die.vdd, die.lead, follower_nodes(die))
     model = model_session_run(die, card, compile_model(die.folder))
+    # the model's own response into the bench's load
+    die.session.command("ac dec 40 1e6 20e9")
+    freq = np.real(die.session.vector("frequency"))
+    model_bw, _ = measure.bandwidth(freq, die.session.vector("v(outp)") - die.session.vector("v(outn)"))
+    print(f"model_unloaded_bw_ghz = {unloaded_bw / 1e9:.4f}")
     error = abs(model["thd_dbc"] - transistors["thd_dbc"])
     print(f"model_bw_ghz = {model_bw / 1e9:.4f}")
     print(f"transistor_bw_ghz = {transistor_bw / 1e9:.4f}")
@@ -661,7 +736,8 @@ def main(argv=None):
             raise SystemExit(f"--tone-bin {args.tone_bin} must be odd and inside 1..{SAMPLES // 2 - 1}")
         if not 0 < args.amplitude <= VCMI:
             raise SystemExit(f"--amplitude {args.amplitude} V must be positive and at most the input common mode")
-        die = Die(args.corner, folder, args.netlist, overrides, args.held, args.extracted)
+        die = Die(args.corner, folder, args.netlist, overrides, args.held, args.extracted,
+                  probes=args.bench in ("model_fit", "model"))
         die.codes = args.codes
         die.lead = args.lead
         die.tone_bin = args.tone_bin

@@ -1,11 +1,13 @@
 import argparse
 import csv
+import io
 import json
 import math
 import os
 import shlex
 import subprocess
 import sys
+import textwrap
 import time
 import tomllib
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
@@ -13,8 +15,9 @@ from pathlib import Path
 
 import matplotlib
 import numpy as np
+from PIL import Image, PngImagePlugin
 
-from beige import bench, fom, measure, sheet
+from beige import bench, fom, measure, sheet, sweep
 from beige import model as beige_model
 from beige.ngspice import Session, SpiceError
 
@@ -27,6 +30,7 @@ MODEL_FOLDER = ROOT / "build" / "model"
 SIGNOFF_FOLDER = ROOT / "build" / "signoff"
 FIGURES = ROOT / "doc" / "figures"
 DATASHEET = ROOT / "doc" / "datasheet.md"
+FREQUENCY_RECORDS = ROOT / "doc" / "records" / "thd_frequency.json"
 CONFIGURATIONS = {"beige_driver": bench.CONFIGURATIONS,
                   "csf_core": (ROOT / "signoff" / "csf_core.toml",)}
 
@@ -37,12 +41,21 @@ VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 # sweeps of the model
 FIT_VPPD = 4 * bench.AMPLITUDE
-AMPLITUDES_VPPD = tuple(round(0.1 * step, 2) for step in range(1, 13))
+# largest input with every core device saturated at every corner, from the schematic runs of
+# python -m beige.optable --amplitude
+MAX_INPUT_VPPD = 0.68
+AMPLITUDES_VPPD = tuple(round(0.1 * step, 2) for step in range(1, 7)) + (MAX_INPUT_VPPD,)
 FREQUENCY_RANGE = (10e6, 500e6)
 FREQUENCY_POINTS = 12
 HARMONICS = range(2, 6)
 # the sweep repeats the thd bench's own point, so both must agree to this much
 AGREEMENT_DB = 0.01
+
+# transistor points beside the model
+TRANSISTOR_BINS = sweep.BINS
+DIFFERENCE_DB = 2.0
+SIGNOFF_COMMAND = "signoff run signoff/beige_driver.toml"
+OUTPUT_KEYS = tuple(key for key in ("rout", "r2", "r3") if key in beige_model.RECORD_KEYS)
 
 # rough minutes a run, to start the longest chains first
 COST = {"model": 11, "core_ac": 1, "loop_ac": 1, "loop_thd": 7}
@@ -104,6 +117,12 @@ def coherent_bins(low, high, count, samples=bench.SAMPLES, clock=bench.CLOCK, ke
         closest = min(range(len(bins)), key=lambda index: abs(math.log(bins[index] / keep)))
         bins[closest] = keep
     return [check_bin(tone_bin, samples) for tone_bin in sorted(set(bins))]
+
+
+def model_bins():
+    """The spread of coherent bins with every bin of the transistor records added."""
+    spread = coherent_bins(*FREQUENCY_RANGE, FREQUENCY_POINTS)
+    return sorted(set(spread) | {check_bin(tone_bin) for tone_bin in TRANSISTOR_BINS})
 
 
 def check_tone(samples, tone_bin):
@@ -195,6 +214,95 @@ def results_table(entries, limits):
     return table
 
 
+def signoff_thd(folder, corners):
+    """The sign-off thd row at each corner, the transistors' figure at the thd bench's own input."""
+    path = Path(folder) / "beige_driver" / "spec" / "values.csv"
+    points = {}
+    for entry in read_values(path):
+        if entry["row"] != "thd":
+            continue
+        if entry["unit"] != "dBc" or entry["corner"] in points or entry["where"] != entry["corner"]:
+            raise DatasheetError(f"{relative(path)}: thd row {entry['where']!r} in {entry['unit']} is garbled")
+        points[entry["corner"]] = entry["number"]
+    missing = [corner for corner in corners if corner not in points]
+    if missing:
+        raise DatasheetError(f"{relative(path)} holds no thd figure at {', '.join(missing)}")
+    return {"values": relative(path), "command": SIGNOFF_COMMAND,
+            "points": {corner: points[corner] for corner in corners}}
+
+
+# transistor THD over frequency
+
+def read_transistor_points(path, corners, bins=TRANSISTOR_BINS):
+    """THD of the extracted core at every bin of every corner, from the records of make thd-frequency."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{relative(path)} is missing, make thd-frequency writes it")
+    try:
+        records = sweep.read_records(path)
+    except sweep.SweepError as error:
+        raise DatasheetError(str(error)) from None
+    header = json.loads(path.read_text())
+    if not isinstance(header, dict) or not all(isinstance(header.get(key), str) and header[key].strip()
+                                               for key in ("generated_by", "core")):
+        raise DatasheetError(f"{relative(path)} does not name the command and the core that made it")
+
+    found = {}
+    for record in records:
+        corner, tone_bin, value = record["corner"], record["bin"], record["thd_dbc"]
+        number = isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+        whole = isinstance(tone_bin, int) and not isinstance(tone_bin, bool)
+        if corner not in CORNERS or not whole or not number:
+            raise DatasheetError(f"{relative(path)}: garbled record {record!r}")
+        if "frequency_hz" in record and not (isinstance(record["frequency_hz"], (int, float)) and math.isclose(
+                record["frequency_hz"], bin_frequency(tone_bin), rel_tol=1e-6)):
+            raise DatasheetError(f"{relative(path)}: {corner} bin {tone_bin} is recorded at "
+                                 f"{record['frequency_hz']!r} Hz, not {bin_frequency(tone_bin):.6g} Hz")
+        if (corner, tone_bin) in found:
+            raise DatasheetError(f"{relative(path)} holds {corner} bin {tone_bin} twice")
+        found[(corner, tone_bin)] = float(value)
+    missing = [f"{corner} bin {tone_bin}" for corner in corners for tone_bin in bins
+               if (corner, tone_bin) not in found]
+    if missing:
+        raise DatasheetError(f"{relative(path)} holds no record for {', '.join(missing)}")
+    return {"record": relative(path), "command": header["generated_by"], "core": header["core"],
+            "points": [{"corner": corner, "bin": tone_bin, "thd_dbc": found[(corner, tone_bin)]}
+                       for corner in corners for tone_bin in bins]}
+
+
+def compare_points(entries, transistor):
+    """Each transistor point beside the model's THD at the same corner and bin."""
+    sweeps = {entry["corner"]: entry["frequency"] for entry in entries}
+    rows = []
+    for point in transistor["points"]:
+        corner, tone_bin = point["corner"], point["bin"]
+        if corner not in sweeps:
+            raise DatasheetError(f"the model was not swept at {corner}")
+        model = [entry["thd_dbc"] for entry in sweeps[corner] if entry["bin"] == tone_bin]
+        if len(model) != 1:
+            raise DatasheetError(f"{corner}: the model sweep holds {len(model)} points at bin {tone_bin}")
+        rows.append({"corner": corner, "bin": tone_bin, "hz": bin_frequency(tone_bin), "model_dbc": model[0],
+                     "transistor_dbc": point["thd_dbc"], "difference_db": model[0] - point["thd_dbc"]})
+    return rows
+
+
+def flagged(rows, limit=DIFFERENCE_DB):
+    return [row for row in rows if abs(row["difference_db"]) > limit]
+
+
+def difference_sentences(rows, limit=DIFFERENCE_DB):
+    far = flagged(rows, limit)
+    if not far:
+        return [f"The model stays within {limit:g} dB of the transistors at every recorded bin."]
+    sentences = []
+    for corner in dict.fromkeys(row["corner"] for row in far):
+        frequencies = [f"{row['hz'] / 1e6:.2f}" for row in far if row["corner"] == corner]
+        listed = frequencies[0] if len(frequencies) == 1 else f"{', '.join(frequencies[:-1])} and {frequencies[-1]}"
+        sentences.append(f"At {corner} the model differs from the transistors by more than {limit:g} dB at "
+                         f"{listed} MHz, so the transistor points are the figures to use there.")
+    return sentences
+
+
 # one corner of the model, in its own process
 
 def set_conditions(session, vdd, temp, bias_code, offset_code):
@@ -236,7 +344,7 @@ def measure_model(corner, record_path, folder):
         bench.set_tone(session, vppd / 4, bench.TONE)
         amplitude.append(dict(sampled_thd(session, vdd, frequency_bin(bench.TONE)), vppd=vppd))
     frequency = []
-    for hz in [bin_frequency(tone_bin) for tone_bin in coherent_bins(*FREQUENCY_RANGE, FREQUENCY_POINTS)]:
+    for hz in [bin_frequency(tone_bin) for tone_bin in model_bins()]:
         bench.set_tone(session, FIT_VPPD / 4, hz)
         frequency.append(dict(sampled_thd(session, vdd, frequency_bin(hz)), bin=frequency_bin(hz), hz=hz))
 
@@ -247,6 +355,7 @@ def measure_model(corner, record_path, folder):
                                  f"{bench.TONE_BIN}, thd_run {reference['thd_dbc']:.3f} dBc")
     result = {"corner": corner, "record": relative(record_path), "bias_code": record["bias_code"],
               "offset_code": record["offset_code"], "c2": record["c2"], "c3": record["c3"],
+              **{key: record[key] for key in OUTPUT_KEYS},
               "reference_thd_dbc": reference["thd_dbc"], "amplitude": amplitude, "frequency": frequency}
     (folder / "thd.json").write_text(json.dumps(result, indent=1) + "\n")
 
@@ -397,8 +506,11 @@ def loop_tasks(corners):
     return tasks
 
 
-def collect_model(results, corners, command):
-    return {"command": command, "corners": [results[f"model {corner}"] for corner in corners]}
+def collect_model(results, corners, command, transistor, signoff):
+    entries = [results[f"model {corner}"] for corner in corners]
+    # fails here on a transistor bin that the model sweep missed, before the figures are drawn
+    compare_points(entries, transistor)
+    return {"command": command, "corners": entries, "transistor": transistor, "signoff_thd": signoff}
 
 
 def collect_core(results, corners, command):
@@ -422,64 +534,93 @@ def collect_loops(results, corners, command):
 # figures
 
 def caption(figure, source, command):
-    figure.text(0.01, 0.01, f"Source: {source}. Target make datasheet, command {command}.", fontsize=7,
-                color="0.35", ha="left", va="bottom")
+    text = textwrap.fill(f"Source: {source}. Target make datasheet, command {command}.", 150)
+    figure.text(0.01, 0.01, text, fontsize=7, color="0.35", ha="left", va="bottom")
+    return text.count("\n") + 1
 
 
 def save(figure, name, title, source, command):
     path = FIGURES / name
     path.parent.mkdir(parents=True, exist_ok=True)
-    caption(figure, source, command)
-    figure.savefig(path, dpi=DPI, metadata={"Title": title, "Description": f"Source: {source}. Target make "
-                                            f"datasheet, command {command}.", "Software": "beige/datasheet.py"})
+    lines = caption(figure, source, command)
+    figure.tight_layout(rect=(0, 0.01 + 0.022 * lines, 1, 1))
+    rendered = io.BytesIO()
+    figure.savefig(rendered, format="png", dpi=DPI)
     plt.close(figure)
+
+    # a palette of 256 colours keeps a figure of many sloped lines under the size limit
+    info = PngImagePlugin.PngInfo()
+    for key, value in (("Title", title), ("Description", f"Source: {source}. Target make datasheet, command "
+                                                         f"{command}."), ("Software", "beige/datasheet.py")):
+        info.add_text(key, value)
+    Image.open(rendered).convert("RGB").quantize(256).save(path, pnginfo=info, optimize=True)
     size = path.stat().st_size
     if size > 80_000:
         raise DatasheetError(f"{relative(path)} is {size // 1000} kB, more than 80 kB")
     print(f"{relative(path)}: {size // 1000} kB", flush=True)
 
 
-def plot_model(data):
+def model_sources(data):
     corners = data["corners"]
     records = {entry["record"] for entry in corners}
     if records == {relative(MODEL_FOLDER / entry["corner"] / "model_record.json") for entry in corners}:
         records = {relative(MODEL_FOLDER / "CORNER" / "model_record.json")}
-    records = ", ".join(sorted(records))
+    return ", ".join(sorted(records))
+
+
+def plot_model(data):
+    corners = data["corners"]
+    records = model_sources(data)
+    signoff = data["signoff_thd"]
+    transistor = data["transistor"]
 
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     for entry in corners:
         points = entry["amplitude"]
-        axes.plot([point["vppd"] for point in points], [point["thd_dbc"] for point in points], marker="o",
-                  markersize=3, label=entry["corner"])
-    axes.axvspan(FIT_VPPD, AMPLITUDES_VPPD[-1] + 0.05, color="0.9", zorder=0)
+        line, = axes.plot([point["vppd"] for point in points], [point["thd_dbc"] for point in points], marker="o",
+                          markersize=3, label=entry["corner"])
+        axes.plot(FIT_VPPD, signoff["points"][entry["corner"]], linestyle="none", marker="D", markersize=6,
+                  markerfacecolor="none", color=line.get_color())
+    axes.plot([], [], linestyle="none", marker="D", markerfacecolor="none", color="0.2",
+              label="transistors, sign-off thd")
+    left, right = AMPLITUDES_VPPD[0] - 0.04, MAX_INPUT_VPPD + 0.04
+    axes.axvspan(FIT_VPPD, right, color="0.9", zorder=0)
     axes.axvline(FIT_VPPD, color="0.5", linestyle="--", linewidth=0.8)
-    axes.text(FIT_VPPD + 0.02, 0.97, f"cubic fitted at {FIT_VPPD:g} Vppd, extrapolated above", fontsize=8,
-              transform=axes.get_xaxis_transform(), va="top")
-    axes.set_xlim(0, AMPLITUDES_VPPD[-1] + 0.05)
+    axes.text(FIT_VPPD - 0.01, 0.97, f"cubic fitted at {FIT_VPPD:g} Vppd, extrapolated to the right", fontsize=8,
+              transform=axes.get_xaxis_transform(), va="top", ha="right")
+    axes.set_xlim(left, right)
     axes.set_xlabel("input amplitude (Vppd)")
     axes.set_ylabel("THD, harmonics 2 to 5 (dBc)")
-    title = f"Model THD over amplitude at {bin_frequency(bench.TONE_BIN) / 1e6:.5g} MHz, 1 GS/s, 256 samples"
+    title = (f"Model THD over amplitude up to {MAX_INPUT_VPPD:g} Vppd at {bin_frequency(bench.TONE_BIN) / 1e6:.5g} "
+             "MHz, 1 GS/s, 256 samples")
     axes.set_title(title, fontsize=10)
     axes.grid(True, linewidth=0.4)
     axes.legend(fontsize=8, loc="lower right")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, "thd_amplitude.png", title, f"behavioural model, {records}", data["command"])
+    source = (f"lines, behavioural model, {records}; diamonds, sign-off thd row in {signoff['values']} "
+              f"({signoff['command']})")
+    save(figure, "thd_amplitude.png", title, source, data["command"])
 
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     for entry in corners:
         points = entry["frequency"]
-        axes.plot([point["hz"] / 1e6 for point in points], [point["thd_dbc"] for point in points], marker="o",
-                  markersize=3, label=entry["corner"])
+        line, = axes.plot([point["hz"] / 1e6 for point in points], [point["thd_dbc"] for point in points],
+                          marker="o", markersize=3, label=entry["corner"])
+        here = [point for point in transistor["points"] if point["corner"] == entry["corner"]]
+        axes.plot([bin_frequency(point["bin"]) / 1e6 for point in here], [point["thd_dbc"] for point in here],
+                  linestyle="none", marker="s", markersize=6, markerfacecolor="none", color=line.get_color())
+    axes.plot([], [], linestyle="none", marker="s", markerfacecolor="none", color="0.2",
+              label=f"transistors, {transistor['core']}")
     axes.set_xscale("log")
     axes.set_xticks([10, 20, 50, 100, 200, 500], ["10", "20", "50", "100", "200", "500"])
     axes.set_xlabel("input frequency (MHz)")
     axes.set_ylabel("THD, harmonics 2 to 5 (dBc)")
-    title = f"Model THD over frequency at {FIT_VPPD:g} Vppd, 1 GS/s, 256 samples, odd bins"
+    title = f"Model and transistor THD over frequency at {FIT_VPPD:g} Vppd, 1 GS/s, 256 samples, odd bins"
     axes.set_title(title, fontsize=10)
     axes.grid(True, which="both", linewidth=0.4)
     axes.legend(fontsize=8)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, "thd_frequency.png", title, f"behavioural model, {records}", data["command"])
+    source = (f"lines, behavioural model, {records}; squares, {transistor['core']}, {transistor['record']} "
+              f"({transistor['command']})")
+    save(figure, "thd_frequency.png", title, source, data["command"])
 
 
 def plot_core(data):
@@ -500,7 +641,6 @@ def plot_core(data):
     axes.set_title(title, fontsize=10)
     axes.grid(True, which="both", linewidth=0.4)
     axes.legend(fontsize=8, loc="lower left", title="corner, -3 dB", title_fontsize=8)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, "ac_extracted.png", title, "extracted csf_core (build/merged/csf_core.spice)", data["command"])
 
 
@@ -523,7 +663,6 @@ def plot_loops(data):
     left.legend(fontsize=8, loc="lower left")
     title = "Current loops closed and held, schematic, codes of the closed-loop trim"
     figure.suptitle(title, fontsize=10)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, "loops_closed_held.png", title, "schematic (netlist/), beige.bench ac and thd", data["command"])
 
 
@@ -542,8 +681,12 @@ def limit_text(spec):
 
 
 def model_section(data):
+    absent = [key for key in ("transistor", "signoff_thd") if key not in data]
+    if absent:
+        raise DatasheetError(f"{relative(RUN_FOLDER / 'thd.json')} holds no {' or '.join(absent)}, run the thd part")
     corners = data["corners"]
     names = [entry["corner"] for entry in corners]
+    transistor, signoff = data["transistor"], data["signoff_thd"]
     lines = ["## THD of the behavioural model", "",
              "The behavioural model (model/beige_driver.va, compiled by OpenVAF) takes the place of the transistors "
              "in the thd bench's deck, with the same 50 ohm sources, sampling switches, clock and 1 pF loads. Each "
@@ -551,30 +694,56 @@ def model_section(data):
              f"{bench.LEAD * 1e12:g} ps before each fall of the switch gate, 256 coherent samples at 1 GS/s, and THD "
              "counts harmonics 2 to 5 folded into the first Nyquist zone.", "",
              f"Made by `{data['command']}`.", ""]
+    output_columns = {"rout": "rout (ohm)", "r2": "r2 (V/A^2)", "r3": "r3 (V/A^3)"}
+    for entry in corners:
+        missing = [key for key in OUTPUT_KEYS if key not in entry]
+        if missing:
+            raise DatasheetError(f"{entry['corner']}: the model run holds no {', '.join(missing)}, run the thd part")
     lines += markdown_table(
         ["Corner", "Record", "Bias code", "Offset code", "c2 (1/V)", "c3 (1/V^2)",
-         f"thd_run, {FIT_VPPD:g} Vppd, bin {bench.TONE_BIN} (dBc)"],
+         *(output_columns[key] for key in OUTPUT_KEYS), f"thd_run, {FIT_VPPD:g} Vppd, bin {bench.TONE_BIN} (dBc)"],
         [[entry["corner"], entry["record"], entry["bias_code"], entry["offset_code"], f"{entry['c2']:.3g}",
-          f"{entry['c3']:.3g}", f"{entry['reference_thd_dbc']:.2f}"] for entry in corners],
-        ["---", "---", "---:", "---:", "---:", "---:", "---:"])
+          f"{entry['c3']:.3g}", *(f"{entry[key]:.3g}" for key in OUTPUT_KEYS),
+          f"{entry['reference_thd_dbc']:.2f}"] for entry in corners],
+        ["---", "---", "---:", "---:", "---:", "---:"] + ["---:"] * len(OUTPUT_KEYS) + ["---:"])
+
     lines += ["", f"Over amplitude, the tone is on bin {bench.TONE_BIN} "
-              f"({bin_frequency(bench.TONE_BIN) / 1e6:.5g} MHz). The cubic was fitted at {FIT_VPPD:g} Vppd, so the "
-              "rows marked (e) above it are extrapolations of the polynomial.", ""]
+              f"({bin_frequency(bench.TONE_BIN) / 1e6:.5g} MHz). The sweep ends at {MAX_INPUT_VPPD:g} Vppd, the "
+              "largest input at which every core device stays saturated at every corner (schematic, "
+              "`python3 -m beige.optable --amplitude A --corners tt,ss_cold,ss_hot,ff_cold,sf_hot`). The cubic was "
+              f"fitted at {FIT_VPPD:g} Vppd, so the {MAX_INPUT_VPPD:g} Vppd row, marked (e), is an extrapolation of "
+              f"the polynomial. The diamonds and the last row are the transistors at {FIT_VPPD:g} Vppd, the thd row "
+              f"of the sign-off run (`{signoff['command']}`, {signoff['values']}).", ""]
     rows = []
     for index, vppd in enumerate(AMPLITUDES_VPPD):
-        mark = " (e)" if vppd > FIT_VPPD else ""
-        rows.append([f"{vppd:.1f}{mark}"] + [f"{entry['amplitude'][index]['thd_dbc']:.2f}" for entry in corners])
+        mark = " (e)" if vppd > FIT_VPPD + 1e-9 else ""
+        rows.append([f"{vppd:g}{mark}"] + [f"{entry['amplitude'][index]['thd_dbc']:.2f}" for entry in corners])
+    rows.append([f"{FIT_VPPD:g}, transistors"] + [f"{signoff['points'][name]:.2f}" for name in names])
     lines += ["![THD over amplitude](figures/thd_amplitude.png)", ""]
     lines += markdown_table(["Input (Vppd)"] + [f"{name} (dBc)" for name in names], rows,
                             ["---:"] * (len(names) + 1))
+
+    comparison = compare_points(corners, transistor)
+    recorded = ", ".join(str(tone_bin) for tone_bin in TRANSISTOR_BINS)
     lines += ["", f"Over frequency, the input is {FIT_VPPD:g} Vppd. Every tone is on an odd bin k of the record "
               "(k times 1e9/256 Hz), so no harmonic from 2 to 5 folds onto the tone or DC. The row of bin "
-              f"{bench.TONE_BIN} agrees with thd_run within {AGREEMENT_DB} dB at every corner.", ""]
+              f"{bench.TONE_BIN} agrees with thd_run within {AGREEMENT_DB} dB at every corner. The squares are the "
+              f"{transistor['core']} at bins {recorded}, made by `{transistor['command']}` "
+              f"({transistor['record']}).", ""]
     lines += ["![THD over frequency](figures/thd_frequency.png)", ""]
+    lines += [" ".join(difference_sentences(comparison)), ""]
+    lines += ["The model is read at the transistors' own bin, and the difference is the model's figure less the "
+              "transistors'.", ""]
+    lines += markdown_table(
+        ["Corner", "Frequency (MHz)", "Model THD (dBc)", "Transistor THD (dBc)", "Difference (dB)"],
+        [[row["corner"], f"{row['hz'] / 1e6:.2f}", f"{row['model_dbc']:.2f}", f"{row['transistor_dbc']:.2f}",
+          f"{row['difference_db']:+.2f}"] for row in comparison],
+        ["---", "---:", "---:", "---:", "---:"])
     bins = [point["bin"] for point in corners[0]["frequency"]]
     rows = [[tone_bin, f"{bin_frequency(tone_bin) / 1e6:.2f}"]
             + [f"{entry['frequency'][index]['thd_dbc']:.2f}" for entry in corners]
             for index, tone_bin in enumerate(bins)]
+    lines += ["", f"The whole sweep of the model, made by `{data['command']}`:", ""]
     lines += markdown_table(["Bin", "Frequency (MHz)"] + [f"{name} (dBc)" for name in names], rows,
                             ["---:"] * (len(names) + 2))
     return lines
@@ -662,7 +831,7 @@ def write_tables(signoff_folder, command):
         "results": "\n".join(results) + "\n",
         "pending": sheet.pending_section(ROOT / "signoff" / "pending"),
         "curves": "\n".join(curves[:-1]) + "\n",
-        "model": sheet.model_section(MODEL_FOLDER),
+        "model": sheet.model_section(MODEL_FOLDER) + "\n" + sheet.usage_section(),
         "comparison": sheet.comparison_section(relative(Path(signoff_folder) / "beige_driver")),
     }
     sheet.fill(DATASHEET, sections)
@@ -703,6 +872,8 @@ def parse_arguments(argv):
     parser.add_argument("--record", action="append", default=[], metavar="CORNER=PATH",
                         help="model record of one corner in place of build/model/CORNER/model_record.json")
     parser.add_argument("--signoff", default=str(SIGNOFF_FOLDER), help="folder of the sign-off runs")
+    parser.add_argument("--frequency-records", default=str(FREQUENCY_RECORDS),
+                        help="transistor THD over frequency, as make thd-frequency writes it")
     parser.add_argument("--measure", choices=["model", "ac"], help=argparse.SUPPRESS)
     parser.add_argument("--corner", help=argparse.SUPPRESS)
     parser.add_argument("--folder", help=argparse.SUPPRESS)
@@ -748,6 +919,10 @@ def main(argv=None):
         if "loops" in parts:
             tasks += loop_tasks(LOOP_CORNERS)
         # every record is read before any simulation starts
+        transistor = signoff = None
+        if "thd" in parts:
+            transistor = read_transistor_points(args.frequency_records, model_corners)
+            signoff = signoff_thd(args.signoff, model_corners)
         for corner in model_corners if "thd" in parts else ():
             beige_model.read_record(records.get(corner, MODEL_FOLDER / corner / "model_record.json"))
         if "ac" in parts and not (bench.EXTRACTED / "csf_core.spice").is_file():
@@ -761,7 +936,11 @@ def main(argv=None):
     for part in parts:
         (RUN_FOLDER / f"{part}.json").unlink(missing_ok=True)
     results, failures, seconds = run_tasks(tasks, args.jobs)
-    steps = (("thd", model_corners, collect_model, plot_model), ("ac", CORNERS, collect_core, plot_core),
+
+    def collect_thd(results, corners, command):
+        return collect_model(results, corners, command, transistor, signoff)
+
+    steps = (("thd", model_corners, collect_thd, plot_model), ("ac", CORNERS, collect_core, plot_core),
              ("loops", LOOP_CORNERS, collect_loops, plot_loops))
     for part, corners, collect, plot in steps:
         if part not in parts or any(task.part == part and task.name in failures for task in tasks):

@@ -4,7 +4,9 @@ The model is
     x = vin + offset0 + offset_step * offset_code
     u = gain(bias_code) * (x + c2 x^2 + c3 x^3)
     y = u / (1 + s / (w0 q) + s^2 / w0^2)
-and each function here finds one part of it from a record of the transistors.
+    out = vocm +- y / 2 - (rout i + r2 i^2 + r3 i^3)
+with i the current drawn out of each output pin, and each function here finds one part of it from a record
+of the transistors.
 """
 
 import json
@@ -21,10 +23,12 @@ CODES = 16
 OFFSET_CODES = 32
 # the fit band ends where the pair no longer follows the response: above it the loops add a zero
 FIT_BAND = (1e6, 1e9)
+# the output impedance is read over the band of the track phase's charge current
+OUTPUT_BAND = (10e6, 1e9)
 SCALE = 2 * np.pi * 1e9
 REFINEMENTS = 4
 PHASE_LIMIT_DEG = 30.0
-SCALAR_KEYS = ("vocm", "idd", "riref", "c2", "c3", "offset0", "offset_step")
+SCALAR_KEYS = ("vocm", "idd", "riref", "c2", "c3", "rout", "r2", "r3", "offset0", "offset_step")
 RECORD_KEYS = ("corner", "bias_code", "offset_code", *SCALAR_KEYS, "gain", "f0", "q")
 
 
@@ -36,22 +40,27 @@ def _finite(array, name):
     return array
 
 
+def _band(freq, values, band, name):
+    """The points of a complex sweep inside band, after the sweep itself is checked."""
+    freq = _finite(np.asarray(freq, dtype=float), "frequency")
+    values = _finite(np.asarray(values, dtype=complex), name)
+    if freq.shape != values.shape:
+        raise MeasureError(f"{freq.size} frequencies for {values.size} {name} points")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies do not rise")
+    keep = (freq >= band[0]) & (freq <= band[1])
+    if np.count_nonzero(keep) < 6:
+        raise MeasureError(f"{np.count_nonzero(keep)} {name} points in the band, at least 6 needed")
+    return freq[keep], values[keep]
+
+
 def fit_pole_pair(freq, response, band=FIT_BAND):
     """Gain and pole pair (f0 in Hz, q) of a sampled response, fitted over band in relative error.
 
     Levy's linear fit of gain / (1 + b1 s + b2 s^2), refined by Sanathanan-Koerner reweighting.
     """
-    freq = _finite(np.asarray(freq, dtype=float), "frequency")
-    response = _finite(np.asarray(response, dtype=complex), "response")
-    if freq.shape != response.shape:
-        raise MeasureError(f"{freq.size} frequencies for {response.size} response points")
-    if np.any(np.diff(freq) <= 0):
-        raise MeasureError("frequencies do not rise")
-    keep = (freq >= band[0]) & (freq <= band[1])
-    if np.count_nonzero(keep) < 6:
-        raise MeasureError(f"{np.count_nonzero(keep)} points in the fit band, at least 6 needed")
-    s = 2j * np.pi * freq[keep] / SCALE
-    h = response[keep]
+    freq, h = _band(freq, response, band, "response")
+    s = 2j * np.pi * freq / SCALE
     weight = 1.0 / np.abs(h)
     for _ in range(REFINEMENTS):
         matrix = np.column_stack([np.ones_like(s), -h * s, -h * s * s]) * weight[:, None]
@@ -115,6 +124,27 @@ def fit_polynomial(samples, amplitude, cycles):
             "quadrature": float(quadrature / in_phase) if in_phase > 0 else 0.0}
 
 
+def fit_output_resistance(freq, impedance, band=OUTPUT_BAND):
+    """Output resistance of one pin: the mean real part of its impedance over band, log-spaced points."""
+    _, impedance = _band(freq, impedance, band, "impedance")
+    rout = float(np.mean(impedance.real))
+    if rout <= 0:
+        raise MeasureError(f"output resistance {rout:.3g} ohm is not positive")
+    return {"rout": rout, "spread": float(np.max(np.abs(np.abs(impedance) / rout - 1)))}
+
+
+def fit_output_polynomial(voltage, current_amplitude, cycles):
+    """r1, r2 and r3 of the drop r1 i + r2 i^2 + r3 i^3 from a pin's voltage over whole periods of a current
+    i = current_amplitude * sin(w t) drawn out of it, input held."""
+    voltage = _finite(np.asarray(voltage, dtype=float), "voltage")
+    drop = np.mean(voltage) - voltage
+    fit = fit_polynomial(drop, current_amplitude, cycles)
+    if fit["a1"] <= 0:
+        raise MeasureError(f"output resistance {fit['a1']:.3g} ohm from the current record is not positive")
+    return {"r1": fit["a1"], "r2": fit["c2"] * fit["a1"], "r3": fit["c3"] * fit["a1"], "lag_deg": fit["lag_deg"],
+            "quadrature": fit["quadrature"]}
+
+
 def fit_offset_steps(offsets):
     """Offset at code 0 and step per code from the input-referred offsets of every code, in volts."""
     offsets = _finite(np.asarray(offsets, dtype=float), "offsets")
@@ -166,6 +196,7 @@ def model_card(record, name="beige_model"):
     """The .model line that gives the compiled module one corner's parameters."""
     values = [f"vocm={record['vocm']:.6g}", f"idd={record['idd']:.6g}", f"riref={record['riref']:.6g}",
               f"c2={record['c2']:.6g}", f"c3={record['c3']:.6g}",
+              f"rout={record['rout']:.6g}", f"r2={record['r2']:.6g}", f"r3={record['r3']:.6g}",
               f"offset0={record['offset0']:.6g}", f"offset_step={record['offset_step']:.6g}"]
     for code in range(CODES):
         values += [f"gain{code}={record['gain'][code]:.6g}", f"f0_{code}={record['f0'][code]:.6g}",

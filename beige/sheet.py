@@ -85,6 +85,63 @@ def model_section(folder):
     return note(f"the logs of `make model` in {shown(folder)}") + "\n".join(lines) + "\n"
 
 
+# using the model
+
+MODEL_PINS = (("vdd, vss", "supply, draws idd"),
+              ("inp, inn", "input, draws no current"),
+              ("outp, outn", "vocm + y/2 and vocm - y/2 behind the output stage"),
+              ("iref", "reference input, riref to vss"),
+              ("b3, b2, b1, b0", "bias code, a bit is set above VDD/2"),
+              ("o4, o3, o2, o1, o0", "offset code, a bit is set above VDD/2"))
+MODEL_PARAMETERS = (("gain0 to gain15", "V/V",
+                     "small-signal response with the samplers held off, one fit for each bias code"),
+                    ("f0_0 to f0_15", "Hz", "the same fits"),
+                    ("q0 to q15", "", "the same fits"),
+                    ("rout", "ohm", "impedance of each output pin from 10 MHz to 1 GHz, samplers off"),
+                    ("c2", "1/V", "10 MHz tone record of OUT"),
+                    ("c3", "1/V^2", "10 MHz tone record of OUT"),
+                    ("r2", "V/A^2", "97.66 MHz tone record of a 0.4 mA current drawn out of OUTP, inputs held"),
+                    ("r3", "V/A^3", "the same record"),
+                    ("offset0", "V", "input-referred offset at the 32 offset codes"),
+                    ("offset_step", "V", "input-referred offset at the 32 offset codes"),
+                    ("vocm", "V", "operating point"),
+                    ("idd", "A", "operating point"),
+                    ("riref", "ohm", "operating point"))
+
+
+def usage_section():
+    lines = ["### Using the model", "",
+             "The module beige_driver_va has the pins of the transistor top in the same order. Each output is the "
+             "ideal value behind a drop of rout i + r2 i^2 + r3 i^3, where i is the current out of the pin.", ""]
+    lines += ["| Pin | Model |", "|---|---|"]
+    lines += [f"| {pins} | {role} |" for pins, role in MODEL_PINS]
+    lines += ["", "The model bench (`python3 -m beige.bench model`) trims the die and sets every parameter from "
+              "the runs below. `make model` runs it at every corner and writes the record to "
+              "build/model/CORNER/model_record.json and the .model card to build/model/CORNER/model_card.spice.", ""]
+    lines += ["| Parameter | Unit | Set from |", "|---|---|---|"]
+    lines += [f"| {name} | {unit} | {source} |" for name, unit, source in MODEL_PARAMETERS]
+    lines += ["", "The model is compiled by OpenVAF and loaded in ngspice before the deck is parsed, with the card of "
+              "one corner:", "",
+              "```",
+              "openvaf model/beige_driver.va -o build/model/beige_driver.osdi",
+              "```", "",
+              "```",
+              "beige-driver model at tt",
+              ".control",
+              "pre_osdi build/model/beige_driver.osdi",
+              ".endc",
+              ".include build/model/tt/model_card.spice",
+              "ndut vdd vss inp inn outp outn iref b3 b2 b1 b0 o4 o3 o2 o1 o0 beige_model",
+              "```", "",
+              "ngspice takes a relative path after pre_osdi from the deck's own folder, not from the working "
+              "directory, so the paths above hold for a deck in the project's root. The instance name must begin "
+              "with N.", "",
+              "The model has no noise, no start-up and no supply rejection, and it holds no sampler, so the "
+              "switches and capacitors stay in the testbench. Temperature and supply are not parameters, and each "
+              "corner has its own card."]
+    return "\n".join(lines) + "\n"
+
+
 def comparison_section(run):
     return note(f"the thd, ac and noise runs at tt in {run} (`python3 -m beige.fom`)") + fom.table(run)
 

@@ -275,9 +275,9 @@ The landing with csf_core drawn and extracted, the behavioural model and the dat
    * - D8
      - The model's THD has no frequency dependence and is optimistic away from tt.
      - moderate
-     - Belongs to the later model work, not run here.
-     - Model against extracted transistors at 97.66 MHz at every corner and at about 20 and 500 MHz.
-     - no
+     - The model's outputs drive the bench's load through an output stage (a fitted rout and a polynomial in the output current), and the pole pairs are fitted without the load. At 97.66 MHz the model is within 0.6 dB at ss_hot and sf_hot and 2.67, 4.36 and 2.22 dB pessimistic at tt, ss_cold and ff_cold. Over frequency it follows tt within 0.2 dB at 19.5 and 175.8 MHz, but above 250 MHz the transistors distort up to 23 dB more at every corner. Three attempts on the stage are in the design note "Behavioural model against the extracted transistors"; the datasheet draws the transistor points beside the model's curves and names every point more than 2 dB apart. Listed in signoff/pending as model_corners and model_frequency.
+     - ``make model`` (every corner, extracted core), then ``make datasheet`` against the records of ``make thd-frequency``; the model_thd row in every sign-off run (2.674 dB at tt).
+     - yes
    * - D9
      - The stab deck's switch-off runs had no DC path at the hold nodes.
      - minor

@@ -1,5 +1,6 @@
-// fitted for the sign-off load (an NMOS sampling switch into 1 pF on each output); the inputs draw no
-// current, so the pole of the 50 ohm source and the input capacitance is part of the fitted pair
+// the pole pair is the buffer's own, fitted with the outputs unloaded; the load of the bench draws its
+// current through the output stage. The inputs draw no current, so the pole of the 50 ohm source and the
+// input capacitance is part of the fitted pair
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -7,7 +8,7 @@
 module beige_driver_va(vdd, vss, inp, inn, outp, outn, iref, b3, b2, b1, b0, o4, o3, o2, o1, o0);
     inout vdd, vss, inp, inn, outp, outn, iref, b3, b2, b1, b0, o4, o3, o2, o1, o0;
     electrical vdd, vss, inp, inn, outp, outn, iref, b3, b2, b1, b0, o4, o3, o2, o1, o0;
-    electrical y, z;
+    electrical y, z, ep, en;
 
     // gain at 10 MHz and the pole pair (natural frequency in Hz, quality factor) for each bias code
     parameter real gain0 = 0.77 from (0:inf);
@@ -63,6 +64,11 @@ module beige_driver_va(vdd, vss, inp, inn, outp, outn, iref, b3, b2, b1, b0, o4,
     parameter real c2 = 0;
     parameter real c3 = 0;
 
+    // output stage of each pin: a drop of rout i + r2 i^2 + r3 i^3 for a current i out of the pin
+    parameter real rout = 0 from [0:inf);
+    parameter real r2 = 0;
+    parameter real r3 = 0;
+
     // input-referred offset at offset code 0 and its change for one code step, in volts
     parameter real offset0 = 0;
     parameter real offset_step = 0;
@@ -72,7 +78,7 @@ module beige_driver_va(vdd, vss, inp, inn, outp, outn, iref, b3, b2, b1, b0, o4,
     parameter real idd = 0 from [0:inf);
     parameter real riref = 10e3 from (0:inf);
 
-    real threshold, x, u, gain, f0, q, w0;
+    real threshold, x, u, gain, f0, q, w0, ipos, ineg;
     integer bcode, ocode;
 
     analog begin
@@ -113,9 +119,15 @@ module beige_driver_va(vdd, vss, inp, inn, outp, outn, iref, b3, b2, b1, b0, o4,
         I(z) <+ V(z) - ddt(V(y)) / w0;
         I(y) <+ V(y) + V(z) / q + ddt(V(z)) / w0 - u;
 
-        // outputs and supply
-        V(outp, vss) <+ vocm + 0.5 * V(y);
-        V(outn, vss) <+ vocm - 0.5 * V(y);
+        // outputs behind the output stage
+        V(ep, vss) <+ vocm + 0.5 * V(y);
+        V(en, vss) <+ vocm - 0.5 * V(y);
+        ipos = I(ep, outp);
+        ineg = I(en, outn);
+        V(ep, outp) <+ rout * ipos + r2 * ipos * ipos + r3 * ipos * ipos * ipos;
+        V(en, outn) <+ rout * ineg + r2 * ineg * ineg + r3 * ineg * ineg * ineg;
+
+        // supply
         I(vdd, vss) <+ idd;
         I(iref, vss) <+ V(iref, vss) / riref;
     end

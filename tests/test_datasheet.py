@@ -1,3 +1,4 @@
+import json
 import math
 from pathlib import Path
 
@@ -204,3 +205,224 @@ def test_signoff_part_alone_fails_without_a_run(tmp_path, capsys):
     assert datasheet.main(["signoff", "--signoff", str(tmp_path / "absent")]) == 1
     assert "error:" in capsys.readouterr().err
     assert datasheet.DATASHEET.read_text() == before
+
+
+# sweeps of the model
+
+def test_amplitudes_end_at_the_largest_input_and_hold_the_fit_point():
+    amplitudes = datasheet.AMPLITUDES_VPPD
+    assert amplitudes[0] == pytest.approx(0.1)
+    assert amplitudes[-1] == pytest.approx(0.68)
+    assert max(amplitudes) == amplitudes[-1]
+    assert any(math.isclose(vppd, datasheet.FIT_VPPD) for vppd in amplitudes)
+    assert list(amplitudes) == sorted(set(amplitudes))
+
+
+def test_model_bins_hold_every_transistor_bin():
+    bins = datasheet.model_bins()
+    assert {5, 25, 45, 65, 91, 127} <= set(bins)
+    assert set(datasheet.coherent_bins(10e6, 500e6, 12)) <= set(bins)
+    assert bins == sorted(set(bins))
+    assert all(tone_bin % 2 == 1 for tone_bin in bins)
+
+
+# transistor points beside the model
+
+BINS = (5, 25, 45, 65, 91, 127)
+
+
+def model_entry(corner, value, bins=BINS):
+    return {"corner": corner, "frequency": [{"bin": tone_bin, "hz": datasheet.bin_frequency(tone_bin),
+                                             "thd_dbc": value(tone_bin)} for tone_bin in bins]}
+
+
+def transistor_points(corner, value, bins=BINS):
+    return {"points": [{"corner": corner, "bin": tone_bin, "thd_dbc": value(tone_bin)} for tone_bin in bins]}
+
+
+@pytest.mark.parametrize("model_order", [1, -1])
+@pytest.mark.parametrize("record_order", [1, -1])
+def test_comparison_reads_the_model_at_the_transistor_bin(model_order, record_order):
+    entry = model_entry("ss_hot", lambda tone_bin: -80 + tone_bin / 10, (3, 7, *BINS)[::model_order])
+    points = transistor_points("ss_hot", lambda tone_bin: -50 - tone_bin / 100, BINS[::record_order])
+    rows = datasheet.compare_points([model_entry("tt", lambda tone_bin: 0.0), entry], points)
+    assert [row["bin"] for row in rows] == list(BINS[::record_order])
+    for row in rows:
+        assert row["corner"] == "ss_hot"
+        assert row["model_dbc"] == pytest.approx(-80 + row["bin"] / 10)
+        assert row["transistor_dbc"] == pytest.approx(-50 - row["bin"] / 100)
+        assert row["difference_db"] == pytest.approx(row["model_dbc"] - row["transistor_dbc"])
+        assert row["hz"] == pytest.approx(row["bin"] * 1e9 / 256)
+
+
+def test_comparison_without_the_model_bin_fails():
+    entry = model_entry("tt", lambda tone_bin: -70.0, (5, 25, 45, 65, 91))
+    with pytest.raises(DatasheetError, match="127"):
+        datasheet.compare_points([entry], transistor_points("tt", lambda tone_bin: -60.0))
+    with pytest.raises(DatasheetError, match="sf_hot"):
+        datasheet.compare_points([entry], transistor_points("sf_hot", lambda tone_bin: -60.0, (5,)))
+
+
+@pytest.mark.parametrize("difference, fires", [(2.5, True), (-2.5, True), (1.5, False), (-1.5, False)])
+def test_difference_over_two_db_is_flagged(difference, fires):
+    entry = model_entry("sf_hot", lambda tone_bin: -60.0)
+    offsets = {65: difference}
+    points = transistor_points("sf_hot", lambda tone_bin: -60.0 - offsets.get(tone_bin, 0.5))
+    rows = datasheet.compare_points([entry], points)
+    assert [row["bin"] for row in datasheet.flagged(rows)] == ([65] if fires else [])
+    text = " ".join(datasheet.difference_sentences(rows))
+    if fires:
+        assert "At sf_hot" in text and "253.91 MHz" in text and "transistor points are the figures to use" in text
+    else:
+        assert "within 2 dB" in text and "sf_hot" not in text
+
+
+def test_flag_names_every_corner_and_frequency():
+    entries = [model_entry("tt", lambda tone_bin: -60.0), model_entry("ss_cold", lambda tone_bin: -60.0)]
+    points = {"points": transistor_points("tt", lambda tone_bin: -63.0 if tone_bin in (91, 127) else -60.0)["points"]
+              + transistor_points("ss_cold", lambda tone_bin: -57.0 if tone_bin == 5 else -60.0)["points"]}
+    sentences = datasheet.difference_sentences(datasheet.compare_points(entries, points))
+    assert len(sentences) == 2
+    assert "At tt" in sentences[0] and "355.47 and 496.09 MHz" in sentences[0]
+    assert "At ss_cold" in sentences[1] and "19.53 MHz" in sentences[1]
+
+
+# records of make thd-frequency
+
+CORNER_OFFSETS = {"tt": 0.0, "ss_cold": 5.0, "ss_hot": 6.0, "ff_cold": -3.0, "sf_hot": 4.0}
+
+
+def write_records(tmp_path, records=None, header=True):
+    if records is None:
+        records = [{"corner": corner, "bin": tone_bin, "frequency_hz": datasheet.bin_frequency(tone_bin),
+                    "thd_dbc": -70.0 + offset + tone_bin / 10, "x_thd_dbc": -75.0, "bias_code": 8}
+                   for corner, offset in CORNER_OFFSETS.items() for tone_bin in BINS]
+    body = {"generated_by": "python3 -m beige.sweep --jobs 4", "core": "merged extracted core", "records": records}
+    path = tmp_path / "thd_frequency.json"
+    path.write_text(json.dumps(body if header else records))
+    return path
+
+
+def test_transistor_records_are_read(tmp_path):
+    found = datasheet.read_transistor_points(write_records(tmp_path), ["ss_hot", "tt"])
+    assert found["command"] == "python3 -m beige.sweep --jobs 4"
+    assert found["core"] == "merged extracted core"
+    assert len(found["points"]) == 12
+    point = next(point for point in found["points"] if (point["corner"], point["bin"]) == ("ss_hot", 65))
+    assert point["thd_dbc"] == pytest.approx(-70.0 + 6.0 + 6.5)
+
+
+def test_missing_transistor_records_fail(tmp_path):
+    with pytest.raises(DatasheetError, match="missing"):
+        datasheet.read_transistor_points(tmp_path / "thd_frequency.json", datasheet.CORNERS)
+
+
+def good_records():
+    return [{"corner": corner, "bin": tone_bin, "frequency_hz": datasheet.bin_frequency(tone_bin),
+             "thd_dbc": -60.0} for corner in datasheet.CORNERS for tone_bin in BINS]
+
+
+@pytest.mark.parametrize("change", [
+    lambda records: records[3].update(thd_dbc="-60.1"),
+    lambda records: records[3].update(thd_dbc=float("nan")),
+    lambda records: records[3].pop("thd_dbc"),
+    lambda records: records[3].update(corner="tt_hot"),
+    lambda records: records[3].update(bin=65.0),
+    lambda records: records[3].update(frequency_hz=2 * records[3]["frequency_hz"]),
+    lambda records: records.append(dict(records[3])),
+    lambda records: records.pop(7),
+    lambda records: records.clear(),
+])
+def test_garbled_transistor_records_fail(tmp_path, change):
+    records = good_records()
+    change(records)
+    with pytest.raises(DatasheetError):
+        datasheet.read_transistor_points(write_records(tmp_path, records), datasheet.CORNERS)
+
+
+def test_transistor_records_without_their_command_fail(tmp_path):
+    with pytest.raises(DatasheetError, match="command"):
+        datasheet.read_transistor_points(write_records(tmp_path, good_records(), header=False), datasheet.CORNERS)
+    path = tmp_path / "thd_frequency.json"
+    path.write_text('{"generated_by": "python3 -m beige.sweep", "records": [')
+    with pytest.raises(DatasheetError):
+        datasheet.read_transistor_points(path, datasheet.CORNERS)
+
+
+def test_thd_part_fails_on_missing_records_before_any_run(tmp_path, capsys):
+    before = sorted(datasheet.RUN_FOLDER.glob("*.json")) if datasheet.RUN_FOLDER.is_dir() else []
+    assert datasheet.main(["thd", "--frequency-records", str(tmp_path / "absent.json")]) == 1
+    error = capsys.readouterr().err
+    assert "error:" in error and "absent.json" in error
+    assert (sorted(datasheet.RUN_FOLDER.glob("*.json")) if datasheet.RUN_FOLDER.is_dir() else []) == before
+
+
+# sign-off thd beside the amplitude sweep
+
+def write_signoff(tmp_path, lines):
+    spec = tmp_path / "beige_driver" / "spec"
+    spec.mkdir(parents=True)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
+    return tmp_path
+
+
+SIGNOFF_THD = [f"thd,{corner},{-60 - index},dBc,extracted" for index, corner in enumerate(datasheet.CORNERS)]
+
+
+def test_signoff_thd_is_read_at_every_corner(tmp_path):
+    folder = write_signoff(tmp_path, ["bandwidth,tt,1.93,GHz,extracted", *SIGNOFF_THD,
+                                      "thd_stretch,tt,-69.2,dBc,extracted"])
+    found = datasheet.signoff_thd(folder, datasheet.CORNERS)
+    assert found["points"] == {"tt": -60, "ss_cold": -61, "ss_hot": -62, "ff_cold": -63, "sf_hot": -64}
+    assert found["command"] == "signoff run signoff/beige_driver.toml"
+
+
+@pytest.mark.parametrize("lines", [
+    SIGNOFF_THD[:-1],
+    SIGNOFF_THD + ["thd,tt,-61,dBc,extracted"],
+    SIGNOFF_THD[:-1] + ["thd,sf_hot,-64,dB,extracted"],
+    SIGNOFF_THD[:-1] + ["thd,sf_hot sample 1,-64,dBc,extracted"],
+])
+def test_missing_or_garbled_signoff_thd_fails(tmp_path, lines):
+    with pytest.raises(DatasheetError):
+        datasheet.signoff_thd(write_signoff(tmp_path, lines), datasheet.CORNERS)
+
+
+# the model's section of the datasheet
+
+def model_run(transistor_offset):
+    corners = []
+    for index, corner in enumerate(("tt", "sf_hot")):
+        entry = model_entry(corner, lambda tone_bin, index=index: -70.0 + 5 * index - tone_bin / 100,
+                            datasheet.model_bins())
+        amplitude = [{"vppd": vppd, "thd_dbc": -70.0 + 5 * index + 40 * math.log10(vppd / 0.6)}
+                     for vppd in datasheet.AMPLITUDES_VPPD]
+        entry.update(record=f"build/model/{corner}/model_record.json", bias_code=8, offset_code=16, c2=1e-4,
+                     c3=-0.02, rout=12.0, r2=300.0, r3=1e4, reference_thd_dbc=-70.0 + 5 * index, amplitude=amplitude)
+        corners.append(entry)
+    points = [{"corner": entry["corner"], "bin": point["bin"], "thd_dbc": point["thd_dbc"] + transistor_offset}
+              for entry in corners for point in entry["frequency"] if point["bin"] in BINS]
+    return {"command": "build/venv/bin/python -m beige.datasheet all", "corners": corners,
+            "transistor": {"record": "doc/records/thd_frequency.json", "command": "python3 -m beige.sweep --jobs 4",
+                           "core": "merged extracted core", "points": points},
+            "signoff_thd": {"values": "build/signoff/beige_driver/spec/values.csv",
+                            "command": "signoff run signoff/beige_driver.toml",
+                            "points": {"tt": -69.2, "sf_hot": -61.7}}}
+
+
+def test_model_section_names_its_runs_and_flags_the_far_points():
+    text = "\n".join(datasheet.model_section(model_run(3.0)))
+    assert "`python3 -m beige.sweep --jobs 4`" in text and "`signoff run signoff/beige_driver.toml`" in text
+    assert "| 0.68 (e) |" in text and "| 0.6, transistors | -69.20 | -61.70 |" in text
+    assert "| sf_hot | 253.91 | -65.65 | -62.65 | -3.00 |" in text
+    assert "At tt the model differs" in text and "At sf_hot the model differs" in text
+    assert "rout (ohm)" in text or "rout" not in datasheet.OUTPUT_KEYS
+    text = "\n".join(datasheet.model_section(model_run(-1.0)))
+    assert "within 2 dB of the transistors at every recorded bin" in text
+
+
+def test_model_section_of_an_earlier_run_fails():
+    data = model_run(0.0)
+    del data["transistor"]
+    with pytest.raises(DatasheetError, match="transistor"):
+        datasheet.model_section(data)

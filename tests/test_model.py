@@ -130,8 +130,68 @@ def test_wrong_offset_records_fail(offsets):
 
 def sample_record():
     return {"corner": "tt", "bias_code": 8, "offset_code": 16, "vocm": 0.31, "idd": 6.2e-3, "riref": 9e3,
-            "c2": 0.001, "c3": -0.02, "offset0": 4e-3, "offset_step": -0.3e-3,
+            "c2": 0.001, "c3": -0.02, "rout": 30.0, "r2": -300.0, "r3": 8e5, "offset0": 4e-3, "offset_step": -0.3e-3,
             "gain": [GAIN] * 16, "f0": [F0] * 16, "q": [Q] * 16}
+
+
+# output stage
+
+OUTPUT_FREQ = np.logspace(6, 10, 81)
+
+
+@pytest.mark.parametrize("rout", [12.0, 33.0])
+def test_output_resistance_comes_back(rout):
+    impedance = rout * (1 + 0.05j * OUTPUT_FREQ / 1e9)
+    fit = model.fit_output_resistance(OUTPUT_FREQ, impedance)
+    assert fit["rout"] == pytest.approx(rout, rel=1e-9)
+    assert model.fit_output_resistance(OUTPUT_FREQ, 2 * impedance)["rout"] == pytest.approx(2 * rout, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["few", "nan", "negative", "shape"])
+def test_a_bad_impedance_sweep_fails(case):
+    freq, impedance = OUTPUT_FREQ, np.full(OUTPUT_FREQ.size, 30.0 + 0j)
+    if case == "few":
+        freq, impedance = freq[:22], impedance[:22]
+    elif case == "nan":
+        impedance[40] = np.nan
+    elif case == "negative":
+        impedance = -impedance
+    else:
+        impedance = impedance[:-1]
+    with pytest.raises(MeasureError):
+        model.fit_output_resistance(freq, impedance)
+
+
+def pin_voltage(r1, r2, r3, current=0.4e-3, points=256, level=0.31):
+    i = current * np.sin(2 * np.pi * np.arange(points) / points)
+    return level - (r1 * i + r2 * i ** 2 + r3 * i ** 3)
+
+
+def test_output_polynomial_comes_back():
+    fit = model.fit_output_polynomial(pin_voltage(33.0, -300.0, 8e5), 0.4e-3, 1)
+    assert fit["r1"] == pytest.approx(33.0, rel=1e-6)
+    assert fit["r2"] == pytest.approx(-300.0, rel=1e-6)
+    assert fit["r3"] == pytest.approx(8e5, rel=1e-6)
+
+
+@pytest.mark.parametrize("r2, r3", [(300.0, 8e5), (-300.0, -8e5), (-600.0, 1.6e6)])
+def test_a_flipped_or_doubled_output_term_is_told_apart(r2, r3):
+    fit = model.fit_output_polynomial(pin_voltage(33.0, r2, r3), 0.4e-3, 1)
+    assert fit["r2"] == pytest.approx(r2, rel=1e-6)
+    assert fit["r3"] == pytest.approx(r3, rel=1e-6)
+
+
+@pytest.mark.parametrize("case", ["nan", "empty", "rising"])
+def test_a_bad_output_record_fails(case):
+    voltage = pin_voltage(33.0, -300.0, 8e5)
+    if case == "nan":
+        voltage[7] = np.nan
+    elif case == "empty":
+        voltage = voltage[:0]
+    else:
+        voltage = 2 * 0.31 - voltage
+    with pytest.raises(MeasureError):
+        model.fit_output_polynomial(voltage, 0.4e-3, 1)
 
 
 def test_record_round_trip(tmp_path):
@@ -162,7 +222,7 @@ def test_a_missing_or_garbled_record_fails(tmp_path, damage):
 
 # the compiled module against its equations
 
-def run_model(tmp_path, record, analysis):
+def run_model(tmp_path, record, analysis, load=""):
     if shutil.which("openvaf") is None or shutil.which("ngspice") is None:
         pytest.fail("openvaf and ngspice are needed to check the compiled model")
     osdi = tmp_path / "beige_driver.osdi"
@@ -178,6 +238,7 @@ vip inp 0 dc 0 ac 0.5
 vin inn 0 dc 0 ac -0.5
 iref vdd iref 50u
 {bits}ndut vdd 0 inp inn outp outn iref b3 b2 b1 b0 o4 o3 o2 o1 o0 beige_model
+{load}
 .control
 pre_osdi {osdi}
 {analysis}
@@ -216,3 +277,14 @@ def test_compiled_model_applies_offset_code_and_polynomial(tmp_path):
     assert printed(output, "y")[0] == pytest.approx(GAIN * (x + 0.001 * x ** 2 - 0.02 * x ** 3), rel=1e-6)
     assert printed(output, "common")[0] == pytest.approx(0.31, rel=1e-9)
     assert printed(output, "i(vdd)")[0] == pytest.approx(-(6.2e-3 + 50e-6), rel=1e-4)
+
+
+@pytest.mark.parametrize("current", [1e-3, -2e-3])
+def test_compiled_model_drops_its_output_stage_under_load(tmp_path, current):
+    record = sample_record()
+    record["offset0"], record["offset_step"], record["c2"], record["c3"] = 0.0, 0.0, 0.0, 0.0
+    output = run_model(tmp_path, record, "dc vip 0.05 0.05 0.05\nprint v(outp) v(outn)",
+                       load=f"iload outp 0 dc {current}")
+    drop = 30.0 * current - 300.0 * current ** 2 + 8e5 * current ** 3
+    assert printed(output, "v(outp)")[0] == pytest.approx(0.31 + 0.5 * GAIN * 0.05 - drop, abs=2e-5)
+    assert printed(output, "v(outn)")[0] == pytest.approx(0.31 - 0.5 * GAIN * 0.05, abs=2e-5)

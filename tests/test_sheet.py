@@ -1,7 +1,9 @@
+import re
 import shutil
 
 import pytest
 
+from beige import model as beige_model
 from beige import sheet
 from beige.measure import MeasureError
 
@@ -49,3 +51,38 @@ def test_sections_replace_only_their_own_markers(tmp_path):
     assert path.read_text() == "a\n<!-- generated: one -->\nnew\n<!-- end: one -->\nb\n<!-- generated: two -->\n<!-- end: two -->\n"
     with pytest.raises(MeasureError):
         sheet.fill(path, {"three": "x\n"})
+
+
+def model_ports_and_parameters():
+    source = beige_model.SOURCE.read_text()
+    ports = re.search(r"module beige_driver_va\(([^)]*)\)", source).group(1)
+    return [port.strip() for port in ports.split(",")], re.findall(r"parameter real (\w+)", source)
+
+
+def test_usage_lists_every_pin_and_parameter_of_the_model():
+    text = sheet.usage_section()
+    rows = [line for line in text.splitlines() if line.startswith("| ")]
+    listed = set()
+    for row in rows:
+        cell = row.split("|")[1].strip()
+        if " to " in cell:
+            first, last = cell.split(" to ")
+            stem = first.rstrip("0123456789")
+            listed |= {f"{stem}{code}" for code in range(int(first[len(stem):]), int(last[len(stem):]) + 1)}
+        else:
+            listed |= {name.strip() for name in cell.split(",")}
+    ports, parameters = model_ports_and_parameters()
+    assert set(ports) <= listed
+    assert set(parameters) <= listed
+    assert {"rout", "r2", "r3", "gain15", "f0_0", "q7"} <= listed
+
+
+def test_usage_gives_the_units_and_the_load_commands():
+    text = sheet.usage_section()
+    assert "| rout | ohm |" in text and "| r2 | V/A^2 |" in text and "| r3 | V/A^3 |" in text
+    assert "| c3 | 1/V^2 |" in text
+    assert "openvaf model/beige_driver.va" in text
+    assert "pre_osdi build/model/beige_driver.osdi" in text
+    assert ".include build/model/tt/model_card.spice" in text
+    ports, _ = model_ports_and_parameters()
+    assert f"ndut {' '.join(ports)} beige_model" in text

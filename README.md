@@ -46,9 +46,9 @@ IREF-|             bias_dac               |<-- BIAS3..0
 
 ## Results
 
-The reference manual, with pins, trim tables, every row at every corner, the model and its curves, is doc/datasheet.md. Its generated curve and model sections still show the previous circuit and were not redrawn in this revision (`make model` and `make datasheet` were not run).
+The reference manual, with pins, trim tables, every row at every corner, the model and its curves, is doc/datasheet.md. Its curves, trim tables, model section and layout picture were redrawn for this revision by `make model JOBS=5` (2 min 33 s) and `make datasheet JOBS=7` (8 min 4 s) after `make signoff`, with the transistor THD over frequency from `make thd-frequency` drawn beside the model's curves.
 
-The figures below come from `signoff run signoff/beige_driver.toml`, the run inside `make test`, in the CI run of commit bed59ec on a clean clone with an empty HOME, at the corners tt, ss_cold, ss_hot, ff_cold and the project's sf_hot. csf_core is simulated as drawn, extracted by Magic (capacitance only) and with the parallel fingers of each device merged with m (build/merged/csf_core.spice), and replica_bias, bias_dac and offset_dac as schematics with their estimated wire loads. Each die is trimmed at 27 C and 1.2 V in its own session, with the samplers held open during the bias search, and then moved to the corner.
+The figures below come from `signoff run signoff/beige_driver.toml`, the run inside `make test`, in `make signoff` on this revision's tree, which the datasheet's tables were generated from, and the CI run of the same commit on a clean clone with an empty HOME, at the corners tt, ss_cold, ss_hot, ff_cold and the project's sf_hot. csf_core is simulated as drawn, extracted by Magic (capacitance only) and with the parallel fingers of each device merged with m (build/merged/csf_core.spice), and replica_bias, bias_dac and offset_dac as schematics with their estimated wire loads. Each die is trimmed at 27 C and 1.2 V in its own session, with the samplers held open during the bias search, and then moved to the corner.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -62,8 +62,8 @@ The figures below come from `signoff run signoff/beige_driver.toml`, the run ins
 | noise (.noise estimate, across the capacitors) | at most 150 uVrms | 94.2 uVrms | sf_hot | extracted core | met |
 | offset, 30 mismatch samples, -40/27/125 C | at most 2 mV | 0.968 mV | tt, sample 16 | extracted core, one draw a device | met |
 | power | at most 15 mW | 9.64 mW | tt | extracted core | met |
-| model_thd: model THD against the transistors | at most 3 dB | 0.57 dB | tt | model against extracted core | met |
-| model_offset_lsb: offset trim step of the model | 0.68 to 0.90 mV | 0.735 mV | tt | model fitted to extracted core | met |
+| model_thd: model THD against the transistors (model figure) | at most 3 dB | 2.674 dB | tt | model with its output stage against extracted core | met |
+| model_offset_lsb: offset trim step of the model (model figure) | 0.68 to 0.90 mV | 0.735 mV | tt | model fitted to extracted core | met |
 | switch_bw | at least 3 GHz | 4.94 GHz | ss_cold | extracted core | met |
 | loop_phase_margin | at least 45 deg | 86.3 deg | ff_cold | extracted core | met |
 | loop_gain_margin | at least 10 dB | 12.75 dB | ff_cold | extracted core | met |
@@ -78,7 +78,7 @@ The figures below come from `signoff run signoff/beige_driver.toml`, the run ins
 | ff_cold | 6 | -74.01 | -82.85 | -76.63 | 2.19 | 64.2 | 10.32 |
 | sf_hot | 7 | -61.72 | -69.85 | -57.89 | 1.57 | 94.2 | 9.20 |
 
-The held-sample THD is a recorded figure. At ss_cold the plain NMOS switch, not the buffer, limits the held value. The sign-off verdict is SIGNOFF PASS for the buffer (spec 15 of 15, both planted faults caught) and for the core. The stretch THD row is missed at ss_hot and sf_hot and is listed in signoff/pending. The wider followers that the offset and the slow-corner headroom needed cost bandwidth (tt 2.26 to 1.93 GHz, sf_hot 1.89 to 1.57 GHz against the previous circuit), and the stretch bandwidth row is met with 0.07 GHz to spare. The whole of .ci/run took 8 min 29 s on 8 cores, with the buffer's spec check 346 s, its faults 28 s and pytest 99 s (467 passed).
+The held-sample THD is a recorded figure. At ss_cold the plain NMOS switch, not the buffer, limits the held value. The sign-off verdict is SIGNOFF PASS for the buffer (spec 15 of 15, both planted faults caught) and for the core. The stretch THD row is missed at ss_hot and sf_hot and is listed in signoff/pending. The wider followers that the offset and the slow-corner headroom needed cost bandwidth (tt 2.26 to 1.93 GHz, sf_hot 1.89 to 1.57 GHz against the previous circuit), and the stretch bandwidth row is met with 0.07 GHz to spare. In `make signoff` on this tree (8 cores, 4 min 59 s for both configurations) the buffer's spec check took 253 s and its faults 24 s.
 
 The planted circuit faults of the buffer's configuration are caught: the fixed bias leg's mirror written with 14 elements in place of 104, by the start-up current row, and the offset DAC's reference diode drawn one unit wide in place of two, which doubles the trim step, by the model's offset-step row.
 
@@ -97,11 +97,14 @@ Runs outside CI, each recorded in its design note and in doc/design_review.rst. 
 | `make shares` (offset share of each device, schematic, 30 samples a group) | previous and final | on the previous circuit the drift after trim came from M1, M5B, M3 and M12 at L = 0.13 um and from M2; on the final circuit the groups add up to 2.53 mV untrimmed and 0.27 and 0.37 mV after trim at -40 and 125 C (design note "Offset shares") |
 | `make optable` (0.6 Vppd swing, trimmed code windows) | final | M9 20.5 mV at sf_hot (code 10, trough), M4 -7.8 mV and M8 12.9 mV at ff, 125 C, 1.14 V (code 3), M4 11.1 mV at fs, 125 C; every other device above 0 mV |
 | `make thd-frequency` | final | THD at 19.5, 97.7, 175.8, 253.9, 355.5 and 496.1 MHz: tt -68.23, -69.24, -64.93, -56.80, -49.07, -43.42; ss_cold -63.24, -62.94, -58.59, -53.98, -50.55, -52.09; ss_hot -63.66, -59.31, -55.46, -53.48, -52.60, -53.46; ff_cold -72.25, -74.01, -67.48, -57.28, -48.57, -43.50; sf_hot -64.00, -61.72, -58.84, -57.05, -53.36, -46.48 dBc. -56 dBc is crossed near 264, 220, 165, 269 and 283 MHz (the intermediate circuit crossed near 423 MHz at tt) |
-| Crossings, extracted core, trimmed (`python3 -m beige.bench thd --extracted` with --process, --passives, --temp, --vdd) | final | THD -69.09 and -61.89 dBc for ss with bcs passives at -40 C and 125 C (code 10), -69.90 and -63.08 dBc for fs at -40 C and 125 C (code 9), -65.52 dBc for ff at 125 C and 1.14 V (code 6) |
+| Crossings, extracted core, trimmed (`python3 -m beige.bench thd --extracted` with --process, --passives, --temp, --vdd) | final | THD -69.09 and -61.89 dBc for ss with bcs passives at -40 C and 125 C (code 10), -69.90 and -63.08 dBc for fs at -40 C and 125 C (code 9), -65.52 dBc for ff at 125 C and 1.14 V (code 6), -70.22 dBc for ff at -40 C and 1.32 V with wcs passives (code 6) |
 | Largest input with every core device saturated at the five corners (`python3 -m beige.optable --amplitude A --corners tt,ss_cold,ss_hot,ff_cold,sf_hot`) | final | 0.68 Vppd (0.17 V a side), set by M9 at the sf_hot trough, code 10: 4.7 mV left, -3.2 mV at 0.18 V |
 | Transistor THD at 0.68 Vppd, extracted core (`python3 -m beige.bench thd --extracted --amplitude 0.17`) | final | -59.40, -56.69 and -59.11 dBc at ss_cold, ss_hot and sf_hot |
 | Sample instant 10 ps earlier at ss_cold, extracted core (`--lead 30e-12`) | final | -62.94 to -61.87 dBc, 1.07 dB against 0.5 dB allowed |
 | Mismatch spread of the slow die (`signoff sim signoff/beige_driver.toml offset --corner ss_cold --samples 30`), then thd at the lowest code | intermediate | codes 10 and 11 (sigma 0.45 codes); at code 10 -67.54 and -61.84 dBc at ss_cold and ss_hot |
+| Model against the transistors at 97.66 MHz (`make model`, extracted core, trimmed) | final | THD error 2.67, 4.36, 0.59, 2.22 and 0.28 dB at tt, ss_cold, ss_hot, ff_cold and sf_hot (model figures), against 1 dB; pessimistic at tt, ss_cold and ff_cold (design note "Behavioural model against the extracted transistors") |
+| Model against the transistors over frequency (`make datasheet`) | final | at tt +0.17, +2.67, +0.10, -6.78, -13.14 and -16.65 dB at 19.5, 97.7, 175.8, 253.9, 355.5 and 496.1 MHz; at ss_cold -0.34, +4.36, +2.80, -0.74, -3.80 and -1.20 dB (model less transistors) |
+| ac, stab and startup at the crossings, extracted core | final | bandwidth at least 1.59 GHz, peaking at most 0.47 dB, loop margins at least 80.2 deg and 12.3 dB, start-up at most 0.52 us and at least 4.58 mA (table in doc/design_review.rst) |
 | Bias DAC reference (`python3 -m tests.bias_dac_table`) | final | leg VDS within 7.8 mV of the reference and leg current within 0.79% of its share at every corner, crossing and code (design note "Bias DAC reference at the legs' VDS") |
 
 Every item that is not met is in signoff/pending with its best figure.
@@ -128,12 +131,12 @@ Other targets:
 | `make trim CORNER=ss_cold` | the tester trim of one die at 27 C and 1.2 V, printing both codes and any "trim:" line, and failing when it prints one |
 | `make op CORNER=tt` | operating point after the trim |
 | `make optable` | doc/operating_point.md: each device's smallest VDS - Vdsat at the DC point and at the peak and trough of the 0.6 Vppd swing, every corner and crossing, over the bias codes within 3 of each process's trimmed code |
-| `make thd-frequency` | transistor THD at bins 5, 25, 45, 65, 91 and 127 at every corner on the extracted core, and the frequency where it crosses -56 dBc (build/thd_frequency/summary.md) |
+| `make thd-frequency` | transistor THD at bins 5, 25, 45, 65, 91 and 127 at every corner on the extracted core, and the frequency where it crosses -56 dBc (build/thd_frequency/summary.md); the records are kept in doc/records/thd_frequency.json, which the file names as its generator's output (15 min 19 s at four jobs) |
 | `make mismatch SAMPLES=200` | the offset bench on fixed-seed mismatch samples at tt, on the schematic and then on the merged extracted core, with the sigma and the count over 2 mV at each temperature (the extracted part took 3 min 54 s at four jobs in this revision) |
 | `make shares` | each device's share of the untrimmed offset and of the drift after the 27 C trim, schematic at tt (build/shares/shares.md) |
 | `make gmid` | gm/ID tables, doc/gmid.md |
-| `make model` | the model bench at every corner on the extracted core: parameter sets in build/model/CORNER/, and the model's THD against the transistors' (about 45 minutes at five jobs) |
-| `make datasheet` | after `make model` and a sign-off run, the model's THD sweeps, the extracted AC curves and the closed and held loop runs, the figures in doc/figures and the generated tables of doc/datasheet.md (about 25 minutes at three jobs) |
+| `make model` | the model bench at every corner on the extracted core: parameter sets in build/model/CORNER/, and the model's THD error against the transistors' at 97.66 MHz printed for each corner (2 min 33 s at five jobs) |
+| `make datasheet` | after `make model` and a sign-off run, the model's THD sweeps, the extracted AC curves and the closed and held loop runs, the figures in doc/figures and the generated tables of doc/datasheet.md, with the transistor points of doc/records/thd_frequency.json (8 min 4 s at seven jobs) |
 
 
 ## Files

@@ -59,31 +59,31 @@ Mismatch moves the code too. Sixty mismatch samples of an ss die trim to codes 1
 
 | Bias code | Gain (dB) | f0 (GHz) | q | Model -3 dB bandwidth (GHz) |
 |---|---|---|---|---|
-| 0 | -2.230 | 2.248 | 0.584 | 1.793 |
-| 1 | -2.239 | 2.384 | 0.574 | 1.861 |
-| 2 | -2.247 | 2.515 | 0.566 | 1.926 |
-| 3 | -2.255 | 2.640 | 0.560 | 1.989 |
-| 4 | -2.262 | 2.761 | 0.554 | 2.051 |
-| 5 | -2.269 | 2.876 | 0.549 | 2.110 |
-| 6 | -2.276 | 2.988 | 0.544 | 2.168 |
-| 7 | -2.283 | 3.097 | 0.541 | 2.225 |
-| 8 | -2.289 | 3.201 | 0.537 | 2.280 |
-| 9 | -2.295 | 3.303 | 0.534 | 2.334 |
-| 10 | -2.300 | 3.401 | 0.532 | 2.387 |
-| 11 | -2.305 | 3.496 | 0.529 | 2.438 |
-| 12 | -2.310 | 3.589 | 0.527 | 2.489 |
-| 13 | -2.315 | 3.679 | 0.525 | 2.538 |
-| 14 | -2.319 | 3.766 | 0.524 | 2.586 |
-| 15 | -2.323 | 3.851 | 0.522 | 2.633 |
+| 0 | -1.817 | 2.456 | 0.638 | 2.192 |
+| 1 | -1.825 | 2.530 | 0.647 | 2.297 |
+| 2 | -1.833 | 2.598 | 0.656 | 2.395 |
+| 3 | -1.841 | 2.661 | 0.663 | 2.486 |
+| 4 | -1.849 | 2.721 | 0.671 | 2.573 |
+| 5 | -1.856 | 2.777 | 0.677 | 2.654 |
+| 6 | -1.864 | 2.829 | 0.684 | 2.732 |
+| 7 | -1.871 | 2.878 | 0.690 | 2.805 |
+| 8 | -1.877 | 2.925 | 0.695 | 2.876 |
+| 9 | -1.884 | 2.970 | 0.701 | 2.943 |
+| 10 | -1.890 | 3.012 | 0.706 | 3.007 |
+| 11 | -1.896 | 3.053 | 0.711 | 3.069 |
+| 12 | -1.902 | 3.091 | 0.716 | 3.128 |
+| 13 | -1.907 | 3.129 | 0.720 | 3.184 |
+| 14 | -1.912 | 3.164 | 0.724 | 3.240 |
+| 15 | -1.917 | 3.199 | 0.728 | 3.292 |
 
 | Offset codes | Input-referred offset at each code (mV) |
 |---|---|
-| 0 to 7 | +11.56 +10.81 +10.07 +9.32 +8.57 +7.83 +7.08 +6.34 |
-| 8 to 15 | +5.59 +4.85 +4.10 +3.36 +2.61 +1.86 +1.12 +0.37 |
-| 16 to 23 | -0.37 -1.12 -1.86 -2.61 -3.36 -4.10 -4.85 -5.59 |
-| 24 to 31 | -6.34 -7.08 -7.83 -8.57 -9.32 -10.07 -10.81 -11.56 |
+| 0 to 7 | +11.39 +10.65 +9.92 +9.18 +8.45 +7.71 +6.98 +6.24 |
+| 8 to 15 | +5.51 +4.77 +4.04 +3.31 +2.57 +1.84 +1.10 +0.37 |
+| 16 to 23 | -0.37 -1.10 -1.84 -2.57 -3.31 -4.04 -4.77 -5.51 |
+| 24 to 31 | -6.24 -6.98 -7.71 -8.45 -9.18 -9.92 -10.65 -11.39 |
 
-The typical die trims to bias code 8 and offset code 16.
+The typical die trims to bias code 8 and offset code 15.
 <!-- end: codes -->
 
 ## Performance
@@ -92,16 +92,15 @@ Each figure below was made by `signoff run signoff/beige_driver.toml` or `signof
 
 THD is taken at OUT, sampled 20 ps before each switch gate starts to fall, with the instants put on the clock's periodic grid. The THD of the voltage held on the capacitor is printed beside it as a record and is much worse at ss_cold, because the plain NMOS switch of the sampling network has only tens of millivolts of overdrive at the output peak there. At that corner the switch, not the buffer, limits the held sample.
 
-The trim tables, the THD curves over amplitude and frequency, the loop and AC figures and the model section below were generated for the previous circuit and were not redrawn for this one (`make model` and `make datasheet` were not run). The README lists the transistor runs of this circuit: THD by corner, the crossings, the maximum input of 0.68 Vppd and the offset population.
 
 <!-- generated: results -->
 A cell holds the figure at that corner, and for a row with mismatch samples the worst sample against the limit. A blank cell is a corner at which the row is not judged. The netlist column is the one that the file names.
 
-Made by `build/venv/bin/python -m beige.datasheet signoff --signoff /tmp/ci/main/build/signoff`.
+Made by `build/venv/bin/python -m beige.datasheet signoff`.
 
 #### beige_driver
 
-From /tmp/ci/main/build/signoff/beige_driver/spec/values.csv.
+From build/signoff/beige_driver/spec/values.csv.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | sf_hot | Netlist |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | --- |
@@ -115,7 +114,7 @@ From /tmp/ci/main/build/signoff/beige_driver/spec/values.csv.
 | noise | at most 150 | uVrms | 76.334 | 65.781 | 93.455 | 64.154 | 94.227 | schematic |
 | offset | at most 2 | mV | 0.9681 (sample 16, worst of 30) |  |  |  |  | schematic |
 | power | at most 15 | mW | 9.6425 |  |  |  |  | schematic |
-| model_thd | at most 3 | dB | 0.566 |  |  |  |  | schematic |
+| model_thd | at most 3 | dB | 2.674 |  |  |  |  | schematic |
 | switch_bw | at least 3 | GHz |  | 4.9432 |  |  |  | schematic |
 | loop_phase_margin | at least 45 | deg | 87.613 | 96.127 | 88.986 | 86.256 | 88.408 | schematic |
 | loop_gain_margin | at least 10 | dB | 14.923 | 18.316 | 17.644 | 12.75 | 15.463 | schematic |
@@ -125,7 +124,7 @@ From /tmp/ci/main/build/signoff/beige_driver/spec/values.csv.
 
 #### csf_core
 
-From /tmp/ci/main/build/signoff/csf_core/spec/values.csv.
+From build/signoff/csf_core/spec/values.csv.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | sf_hot | Netlist |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | --- |
@@ -141,10 +140,11 @@ Every item below is in signoff/pending, printed by each sign-off run.
 
 | Item | State |
 |---|---|
-| thd_stretch | stretch goal of -62 dBc; on the extracted core (CI run of bed59ec) ss_hot reads -59.31 dBc and sf_hot -61.72 at their trimmed codes (ss_cold -62.94, tt -69.24, ff_cold -74.01), and ss at 125 C with bcs passives -61.89; a faster M2 with 25% more current reached -62.03 at ss_hot, but its static cubic rose and the model then missed the transistors by 4.1 dB at tt against the 3 dB row, so it was not kept; the attempts are in the design note on THD at the slow corners |
-| thd_frequency | THD under -56 dBc up to 496 MHz at every corner is not reached; make thd-frequency was run on the circuit with M2 at L = 0.25 um and 25% more current (crossings near 423 MHz at tt, 340 at ss_cold, 347 at sf_hot), not rerun on this circuit |
+| thd_stretch | stretch goal of -62 dBc; on the extracted core (sign-off runs of bed59ec and of this revision, the same figures) ss_hot reads -59.31 dBc and sf_hot -61.72 at their trimmed codes (ss_cold -62.94, tt -69.24, ff_cold -74.01), and ss at 125 C with bcs passives -61.89; a faster M2 with 25% more current reached -62.03 at ss_hot, but its static cubic rose and the model then missed the transistors by 4.1 dB at tt against the 3 dB row, so it was not kept; the attempts are in the design note on THD at the slow corners |
+| thd_frequency | THD under -56 dBc up to 496 MHz is not reached: on the extracted core (make thd-frequency) the final circuit crosses -56 dBc near 264 MHz at tt, 220 at ss_cold, 165 at ss_hot, 269 at ff_cold and 283 at sf_hot, lower than the previous circuit (about 350 MHz at tt, 310 at ss_cold), because its wider followers carry the landed current; the intermediate circuit with M2 at L = 0.25 um and 25% more current crossed near 423 MHz at tt but failed the model row |
 | sample_instant | thd on the extracted core at ss_cold moved by 1.07 dB (-62.94 to -61.87 dBc, codes as trimmed) when the sample was taken 10 ps earlier, against 0.5 dB allowed; OUT is still recovering from the sampler's charge step at the end of the track phase |
-| model_corners | the model_thd row holds at tt (0.57 dB, signoff sim model on the extracted core), but make model was not run on this circuit, so the model's error at the other corners is not known; on the previous circuit it missed by up to 6.19 dB (ff_cold), because its cubic is static while the transistors' distortion depends on the load current and the track-phase recovery |
+| model_corners | the model with its output stage (rout and a polynomial in the output current, make model on the extracted core) misses the transistors by 2.67 dB at tt, 4.36 at ss_cold, 0.59 at ss_hot, 2.22 at ff_cold and 0.28 at sf_hot at 97.66 MHz against 1 dB, pessimistic at tt, ss_cold and ff_cold; the transistors' distortion under load depends on how fast the output current changes and on a recovery tail after the track-start step that a static output polynomial cannot carry; three attempts (rout swept, an output capacitance, the polynomial from a 2 mA tone) are in the design note on the behavioural model |
+| model_frequency | the model is not within 2 dB of the extracted transistors over frequency: at tt it differs by +0.17, +0.10, -13.14 and -16.65 dB at 19.5, 175.8, 355.5 and 496.1 MHz, and at ss_cold by -0.34, +2.80, -3.80 and -1.20 dB (make datasheet against the records of make thd-frequency); above 250 MHz the transistors' distortion, at X as well as at OUT, grows far faster than the output stage of the model can carry, so the datasheet draws the transistor points there |
 | mirror_slack_hot | M4 and M8 share a slack G - Vdsat4 - Vdsat8 that is too small hot on fast NMOS: on the 0.6 Vppd swing M4 keeps -7.8 mV and M8 12.9 mV at ff, 125 C, 1.14 V, code 3, and M4 11.1 mV at fs, 125 C, code 6, against 30 mV (make optable, schematic); three attempts (VBNC higher, a wider mirror, more core current) are in the design review, E2 |
 | output_trough_sf_hot | M9 keeps 20.5 mV above Vdsat at the OUT trough at sf_hot, code 10, on the 0.6 Vppd swing, against 30 mV (make optable, schematic); three attempts (M2 wider, M2 shorter, a wider mirror) are in the design review, E1 |
 | crossing_ff_hot | ff at 125 C and 1.14 V with bcs passives, trimmed to code 6, reads THD -65.52 dBc on the extracted core, worse than ff_cold (-74.01 dBc) though inside the thd row by 9.5 dB; it is not a corner of the configuration, which keeps its five |
@@ -157,84 +157,119 @@ Every item below is in signoff/pending, printed by each sign-off run.
 
 The behavioural model (model/beige_driver.va, compiled by OpenVAF) takes the place of the transistors in the thd bench's deck, with the same 50 ohm sources, sampling switches, clock and 1 pF loads. Each corner runs with its own fitted record and holds the trim codes that the record names. OUT is sampled 20 ps before each fall of the switch gate, 256 coherent samples at 1 GS/s, and THD counts harmonics 2 to 5 folded into the first Nyquist zone.
 
-Made by `build/venv/bin/python -m beige.datasheet all --jobs 7 --signoff /tmp/ci/main/build/signoff`.
+Made by `build/venv/bin/python -m beige.datasheet all --jobs 7`.
 
-| Corner | Record | Bias code | Offset code | c2 (1/V) | c3 (1/V^2) | thd_run, 0.6 Vppd, bin 25 (dBc) |
-| --- | --- | ---: | ---: | ---: | ---: | ---: |
-| tt | build/model/tt/model_record.json | 8 | 16 | 4.58e-05 | -0.0154 | -69.24 |
-| ss_cold | build/model/ss_cold/model_record.json | 13 | 16 | 9.29e-05 | -0.0353 | -62.02 |
-| ss_hot | build/model/ss_hot/model_record.json | 13 | 16 | 0.000104 | -0.0364 | -61.79 |
-| ff_cold | build/model/ff_cold/model_record.json | 4 | 16 | 2.76e-05 | -0.0103 | -72.74 |
-| sf_hot | build/model/sf_hot/model_record.json | 7 | 16 | 7.51e-05 | -0.033 | -62.64 |
+| Corner | Record | Bias code | Offset code | c2 (1/V) | c3 (1/V^2) | rout (ohm) | r2 (V/A^2) | r3 (V/A^3) | thd_run, 0.6 Vppd, bin 25 (dBc) |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| tt | build/model/tt/model_record.json | 8 | 15 | -2.98e-05 | -0.0164 | 31.5 | -331 | 8.54e+05 | -66.57 |
+| ss_cold | build/model/ss_cold/model_record.json | 10 | 15 | -5.81e-05 | -0.0265 | 26.8 | -847 | 6.48e+05 | -58.58 |
+| ss_hot | build/model/ss_hot/model_record.json | 10 | 15 | -6.52e-05 | -0.0274 | 35.2 | -192 | 6.58e+05 | -59.90 |
+| ff_cold | build/model/ff_cold/model_record.json | 6 | 15 | -1.54e-05 | -0.0116 | 29.3 | -475 | 1.05e+06 | -71.79 |
+| sf_hot | build/model/sf_hot/model_record.json | 7 | 15 | -4.91e-05 | -0.0274 | 38.6 | 87 | 9.68e+05 | -62.00 |
 
-Over amplitude, the tone is on bin 25 (97.656 MHz). The cubic was fitted at 0.6 Vppd, so the rows marked (e) above it are extrapolations of the polynomial.
+Over amplitude, the tone is on bin 25 (97.656 MHz). The sweep ends at 0.68 Vppd, the largest input at which every core device stays saturated at every corner (schematic, `python3 -m beige.optable --amplitude A --corners tt,ss_cold,ss_hot,ff_cold,sf_hot`). The cubic was fitted at 0.6 Vppd, so the 0.68 Vppd row, marked (e), is an extrapolation of the polynomial. The diamonds and the last row are the transistors at 0.6 Vppd, the thd row of the sign-off run (`signoff run signoff/beige_driver.toml`, build/signoff/beige_driver/spec/values.csv).
 
 ![THD over amplitude](figures/thd_amplitude.png)
 
 | Input (Vppd) | tt (dBc) | ss_cold (dBc) | ss_hot (dBc) | ff_cold (dBc) | sf_hot (dBc) |
 | ---: | ---: | ---: | ---: | ---: | ---: |
-| 0.1 | -100.27 | -93.08 | -92.81 | -103.79 | -93.70 |
-| 0.2 | -88.31 | -81.10 | -80.86 | -91.80 | -81.72 |
-| 0.3 | -81.28 | -74.07 | -73.83 | -84.78 | -74.69 |
-| 0.4 | -76.29 | -69.07 | -68.84 | -79.79 | -69.69 |
-| 0.5 | -72.41 | -65.19 | -64.96 | -75.91 | -65.81 |
-| 0.6 | -69.24 | -62.02 | -61.79 | -72.74 | -62.64 |
-| 0.7 (e) | -66.56 | -59.34 | -59.10 | -70.06 | -59.95 |
-| 0.8 (e) | -64.24 | -57.01 | -56.77 | -67.74 | -57.63 |
-| 0.9 (e) | -62.19 | -54.95 | -54.72 | -65.69 | -55.57 |
-| 1.0 (e) | -60.36 | -53.11 | -52.88 | -63.86 | -53.73 |
-| 1.1 (e) | -58.70 | -51.44 | -51.21 | -62.20 | -52.07 |
-| 1.2 (e) | -57.18 | -49.92 | -49.68 | -60.68 | -50.54 |
+| 0.1 | -97.90 | -91.11 | -91.49 | -102.54 | -93.30 |
+| 0.2 | -86.14 | -78.93 | -79.45 | -90.54 | -81.28 |
+| 0.3 | -78.80 | -71.74 | -72.34 | -83.47 | -74.21 |
+| 0.4 | -73.76 | -66.43 | -67.24 | -78.59 | -69.18 |
+| 0.5 | -69.82 | -62.19 | -63.23 | -74.76 | -65.24 |
+| 0.6 | -66.57 | -58.58 | -59.90 | -71.79 | -62.00 |
+| 0.68 (e) | -64.30 | -56.00 | -57.57 | -69.51 | -59.76 |
+| 0.6, transistors | -69.24 | -62.94 | -59.31 | -74.01 | -61.72 |
 
-Over frequency, the input is 0.6 Vppd. Every tone is on an odd bin k of the record (k times 1e9/256 Hz), so no harmonic from 2 to 5 folds onto the tone or DC. The row of bin 25 agrees with thd_run within 0.01 dB at every corner.
+Over frequency, the input is 0.6 Vppd. Every tone is on an odd bin k of the record (k times 1e9/256 Hz), so no harmonic from 2 to 5 folds onto the tone or DC. The row of bin 25 agrees with thd_run within 0.01 dB at every corner. The squares are the merged extracted core at bins 5, 25, 45, 65, 91, 127, made by `python3 -m beige.sweep --jobs 4 --folder build/thd_frequency --record doc/records/thd_frequency.json` (doc/records/thd_frequency.json).
 
 ![THD over frequency](figures/thd_frequency.png)
 
+At tt the model differs from the transistors by more than 2 dB at 97.66, 253.91, 355.47 and 496.09 MHz, so the transistor points are the figures to use there. At ss_cold the model differs from the transistors by more than 2 dB at 97.66, 175.78 and 355.47 MHz, so the transistor points are the figures to use there. At ss_hot the model differs from the transistors by more than 2 dB at 175.78, 253.91, 355.47 and 496.09 MHz, so the transistor points are the figures to use there. At ff_cold the model differs from the transistors by more than 2 dB at 97.66, 175.78, 253.91, 355.47 and 496.09 MHz, so the transistor points are the figures to use there. At sf_hot the model differs from the transistors by more than 2 dB at 253.91, 355.47 and 496.09 MHz, so the transistor points are the figures to use there.
+
+The model is read at the transistors' own bin, and the difference is the model's figure less the transistors'.
+
+| Corner | Frequency (MHz) | Model THD (dBc) | Transistor THD (dBc) | Difference (dB) |
+| --- | ---: | ---: | ---: | ---: |
+| tt | 19.53 | -68.06 | -68.23 | +0.17 |
+| tt | 97.66 | -66.57 | -69.24 | +2.67 |
+| tt | 175.78 | -64.83 | -64.93 | +0.10 |
+| tt | 253.91 | -63.58 | -56.80 | -6.78 |
+| tt | 355.47 | -62.21 | -49.07 | -13.14 |
+| tt | 496.09 | -60.07 | -43.42 | -16.65 |
+| ss_cold | 19.53 | -63.59 | -63.24 | -0.34 |
+| ss_cold | 97.66 | -58.58 | -62.94 | +4.36 |
+| ss_cold | 175.78 | -55.79 | -58.59 | +2.80 |
+| ss_cold | 253.91 | -54.73 | -53.98 | -0.74 |
+| ss_cold | 355.47 | -54.35 | -50.55 | -3.80 |
+| ss_cold | 496.09 | -53.29 | -52.09 | -1.20 |
+| ss_hot | 19.53 | -63.35 | -63.66 | +0.31 |
+| ss_hot | 97.66 | -59.90 | -59.31 | -0.59 |
+| ss_hot | 175.78 | -57.71 | -55.46 | -2.25 |
+| ss_hot | 253.91 | -57.05 | -53.48 | -3.57 |
+| ss_hot | 355.47 | -57.14 | -52.60 | -4.53 |
+| ss_hot | 496.09 | -56.45 | -53.46 | -2.99 |
+| ff_cold | 19.53 | -71.66 | -72.25 | +0.59 |
+| ff_cold | 97.66 | -71.79 | -74.01 | +2.22 |
+| ff_cold | 175.78 | -70.79 | -67.48 | -3.31 |
+| ff_cold | 253.91 | -69.92 | -57.28 | -12.64 |
+| ff_cold | 355.47 | -68.84 | -48.57 | -20.27 |
+| ff_cold | 496.09 | -66.87 | -43.50 | -23.37 |
+| sf_hot | 19.53 | -63.69 | -64.00 | +0.31 |
+| sf_hot | 97.66 | -62.00 | -61.72 | -0.28 |
+| sf_hot | 175.78 | -60.52 | -58.84 | -1.68 |
+| sf_hot | 253.91 | -59.92 | -57.05 | -2.87 |
+| sf_hot | 355.47 | -59.57 | -53.36 | -6.21 |
+| sf_hot | 496.09 | -58.47 | -46.48 | -11.99 |
+
+The whole sweep of the model, made by `build/venv/bin/python -m beige.datasheet all --jobs 7`:
+
 | Bin | Frequency (MHz) | tt (dBc) | ss_cold (dBc) | ss_hot (dBc) | ff_cold (dBc) | sf_hot (dBc) |
 | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| 3 | 11.72 | -69.20 | -61.97 | -61.71 | -72.71 | -62.56 |
-| 5 | 19.53 | -69.20 | -61.97 | -61.72 | -72.71 | -62.56 |
-| 7 | 27.34 | -69.20 | -61.97 | -61.72 | -72.71 | -62.57 |
-| 9 | 35.16 | -69.20 | -61.98 | -61.72 | -72.71 | -62.57 |
-| 11 | 42.97 | -69.21 | -61.98 | -61.73 | -72.72 | -62.58 |
-| 17 | 66.41 | -69.22 | -61.99 | -61.75 | -72.72 | -62.60 |
-| 25 | 97.66 | -69.24 | -62.02 | -61.79 | -72.74 | -62.64 |
-| 33 | 128.91 | -69.28 | -62.06 | -61.84 | -72.77 | -62.70 |
-| 45 | 175.78 | -69.35 | -62.13 | -61.94 | -72.81 | -62.81 |
-| 65 | 253.91 | -69.53 | -62.31 | -62.19 | -72.93 | -63.08 |
-| 91 | 355.47 | -69.83 | -62.60 | -62.59 | -73.12 | -63.53 |
-| 127 | 496.09 | -70.46 | -63.36 | -63.50 | -73.81 | -64.44 |
+| 3 | 11.72 | -68.11 | -63.90 | -63.52 | -71.69 | -63.74 |
+| 5 | 19.53 | -68.06 | -63.59 | -63.35 | -71.66 | -63.69 |
+| 7 | 27.34 | -67.99 | -63.16 | -63.10 | -71.75 | -63.59 |
+| 9 | 35.16 | -67.88 | -62.65 | -62.79 | -71.67 | -63.46 |
+| 11 | 42.97 | -67.77 | -62.11 | -62.45 | -71.74 | -63.32 |
+| 17 | 66.41 | -67.30 | -60.45 | -61.31 | -71.90 | -62.79 |
+| 25 | 97.66 | -66.57 | -58.58 | -59.90 | -71.79 | -62.00 |
+| 33 | 128.91 | -65.82 | -57.18 | -58.79 | -71.43 | -61.30 |
+| 45 | 175.78 | -64.83 | -55.79 | -57.71 | -70.79 | -60.52 |
+| 65 | 253.91 | -63.58 | -54.73 | -57.05 | -69.92 | -59.92 |
+| 91 | 355.47 | -62.21 | -54.35 | -57.14 | -68.84 | -59.57 |
+| 127 | 496.09 | -60.07 | -53.29 | -56.45 | -66.87 | -58.47 |
 
 ### Frequency response of the extracted core
 
 The whole buffer runs with csf_core from build/merged/csf_core.spice, after its own 27 C trim, from the 50 ohm sources to OUTP - OUTN with the switches on (`ac dec 40 1e6 20e9`). The curves are in build/datasheet/ac.
 
-Made by `build/venv/bin/python -m beige.datasheet all --jobs 7 --signoff /tmp/ci/main/build/signoff`.
+Made by `build/venv/bin/python -m beige.datasheet all --jobs 7`.
 
 ![Extracted frequency response](figures/ac_extracted.png)
 
 | Corner | Bias code | Offset code | Gain at 10 MHz (dB) | -3 dB bandwidth (GHz) | Peaking (dB) |
 | --- | ---: | ---: | ---: | ---: | ---: |
-| tt | 8 | 16 | -2.29 | 2.260 | 0.0001 |
-| ss_cold | 13 | 16 | -2.14 | 2.422 | 0.0001 |
-| ss_hot | 13 | 16 | -2.57 | 2.006 | 0.0001 |
-| ff_cold | 4 | 16 | -2.03 | 2.433 | 0.0001 |
-| sf_hot | 7 | 16 | -2.59 | 1.893 | 0.0001 |
+| tt | 8 | 15 | -1.88 | 1.932 | 0.0001 |
+| ss_cold | 10 | 15 | -1.75 | 2.127 | 0.0001 |
+| ss_hot | 10 | 15 | -2.16 | 1.630 | 0.0002 |
+| ff_cold | 6 | 15 | -1.63 | 2.195 | 0.4522 |
+| sf_hot | 7 | 15 | -2.15 | 1.572 | 0.0002 |
 
 ### Current loops closed and held
 
 With the loops held, the mirror gates of the schematic sit at their own DC level through 1 Gohm and 1 uF, which opens both current loops at every frequency of the runs. Each corner is trimmed once with the loops closed, and every run of that corner holds the same codes.
 
-Made by `build/venv/bin/python -m beige.datasheet loops tables --jobs 6 --signoff /tmp/ci/main/build/signoff`, which runs these commands, each in its own folder under build/datasheet/loops:
+Made by `build/venv/bin/python -m beige.datasheet all --jobs 7`, which runs these commands, each in its own folder under build/datasheet/loops:
 
 - `build/venv/bin/python -m beige.bench ac --corner tt`
 - `build/venv/bin/python -m beige.bench ac --corner tt --held --codes 8 16`
 - `build/venv/bin/python -m beige.bench thd --corner tt --codes 8 16`
 - `build/venv/bin/python -m beige.bench thd --corner tt --held --codes 8 16`
 - `build/venv/bin/python -m beige.bench ac --corner ss_hot`
-- `build/venv/bin/python -m beige.bench ac --corner ss_hot --held --codes 14 16`
-- `build/venv/bin/python -m beige.bench thd --corner ss_hot --codes 14 16`
-- `build/venv/bin/python -m beige.bench thd --corner ss_hot --held --codes 14 16`
+- `build/venv/bin/python -m beige.bench ac --corner ss_hot --held --codes 11 16`
+- `build/venv/bin/python -m beige.bench thd --corner ss_hot --codes 11 16`
+- `build/venv/bin/python -m beige.bench thd --corner ss_hot --held --codes 11 16`
 - `build/venv/bin/python -m beige.bench ac --corner sf_hot`
 - `build/venv/bin/python -m beige.bench ac --corner sf_hot --held --codes 7 16`
 - `build/venv/bin/python -m beige.bench thd --corner sf_hot --codes 7 16`
@@ -244,52 +279,107 @@ Made by `build/venv/bin/python -m beige.datasheet loops tables --jobs 6 --signof
 
 | Corner | Bias code | Offset code | Bandwidth closed (GHz) | Bandwidth held (GHz) | THD closed (dBc) | THD held (dBc) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| tt | 8 | 16 | 2.541 | 1.429 | -75.41 | -68.53 |
-| ss_hot | 14 | 16 | 2.306 | 1.281 | -61.35 | -58.63 |
-| sf_hot | 7 | 16 | 2.129 | 1.165 | -63.45 | -63.27 |
+| tt | 8 | 16 | 2.214 | 1.484 | -69.20 | -66.13 |
+| ss_hot | 11 | 16 | 1.933 | 1.241 | -61.27 | -59.29 |
+| sf_hot | 7 | 16 | 1.816 | 1.157 | -62.75 | -62.23 |
 <!-- end: curves -->
 
 ## Behavioural model
 
-model/beige_driver.va is a Verilog-A model compiled by OpenVAF, with the same pins as the transistor macro. It applies the input-referred offset, a third-order polynomial and a pole pair:
+model/beige_driver.va is a Verilog-A model compiled by OpenVAF, with the same pins as the transistor macro. It applies the input-referred offset, a third-order polynomial and a pole pair, and drives each output through an output stage, so the testbench's own switch and capacitor draw the load current:
 
 | Step | Equation |
 | --- | --- |
 | offset | x = V(INP, INN) + offset0 + offset_step * OFST |
 | polynomial | u = gain(BIAS) * (x + c2 x^2 + c3 x^3) |
 | pole pair | y = u / (1 + s / (w0 q) + s^2 / w0^2), w0 = 2 pi f0(BIAS) |
-| outputs | V(OUTP) = vocm + y / 2, V(OUTN) = vocm - y / 2 |
+| outputs | V(OUTP) = vocm + y / 2 - d(i_P), V(OUTN) = vocm - y / 2 - d(i_N) |
+| output stage | d(i) = rout i + r2 i^2 + r3 i^3, i the current out of the pin |
 
-The bias code selects gain, f0 and q from a table of sixteen, and the offset code adds its step. The inputs draw no current, so the pole of the 50 ohm source and the input capacitance is part of the fitted pair, and the outputs are ideal sources, so the model holds for the sign-off load only. VDD draws the measured supply current and IREF looks like the resistance that the reference input showed at the operating point. The fitted q lies between 0.484 and 0.563 on the extracted core at the trimmed codes (`make model`), so the poles are a complex pair at some corners, which is why the model uses a pair and not two real poles.
+The bias code selects gain, f0 and q from a table of sixteen, and the offset code adds its step. The pole pair is the buffer's own, fitted with the samplers held off, and the load's pole comes from rout and the testbench's capacitor. The inputs draw no current, so the pole of the 50 ohm source and the input capacitance is part of the fitted pair. VDD draws the measured supply current and IREF looks like the resistance that the reference input showed at the operating point. The fitted q lies between 0.655 and 0.735 on the extracted core at the trimmed codes (`make model`), so the poles are a complex pair.
 
 The parameters of one corner come from the model bench (`python3 -m beige.bench model`), which trims the die, then fits the transistors at the corner:
 
 | Parameter | Run |
 | --- | --- |
-| gain, f0, q for each bias code | AC from 1 MHz to 1 GHz, relative-error fit of a second-order response |
+| gain, f0, q for each bias code | AC from 1 MHz to 1 GHz with the samplers held off, relative-error fit of a second-order response |
+| rout | impedance of each output pin from 10 MHz to 1 GHz (0.5 A ac drawn out of each output in antiphase, inputs held, samplers off), mean real part |
 | c2, c3 | one period of a 10 MHz, 0.6 Vppd tone with the switches on, from the in-phase parts of harmonics 2 and 3 |
+| r2, r3 | one period of a 0.4 mA, 97.66 MHz current tone drawn out of OUTP, inputs held, samplers off, from the in-phase parts of harmonics 2 and 3 of the drop |
 | offset0, offset_step | input-referred offset at each of the 32 offset codes, straight-line fit |
 | vocm, idd, riref | operating point |
 
 The same bench then puts the model in the die's place, with the same sources, switches, clock and capacitors, and prints the THD of both, and thd_error_db, their difference. The sign-off row model_thd holds it to 3 dB at tt. `make model` runs the bench at every corner on the extracted core and writes each parameter set to build/model/CORNER/.
+
+The model follows the transistors within 0.6 dB at 97.66 MHz at ss_hot and sf_hot, where the followers' recovery from the track-start step sets THD, and is 2.2 to 4.4 dB pessimistic at tt, ff_cold and ss_cold. Above 250 MHz the transistors distort far more than the model at every corner. The drop's harmonics in the current record are about three times larger in quadrature than in phase, so the followers' distortion under load depends on how fast the current changes as well as on its value, which a polynomial in the current does not hold. Where the model parts from the transistors by more than 2 dB, the transistor points of the THD curves are the figures to use.
 
 <!-- generated: model -->
 *Generated by `make datasheet` (beige/sheet.py) from the logs of `make model` in build/model.*
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | sf_hot |
 |---|---|---|---|---|---|
-| bias and offset codes | 8, 16 | 13, 16 | 13, 16 | 4, 16 | 7, 16 |
-| THD, model (dBc) | -69.25 | -62.02 | -61.78 | -72.74 | -62.64 |
-| THD, extracted transistors (dBc) | -72.11 | -59.63 | -60.39 | -78.93 | -62.33 |
-| thd_error_db (dB) | 2.87 | 2.39 | 1.39 | 6.18 | 0.31 |
-| bandwidth, model (GHz) | 2.279 | 2.372 | 1.982 | 2.552 | 1.859 |
-| bandwidth, extracted transistors (GHz) | 2.260 | 2.422 | 2.006 | 2.433 | 1.893 |
-| f0 (GHz), q | 3.201, 0.537 | 3.856, 0.484 | 3.139, 0.493 | 3.362, 0.563 | 2.819, 0.509 |
-| c2, c3 (1/V, 1/V^2) | 0.0001, -0.0154 | 0.0001, -0.0353 | 0.0001, -0.0364 | 0.0000, -0.0103 | 0.0001, -0.0330 |
-| offset step (mV) | 0.746 | 0.700 | 0.914 | 0.622 | 0.847 |
-| largest pair fit error | 0.024 | 0.020 | 0.036 | 0.016 | 0.032 |
-| 10 MHz gain over AC gain | 1.0004 | 1.0004 | 1.0006 | 1.0003 | 1.0008 |
-| power, model and transistors (mW) | 9.13, 9.14 | 8.10, 8.09 | 9.89, 9.89 | 9.45, 9.46 | 9.32, 9.33 |
+| bias and offset codes | 8, 15 | 10, 15 | 10, 15 | 6, 15 | 7, 15 |
+| THD, model (dBc) | -66.57 | -58.58 | -59.90 | -71.79 | -62.00 |
+| THD, extracted transistors (dBc) | -69.24 | -62.94 | -59.31 | -74.01 | -61.72 |
+| thd_error_db (dB) | 2.67 | 4.36 | 0.59 | 2.22 | 0.28 |
+| bandwidth, model (GHz) | 2.177 | 2.280 | 1.748 | 2.615 | 1.722 |
+| bandwidth, extracted transistors (GHz) | 1.932 | 2.127 | 1.630 | 2.195 | 1.572 |
+| f0 (GHz), q | 2.925, 0.695 | 3.193, 0.697 | 2.688, 0.655 | 3.136, 0.735 | 2.585, 0.667 |
+| c2, c3 (1/V, 1/V^2) | -0.0000, -0.0164 | -0.0001, -0.0265 | -0.0001, -0.0274 | -0.0000, -0.0116 | -0.0001, -0.0274 |
+| offset step (mV) | 0.735 | 0.688 | 0.890 | 0.612 | 0.838 |
+| largest pair fit error | 0.027 | 0.016 | 0.054 | 0.014 | 0.051 |
+| 10 MHz gain over AC gain | 1.0001 | 1.0002 | 1.0002 | 1.0001 | 1.0002 |
+| power, model and transistors (mW) | 9.64, 9.64 | 8.81, 8.80 | 9.68, 9.68 | 10.32, 10.32 | 9.19, 9.20 |
+
+### Using the model
+
+The module beige_driver_va has the pins of the transistor top in the same order. Each output is the ideal value behind a drop of rout i + r2 i^2 + r3 i^3, where i is the current out of the pin.
+
+| Pin | Model |
+|---|---|
+| vdd, vss | supply, draws idd |
+| inp, inn | input, draws no current |
+| outp, outn | vocm + y/2 and vocm - y/2 behind the output stage |
+| iref | reference input, riref to vss |
+| b3, b2, b1, b0 | bias code, a bit is set above VDD/2 |
+| o4, o3, o2, o1, o0 | offset code, a bit is set above VDD/2 |
+
+The model bench (`python3 -m beige.bench model`) trims the die and sets every parameter from the runs below. `make model` runs it at every corner and writes the record to build/model/CORNER/model_record.json and the .model card to build/model/CORNER/model_card.spice.
+
+| Parameter | Unit | Set from |
+|---|---|---|
+| gain0 to gain15 | V/V | small-signal response with the samplers held off, one fit for each bias code |
+| f0_0 to f0_15 | Hz | the same fits |
+| q0 to q15 |  | the same fits |
+| rout | ohm | impedance of each output pin from 10 MHz to 1 GHz, samplers off |
+| c2 | 1/V | 10 MHz tone record of OUT |
+| c3 | 1/V^2 | 10 MHz tone record of OUT |
+| r2 | V/A^2 | 97.66 MHz tone record of a 0.4 mA current drawn out of OUTP, inputs held |
+| r3 | V/A^3 | the same record |
+| offset0 | V | input-referred offset at the 32 offset codes |
+| offset_step | V | input-referred offset at the 32 offset codes |
+| vocm | V | operating point |
+| idd | A | operating point |
+| riref | ohm | operating point |
+
+The model is compiled by OpenVAF and loaded in ngspice before the deck is parsed, with the card of one corner:
+
+```
+openvaf model/beige_driver.va -o build/model/beige_driver.osdi
+```
+
+```
+beige-driver model at tt
+.control
+pre_osdi build/model/beige_driver.osdi
+.endc
+.include build/model/tt/model_card.spice
+ndut vdd vss inp inn outp outn iref b3 b2 b1 b0 o4 o3 o2 o1 o0 beige_model
+```
+
+ngspice takes a relative path after pre_osdi from the deck's own folder, not from the working directory, so the paths above hold for a deck in the project's root. The instance name must begin with N.
+
+The model has no noise, no start-up and no supply rejection, and it holds no sampler, so the switches and capacitors stay in the testbench. Temperature and supply are not parameters, and each corner has its own card.
 <!-- end: model -->
 
 ## Comparison with the reference buffer
@@ -297,7 +387,7 @@ The same bench then puts the model in the die's place, with the same sources, sw
 The buffer follows the topology of Leonardo and Goes, "An Energy-Efficient Wideband Input-Buffer for High-Speed CMOS ADCs" (section 3), whose Table 1 gives simulated figures in a 1.2 V, 130 nm standard CMOS process. The figure of merit is that paper's FOM-W, power / (2^((SNDR - 1.76) / 6.02) * 2 * BW). The processes, the source and load and the input tone differ, and the paper's SNDR includes transient noise while here the SINAD of the transient run (distortion only) is combined with the .noise estimate across the sampling capacitors, so the comparison is indicative only.
 
 <!-- generated: comparison -->
-*Generated by `make datasheet` (beige/sheet.py) from the thd, ac and noise runs at tt in /tmp/ci/main/build/signoff/beige_driver (`python3 -m beige.fom`).*
+*Generated by `make datasheet` (beige/sheet.py) from the thd, ac and noise runs at tt in build/signoff/beige_driver (`python3 -m beige.fom`).*
 
 | Figure | Reference buffer (Table 1) | beige-driver |
 |---|---|---|
