@@ -48,11 +48,11 @@ IREF-|             bias_dac               |<-- BIAS3..0
 
 The reference manual, with pins, trim tables, every row at every corner, the model and its curves, is doc/datasheet.md. Its curves, trim tables, model section and layout picture were redrawn for this revision by `make model JOBS=5` (2 min 33 s) and `make datasheet JOBS=7` (8 min 4 s) after `make signoff`, with the transistor THD over frequency from `make thd-frequency` drawn beside the model's curves.
 
-The figures below come from `signoff run signoff/beige_driver.toml`, the run inside `make test`, in `make signoff` on this revision's tree, which the datasheet's tables were generated from, and the CI run of the same commit on a clean clone with an empty HOME, at the corners tt, ss_cold, ss_hot, ff_cold and the project's sf_hot. csf_core is simulated as drawn, extracted by Magic (capacitance only) and with the parallel fingers of each device merged with m (build/merged/csf_core.spice), and replica_bias, bias_dac and offset_dac as schematics with their estimated wire loads. Each die is trimmed at 27 C and 1.2 V in its own session, with the samplers held open during the bias search, and then moved to the corner.
+The figures below come from `signoff run signoff/beige_driver.toml`, the run inside `make test`, in `.ci/run` on a clean clone of this revision with an empty HOME (the sign-off tables of the datasheet were generated from that run's build/signoff), at the corners tt, ss_cold, ss_hot, ff_cold and the project's sf_hot. csf_core is simulated as drawn, extracted by Magic (capacitance only) and with the parallel fingers of each device merged with m (build/merged/csf_core.spice), and replica_bias, bias_dac and offset_dac as schematics with their estimated wire loads. Each die is trimmed at 27 C and 1.2 V in its own session, with the samplers held open during the bias search, and then moved to the corner.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 | --- | --- | --- | --- | --- | --- |
-| function_tt: SINAD at tt | at least 56 dB | 69.24 dB | tt | extracted core | met |
+| function_tt: SINAD at tt | at least 56 dB | 69.25 dB | tt | extracted core | met |
 | function: SINAD at every corner | at least 56 dB | 59.31 dB | ss_hot | extracted core | met |
 | bandwidth | at least 1.0 GHz | 1.57 GHz | sf_hot | extracted core | met |
 | bandwidth_stretch | at least 1.5 GHz | 1.57 GHz | sf_hot | extracted core | met |
@@ -62,7 +62,7 @@ The figures below come from `signoff run signoff/beige_driver.toml`, the run ins
 | noise (.noise estimate, across the capacitors) | at most 150 uVrms | 94.2 uVrms | sf_hot | extracted core | met |
 | offset, 30 mismatch samples, -40/27/125 C | at most 2 mV | 0.968 mV | tt, sample 16 | extracted core, one draw a device | met |
 | power | at most 15 mW | 9.64 mW | tt | extracted core | met |
-| model_thd: model THD against the transistors (model figure) | at most 3 dB | 2.674 dB | tt | model with its output stage against extracted core | met |
+| model_thd: model THD against the transistors (model figure) | at most 3 dB | 2.682 dB | tt | model with its output stage against extracted core | met |
 | model_offset_lsb: offset trim step of the model (model figure) | 0.68 to 0.90 mV | 0.735 mV | tt | model fitted to extracted core | met |
 | switch_bw | at least 3 GHz | 4.94 GHz | ss_cold | extracted core | met |
 | loop_phase_margin | at least 45 deg | 86.3 deg | ff_cold | extracted core | met |
@@ -72,13 +72,13 @@ The figures below come from `signoff run signoff/beige_driver.toml`, the run ins
 
 | Corner | Bias code | THD (dBc) | THD at X (dBc) | Held-sample THD (dBc) | Bandwidth (GHz) | Noise (uVrms) | Power (mW) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| tt | 8 | -69.24 | -74.13 | -68.67 | 1.93 | 76.3 | 9.64 |
-| ss_cold | 10 | -62.94 | -67.53 | -51.17 | 2.13 | 65.8 | 8.80 |
-| ss_hot | 10 | -59.31 | -69.12 | -52.05 | 1.63 | 93.5 | 9.68 |
-| ff_cold | 6 | -74.01 | -82.85 | -76.63 | 2.19 | 64.2 | 10.32 |
-| sf_hot | 7 | -61.72 | -69.85 | -57.89 | 1.57 | 94.2 | 9.20 |
+| tt | 8 | -69.25 | -74.15 | -68.68 | 1.93 | 76.3 | 9.64 |
+| ss_cold | 10 | -62.95 | -67.56 | -51.17 | 2.13 | 65.8 | 8.80 |
+| ss_hot | 10 | -59.31 | -69.13 | -52.06 | 1.63 | 93.5 | 9.68 |
+| ff_cold | 6 | -74.02 | -82.91 | -76.64 | 2.19 | 64.2 | 10.32 |
+| sf_hot | 7 | -61.72 | -69.85 | -57.90 | 1.57 | 94.2 | 9.20 |
 
-The held-sample THD is a recorded figure. At ss_cold the plain NMOS switch, not the buffer, limits the held value. The sign-off verdict is SIGNOFF PASS for the buffer (spec 15 of 15, both planted faults caught) and for the core. The stretch THD row is missed at ss_hot and sf_hot and is listed in signoff/pending. The wider followers that the offset and the slow-corner headroom needed cost bandwidth (tt 2.26 to 1.93 GHz, sf_hot 1.89 to 1.57 GHz against the previous circuit), and the stretch bandwidth row is met with 0.07 GHz to spare. In `make signoff` on this tree (8 cores, 4 min 59 s for both configurations) the buffer's spec check took 253 s and its faults 24 s.
+The held-sample THD is a recorded figure. At ss_cold the plain NMOS switch, not the buffer, limits the held value. The sign-off verdict is SIGNOFF PASS for the buffer (spec 15 of 15, both planted faults caught) and for the core. The stretch THD row is missed at ss_hot and sf_hot and is listed in signoff/pending. The wider followers that the offset and the slow-corner headroom needed cost bandwidth (tt 2.26 to 1.93 GHz, sf_hot 1.89 to 1.57 GHz against the previous circuit), and the stretch bandwidth row is met with 0.07 GHz to spare. The whole of .ci/run took 6 min 20 s on 8 cores, with the buffer's spec check 231 s, its faults 28 s and pytest 88 s (517 passed). `make signoff` in the project's own work tree gives figures that differ from these by at most 0.01 dB (2.674 dB for model_thd), because Magic's coupling capacitances differ in the fourth digit between trees (design note "Extraction that follows the tree's path").
 
 The planted circuit faults of the buffer's configuration are caught: the fixed bias leg's mirror written with 14 elements in place of 104, by the start-up current row, and the offset DAC's reference diode drawn one unit wide in place of two, which doubles the trim step, by the model's offset-step row.
 
