@@ -140,7 +140,7 @@ Every item below is in signoff/pending, printed by each sign-off run.
 
 | Item | State |
 |---|---|
-| thd_stretch | stretch goal of -62 dBc; on the extracted core (sign-off runs of bed59ec and of this revision, the same figures) ss_hot reads -59.31 dBc and sf_hot -61.72 at their trimmed codes (ss_cold -62.94, tt -69.24, ff_cold -74.01), and ss at 125 C with bcs passives -61.89; a faster M2 with 25% more current reached -62.03 at ss_hot, but its static cubic rose and the model then missed the transistors by 4.1 dB at tt against the 3 dB row, so it was not kept; the attempts are in the design note on THD at the slow corners |
+| thd_stretch | stretch goal of -62 dBc; on the extracted core (sign-off run of this revision on a clean clone) ss_hot reads -59.31 dBc and sf_hot -61.72 at their trimmed codes (ss_cold -62.95, tt -69.25, ff_cold -74.02), and ss at 125 C with bcs passives -61.89; a faster M2 with 25% more current reached -62.03 at ss_hot, but its static cubic rose and the model then missed the transistors by 4.1 dB at tt against the 3 dB row, so it was not kept; the attempts are in the design note on THD at the slow corners |
 | thd_frequency | THD under -56 dBc up to 496 MHz is not reached: on the extracted core (make thd-frequency) the final circuit crosses -56 dBc near 264 MHz at tt, 220 at ss_cold, 165 at ss_hot, 269 at ff_cold and 283 at sf_hot, lower than the previous circuit (about 350 MHz at tt, 310 at ss_cold), because its wider followers carry the landed current; the intermediate circuit with M2 at L = 0.25 um and 25% more current crossed near 423 MHz at tt but failed the model row |
 | sample_instant | thd on the extracted core at ss_cold moved by 1.07 dB (-62.94 to -61.87 dBc, codes as trimmed) when the sample was taken 10 ps earlier, against 0.5 dB allowed; OUT is still recovering from the sampler's charge step at the end of the track phase |
 | model_corners | the model with its output stage (rout and a polynomial in the output current, make model on the extracted core) misses the transistors by 2.67 dB at tt, 4.36 at ss_cold, 0.59 at ss_hot, 2.22 at ff_cold and 0.28 at sf_hot at 97.66 MHz against 1 dB, pessimistic at tt, ss_cold and ff_cold; the transistors' distortion under load depends on how fast the output current changes and on a recovery tail after the track-start step that a static output polynomial cannot carry; three attempts (rout swept, an output capacitance, the polynomial from a 2 mA tone) are in the design note on the behavioural model |
