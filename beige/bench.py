@@ -577,7 +577,7 @@ def large_signal_record(die):
     period = 1 / FIT_TONE
     set_tone(die.session, AMPLITUDE, FIT_TONE)
     vdd = die.vdd
-    die.session.command(f"alter @vclk[pulse] = [ {vdd} {vdd} 0 {EDGE} {EDGE} {CLOCK / 2 - EDGE} {CLOCK} ]")
+    switches_held(die.session, vdd, True)
     die.session.command("save v(outp) v(outn)")
     die.session.command(f"tran {FIT_STEP} {FIT_PERIODS * period} 0 {FIT_STEP}")
     time = np.real(die.session.vector("time"))

@@ -1,10 +1,7 @@
 import argparse
 import json
 import math
-import os
-import re
 import shlex
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from beige import bench, measure
+from beige import bench, measure, spicerun
 from beige.ngspice import SpiceError
 
 HALF = "xp"
@@ -146,11 +143,10 @@ def flags(row, worst):
 # device and node names in the simulated netlist
 
 def spice_number(text):
-    scales = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
-    if not found:
-        raise TableError(f"{text!r} is not a SPICE number")
-    return float(found.group(1)) * scales.get(found.group(2), 1.0)
+    try:
+        return spicerun.spice_number(text, units=True)
+    except ValueError as error:
+        raise TableError(str(error)) from None
 
 
 def subcircuit(text, name):
@@ -293,24 +289,12 @@ def measure_row(name, folder, extracted):
 
 def run_row(name, folder, extracted):
     folder.mkdir(parents=True, exist_ok=True)
-    record = folder / RECORD
-    record.unlink(missing_ok=True)
-
-    # a sign-off header in the environment would give every row the same models
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    command = [sys.executable, "-m", "beige.optable", "--measure", name, "--folder", str(folder),
-               "--amplitude", repr(swing_amplitude)]
-    result = subprocess.run(command + (["--extracted"] if extracted else []), cwd=bench.ROOT, env=environment,
-                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    if result.returncode != 0:
-        tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-20:])
-        raise TableError(f"row {name} exited with {result.returncode}, see {folder / 'ngspice.log'}\n{tail}")
-    if not record.is_file():
-        raise TableError(f"row {name} wrote no {record}")
+    arguments = ["beige.optable", "--measure", name, "--folder", str(folder), "--amplitude", repr(swing_amplitude)]
     try:
-        text = json.loads(record.read_text())
-    except json.JSONDecodeError as error:
-        raise TableError(f"row {name}: {record} is not JSON ({error})") from error
+        text = spicerun.run_measure(arguments + (["--extracted"] if extracted else []), folder, folder / RECORD,
+                                    f"row {name}")
+    except spicerun.RecordError as error:
+        raise TableError(str(error)) from None
     return check(name, text, "extracted" if extracted else "schematic")
 
 
@@ -444,14 +428,6 @@ def summary(settings, results):
     return f"optable: {count} ({rule}): {listed}"
 
 
-def interpreter():
-    path = Path(sys.executable)
-    try:
-        return str(path.relative_to(bench.ROOT))
-    except ValueError:
-        return path.name
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="python3 -m beige.optable")
@@ -498,7 +474,7 @@ def main(argv=None):
             window = code_window(results[name]["bias_code"])
             print(f"{name}: trimmed bias code {results[name]['bias_code']}, offset code "
                   f"{results[name]['offset_code']}, codes {window[0]} to {window[-1]} held", file=sys.stderr)
-        text = table(f"{interpreter()} -m beige.optable {shlex.join(argv)}".strip(), settings, results, kind)
+        text = table(f"{spicerun.interpreter()} -m beige.optable {shlex.join(argv)}".strip(), settings, results, kind)
         line = summary(settings, results)
     except TableError as error:
         print(f"error: {error}", file=sys.stderr)

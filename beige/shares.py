@@ -1,16 +1,14 @@
 import argparse
 import json
 import math
-import os
 import re
 import shutil
 import statistics
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from beige import bench, measure
+from beige import bench, measure, spicerun
 from beige.ngspice import SpiceError
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -225,11 +223,10 @@ def split_halves(lines, spans, halves, block, keep):
 
 
 def spice_number(text):
-    scales = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
-    if not found:
-        raise SharesError(f"{text!r} is not a SPICE number")
-    return float(found.group(1)) * scales.get(found.group(2), 1.0)
+    try:
+        return spicerun.spice_number(text)
+    except ValueError as error:
+        raise SharesError(str(error)) from None
 
 
 def lengthened(texts, group, nanometres=LENGTH_STEP_NM):
@@ -318,22 +315,16 @@ def measure_sample(group, seed, folder, netlist):
 def run_sample(group, seed, base, netlist, cells):
     folder = Path(base) / (NOMINAL if seed is None else f"seed_{seed}")
     folder.mkdir(parents=True, exist_ok=True)
-    record = folder / RECORD
-    record.unlink(missing_ok=True)
     header, vdd, temp = write_header(folder, seed)
-
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells), SIGNOFF_VDD=str(vdd),
+    arguments = ["beige.shares", "--measure", group, "--folder", str(folder), "--netlist", str(netlist)]
+    environment = dict(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells), SIGNOFF_VDD=str(vdd),
                        SIGNOFF_TEMP=str(temp))
-    command = [sys.executable, "-m", "beige.shares", "--measure", group, "--folder", str(folder),
-               "--netlist", str(netlist)] + ([] if seed is None else ["--seed", str(seed)])
-    result = subprocess.run(command, cwd=bench.ROOT, env=environment, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL)
-    if result.returncode != 0:
-        tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-20:])
-        raise SharesError(f"{group}, {run_name(seed)} exited with {result.returncode}, "
-                          f"see {folder / 'ngspice.log'}\n{tail}")
-    return load_record(record, group, seed)
+    try:
+        record = spicerun.run_measure(arguments + ([] if seed is None else ["--seed", str(seed)]), folder,
+                                      folder / RECORD, f"{group}, {run_name(seed)}", environment)
+    except spicerun.RecordError as error:
+        raise SharesError(str(error)) from None
+    return check(record, group, seed)
 
 
 def run_name(seed):
@@ -341,14 +332,11 @@ def run_name(seed):
 
 
 def load_record(path, group, seed):
-    path = Path(path)
-    if not path.is_file():
-        raise SharesError(f"{group}, {run_name(seed)} wrote no {path}")
     try:
-        text = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise SharesError(f"{group}, {run_name(seed)}: {path} is not JSON ({error})") from error
-    return check(text, group, seed)
+        record = spicerun.read_record(path, f"{group}, {run_name(seed)}")
+    except spicerun.RecordError as error:
+        raise SharesError(str(error)) from None
+    return check(record, group, seed)
 
 
 def check(record, group, seed):
@@ -494,14 +482,6 @@ def length_table(lengths, steps):
     return "\n".join(lines) + "\n"
 
 
-def interpreter():
-    path = Path(sys.executable)
-    try:
-        return str(path.relative_to(bench.ROOT))
-    except ValueError:
-        return path.name
-
-
 def seeds(names, samples):
     """Seeds of every group: 1 to N with every device on, as the offset bench draws them, and the next N for each
     other group in turn."""
@@ -587,7 +567,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    command = f"{interpreter()} -m beige.shares {' '.join(argv)}".strip()
+    command = f"{spicerun.interpreter()} -m beige.shares {' '.join(argv)}".strip()
     text = table(sigmas, share, whole, agreed, args.samples, command) + "\n" + length_table(lengths, steps)
     drawn = seeds(list(sigmas) + [ALL], args.samples)
     summary = {"corner": CORNER, "bias_code": BIAS_CODE, "samples": args.samples, "command": command,

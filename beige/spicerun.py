@@ -1,8 +1,10 @@
+import json
 import math
 import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 PDK = "ihp-sg13g2"
@@ -117,3 +119,56 @@ def figures(stdout, names=()):
         if name not in values:
             raise RuntimeError(f"figure {name} missing from the simulator output")
     return values
+
+
+# numbers and records of the project's own measuring runs
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text, units=False):
+    """A SPICE number with its scale factor; with units, trailing letters after it are ignored as SPICE does."""
+    pattern = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?" + ("[a-z]*" if units else "")
+    found = re.fullmatch(pattern, text.strip().lower())
+    if not found:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(found.group(1)) * SCALES.get(found.group(2), 1.0)
+
+
+def interpreter():
+    """The Python that runs the project, as a command line shows it: relative to the project where it lies inside."""
+    path = Path(sys.executable)
+    try:
+        return str(path.relative_to(Path(__file__).resolve().parent.parent))
+    except ValueError:
+        return path.name
+
+
+class RecordError(RuntimeError):
+    pass
+
+
+def read_record(path, label):
+    """The JSON record that a measuring run wrote, refused when it is missing or not JSON."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{label} wrote no {path}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise RecordError(f"{label}: {path} is not JSON ({error})") from error
+
+
+def run_measure(arguments, folder, record, label, environment=None):
+    """One measuring run of a project module in its own process, then its record; the record of an earlier
+    run is removed first, and the process sees no sign-off variables but those given."""
+    Path(record).unlink(missing_ok=True)
+    # a sign-off header in the environment would give every run the same models
+    clean = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    clean.update(environment or {})
+    result = subprocess.run([sys.executable, "-m", *arguments], cwd=Path(__file__).resolve().parent.parent,
+                            env=clean, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if result.returncode != 0:
+        tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-20:])
+        raise RecordError(f"{label} exited with {result.returncode}, see {Path(folder) / 'ngspice.log'}\n{tail}")
+    return read_record(record, label)
