@@ -23,10 +23,11 @@ $(VENV)/installed: requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
-typ: setup
+# the sign-off benches simulate the merged extracted core, so it is drawn and extracted first
+typ: setup extract
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
-corners: setup
+corners: setup extract
 	@for corner in $(CORNERS); do for bench in ac thd noise stab startup; do \
 		signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
 	signoff sim $(CONFIG) offset --corner tt
