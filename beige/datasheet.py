@@ -386,6 +386,14 @@ def relative(path):
         return str(path)
 
 
+def inside_project(path):
+    """A sign-off folder that generated lines may name: an absolute folder of one machine means nothing on another."""
+    path = Path(path).resolve()
+    if not path.is_relative_to(ROOT):
+        raise DatasheetError(f"{path} is outside the project, copy the run into build/signoff and name that")
+    return path
+
+
 def run_process(arguments, folder, log_name="run.log"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -821,6 +829,7 @@ def demoted(lines):
 
 
 def write_tables(signoff_folder, command):
+    inside_project(signoff_folder)
     curves = []
     for section in (model_section(read_json(RUN_FOLDER / "thd.json")), core_section(read_json(RUN_FOLDER / "ac.json")),
                     loops_section(read_json(RUN_FOLDER / "loops.json"))):
@@ -840,6 +849,7 @@ def write_tables(signoff_folder, command):
 
 def write_signoff_tables(signoff_folder, command):
     """The sign-off results, the open items and the comparison alone, without the model's records."""
+    inside_project(signoff_folder)
     sheet.fill(DATASHEET, {
         "results": "\n".join(demoted(signoff_section(signoff_folder, command)[2:])) + "\n",
         "pending": sheet.pending_section(ROOT / "signoff" / "pending"),
@@ -911,6 +921,8 @@ def main(argv=None):
 
     try:
         records = parse_records(args.record)
+        if {"signoff", "tables", "all"} & set(args.parts):
+            inside_project(args.signoff)
         tasks = []
         if "thd" in parts:
             tasks += model_tasks(model_corners, records)

@@ -202,9 +202,24 @@ def test_unknown_model_corner_is_refused(capsys):
 def test_signoff_part_alone_fails_without_a_run(tmp_path, capsys):
     assert datasheet.parse_arguments(["signoff"]).parts == ["signoff"]
     before = datasheet.DATASHEET.read_text()
-    assert datasheet.main(["signoff", "--signoff", str(tmp_path / "absent")]) == 1
+    absent = datasheet.ROOT / "build" / "absent_signoff_run"
+    assert not absent.exists()
+    assert datasheet.main(["signoff", "--signoff", str(absent)]) == 1
     assert "error:" in capsys.readouterr().err
     assert datasheet.DATASHEET.read_text() == before
+
+
+def test_signoff_run_outside_the_project_is_refused(tmp_path, capsys):
+    # the folder is refused for its place before anything in it is read
+    run = tmp_path / "signoff"
+    (run / "beige_driver" / "spec").mkdir(parents=True)
+    before = datasheet.DATASHEET.read_text()
+    assert datasheet.main(["signoff", "--signoff", str(run)]) == 1
+    assert "outside the project" in capsys.readouterr().err
+    assert datasheet.DATASHEET.read_text() == before
+    with pytest.raises(DatasheetError):
+        datasheet.write_signoff_tables(run, "command")
+    assert datasheet.inside_project(datasheet.ROOT / "build" / "signoff") == datasheet.ROOT / "build" / "signoff"
 
 
 # sweeps of the model
