@@ -396,3 +396,61 @@ Review of the bias trim, the bias DAC and the merged core
      - The reference is built like a leg (cascode, always-on switch, 138 elements) with its drain at IREF, and the common mirror gate comes from a two-element diode fed through a PMOS level shifter that holds IREF between the IBIAS and IOFS levels. vcas comes from a cascode copy over a stacked element, which puts every mirror element at 0.13 to 0.20 V (design note "Bias DAC reference at the legs' VDS"). With the outputs 0.1 V below their own levels the offset legs still lose up to 4.8% at ss, 125 C, code 15, where IOFS would sit at 0.21 V; at their own levels they hold.
      - ``python3 -m tests.bias_dac_table`` at every corner and crossing, codes 0 to 15, outputs at the levels the buffer gives them: largest VDS gap 7.8 mV, largest current error 0.79% (112 mV and 3.3% before, ff, 125 C, 1.14 V); ``tests/test_dacs.py`` holds tt, ss_cold and ff, 125 C, 1.14 V at codes 0, 8 and 15 to 10 mV and 1%.
      - yes
+
+Review of the modes beyond the specification
+--------------------------------------------
+
+Power-down, the on-chip offset search, the whole macro drawn and the second channel are planned and not built yet. Each finding below is held in the plan, and none of its tests or runs exists or has run. The modes stand in signoff/pending as power_down, offset_calibration, whole_macro_drawn and second_channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Ran
+   * - X1
+     - VCASP pulled to VSS in power-down turns on the VCASP reference device at full VSG and the PMOS M7.
+     - serious
+     - Planned: VCASP goes to VDD in power-down. Not built.
+     - Power-down bench at tt and at ff, 125 C, 1.32 V, printing every off device's VGS. Not written.
+     - no
+   * - X2
+     - The VBNC diode string restarts from zero after power-down, and a 2 us wake-up fails at ss_cold.
+     - serious
+     - Planned: the string is opened at both ends in power-down so that its nodes keep their charge. Not built.
+     - Wake-up deck after 100 us of power-down, at least 8 us after PD falls, every corner. Not written.
+     - no
+   * - X3
+     - A comparator offset of 3 mV pushes one chopped search onto a rail for a die at -12.8 mV.
+     - serious
+     - Planned: a PMOS-input comparator sized for about 1 mV sigma, an offset range covering the buffer's and the comparator's offset at -40 C, CAL_ERR at a rail. Not built.
+     - Calibration bench at -12.8 mV with comparator offsets of +3 and -3 mV; model population at -40 C. Not written.
+     - no
+   * - X4
+     - A search that never sees its decision change returns mid scale with CAL_DONE high.
+     - moderate
+     - Planned: the trial code drives offset_dac during a search whatever CAL_EN is, equal decisions end in CAL_ERR, the result resets to 32. Not built.
+     - Cases of the self-checking logic testbench. Not written.
+     - no
+   * - X5
+     - Two 5-bit searches resolve the ideal code to one step only, about 1.07 mV at 125 C.
+     - moderate
+     - Planned: a half-weight unit driven only by the search, so each search is 6 bits. Not built.
+     - Model testbench sweeping the ideal code across one step. Not written.
+     - no
+   * - X6
+     - 90 transistor calibration transients and clocked samplers take about an hour on 8 cores.
+     - serious
+     - Planned: the population runs on the model, one transistor run a corner with the samplers held, drawn leaves merged by m. Not built.
+     - Timed CI on a clean clone with run times and instance counts. Not run.
+     - no
+   * - X7
+     - The I/Q pair draws about 17 mW at tt, twice the single-channel budget.
+     - moderate
+     - Planned: each channel held to 15 mW with the shared bias split evenly, and the pair's total printed. Not built.
+     - thd.power_mw of the pair at tt. Not run.
+     - no
