@@ -86,7 +86,7 @@ The analog configuration of the core, `signoff run signoff/csf_core.toml` in the
 
 ![csf_core layout](doc/figures/csf_core_layout.png)
 
-The core is 97.6 um by 139.9 um (`python3 layout/csf_core.py`). The M1 and M2 pairs are common-centroid (M1 over four rows), M4, M9 and M14 of each half are interdigitated in one row, M12 and M5B share two rows, and each half is the mirror image of the other. The PMOS rows form two n-well bands, each with its own ring, for the latch-up spacing rule. The layout picture above was drawn from the previous, smaller core and was not redrawn.
+The core is 97.8 um by 140.1 um over every shape (`python3 layout/csf_core.py`, and the title of the picture, which `make layout-plot` draws from the same GDS). The M1 and M2 pairs are common-centroid (M1 over four rows), M4, M9 and M14 of each half are interdigitated in one row, M12 and M5B share two rows, and each half is the mirror image of the other. The PMOS rows form two n-well bands, each with its own ring, for the latch-up spacing rule. The picture above is the core of this revision: `make layout-plot` redrew it from a fresh `make layout` and gave the committed file byte for byte.
 
 Runs outside CI, each recorded in its design note and in doc/design_review.rst. "Final" is the circuit of this revision; "intermediate" is the same core with M2 at L = 0.25 um, M5A at 450 um, 25% more core current and the previous bias DAC, which met the stretch row at the five corners but failed the model row (design note "THD of -62 dBc at the slow corners").
 

@@ -404,4 +404,4 @@ The buffer follows the topology of Leonardo and Goes, "An Energy-Efficient Wideb
 
 ![csf_core layout](figures/csf_core_layout.png)
 
-csf_core, both halves and their mirrors, is 97.5 um by 80.1 um. The M1 and M2 pairs are common-centroid, M4, M9 and M14 of each half are interdigitated in one row with end dummies, M12 and M5B share an island, and guard rings surround each group. The mirror-diode and mirror-gate nodes of each half come out as separate ports (GP and GMP, GN and GMN), which the top level ties so that the loop can be opened in the stability bench. The bias DACs, the replica bias and the offset DAC are not drawn yet.
+csf_core, both halves and their mirrors, is 97.8 um by 140.1 um over every shape (`python3 layout/csf_core.py`). The M1 and M2 pairs are common-centroid (M1 over four rows), M4, M9 and M14 of each half are interdigitated in one row with end dummies, M12 and M5B share two rows, each half is the mirror image of the other, and guard rings surround each group. The PMOS rows form two n-well bands, each with its own ring. The mirror-diode and mirror-gate nodes of each half come out as separate ports (GP and GMP, GN and GMN), which the top level ties so that the loop can be opened in the stability bench. The bias DACs, the replica bias and the offset DAC are not drawn yet.
