@@ -24,7 +24,7 @@ rsp cm inp 50
 rsn cm inn 50
 
 * the blocks of beige_driver, with the positive half opened at its mirror gate
-xbias vdd 0 iref b3 b2 b1 b0 vbp iofs bias_dac
+xbias vdd 0 iref b3 b2 b1 b0 vbp iofs vm vm bias_dac
 xreplica vdd 0 vbp vbp1 vcasp vbnc replica_bias
 xoffset vdd 0 iofs o4 o3 o2 o1 o0 np nn offset_dac
 xcore vdd 0 inp inn outp outn vbp vbp1 vcasp vbnc np nn gp gmp gn gn csf_core

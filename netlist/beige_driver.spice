@@ -1,5 +1,6 @@
 .subckt beige_driver VDD VSS INP INN OUTP OUTN IREF BIAS3 BIAS2 BIAS1 BIAS0 OFST4 OFST3 OFST2 OFST1 OFST0
-xbias VDD VSS IREF BIAS3 BIAS2 BIAS1 BIAS0 VBP IOFS bias_dac
+* reference mirror gate tied here, the reference loop bench opens it
+xbias VDD VSS IREF BIAS3 BIAS2 BIAS1 BIAS0 VBP IOFS VM VM bias_dac
 xreplica VDD VSS VBP VBP1 VCASP VBNC replica_bias
 xoffset VDD VSS IOFS OFST4 OFST3 OFST2 OFST1 OFST0 NP NN offset_dac
 * mirror diode and mirror gates tied here, the loop bench opens them

@@ -1,4 +1,4 @@
-.subckt bias_dac VDD VSS IREF BIAS3 BIAS2 BIAS1 BIAS0 IBIAS IOFS
+.subckt bias_dac VDD VSS IREF BIAS3 BIAS2 BIAS1 BIAS0 IBIAS IOFS VM VMG
 
 * one element carries 50 uA / 140 = 0.36 uA, a bias unit is 8 elements and an offset unit is 2
 * l=4u for matching
@@ -10,34 +10,34 @@
 .param switch_w=0.5u switch_l=0.13u
 
 * reference leg
-* the mirror gate vmirror sits a level shift below IREF, so the reference cascode's drain (IREF) can sit
+* the mirror gate sits a level shift below IREF, so the reference cascode's drain (IREF) can sit
 * in the middle of the IBIAS and IOFS levels and the cascode's drain-induced VGS shift is the same as the legs'
 * 138 elements, in place of 140, because the gate diode carries the other 2
 xcas_ref IREF vcas ref_s VSS sg13_lv_nmos w={138*cascode_w} l={cascode_l} ng=138
 * always on, matches the leg switches
 xsw_ref ref_s VDD ref_d VSS sg13_lv_nmos w={138*switch_w} l={switch_l} ng=138
-xmir_ref ref_d vmirror VSS VSS sg13_lv_nmos w={138*element_w} l={element_l} ng=138
+xmir_ref ref_d VMG VSS VSS sg13_lv_nmos w={138*element_w} l={element_l} ng=138
 * gate diode of 2 elements, its larger VDS costs the legs 0.04 to 0.17% of their current
-xdio_ref vmirror vmirror VSS VSS sg13_lv_nmos w={2*element_w} l={element_l} ng=2
+xdio_ref VM VM VSS VSS sg13_lv_nmos w={2*element_w} l={element_l} ng=2
 * level shifter, wide so it runs in weak inversion, its well at its source
-xls vmirror plevel IREF IREF sg13_lv_pmos w=16u l=1u ng=1
+xls VM plevel IREF IREF sg13_lv_pmos w=16u l=1u ng=1
 * start-up path: turns the elements on while plevel is still high, and takes under a third of the shifter's
 * current once running, long and narrow for that
-xstart IREF IREF vmirror VSS sg13_lv_nmos w=0.5u l=20u ng=1
+xstart IREF IREF VM VSS sg13_lv_nmos w=0.5u l=20u ng=1
 
 * IREF level
 * two pmos diodes less the shifter's VSG put IREF near VDD - VSGp, which follows the pmos diodes that set
 * IBIAS and IOFS over process, supply and temperature
 * at ss_cold the stack leaves the sink 0.08 V, so it carries less than its 1.1 uA there, which the level allows for
-xmir_lvl plevel vmirror VSS VSS sg13_lv_nmos w={3*element_w} l={element_l} ng=3
+xmir_lvl plevel VMG VSS VSS sg13_lv_nmos w={3*element_w} l={element_l} ng=3
 xpd_hi pmid pmid VDD VDD sg13_lv_pmos w=1.3u l=1u ng=1
 xpd_lo plevel plevel pmid pmid sg13_lv_pmos w=1.3u l=1u ng=1
 
 * cascode bias
 * 6 elements give about 2.1 uA, no cascode here to avoid a zero-current state
-xmir_vcas pbias vmirror VSS VSS sg13_lv_nmos w={6*element_w} l={element_l} ng=6
+xmir_vcas pbias VMG VSS VSS sg13_lv_nmos w={6*element_w} l={element_l} ng=6
 * wide pmos diode and 1:1 copy, 16u/0.5u in place of 1u/2u: the gates of the 2u/4u cascodes load vcas heavily, and
-* while vmirror overshoots at power-up the wide copy charges them within 0.2 us, where the narrow one took 1 us
+* while the mirror gate overshoots at power-up the wide copy charges them within 0.2 us, where the narrow one took 1 us
 xpd_vcas pbias pbias VDD VDD sg13_lv_pmos w=16u l=0.5u ng=2
 xpm_vcas vcas pbias VDD VDD sg13_lv_pmos w=16u l=0.5u ng=2
 * cascode copy at the legs' density, with their VGS and body effect, over a stacked device in triode whose VDS
@@ -71,52 +71,52 @@ xbuf3p bias3_on bias3_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * 13 units of 8 elements
 xcas_bf IBIAS vcas bf_s VSS sg13_lv_nmos w={104*cascode_w} l={cascode_l} ng=104
 xsw_bf bf_s VDD bf_d VSS sg13_lv_nmos w={104*switch_w} l={switch_l} ng=104
-xmir_bf bf_d vmirror VSS VSS sg13_lv_nmos w={104*element_w} l={element_l} ng=104
+xmir_bf bf_d VMG VSS VSS sg13_lv_nmos w={104*element_w} l={element_l} ng=104
 * 1 unit of 8 elements
 xsw_b0 IBIAS bias0_on b0_c VSS sg13_lv_nmos w={8*switch_w} l={switch_l} ng=8
 xdump_b0 VDD bias0_n b0_c VSS sg13_lv_nmos w={8*switch_w} l={switch_l} ng=8
 xcas_b0 b0_c vcas b0_d VSS sg13_lv_nmos w={8*cascode_w} l={cascode_l} ng=8
-xmir_b0 b0_d vmirror VSS VSS sg13_lv_nmos w={8*element_w} l={element_l} ng=8
+xmir_b0 b0_d VMG VSS VSS sg13_lv_nmos w={8*element_w} l={element_l} ng=8
 * 2 units of 8 elements
 xsw_b1 IBIAS bias1_on b1_c VSS sg13_lv_nmos w={16*switch_w} l={switch_l} ng=16
 xdump_b1 VDD bias1_n b1_c VSS sg13_lv_nmos w={16*switch_w} l={switch_l} ng=16
 xcas_b1 b1_c vcas b1_d VSS sg13_lv_nmos w={16*cascode_w} l={cascode_l} ng=16
-xmir_b1 b1_d vmirror VSS VSS sg13_lv_nmos w={16*element_w} l={element_l} ng=16
+xmir_b1 b1_d VMG VSS VSS sg13_lv_nmos w={16*element_w} l={element_l} ng=16
 * 4 units of 8 elements
 xsw_b2 IBIAS bias2_on b2_c VSS sg13_lv_nmos w={32*switch_w} l={switch_l} ng=32
 xdump_b2 VDD bias2_n b2_c VSS sg13_lv_nmos w={32*switch_w} l={switch_l} ng=32
 xcas_b2 b2_c vcas b2_d VSS sg13_lv_nmos w={32*cascode_w} l={cascode_l} ng=32
-xmir_b2 b2_d vmirror VSS VSS sg13_lv_nmos w={32*element_w} l={element_l} ng=32
+xmir_b2 b2_d VMG VSS VSS sg13_lv_nmos w={32*element_w} l={element_l} ng=32
 * 8 units of 8 elements
 xsw_b3 IBIAS bias3_on b3_c VSS sg13_lv_nmos w={64*switch_w} l={switch_l} ng=64
 xdump_b3 VDD bias3_n b3_c VSS sg13_lv_nmos w={64*switch_w} l={switch_l} ng=64
 xcas_b3 b3_c vcas b3_d VSS sg13_lv_nmos w={64*cascode_w} l={cascode_l} ng=64
-xmir_b3 b3_d vmirror VSS VSS sg13_lv_nmos w={64*element_w} l={element_l} ng=64
+xmir_b3 b3_d VMG VSS VSS sg13_lv_nmos w={64*element_w} l={element_l} ng=64
 
 * offset output, same legs at 2 elements a unit
 * 20 units of 2 elements
 xcas_of IOFS vcas of_s VSS sg13_lv_nmos w={40*cascode_w} l={cascode_l} ng=40
 xsw_of of_s VDD of_d VSS sg13_lv_nmos w={40*switch_w} l={switch_l} ng=40
-xmir_of of_d vmirror VSS VSS sg13_lv_nmos w={40*element_w} l={element_l} ng=40
+xmir_of of_d VMG VSS VSS sg13_lv_nmos w={40*element_w} l={element_l} ng=40
 * 1 unit of 2 elements
 xsw_o0 IOFS bias0_on o0_c VSS sg13_lv_nmos w={2*switch_w} l={switch_l} ng=2
 xdump_o0 VDD bias0_n o0_c VSS sg13_lv_nmos w={2*switch_w} l={switch_l} ng=2
 xcas_o0 o0_c vcas o0_d VSS sg13_lv_nmos w={2*cascode_w} l={cascode_l} ng=2
-xmir_o0 o0_d vmirror VSS VSS sg13_lv_nmos w={2*element_w} l={element_l} ng=2
+xmir_o0 o0_d VMG VSS VSS sg13_lv_nmos w={2*element_w} l={element_l} ng=2
 * 2 units of 2 elements
 xsw_o1 IOFS bias1_on o1_c VSS sg13_lv_nmos w={4*switch_w} l={switch_l} ng=4
 xdump_o1 VDD bias1_n o1_c VSS sg13_lv_nmos w={4*switch_w} l={switch_l} ng=4
 xcas_o1 o1_c vcas o1_d VSS sg13_lv_nmos w={4*cascode_w} l={cascode_l} ng=4
-xmir_o1 o1_d vmirror VSS VSS sg13_lv_nmos w={4*element_w} l={element_l} ng=4
+xmir_o1 o1_d VMG VSS VSS sg13_lv_nmos w={4*element_w} l={element_l} ng=4
 * 4 units of 2 elements
 xsw_o2 IOFS bias2_on o2_c VSS sg13_lv_nmos w={8*switch_w} l={switch_l} ng=8
 xdump_o2 VDD bias2_n o2_c VSS sg13_lv_nmos w={8*switch_w} l={switch_l} ng=8
 xcas_o2 o2_c vcas o2_d VSS sg13_lv_nmos w={8*cascode_w} l={cascode_l} ng=8
-xmir_o2 o2_d vmirror VSS VSS sg13_lv_nmos w={8*element_w} l={element_l} ng=8
+xmir_o2 o2_d VMG VSS VSS sg13_lv_nmos w={8*element_w} l={element_l} ng=8
 * 8 units of 2 elements
 xsw_o3 IOFS bias3_on o3_c VSS sg13_lv_nmos w={16*switch_w} l={switch_l} ng=16
 xdump_o3 VDD bias3_n o3_c VSS sg13_lv_nmos w={16*switch_w} l={switch_l} ng=16
 xcas_o3 o3_c vcas o3_d VSS sg13_lv_nmos w={16*cascode_w} l={cascode_l} ng=16
-xmir_o3 o3_d vmirror VSS VSS sg13_lv_nmos w={16*element_w} l={element_l} ng=16
+xmir_o3 o3_d VMG VSS VSS sg13_lv_nmos w={16*element_w} l={element_l} ng=16
 
 .ends bias_dac

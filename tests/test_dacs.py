@@ -42,7 +42,7 @@ vbit2 bit2 0 0
 vbit3 bit3 0 0
 vibias ibias 0 0.6
 viofs iofs 0 0.6
-xdac vdd 0 iref bit3 bit2 bit1 bit0 ibias iofs bias_dac
+xdac vdd 0 iref bit3 bit2 bit1 bit0 ibias iofs vm vm bias_dac
 .control
 {steps}
 .endc
