@@ -24,6 +24,10 @@ xls VM plevel IREF IREF sg13_lv_pmos w=16u l=1u ng=1
 * start-up path: turns the elements on while plevel is still high, and takes under a third of the shifter's
 * current once running, long and narrow for that
 xstart IREF IREF VM VSS sg13_lv_nmos w=0.5u l=20u ng=1
+* compensation, 5 pF from IREF to the mirror gate: it splits the pole at IREF from the one at the gate, so
+* the loop keeps over 70 deg from an ideal source to a 10 pF one, where 3 pF left 57 deg with 10 pF at the pin
+* on the diode side, so that a bench opening VM from VMG breaks this path as well, bottom plate on VM
+xcomp IREF VM cap_cmim w=57.7u l=57.7u
 
 * IREF level
 * two pmos diodes less the shifter's VSG put IREF near VDD - VSGp, which follows the pmos diodes that set
