@@ -121,7 +121,11 @@ def die_deck(header, netlist, top=ROOT / "netlist/beige_driver.spice", load=ROOT
 
 vdd vdd 0 {{vdd}}
 vclkdd clkdd 0 {{vdd}}
-iref vdd iref {IREF}
+
+* reference, a pmos mirror on its own supply with 3 pF at the pin
+vddref vddref 0 {{vdd}}
+ireference ref 0 {IREF}
+xreference iref ref vddref reference_mirror
 
 vb3 b3 0 {{vdd}}
 vb2 b2 0 0
@@ -167,8 +171,8 @@ def held_loops_top(top, folder):
 
 
 def set_supply(session, vdd):
-    """Supply, switch drivers and sample clock of the loaded deck at vdd."""
-    for source in ("vdd", "vclkdd", "vclkon"):
+    """Supply, reference mirror, switch drivers and sample clock of the loaded deck at vdd."""
+    for source in ("vdd", "vddref", "vclkdd", "vclkon"):
         session.alter(source, vdd)
     session.command(f"alter @vclk[pulse] = [ {vdd} 0 {CLOCK / 2} {EDGE} {EDGE} {CLOCK / 2 - EDGE} {CLOCK} ]")
     session.alter("vclk", vdd)
@@ -602,10 +606,12 @@ def fit_die(die):
     steps = beige_model.fit_offset_steps(offsets)
     die.set_offset(offset)
     die.session.command("op")
-    point = {name: float(np.real(die.session.vector(name)[0])) for name in ("v(outp)", "v(outn)", "i(vdd)", "v(iref)")}
+    names = ("v(outp)", "v(outn)", "i(vdd)", "i(vddref)", "v(iref)")
+    point = {name: float(np.real(die.session.vector(name)[0])) for name in names}
     record["vocm"] = 0.5 * (point["v(outp)"] + point["v(outn)"])
-    record["idd"] = -point["i(vdd)"] - IREF
-    record["riref"] = point["v(iref)"] / IREF
+    record["idd"] = -point["i(vdd)"]
+    # the mirror's supply carries the ideal reference and the pin current
+    record["riref"] = point["v(iref)"] / (-point["i(vddref)"] - IREF)
     samples, amplitude = large_signal_record(die)
     polynomial = beige_model.fit_polynomial(samples, amplitude, 1)
     resistance, output = output_stage(die)

@@ -5,10 +5,14 @@ beige-driver bandwidth with the drawn csf_core, bias code 8, offset code 15, swi
 .include netlist/offset_dac.spice
 .include benches/load.spice
 
-* supplies and reference
+* supplies
 vdd vdd 0 {vdd}
 vclkdd clkdd 0 {vdd}
-iref vdd iref 50u
+
+* reference, a pmos mirror on its own supply with 3 pF at the pin
+vddref vddref 0 {vdd}
+ireference ref 0 50u
+xreference iref ref vddref reference_mirror
 
 * bias code 8
 vb3 b3 0 {vdd}

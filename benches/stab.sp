@@ -2,10 +2,14 @@ beige-driver loop stability, positive half broken between the M4 diode and the M
 .include netlist/beige_driver.spice
 .include benches/load.spice
 
-* supplies and reference
+* supplies
 vdd vdd 0 {vdd}
 vclkdd clkdd 0 {vdd}
-iref vdd iref 50u
+
+* reference, a pmos mirror on its own supply with 3 pF at the pin
+vddref vddref 0 {vdd}
+ireference ref 0 50u
+xreference iref ref vddref reference_mirror
 
 * codes, offset at mid scale
 vb3 b3 0 0

@@ -9,6 +9,7 @@ from beige.spicerun import figures, run_deck
 ROOT = Path(__file__).resolve().parents[1]
 RUN_FOLDER = ROOT / "build" / "dacs"
 BIAS_DAC = ROOT / "netlist" / "bias_dac.spice"
+LOAD = ROOT / "benches" / "load.spice"
 OFFSET_DAC = ROOT / "netlist" / "offset_dac.spice"
 
 IREF = 50e-6
@@ -35,7 +36,10 @@ def bias_dac_deck(vdd, steps):
     """The bias DAC alone, its outputs held at 0.6 V, with the control steps given."""
     return f"""
 vsupply vdd 0 {vdd}
-iref 0 iref {IREF}
+vddref vddref 0 {vdd}
+ireference ref 0 {IREF}
+xreference source ref vddref reference_mirror
+vpin source iref 0
 vbit0 bit0 0 0
 vbit1 bit1 0 0
 vbit2 bit2 0 0
@@ -68,7 +72,7 @@ def run_bias_dac(points, corner="tt", temp=27, vdd=1.2):
         ]
     steps = "\n".join(steps)
     body = bias_dac_deck(vdd, steps)
-    stdout = run_deck(body, RUN_FOLDER, corner, temp, vdd, includes=[BIAS_DAC])
+    stdout = run_deck(body, RUN_FOLDER, corner, temp, vdd, includes=[BIAS_DAC, LOAD])
     kinds = ("ibias", "iofs", "idd")
     values = figures(stdout, [f"{kind}_{index}" for index in range(len(points)) for kind in kinds])
     return [{kind: values[f"{kind}_{index}"] for kind in kinds} for index in range(len(points))]
@@ -120,8 +124,8 @@ def delivering_legs(code):
     return [leg for leg in LEG_ELEMENTS if leg_bit(leg) is None or code >> leg_bit(leg) & 1]
 
 
-def ideal_leg_current(leg):
-    return IREF * LEG_ELEMENTS[leg] / REFERENCE_ELEMENTS
+def ideal_leg_current(leg, iref=IREF):
+    return iref * LEG_ELEMENTS[leg] / REFERENCE_ELEMENTS
 
 
 def point_value(point, name):
@@ -138,8 +142,9 @@ def vds_gaps(point, code):
 
 
 def current_errors(point, code):
-    """Each delivering leg's current over its share of IREF, less one."""
-    return {leg: point_value(point, f"{leg}_ids") / ideal_leg_current(leg) - 1 for leg in delivering_legs(code)}
+    """Each delivering leg's current over its share of the current into IREF, less one."""
+    iref = point_value(point, "iref_a")
+    return {leg: point_value(point, f"{leg}_ids") / ideal_leg_current(leg, iref) - 1 for leg in delivering_legs(code)}
 
 
 def worst(values):
@@ -158,7 +163,7 @@ def worst_point(points, measure):
 
 
 def point_names():
-    return ["ref_vds", "ref_vgs", "iref_v", "ibias"] + [f"{leg}_{kind}" for leg in LEG_ELEMENTS for kind in ("vds", "ids")]
+    return ["ref_vds", "ref_vgs", "iref_v", "iref_a", "ibias"] + [f"{leg}_{kind}" for leg in LEG_ELEMENTS for kind in ("vds", "ids")]
 
 
 def read_points(stdout, count):
@@ -177,7 +182,7 @@ def run_condition(body, folder, corner, overrides=None, source=ROOT / "netlist",
     folder.mkdir(parents=True, exist_ok=True)
     spicerun.write_spiceinit(folder)
     header, cells, _, _ = bench.standalone_header(corner, folder, Path(source), overrides)
-    includes = [header, cells] + ([Path(source) / "beige_driver.spice"] if top else [])
+    includes = [header, cells, LOAD] + ([Path(source) / "beige_driver.spice"] if top else [])
     lines = ["* bias dac reference"] + [f".include {Path(path).resolve()}" for path in includes]
     lines += [f".option {bench.simulator_options()}", body.rstrip(), ".end"]
     deck = folder / "deck.sp"
@@ -195,7 +200,9 @@ def output_levels(corner, overrides, codes, folder, source=ROOT / "netlist"):
     steps = "\n".join(steps)
     body = f"""
 vdd vdd 0 {vdd}
-iref vdd iref {IREF}
+vddref vddref 0 {vdd}
+ireference ref 0 {IREF}
+xreference iref ref vddref reference_mirror
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
@@ -230,7 +237,7 @@ def reference_points(corner, overrides, codes, shifts, folder, source=ROOT / "ne
         steps += [f"alter vibias dc = {vbp + shift}", f"alter viofs dc = {iofs + shift}", "op",
                   f"let ref_vds_{index} = @n.xdac.xmir_ref.nsg13_lv_nmos[vds]",
                   f"let ref_vgs_{index} = @n.xdac.xmir_ref.nsg13_lv_nmos[vgs]",
-                  f"let iref_v_{index} = v(iref)", f"let ibias_{index} = -i(vibias)"]
+                  f"let iref_v_{index} = v(iref)", f"let iref_a_{index} = i(vpin)", f"let ibias_{index} = -i(vibias)"]
         for leg in LEG_ELEMENTS:
             steps += [f"let {leg}_vds_{index} = @n.xdac.xmir_{leg}.nsg13_lv_nmos[vds]",
                       f"let {leg}_ids_{index} = @n.xdac.xmir_{leg}.nsg13_lv_nmos[ids]"]
@@ -332,7 +339,7 @@ def test_bias_dac_supply_current(bias_codes):
 # reference against the legs, arithmetic
 
 def make_point(ref_vds=0.150, **values):
-    point = {"ref_vds": ref_vds}
+    point = {"ref_vds": ref_vds, "iref_a": IREF}
     for leg in LEG_ELEMENTS:
         point[f"{leg}_vds"] = ref_vds
         point[f"{leg}_ids"] = ideal_leg_current(leg)
