@@ -8,6 +8,7 @@ import numpy as np
 from beige import measure
 
 STAB_CASES = [(code, switch) for code in (0, 15) for switch in (1, 0)]
+BIAS_STAB_CASES = [(source, code) for code in (0, 15) for source in ("ideal", "mirror0", "mirror3", "mirror10")]
 
 
 def read_columns(path, count):
@@ -33,18 +34,25 @@ def complex_traces(path, vectors):
     return freq, [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(vectors)]
 
 
-def stab_case(folder, code, switch):
-    stem = Path(folder) / f"stab_code{code}_switch{switch}"
+def double_injection_margins(stem):
     freq, (return_side, forward_side) = complex_traces(f"{stem}_voltage.dat", 2)
     freq_i, (series_current,) = complex_traces(f"{stem}_current.dat", 1)
     if freq.size != freq_i.size or not np.allclose(freq, freq_i):
         raise measure.MeasureError(f"{stem.name}: voltage and current runs differ in frequency")
 
-    # the series source points from the mirror gates to the M4 diode and the current source feeds the gates
+    # the series source points from the mirror gates to the diode side and the current source feeds the gates
     voltage_ratio = -return_side / forward_side
     current_ratio = series_current / (1.0 - series_current)
     loop_gain = measure.loop_gain_double_injection(voltage_ratio, current_ratio)
     return measure.loop_margins(freq, loop_gain)
+
+
+def stab_case(folder, code, switch):
+    return double_injection_margins(Path(folder) / f"stab_code{code}_switch{switch}")
+
+
+def bias_stab_case(folder, source, code):
+    return double_injection_margins(Path(folder) / f"bias_stab_{source}_code{code}")
 
 
 def stab(folder):
@@ -55,6 +63,20 @@ def stab(folder):
         print(f"pm_{label}_deg = {pm:.3f}")
         print(f"gm_{label}_db = {gm:.3f}")
         print(f"unity_{label}_ghz = {unity / 1e9:.4f}")
+        phase.append(pm)
+        gain.append(gm)
+    print(f"pm_deg = {measure.worst(phase, 'min')[1]:.3f}")
+    print(f"gm_db = {measure.worst(gain, 'min')[1]:.3f}")
+
+
+def bias_stab(folder):
+    phase, gain = [], []
+    for source, code in BIAS_STAB_CASES:
+        pm, gm, unity, _ = bias_stab_case(folder, source, code)
+        label = f"{source}_code{code}"
+        print(f"pm_{label}_deg = {pm:.3f}")
+        print(f"gm_{label}_db = {gm:.3f}")
+        print(f"unity_{label}_mhz = {unity / 1e6:.4f}")
         phase.append(pm)
         gain.append(gm)
     print(f"pm_deg = {measure.worst(phase, 'min')[1]:.3f}")
@@ -72,11 +94,11 @@ def startup(folder, ramp_end=1e-6):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m beige.post")
-    parser.add_argument("bench", choices=["stab", "startup"])
+    parser.add_argument("bench", choices=["stab", "bias_stab", "startup"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
-        {"stab": stab, "startup": startup}[args.bench](args.folder)
+        {"stab": stab, "bias_stab": bias_stab, "startup": startup}[args.bench](args.folder)
     except measure.MeasureError as error:
         print(f"error: {args.bench}: {error}", file=sys.stderr)
         return 1

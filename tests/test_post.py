@@ -11,8 +11,8 @@ def write_complex(path, freq, *vectors):
     np.savetxt(path, np.column_stack(columns))
 
 
-def loop_files(folder, code, switch, freq, gm, poles, return_impedance, forward_impedance):
-    # a transconductance that feeds the M4-diode side from the mirror-gate side, both sides loaded
+def loop_files(folder, code, switch, freq, gm, poles, return_impedance, forward_impedance, stem=None):
+    # a transconductance that feeds the diode side from the mirror-gate side, both sides loaded
     s = 2j * np.pi * freq
     shape = np.ones_like(s)
     for pole in poles:
@@ -25,7 +25,7 @@ def loop_files(folder, code, switch, freq, gm, poles, return_impedance, forward_
     current_node = 1 / (drive + 1 / zr + 1 / zf)
     series = current_node * (1 / zr + drive)
 
-    stem = folder / f"stab_code{code}_switch{switch}"
+    stem = folder / (stem or f"stab_code{code}_switch{switch}")
     write_complex(f"{stem}_voltage.dat", freq, ret, forward)
     write_complex(f"{stem}_current.dat", freq, series)
     return drive * zr * zf / (zr + zf)
@@ -83,6 +83,90 @@ def test_garbled_file_fails(tmp_path):
         post.stab_case(tmp_path, 0, 1)
 
 
+# bias reference loop
+
+def bias_loop(folder, source, code, gain, poles=(1e6, 1e6, 1e6), return_impedance=resistive(1e3)):
+    # gain is the loop gain at DC, through 1 kOhm on either side
+    return loop_files(folder, code, None, FREQ_BIAS, gain / 500, poles, return_impedance, resistive(1e3),
+                      stem=f"bias_stab_{source}_code{code}")
+
+
+FREQ_BIAS = np.logspace(1, 10, 1801)
+
+
+def printed_figures(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_bias_loop_of_three_equal_poles_reads_its_margins(tmp_path):
+    # T = 4 / (1 + s/p)^3: the phase reaches -180 deg at sqrt(3) p, where |T| = 1/2
+    bias_loop(tmp_path, "mirror3", 15, 4.0)
+    pm, gm, unity, cross = post.bias_stab_case(tmp_path, "mirror3", 15)
+    ratio = np.sqrt(4.0 ** (2 / 3) - 1)
+    assert pm == pytest.approx(180 - 3 * np.degrees(np.arctan(ratio)), abs=0.1)
+    assert gm == pytest.approx(20 * np.log10(2), abs=0.02)
+    assert unity == pytest.approx(ratio * 1e6, rel=2e-3)
+    assert cross == pytest.approx(np.sqrt(3) * 1e6, rel=2e-3)
+
+
+def test_bias_loop_with_a_capacitive_return_side_matches_its_loop(tmp_path):
+    truth = bias_loop(tmp_path, "ideal", 0, 30.0, (1e4, 3e7, 1e8), capacitive(5e-12))
+    expected = measure.loop_margins(FREQ_BIAS, truth)
+    pm, gm, *_ = post.bias_stab_case(tmp_path, "ideal", 0)
+    assert pm == pytest.approx(expected[0], abs=0.1)
+    assert gm == pytest.approx(expected[1], abs=0.05)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bias_stab_takes_the_worst_case_in_either_order(tmp_path, capsys, order):
+    gains = np.linspace(2.0, 6.0, len(post.BIAS_STAB_CASES))[::order]
+    margins = {}
+    for gain, (source, code) in zip(gains, post.BIAS_STAB_CASES):
+        bias_loop(tmp_path, source, code, gain)
+        margins[(source, code)] = post.bias_stab_case(tmp_path, source, code)
+    post.bias_stab(tmp_path)
+    printed = printed_figures(capsys)
+    worst = post.BIAS_STAB_CASES[-1] if order == 1 else post.BIAS_STAB_CASES[0]
+    assert printed["pm_deg"] == pytest.approx(margins[worst][0], abs=1e-3)
+    assert printed["gm_db"] == pytest.approx(margins[worst][1], abs=1e-3)
+    assert printed["pm_deg"] < min(pm for case, (pm, *_) in margins.items() if case != worst) - 1
+    assert printed["gm_db"] == pytest.approx(20 * np.log10(8 / gains.max()), abs=0.02)
+
+
+def all_bias_loops(folder, gain=4.0):
+    for source, code in post.BIAS_STAB_CASES:
+        bias_loop(folder, source, code, gain)
+
+
+def test_bias_stab_missing_case_fails(tmp_path):
+    all_bias_loops(tmp_path)
+    (tmp_path / "bias_stab_mirror10_code15_voltage.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.bias_stab(tmp_path)
+
+
+def test_bias_stab_garbled_file_fails(tmp_path):
+    all_bias_loops(tmp_path)
+    (tmp_path / "bias_stab_mirror0_code0_current.dat").write_text("1e1 0.5 0.1\n1e2 nan x\n")
+    with pytest.raises(measure.MeasureError):
+        post.bias_stab(tmp_path)
+
+
+@pytest.mark.parametrize("gain", [0.5, 1e6])
+def test_bias_stab_without_a_unity_crossing_fails(tmp_path, gain):
+    # under 1 at DC, or still above 1 at the end of the sweep
+    all_bias_loops(tmp_path)
+    bias_loop(tmp_path, "mirror3", 0, gain, (1e6, 1e12, 1e12))
+    assert post.main(["bias_stab", "--folder", str(tmp_path)]) == 1
+
+
+def test_bias_stab_with_the_loop_sign_inverted_fails(tmp_path):
+    all_bias_loops(tmp_path)
+    bias_loop(tmp_path, "ideal", 15, -4.0)
+    with pytest.raises(measure.MeasureError):
+        post.bias_stab(tmp_path)
+
+
 def test_startup_settle_counts_from_the_ramp_end(tmp_path, capsys):
     time = np.linspace(0, 4e-6, 4001)
     current = np.where(time < 1e-6, 0.0, 5e-3 * (1 - np.exp(-(time - 1e-6) / 0.2e-6)))
@@ -103,3 +187,4 @@ def test_startup_that_never_settles_fails(tmp_path):
 
 def test_main_reports_failure_with_a_nonzero_exit(tmp_path):
     assert post.main(["startup", "--folder", str(tmp_path)]) == 1
+    assert post.main(["bias_stab", "--folder", str(tmp_path)]) == 1
