@@ -83,13 +83,40 @@ def bias_stab(folder):
     print(f"gm_db = {measure.worst(gain, 'min')[1]:.3f}")
 
 
-def startup(folder, ramp_end=1e-6):
-    data = read_columns(Path(folder) / "startup.dat", 2)
-    time, current = data[:, 0], -data[:, 1]
-    settle = measure.settle_time(time, current, ramp_end, tolerance=0.02)
+def startup(folder, ramp_end=1e-6, step_time=4e-6, tail=1e-6):
+    data = read_columns(Path(folder) / "startup.dat", 8)
+    time = data[:, 0]
+    for index in (2, 4, 6):
+        if not np.allclose(data[:, index], time):
+            raise measure.MeasureError("startup.dat has scales that disagree")
+    if not time[0] < ramp_end < step_time < time[-1] - tail:
+        raise measure.MeasureError(f"startup.dat spans {time[0]:.3g} to {time[-1]:.3g} s, too short for the step")
+
+    # supply current with the reference current into the pin, as a reference fed from VDD would draw it
+    current = -data[:, 1] + data[:, 3]
+    vbp, iref = data[:, 5], data[:, 7]
+
+    # ripple left at the end, printed first so that a limit cycle shows even when nothing settles
+    end = time >= time[-1] - tail
+    print(f"vbp_ripple_mv = {np.ptp(vbp[end]) * 1e3:.4f}")
+    print(f"iref_ripple_mv = {np.ptp(iref[end]) * 1e3:.4f}")
+
+    # start-up, up to the reference step
+    before = time <= step_time
+    settle = measure.settle_time(time[before], current[before], ramp_end, tolerance=0.02)
     print(f"settle_us = {settle * 1e6:.4f}")
-    tail = time >= time[-1] - 0.02 * (time[-1] - time[0])
-    print(f"idd_ma = {np.mean(current[tail]) * 1e3:.4f}")
+    span = time[before][-1] - time[0]
+    late = before & (time >= time[before][-1] - 0.02 * span)
+    print(f"idd_ma = {np.mean(current[late]) * 1e3:.4f}")
+
+    # reference step, VBP within a tenth of its step
+    after = time >= step_time
+    start = np.interp(step_time, time, vbp)
+    moved = vbp[after] - start
+    step_settle = measure.settle_time(time[after], moved, time[after][0], tolerance=0.1)
+    final = moved[time[after] >= time[-1] - 0.02 * (time[-1] - step_time)].mean()
+    print(f"vbp_step_mv = {final * 1e3:.4f}")
+    print(f"step_settle_us = {step_settle * 1e6:.4f}")
 
 
 def main(argv=None):

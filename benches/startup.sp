@@ -1,11 +1,16 @@
-beige-driver start-up, supply ramped in 1 us at bias code 0 with the switches static
+beige-driver start-up, supply ramped in 1 us at bias code 0 with the switches static, then a 1 uA reference step
 .include netlist/beige_driver.spice
 .include benches/load.spice
 
-* supply ramp, reference current ramped with it
+* supply ramp, reference mirror ramped with it
 vdd vdd 0 pwl(0 0 1u {vdd})
 vclkdd clkdd 0 {vdd}
-iref vdd iref pwl(0 0 1u 50u)
+
+* reference, a pmos mirror on its own supply with 3 pF at the pin, stepped by 1 uA at 4 us
+vddref vddref 0 pwl(0 0 1u {vdd})
+ireference ref 0 pwl(0 0 1u 50u 4u 50u 4.01u 51u)
+xreference source ref vddref reference_mirror
+vpin source iref 0
 
 * lowest bias code, offset at mid scale, pins follow the supply
 vb3 b3 0 0
@@ -28,7 +33,7 @@ vclk clk 0 {vdd}
 
 .control
 * uic keeps every node at zero at the start, as after power-up
-tran 1n 4u 0 2n uic
-wrdata startup.dat i(vdd)
+tran 1n 7u 0 2n uic
+wrdata startup.dat i(vdd) i(vpin) v(xdut.vbp) v(iref)
 .endc
 .end

@@ -167,20 +167,61 @@ def test_bias_stab_with_the_loop_sign_inverted_fails(tmp_path):
         post.bias_stab(tmp_path)
 
 
+# start-up and reference step
+
+STEP = 4e-6
+
+
+def startup_file(folder, time, current, pin=50e-6, vbp=0.7, iref=0.58):
+    columns = []
+    for value in (-current, pin, vbp, iref):
+        columns += [time, value * np.ones_like(time)]
+    np.savetxt(folder / "startup.dat", np.column_stack(columns))
+
+
+def settling(time, start, final, tau):
+    return np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
+
+
+TIME = np.linspace(0, 7e-6, 7001)
+
+
 def test_startup_settle_counts_from_the_ramp_end(tmp_path, capsys):
-    time = np.linspace(0, 4e-6, 4001)
-    current = np.where(time < 1e-6, 0.0, 5e-3 * (1 - np.exp(-(time - 1e-6) / 0.2e-6)))
-    np.savetxt(tmp_path / "startup.dat", np.column_stack([time, -current]))
+    current = settling(TIME, 1e-6, 5e-3, 0.2e-6) + settling(TIME, STEP, 0.1e-3, 0.1e-6)
+    vbp = 0.7 - settling(TIME, STEP, 2e-3, 0.1e-6)
+    startup_file(tmp_path, TIME, current, pin=50e-6, vbp=vbp)
     post.startup(tmp_path)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["settle_us"]) == pytest.approx(0.2 * np.log(50), rel=0.01)
-    assert float(printed["idd_ma"]) == pytest.approx(5.0, rel=1e-3)
+    printed = printed_figures(capsys)
+    assert printed["settle_us"] == pytest.approx(0.2 * np.log(50), rel=0.01)
+    # the pin current counts, as it did with the reference fed from VDD
+    assert printed["idd_ma"] == pytest.approx(5.05, rel=1e-3)
+    assert printed["vbp_step_mv"] == pytest.approx(-2.0, rel=1e-3)
+    assert printed["step_settle_us"] == pytest.approx(0.1 * np.log(10), rel=0.02)
+    assert printed["vbp_ripple_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_startup_limit_cycle_after_the_step_shows_and_fails(tmp_path, capsys):
+    current = settling(TIME, 1e-6, 5e-3, 0.2e-6)
+    vbp = 0.7 + np.where(TIME < STEP, 0.0, 20e-3 * np.sin(2 * np.pi * 1.6e6 * (TIME - STEP)))
+    iref = 0.58 + np.where(TIME < STEP, 0.0, 0.3 * np.sin(2 * np.pi * 1.6e6 * (TIME - STEP)))
+    startup_file(tmp_path, TIME, current, vbp=vbp, iref=iref)
+    with pytest.raises(measure.MeasureError):
+        post.startup(tmp_path)
+    printed = printed_figures(capsys)
+    assert printed["vbp_ripple_mv"] == pytest.approx(40.0, rel=0.01)
+    assert printed["iref_ripple_mv"] == pytest.approx(600.0, rel=0.01)
 
 
 def test_startup_that_never_settles_fails(tmp_path):
+    current = 5e-3 * (1 + 0.2 * np.sin(2 * np.pi * 3e6 * TIME))
+    startup_file(tmp_path, TIME, current)
+    with pytest.raises(measure.MeasureError):
+        post.startup(tmp_path)
+
+
+def test_startup_record_without_its_step_fails(tmp_path):
     time = np.linspace(0, 4e-6, 4001)
-    current = 5e-3 * (1 + 0.2 * np.sin(2 * np.pi * 3e6 * time))
-    np.savetxt(tmp_path / "startup.dat", np.column_stack([time, -current]))
+    startup_file(tmp_path, time, settling(time, 1e-6, 5e-3, 0.2e-6))
     with pytest.raises(measure.MeasureError):
         post.startup(tmp_path)
 
