@@ -83,7 +83,7 @@ def bias_stab(folder):
     print(f"gm_db = {measure.worst(gain, 'min')[1]:.3f}")
 
 
-def startup(folder, ramp_end=1e-6, step_time=4e-6, tail=1e-6):
+def startup(folder, ramp_end=1e-6, step_time=8e-6, tail=1e-6):
     data = read_columns(Path(folder) / "startup.dat", 8)
     time = data[:, 0]
     for index in (2, 4, 6):
@@ -108,6 +108,10 @@ def startup(folder, ramp_end=1e-6, step_time=4e-6, tail=1e-6):
     span = time[before][-1] - time[0]
     late = before & (time >= time[before][-1] - 0.02 * span)
     print(f"idd_ma = {np.mean(current[late]) * 1e3:.4f}")
+
+    # IREF climbs at the diode current over the compensation capacitor once the ramp has pulled it low
+    iref_settle = measure.settle_time(time[before], iref[before], ramp_end, tolerance=0.02)
+    print(f"iref_settle_us = {iref_settle * 1e6:.4f}")
 
     # reference step, VBP within a tenth of its step
     after = time >= step_time

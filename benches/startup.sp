@@ -6,9 +6,9 @@ beige-driver start-up, supply ramped in 1 us at bias code 0 with the switches st
 vdd vdd 0 pwl(0 0 1u {vdd})
 vclkdd clkdd 0 {vdd}
 
-* reference, a pmos mirror on its own supply with 3 pF at the pin, stepped by 1 uA at 4 us
+* reference, a pmos mirror on its own supply with 3 pF at the pin, stepped by 1 uA at 8 us
 vddref vddref 0 pwl(0 0 1u {vdd})
-ireference ref 0 pwl(0 0 1u 50u 4u 50u 4.01u 51u)
+ireference ref 0 pwl(0 0 1u 50u 8u 50u 8.01u 51u)
 xreference source ref vddref reference_mirror
 vpin source iref 0
 
@@ -33,7 +33,7 @@ vclk clk 0 {vdd}
 
 .control
 * uic keeps every node at zero at the start, as after power-up
-tran 1n 7u 0 2n uic
+tran 1n 11u 0 2n uic
 wrdata startup.dat i(vdd) i(vpin) v(xdut.vbp) v(iref)
 .endc
 .end

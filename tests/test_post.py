@@ -169,7 +169,7 @@ def test_bias_stab_with_the_loop_sign_inverted_fails(tmp_path):
 
 # start-up and reference step
 
-STEP = 4e-6
+STEP = 8e-6
 
 
 def startup_file(folder, time, current, pin=50e-6, vbp=0.7, iref=0.58):
@@ -183,16 +183,18 @@ def settling(time, start, final, tau):
     return np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
 
 
-TIME = np.linspace(0, 7e-6, 7001)
+TIME = np.linspace(0, 11e-6, 11001)
 
 
 def test_startup_settle_counts_from_the_ramp_end(tmp_path, capsys):
     current = settling(TIME, 1e-6, 5e-3, 0.2e-6) + settling(TIME, STEP, 0.1e-3, 0.1e-6)
     vbp = 0.7 - settling(TIME, STEP, 2e-3, 0.1e-6)
-    startup_file(tmp_path, TIME, current, pin=50e-6, vbp=vbp)
+    iref = np.clip(0.1 + 0.16e6 * (TIME - 1e-6), 0.1, 0.58)
+    startup_file(tmp_path, TIME, current, pin=50e-6, vbp=vbp, iref=iref)
     post.startup(tmp_path)
     printed = printed_figures(capsys)
     assert printed["settle_us"] == pytest.approx(0.2 * np.log(50), rel=0.01)
+    assert printed["iref_settle_us"] == pytest.approx((0.98 * 0.58 - 0.1) / 0.16, rel=0.01)
     # the pin current counts, as it did with the reference fed from VDD
     assert printed["idd_ma"] == pytest.approx(5.05, rel=1e-3)
     assert printed["vbp_step_mv"] == pytest.approx(-2.0, rel=1e-3)
@@ -220,7 +222,7 @@ def test_startup_that_never_settles_fails(tmp_path):
 
 
 def test_startup_record_without_its_step_fails(tmp_path):
-    time = np.linspace(0, 4e-6, 4001)
+    time = np.linspace(0, 8e-6, 8001)
     startup_file(tmp_path, time, settling(time, 1e-6, 5e-3, 0.2e-6))
     with pytest.raises(measure.MeasureError):
         post.startup(tmp_path)
