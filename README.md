@@ -40,7 +40,7 @@ IREF-|             bias_dac               |<-- BIAS3..0
 | VSS | ground | 0 V | ground and substrate |
 | INP, INN | input | 0.25 V common mode, 0.15 V peak each | from a 50 ohm source on each side |
 | OUTP, OUTN | output | 0.35 V common mode at tt, 0.29 V at sf_hot | each drives an NMOS sampling switch and 1 pF |
-| IREF | input | 50 uA into the pin, which sits at 0.49 to 0.74 V | reference current; the source must work to within 0.56 V of VDD |
+| IREF | input | 50 uA into the pin, which sits at 0.49 to 0.74 V | reference current; the source must work to within 0.56 V of VDD, with at most 10 pF at the pin |
 | BIAS3..BIAS0 | input | CMOS | bias trim code, 8 is nominal |
 | OFST4..OFST0 | input | CMOS | offset trim code, 15 and 16 straddle zero, a higher code lowers OUTP - OUTN |
 
@@ -145,7 +145,7 @@ Other targets:
 | --- | --- |
 | netlist/ | one block a file, hand-written SPICE |
 | layout/ | the gdstk script that draws csf_core and the script that plots it |
-| benches/ | the stab, startup and core_ac decks and the bench load (switch, kit clock buffer, 1 pF) |
+| benches/ | the stab, bias_stab, startup and core_ac decks and the bench load (switch, kit clock buffer, 1 pF, the PMOS mirror that feeds IREF) |
 | beige/ | gm/ID tables, the ngspice session, the trim and the command benches, the measurements |
 | model/ | the Verilog-A behavioural model, compiled by OpenVAF |
 | signoff/ | the models configuration of the whole buffer, the analog configuration of csf_core, the copy of the locked limits, the open items |
