@@ -1,6 +1,6 @@
 # Bias DAC reference loop
 
-The reference of bias_dac is a local loop. IREF drives the level shifter xls, whose drain current sets the mirror gate through the two-element diode xdio_ref, and the mirror gate sets the current that the reference mirror xmir_ref draws from IREF through its switch and the cascode xcas_ref. The loop has 34.7 to 36.0 dB of gain at 10 Hz at the five corners and two low poles, one at the mirror gate, which carries the gates of every leg (several pF) on a diode of 0.7 uA, and one at IREF, whose only conductance is the cascode's and the source's. Without compensation it keeps 22.6 to 28.5 deg with an ideal source and has a negative margin with a PMOS mirror source and 3 pF or more at the pin (figures below).
+The reference of bias_dac is a local loop. IREF drives the level shifter xls, whose drain current sets the mirror gate through the two-element diode xdio_ref, and the mirror gate sets the current that the reference mirror xmir_ref draws from IREF through its switch and the cascode xcas_ref. The loop has 34.7 to 36.0 dB of gain at 10 Hz at the five corners and two low poles, one at the mirror gate, which carries the gates of every leg (several pF) on a diode of 0.7 uA, and one at IREF, whose only conductance is the cascode's and the source's. Without compensation it keeps 22.6 to 28.9 deg with an ideal source and has a negative margin with a PMOS mirror source and 3 pF or more at the pin (figures below).
 
 A 5 pF cap_cmim (xcomp, 57.7 by 57.7 um) from IREF to the mirror gate compensates it. It acts as a Miller capacitor across the reference mirror, from its gate to its cascoded drain, so the pole at IREF moves up and the one at the mirror gate moves down. The capacitor carries no DC current, so every DC level is unchanged.
 
