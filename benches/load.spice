@@ -8,7 +8,7 @@ xcap HOLD VSS cap_cmim w=25.77u l=25.77u
 
 .subckt reference_mirror OUT REF VDD cout=3p
 * 1:1 pmos mirror, the ideal reference sinks its current from REF
-* l=2u keeps it saturated with OUT at 0.74 V from 1.14 V, and its output conductance near a real reference's
+* wide and long, so its VDS stays 0.18 V above Vdsat with OUT at 0.74 V from 1.14 V
 xdiode REF REF VDD VDD sg13_lv_pmos w=80u l=2u ng=16
 xout OUT REF VDD VDD sg13_lv_pmos w=80u l=2u ng=16
 cout OUT VDD {cout}
