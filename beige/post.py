@@ -8,6 +8,7 @@ import numpy as np
 from beige import measure
 
 STAB_CASES = [(code, switch) for code in (0, 15) for switch in (1, 0)]
+BIAS_STAB_CASES = [(source, code) for code in (0, 15) for source in ("ideal", "mirror0", "mirror3", "mirror10")]
 
 
 def read_columns(path, count):
@@ -33,18 +34,25 @@ def complex_traces(path, vectors):
     return freq, [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(vectors)]
 
 
-def stab_case(folder, code, switch):
-    stem = Path(folder) / f"stab_code{code}_switch{switch}"
+def double_injection_margins(stem):
     freq, (return_side, forward_side) = complex_traces(f"{stem}_voltage.dat", 2)
     freq_i, (series_current,) = complex_traces(f"{stem}_current.dat", 1)
     if freq.size != freq_i.size or not np.allclose(freq, freq_i):
         raise measure.MeasureError(f"{stem.name}: voltage and current runs differ in frequency")
 
-    # the series source points from the mirror gates to the M4 diode and the current source feeds the gates
+    # the series source points from the mirror gates to the diode side and the current source feeds the gates
     voltage_ratio = -return_side / forward_side
     current_ratio = series_current / (1.0 - series_current)
     loop_gain = measure.loop_gain_double_injection(voltage_ratio, current_ratio)
     return measure.loop_margins(freq, loop_gain)
+
+
+def stab_case(folder, code, switch):
+    return double_injection_margins(Path(folder) / f"stab_code{code}_switch{switch}")
+
+
+def bias_stab_case(folder, source, code):
+    return double_injection_margins(Path(folder) / f"bias_stab_{source}_code{code}")
 
 
 def stab(folder):
@@ -61,22 +69,67 @@ def stab(folder):
     print(f"gm_db = {measure.worst(gain, 'min')[1]:.3f}")
 
 
-def startup(folder, ramp_end=1e-6):
-    data = read_columns(Path(folder) / "startup.dat", 2)
-    time, current = data[:, 0], -data[:, 1]
-    settle = measure.settle_time(time, current, ramp_end, tolerance=0.02)
+def bias_stab(folder):
+    phase, gain = [], []
+    for source, code in BIAS_STAB_CASES:
+        pm, gm, unity, _ = bias_stab_case(folder, source, code)
+        label = f"{source}_code{code}"
+        print(f"pm_{label}_deg = {pm:.3f}")
+        print(f"gm_{label}_db = {gm:.3f}")
+        print(f"unity_{label}_mhz = {unity / 1e6:.4f}")
+        phase.append(pm)
+        gain.append(gm)
+    print(f"pm_deg = {measure.worst(phase, 'min')[1]:.3f}")
+    print(f"gm_db = {measure.worst(gain, 'min')[1]:.3f}")
+
+
+def startup(folder, ramp_end=1e-6, step_time=8e-6, tail=1e-6):
+    data = read_columns(Path(folder) / "startup.dat", 8)
+    time = data[:, 0]
+    for index in (2, 4, 6):
+        if not np.allclose(data[:, index], time):
+            raise measure.MeasureError("startup.dat has scales that disagree")
+    if not time[0] < ramp_end < step_time < time[-1] - tail:
+        raise measure.MeasureError(f"startup.dat spans {time[0]:.3g} to {time[-1]:.3g} s, too short for the step")
+
+    # supply current with the reference current into the pin, as a reference fed from VDD would draw it
+    current = -data[:, 1] + data[:, 3]
+    vbp, iref = data[:, 5], data[:, 7]
+
+    # ripple left at the end, printed first so that a limit cycle shows even when nothing settles
+    end = time >= time[-1] - tail
+    print(f"vbp_ripple_mv = {np.ptp(vbp[end]) * 1e3:.4f}")
+    print(f"iref_ripple_mv = {np.ptp(iref[end]) * 1e3:.4f}")
+
+    # start-up, up to the reference step
+    before = time <= step_time
+    settle = measure.settle_time(time[before], current[before], ramp_end, tolerance=0.02)
     print(f"settle_us = {settle * 1e6:.4f}")
-    tail = time >= time[-1] - 0.02 * (time[-1] - time[0])
-    print(f"idd_ma = {np.mean(current[tail]) * 1e3:.4f}")
+    span = time[before][-1] - time[0]
+    late = before & (time >= time[before][-1] - 0.02 * span)
+    print(f"idd_ma = {np.mean(current[late]) * 1e3:.4f}")
+
+    # IREF climbs at the diode current over the compensation capacitor once the ramp has pulled it low
+    iref_settle = measure.settle_time(time[before], iref[before], ramp_end, tolerance=0.02)
+    print(f"iref_settle_us = {iref_settle * 1e6:.4f}")
+
+    # reference step, VBP within a tenth of its step
+    after = time >= step_time
+    start = np.interp(step_time, time, vbp)
+    moved = vbp[after] - start
+    step_settle = measure.settle_time(time[after], moved, time[after][0], tolerance=0.1)
+    final = moved[time[after] >= time[-1] - 0.02 * (time[-1] - step_time)].mean()
+    print(f"vbp_step_mv = {final * 1e3:.4f}")
+    print(f"step_settle_us = {step_settle * 1e6:.4f}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m beige.post")
-    parser.add_argument("bench", choices=["stab", "startup"])
+    parser.add_argument("bench", choices=["stab", "bias_stab", "startup"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
-        {"stab": stab, "startup": startup}[args.bench](args.folder)
+        {"stab": stab, "bias_stab": bias_stab, "startup": startup}[args.bench](args.folder)
     except measure.MeasureError as error:
         print(f"error: {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -2,10 +2,14 @@ beige-driver loop stability, positive half broken between the M4 diode and the M
 .include netlist/beige_driver.spice
 .include benches/load.spice
 
-* supplies and reference
+* supplies
 vdd vdd 0 {vdd}
 vclkdd clkdd 0 {vdd}
-iref vdd iref 50u
+
+* reference, a pmos mirror on its own supply with 3 pF at the pin
+vddref vddref 0 {vdd}
+ireference ref 0 50u
+xreference iref ref vddref reference_mirror
 
 * codes, offset at mid scale
 vb3 b3 0 0
@@ -24,7 +28,7 @@ rsp cm inp 50
 rsn cm inn 50
 
 * the blocks of beige_driver, with the positive half opened at its mirror gate
-xbias vdd 0 iref b3 b2 b1 b0 vbp iofs bias_dac
+xbias vdd 0 iref b3 b2 b1 b0 vbp iofs vm vm bias_dac
 xreplica vdd 0 vbp vbp1 vcasp vbnc replica_bias
 xoffset vdd 0 iofs o4 o3 o2 o1 o0 np nn offset_dac
 xcore vdd 0 inp inn outp outn vbp vbp1 vcasp vbnc np nn gp gmp gn gn csf_core
