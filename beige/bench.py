@@ -361,14 +361,15 @@ def follower_nodes(die):
 def thd_run(session, vdd, lead, followers=(), tone_bin=TONE_BIN):
     """Figures of one clocked run of the loaded circuit: OUT sampled just before each gate's fall."""
     stop = SETTLE + (SAMPLES + 1) * CLOCK
-    session.command("save v(outp) v(outn) v(holdp) v(holdn) v(xsp.gate) i(vdd) " + " ".join(followers))
+    session.command("save v(outp) v(outn) v(holdp) v(holdn) v(xsp.gate) i(vdd) i(vddref) " + " ".join(followers))
     session.command(f"tran {TRAN_STEP} {stop} 0 {TRAN_STEP}")
     time = np.real(session.vector("time"))
     gate = np.real(session.vector("v(xsp.gate)"))
     output = np.real(session.vector("v(outp)") - session.vector("v(outn)"))
     held = np.real(session.vector("v(holdp)") - session.vector("v(holdn)"))
     follower = np.real(session.vector(followers[0]) - session.vector(followers[1])) if followers else None
-    current = -np.real(session.vector("i(vdd)"))
+    # the reference current into the pin counts, as the system draws it from VDD
+    current = -np.real(session.vector("i(vdd)")) - np.real(session.vector("i(vddref)")) - IREF
     # a save list outlives its analysis, and later operating points would keep only these vectors
     session.command("delete all")
 
