@@ -30,7 +30,7 @@ Below 5 pF the 10 pF source sets the worst case, and above it the ideal source d
 
 ## Reference source in the benches
 
-A real reference is a PMOS mirror with its own output capacitance, and with an ideal source the loop's worst case is never simulated. The bench load therefore holds reference_mirror, a 1:1 PMOS mirror (80 um by 2 um, 16 fingers a side) whose diode takes an ideal 50 uA, with its output capacitance as the parameter cout (3 pF unless set). The command benches (through die_deck), the stab, startup and core_ac decks and the DAC tests all feed IREF from it. The mirror runs from its own supply, vddref, at the deck's VDD, so the supply current of the deck is the macro's alone. The fitted model's idd is read from vdd alone and its riref from the pin current, which is the mirror's supply current less the 50 uA reference. The thd bench's power figure no longer contains the 50 uA that the ideal source drew from vdd (0.06 mW at 1.2 V).
+A real reference is a PMOS mirror with its own output capacitance, and with an ideal source the loop's worst case is never simulated. The bench load therefore holds reference_mirror, a 1:1 PMOS mirror (80 um by 2 um, 16 fingers a side) whose diode takes an ideal 50 uA, with its output capacitance as the parameter cout (3 pF unless set). The command benches (through die_deck), the stab, startup and core_ac decks and the DAC tests all feed IREF from it. The mirror runs from its own supply, vddref, at the deck's VDD, so the supply current of the deck is the macro's alone. The fitted model's idd is read from vdd alone and its riref from the pin current, which is the mirror's supply current less the 50 uA reference. The thd bench's power figure adds the current into the IREF pin (the mirror's supply current less the 50 uA reference) to the supply current, because the system draws it from VDD, as the ideal source did.
 
 With IREF held at 0.74 V from 1.14 V, the mirror keeps its VDS 0.179 V (ss_hot) to 0.249 V (ff_cold) above Vdsat and gives 49.4 to 49.9 uA at every corner and crossing (`build/venv/bin/python -m pytest tests/test_reference_source.py`, 2 s). In the bias_stab deck, IREF sits at 0.489 to 0.742 V, and the headroom is at least 0.347 V (ff, 125 C, 1.14 V).
 
