@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SAMPLES ?= 200
 JOBS ?= 4
-BENCHES := ac thd noise offset stab startup
+BENCHES := ac thd noise offset stab bias_stab startup
 CORNERS := tt ss_cold ss_hot ff_cold sf_hot
 
 export PDK_ROOT ?= /opt/pdk
@@ -28,7 +28,7 @@ typ: setup extract
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 corners: setup extract
-	@for corner in $(CORNERS); do for bench in ac thd noise stab startup; do \
+	@for corner in $(CORNERS); do for bench in ac thd noise stab bias_stab startup; do \
 		signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
 	signoff sim $(CONFIG) offset --corner tt
 
