@@ -109,9 +109,11 @@ def startup(folder, ramp_end=1e-6, step_time=8e-6, tail=1e-6):
     late = before & (time >= time[before][-1] - 0.02 * span)
     print(f"idd_ma = {np.mean(current[late]) * 1e3:.4f}")
 
-    # IREF climbs at the diode current over the compensation capacitor once the ramp has pulled it low
+    # reference and core bias, each within 2% of its level before the step
     iref_settle = measure.settle_time(time[before], iref[before], ramp_end, tolerance=0.02)
     print(f"iref_settle_us = {iref_settle * 1e6:.4f}")
+    vbp_settle = measure.settle_time(time[before], vbp[before], ramp_end, tolerance=0.02)
+    print(f"vbp_settle_us = {vbp_settle * 1e6:.4f}")
 
     # reference step, VBP within a tenth of its step
     after = time >= step_time

@@ -195,11 +195,32 @@ def test_startup_settle_counts_from_the_ramp_end(tmp_path, capsys):
     printed = printed_figures(capsys)
     assert printed["settle_us"] == pytest.approx(0.2 * np.log(50), rel=0.01)
     assert printed["iref_settle_us"] == pytest.approx((0.98 * 0.58 - 0.1) / 0.16, rel=0.01)
+    assert printed["vbp_settle_us"] == pytest.approx(0.0, abs=1e-6)
     # the pin current counts, as it did with the reference fed from VDD
     assert printed["idd_ma"] == pytest.approx(5.05, rel=1e-3)
     assert printed["vbp_step_mv"] == pytest.approx(-2.0, rel=1e-3)
     assert printed["step_settle_us"] == pytest.approx(0.1 * np.log(10), rel=0.02)
     assert printed["vbp_ripple_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_startup_reads_vbp_and_iref_settling_each_from_its_own_column(tmp_path, capsys):
+    current = settling(TIME, 1e-6, 5e-3, 0.2e-6)
+    vbp = settling(TIME, 1e-6, 0.7, 0.3e-6)
+    iref = np.clip(0.1 + 0.16e6 * (TIME - 1e-6), 0.1, 0.58)
+    startup_file(tmp_path, TIME, current, vbp=vbp, iref=iref)
+    post.startup(tmp_path)
+    printed = printed_figures(capsys)
+    assert printed["vbp_settle_us"] == pytest.approx(0.3 * np.log(50), rel=0.01)
+    assert printed["iref_settle_us"] == pytest.approx((0.98 * 0.58 - 0.1) / 0.16, rel=0.01)
+
+
+def test_startup_garbled_file_fails(tmp_path):
+    startup_file(tmp_path, TIME, settling(TIME, 1e-6, 5e-3, 0.2e-6))
+    text = (tmp_path / "startup.dat").read_text().splitlines()
+    text[500] = "0.5e-6 nan garbage"
+    (tmp_path / "startup.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(measure.MeasureError):
+        post.startup(tmp_path)
 
 
 def test_startup_limit_cycle_after_the_step_shows_and_fails(tmp_path, capsys):
