@@ -12,22 +12,35 @@
 * reference leg
 * the mirror gate sits a level shift below IREF, so the reference cascode's drain (IREF) can sit
 * in the middle of the IBIAS and IOFS levels and the cascode's drain-induced VGS shift is the same as the legs'
-* 138 elements, in place of 140, because the gate diode carries the other 2
-xcas_ref IREF vcas ref_s VSS sg13_lv_nmos w={138*cascode_w} l={cascode_l} ng=138
+* 132 elements, in place of 140, because the gate diode carries the other 8
+xcas_ref IREF vcas ref_s VSS sg13_lv_nmos w={132*cascode_w} l={cascode_l} ng=132
 * always on, matches the leg switches
-xsw_ref ref_s VDD ref_d VSS sg13_lv_nmos w={138*switch_w} l={switch_l} ng=138
-xmir_ref ref_d VMG VSS VSS sg13_lv_nmos w={138*element_w} l={element_l} ng=138
-* gate diode of 2 elements, its larger VDS costs the legs 0.04 to 0.17% of their current
+xsw_ref ref_s VDD ref_d VSS sg13_lv_nmos w={132*switch_w} l={switch_l} ng=132
+xmir_ref ref_d VMG VSS VSS sg13_lv_nmos w={132*element_w} l={element_l} ng=132
+
+* gate diode of 8 elements
+* IREF can rise no faster than the shifter's standing current charges xcomp, so the diode carries 8 elements
+* in place of 2 and IREF settles within 1.3 us of the supply ramp, where 2 elements took up to 3.9 us
+* 2 plain elements conduct before vcas is up, so the gate never floats at power-up. Their larger VDS costs
+* the legs 0.04 to 0.17% of their current
 xdio_ref VM VM VSS VSS sg13_lv_nmos w={2*element_w} l={element_l} ng=2
+* the other 6 sit under their own cascode and switch at the reference's VDS, so they cost the legs nothing
+xcas_dio VM vcas dio_s VSS sg13_lv_nmos w={6*cascode_w} l={cascode_l} ng=6
+xsw_dio dio_s VDD dio_d VSS sg13_lv_nmos w={6*switch_w} l={switch_l} ng=6
+xmir_dio dio_d VM VSS VSS sg13_lv_nmos w={6*element_w} l={element_l} ng=6
+
 * level shifter, wide so it runs in weak inversion, its well at its source
-xls VM plevel IREF IREF sg13_lv_pmos w=16u l=1u ng=1
+* four fingers for the diode's fourfold current; 14 um, in place of 16 um, because the cascoded elements carry
+* a little less than plain ones, and this keeps IREF within 3 mV of its level with the 2-element diode
+xls VM plevel IREF IREF sg13_lv_pmos w=56u l=1u ng=4
 * start-up path: turns the elements on while plevel is still high, and takes under a third of the shifter's
-* current once running, long and narrow for that
-xstart IREF IREF VM VSS sg13_lv_nmos w=0.5u l=20u ng=1
-* compensation, 5 pF from IREF to the mirror gate: it splits the pole at IREF from the one at the gate, so
-* the loop keeps over 70 deg from an ideal source to a 10 pF one, where 3 pF left 57 deg with 10 pF at the pin
+* current once running, long and narrow for that, four fingers to keep its share
+xstart IREF IREF VM VSS sg13_lv_nmos w=2u l=20u ng=4
+* compensation, 10 pF from IREF to the mirror gate: it splits the pole at IREF from the one at the gate
+* the diode's fourfold conductance needs twice the 5 pF that served 2 elements: 10 pF keeps 68 deg at worst,
+* where 8 pF left 50 deg (a plain 8-element diode), both with 10 pF at the pin
 * on the diode side, so that a bench opening VM from VMG breaks this path as well, bottom plate on VM
-xcomp IREF VM cap_cmim w=57.7u l=57.7u
+xcomp IREF VM cap_cmim w=81.6u l=81.6u
 
 * IREF level
 * two pmos diodes less the shifter's VSG put IREF near VDD - VSGp, which follows the pmos diodes that set
