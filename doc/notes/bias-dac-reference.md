@@ -1,6 +1,6 @@
 # Bias DAC reference at the legs' VDS
 
-Every leg of bias_dac is a switch, a cascode with its gate at vcas and a stack of mirror elements (0.36 uA each, 50 uA in 140). A leg copies the reference exactly only when its mirror elements sit at the same VDS as the reference's. Even at L = 4 um an element's current moves by about 0.3% for every 10 mV of VDS, as the previous DAC showed at ff, 125 C, 1.14 V (112 mV, 3.3%, table below). The reference is therefore built like a leg. IREF flows through a cascode at vcas, a switch that is always on and 138 elements, and a two-element diode sets the common mirror gate (vmirror). The diode is fed from IREF through a wide PMOS level shifter, so vmirror is not the reference cascode's drain.
+Every leg of bias_dac is a switch, a cascode with its gate at vcas and a stack of mirror elements (0.36 uA each, 50 uA in 140). A leg copies the reference exactly only when its mirror elements sit at the same VDS as the reference's. Even at L = 4 um an element's current moves by about 0.3% for every 10 mV of VDS, as the previous DAC showed at ff, 125 C, 1.14 V (112 mV, 3.3%, table below). The reference is therefore built like a leg. IREF flows through a cascode at vcas, a switch that is always on and 132 elements, and an eight-element diode sets the common mirror gate (vmirror). The diode is fed from IREF through a wide PMOS level shifter, so vmirror is not the reference cascode's drain.
 
 ## Design
 
@@ -10,15 +10,16 @@ That pull is what the level shifter serves. At ff_cold the previous reference ca
 
 | Device | Size | Role |
 | --- | --- | --- |
-| xcas_ref, xsw_ref, xmir_ref | 138 cascode, switch and mirror elements | reference leg, drain at IREF |
+| xcas_ref, xsw_ref, xmir_ref | 132 cascode, switch and mirror elements | reference leg, drain at IREF |
 | xdio_ref | 2 elements, diode | mirror gate vmirror |
-| xls | PMOS 16u/1u, well at IREF | level shifter from IREF down to vmirror |
-| xstart | NMOS diode 0.5u/20u | start-up path from IREF to vmirror |
+| xcas_dio, xsw_dio, xmir_dio | 6 cascode, switch and mirror elements, drain at vmirror | rest of the diode, at the legs' VDS |
+| xls | PMOS 56u/1u in 4 fingers, well at IREF | level shifter from IREF down to vmirror |
+| xstart | NMOS diode 2u/20u in 4 fingers | start-up path from IREF to vmirror |
 | xmir_lvl, xpd_hi, xpd_lo | 3 elements, two PMOS diodes 1.3u/1u | gate of the shifter, two VSG below VDD |
 | xmir_vcas, xpd_vcas, xpm_vcas | 6 elements, PMOS 16u/0.5u diode and copy | 2.1 uA into vcas |
 | xcopy_vcas, xstack_vcas | 6 cascode elements, NMOS 1.7u/4u | vcas, one cascode VGS above the legs' mirror VDS |
 
-The diode's two elements sit at the mirror gate voltage rather than at the legs' VDS, which costs the legs 0.04 to 0.17% of their current. The added branches draw about 2.5 uA from VDD. The IREF pin now sits at 0.49 to 0.74 V (0.25 to 0.42 V before), which leaves the external reference source at least 0.56 V below VDD (ff, 125 C, 1.14 V).
+The diode's two plain elements sit at the mirror gate voltage rather than at the legs' VDS, which costs the legs 0.04 to 0.17% of their current. Its other six elements sit under their own cascode at the legs' VDS and cost nothing (design note "Bias DAC reference loop", section Start-up and reference step). The added branches draw about 2.5 uA from VDD. The IREF pin now sits at 0.49 to 0.74 V (0.25 to 0.42 V before), which leaves the external reference source at least 0.56 V below VDD (ff, 125 C, 1.14 V).
 
 The law of the DAC is unchanged: (13 + code) times 8 elements at IBIAS and (20 + code) times 2 elements at IOFS, with the static bit buffers and the steered legs as before.
 
