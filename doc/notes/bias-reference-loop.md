@@ -1,8 +1,8 @@
 # Bias DAC reference loop
 
-The reference of bias_dac is a local loop. IREF drives the level shifter xls, whose drain current sets the mirror gate through the two-element diode xdio_ref, and the mirror gate sets the current that the reference mirror xmir_ref draws from IREF through its switch and the cascode xcas_ref. The loop has 34.7 to 36.0 dB of gain at 10 Hz at the five corners and two low poles, one at the mirror gate, which carries the gates of every leg (several pF) on a diode of 0.7 uA, and one at IREF, whose only conductance is the cascode's and the source's. Without compensation it keeps 22.6 to 28.9 deg with an ideal source and has a negative margin with a PMOS mirror source and 3 pF or more at the pin (figures below).
+The reference of bias_dac is a local loop. IREF drives the level shifter xls, whose drain current sets the mirror gate through the eight-element diode, and the mirror gate sets the current that the reference mirror xmir_ref (132 elements) draws from IREF through its switch and the cascode xcas_ref. The diode is two plain elements (xdio_ref) and six elements under their own cascode and switch (xcas_dio, xsw_dio, xmir_dio) with their drain at the mirror gate. The loop has two low poles, one at the mirror gate, which carries the gates of every leg (several pF) on the diode's 2.9 uA, and one at IREF, whose only conductance is the shifter's, the cascode's and the source's. Without compensation it has a negative margin at every corner (figures below).
 
-A 5 pF cap_cmim (xcomp, 57.7 by 57.7 um) from IREF to the mirror gate compensates it. It acts as a Miller capacitor across the reference mirror, from its gate to its cascoded drain, so the pole at IREF moves up and the one at the mirror gate moves down. The capacitor carries no DC current, so every DC level is unchanged.
+A 10 pF cap_cmim (xcomp, 81.6 by 81.6 um) from IREF to the mirror gate compensates it. It acts as a Miller capacitor across the reference mirror, from its gate to its cascoded drain, so the pole at IREF moves up and the one at the mirror gate moves down. The capacitor carries no DC current.
 
 ## Ports
 
@@ -10,29 +10,28 @@ The mirror gate is brought out of bias_dac as two ports, in the way that csf_cor
 
 | Port | Node | Devices |
 | --- | --- | --- |
-| VM | diode side | drain of xls, source of xstart, xdio_ref (drain and gate), bottom plate of xcomp |
+| VM | diode side | drain of xls, source of xstart, xdio_ref (drain and gate), drain of xcas_dio, gate of xmir_dio, bottom plate of xcomp |
 | VMG | mirror gates | xmir_ref, xmir_lvl, xmir_vcas and the mirror elements of every leg |
 
 The capacitor sits on the diode side. Opening VM from VMG then breaks every path around the loop, the capacitor's included, and the double injection reads the whole return ratio.
 
 ## Sizing
 
-The case that needs the capacitor is the largest source capacitance, 10 pF at the pin. The capacitor was swept at tt and at ss, -40 C, 1.32 V (wcs passives), where the uncompensated loop was weakest. Each figure is the worst over the eight cases of the bias_stab deck, from `signoff sim signoff/beige_driver.toml bias_stab --corner tt` and `signoff sim signoff/beige_driver.toml bias_stab --corner ss_cold --at vdd=1.32`, with the capacitor's side edited in the netlist (about 10 s a run).
+IREF cannot rise faster than the shifter's standing current charges xcomp, because while IREF climbs the loop holds the mirror gate at its level and the shifter turns off. The diode's current sets that rate, and with the compensation's zero at the shifter's gm over xcomp, the rate and the zero scale together. The diode therefore carries 8 elements (2.9 uA) in place of 2, and xls and xstart are four fingers each, so that each finger runs at its former current and IREF keeps its level. With 4 times the diode conductance the 5 pF that served 2 elements left 29.3 deg at tt with 10 pF at the pin, so the capacitor was raised. Each figure below is the worst over the eight cases of the bias_stab deck, from the generated bias_stab deck of `signoff sim signoff/beige_driver.toml bias_stab` rerun in ngspice with the capacitor edited (about 5 s a run), with a plain 8-element diode.
 
-| xcomp | Phase margin, tt (deg) | Phase margin, ss, 1.32 V (deg) | Gain margin, tt (dB) | Gain margin, ss, 1.32 V (dB) |
-| --- | ---: | ---: | ---: | ---: |
-| 2 pF (36.5 um) | 39.2 | 40.5 | 16.6 | 16.1 |
-| 3 pF (44.7 um) | 57.1 | 59.1 | 16.2 | 15.8 |
-| 5 pF (57.7 um) | 72.6 | 71.4 | 15.9 | 15.5 |
-| 8 pF (73 um) | 71.9 | 70.7 | 15.7 | 15.4 |
+| xcomp | Phase margin, tt (deg) | Phase margin, ff_cold (deg) | Phase margin, ss, -40 C, 1.32 V, bcs (deg) |
+| --- | ---: | ---: | ---: |
+| 5 pF (57.7 um) | 29.3 | 24.8 | not run |
+| 8 pF (73 um) | not run | 56.5 | 49.6 |
+| 10 pF (81.6 um) | 74.1 | 72.0 | 66.0 |
 
-Below 5 pF the 10 pF source sets the worst case, and above it the ideal source does, whose margin falls slowly as the capacitor grows. Of the values swept, 5 pF is the smallest at which the ideal source is the worst case at both conditions. At the bcs capacitor corner (0.9 times) the 10 pF source is the worst case again, with 70.2 deg. The gain margin, near 15.5 dB for every value, is set by the ideal and 0 pF cases above the unity crossing and hardly depends on the capacitor.
+A plain 8-element diode sits at the mirror gate voltage, not at the legs' VDS, and cost the legs up to 0.5 percentage points of current (-1.00% at ss_cold against -0.48%, `build/venv/bin/python -m tests.bias_dac_table` with that netlist, 34 s). Six of the eight elements therefore sit under their own cascode and switch at the reference's VDS, as the reference mirror does. The two plain elements stay, because they are the only path that holds the mirror gate before vcas is up. The cascoded elements carry slightly less than plain ones, which lowered IREF by 2 mV, so the shifter's fingers are 14 um in place of 16 um.
 
 ## Reference source in the benches
 
 A real reference is a PMOS mirror with its own output capacitance, and with an ideal source the loop's worst case is never simulated. The bench load therefore holds reference_mirror, a 1:1 PMOS mirror (80 um by 2 um, 16 fingers a side) whose diode takes an ideal 50 uA, with its output capacitance as the parameter cout (3 pF unless set). The command benches (through die_deck), the stab, startup and core_ac decks and the DAC tests all feed IREF from it. The mirror runs from its own supply, vddref, at the deck's VDD, so the supply current of the deck is the macro's alone. The fitted model's idd is read from vdd alone and its riref from the pin current, which is the mirror's supply current less the 50 uA reference. The thd bench's power figure no longer contains the 50 uA that the ideal source drew from vdd (0.06 mW at 1.2 V).
 
-With IREF held at 0.74 V from 1.14 V, the mirror keeps its VDS 0.179 V (ss_hot) to 0.249 V (ff_cold) above Vdsat and gives 49.4 to 49.9 uA at every corner and crossing (`build/venv/bin/python -m pytest tests/test_reference_source.py`, 2 s). In the bias_stab deck, IREF sits at 0.489 to 0.742 V, and the headroom is at least 0.347 V (ff, 125 C, 1.14 V).
+With IREF held at 0.74 V from 1.14 V, the mirror keeps its VDS 0.179 V (ss_hot) to 0.249 V (ff_cold) above Vdsat and gives 49.4 to 49.9 uA at every corner and crossing (`build/venv/bin/python -m pytest tests/test_reference_source.py`, 2 s). In the bias_stab deck, IREF sits at 0.491 to 0.741 V, and the headroom is at least 0.345 V (ff, 125 C, 1.14 V).
 
 ## The bias_stab deck
 
@@ -47,11 +46,11 @@ Each case runs at bias codes 0 and 15. The post prints the margins and unity cro
 
 ## Failure without the capacitor
 
-At tt without xcomp the margins are 22.6 deg with the ideal source, 24.2 deg with the mirror alone, -9.2 deg with 3 pF and -21.8 deg with 10 pF at the pin. At the five corners the 3 pF case has -9.2 to -0.5 deg and the 10 pF case -21.8 to -9.0 deg (from the clean and the planted runs of `signoff run build/fault_check.toml --only faults -j 2`, 37 s, where build/fault_check.toml is a scratch copy of the configuration with the bias_stab bench and this fault alone, so that the other faults were not rerun). In the startup deck at tt, IREF then never settles. A limit cycle at 1.56 MHz swings it from 0.147 to 0.737 V, and VBP by 41.7 mV peak to peak (`signoff sim signoff/beige_driver.toml startup --corner tt` with the planted patch applied, 18 s).
+Without xcomp the worst margin at the five corners is -59.5 to -30.8 deg (`signoff run build/fault_check.toml --only faults -j 2`, 36 s, where build/fault_check.toml is a scratch configuration with the limits, the bias_stab bench, the sf_hot corner and this fault alone, so that the other faults were not rerun). With the 2-element diode and no capacitor, the startup deck at tt showed a limit cycle at 1.56 MHz after the reference step, with IREF swinging from 0.147 to 0.737 V. That run was not repeated with the 8-element diode.
 
 ## Results
 
-bias_stab and startup at the five corners of the configuration come from `signoff sim signoff/beige_driver.toml bias_stab startup --corner tt,ss_cold,ss_hot,ff_cold,sf_hot -j 2` (39 s). The crossings come from one run of a scratch configuration under build/ that includes signoff/beige_driver.toml and adds each crossing as a corner, `signoff sim build/crossings.toml bias_stab startup --corner ss_cold_high,ss_cold_high_bcs,ff_hot,fs_cold,fs_hot -j 2` (54 s). ss, -40 C, 1.32 V was run with both capacitor corners, because bcs gives the smallest xcomp.
+bias_stab and startup at the five corners of the configuration come from `signoff sim signoff/beige_driver.toml bias_stab startup --corner tt,ss_cold,ss_hot,ff_cold,sf_hot -j 2` (43 s). The crossings come from one run of a scratch configuration under build/ that includes signoff/beige_driver.toml and adds each crossing as a corner, `signoff sim build/crossings.toml bias_stab startup --corner ss_cold_high,ss_cold_high_bcs,ff_hot,fs_cold,fs_hot -j 2` (41 s). ss, -40 C, 1.32 V was run with both capacitor corners, because bcs gives the smallest xcomp.
 
 | Condition | Process | VDD (V) | Temp (C) | Passives |
 | --- | --- | ---: | ---: | --- |
@@ -63,58 +62,50 @@ bias_stab and startup at the five corners of the configuration come from `signof
 
 | Condition | Phase margin (deg) | Worst case | Gain margin (dB) | Worst case | IREF (V) |
 | --- | ---: | --- | ---: | --- | ---: |
-| tt | 72.65 | ideal, code 0 | 15.91 | ideal, code 0 | 0.582 |
-| ss_cold | 72.55 | ideal, code 0 | 15.90 | ideal, code 0 | 0.505 |
-| ss_hot | 73.77 | ideal, code 0 | 16.22 | ideal, code 15 | 0.489 |
-| ff_cold | 71.24 | ideal, code 0 | 15.51 | ideal, code 0 | 0.742 |
-| sf_hot | 73.14 | ideal, code 0 | 16.05 | ideal, code 0 | 0.559 |
-| ss_cold_high | 71.38 | ideal, code 0 | 15.51 | ideal, code 0 | 0.659 |
-| ss_cold_high_bcs | 70.21 | mirror10, code 15 | 15.60 | ideal, code 0 | 0.659 |
-| ff_hot | 73.31 | ideal, code 0 | 16.11 | ideal, code 0 | 0.577 |
-| fs_cold | 72.58 | ideal, code 0 | 15.89 | ideal, code 0 | 0.513 |
-| fs_hot | 73.58 | ideal, code 0 | 16.18 | ideal, code 0 | 0.507 |
+| tt | 74.47 | mirror10, code 15 | 16.13 | ideal, code 0 | 0.583 |
+| ss_cold | 76.22 | ideal, code 0 | 16.14 | ideal, code 0 | 0.505 |
+| ss_hot | 76.20 | mirror10, code 0 | 16.48 | ideal, code 15 | 0.491 |
+| ff_cold | 74.06 | ideal, code 0 | 15.71 | ideal, code 0 | 0.740 |
+| sf_hot | 76.77 | ideal, code 0 | 16.41 | ideal, code 0 | 0.561 |
+| ss_cold_high | 74.21 | ideal, code 0 | 15.74 | ideal, code 0 | 0.658 |
+| ss_cold_high_bcs | 67.93 | mirror10, code 15 | 15.79 | ideal, code 0 | 0.658 |
+| ff_hot | 75.07 | mirror10, code 15 | 17.05 | ideal, code 0 | 0.578 |
+| fs_cold | 75.74 | ideal, code 0 | 16.13 | ideal, code 0 | 0.512 |
+| fs_hot | 77.91 | ideal, code 0 | 16.86 | ideal, code 0 | 0.509 |
 
-The unity crossing lies at 8.1 to 14.2 MHz with the ideal source and falls to 1.8 to 3.1 MHz with 10 pF at the pin.
+The unity crossing lies at 8.1 to 14.3 MHz with the ideal source and falls to 1.8 to 3.4 MHz with 10 pF at the pin.
 
 ## Start-up and reference step
 
-The startup deck ramps VDD and the reference mirror's supply and reference current together in 1 us at bias code 0, and steps the reference by 1 uA at 8 us. settle_us and idd_ma keep their meaning, because the supply current includes the current into the IREF pin, as it did when an ideal source fed the pin from VDD. Both are read before the step. After the step, VBP must come within a tenth of its step of its final value. The peak-to-peak ripple of VBP and IREF over the last 1 us is printed first, so that a limit cycle shows even when nothing settles.
+The startup deck ramps VDD and the reference mirror's supply and reference current together in 1 us at bias code 0, and steps the reference by 1 uA at 8 us. settle_us and idd_ma keep their meaning, because the supply current includes the current into the IREF pin, as it did when an ideal source fed the pin from VDD. Both are read before the step, as are iref_settle_us and vbp_settle_us, the time after the ramp until IREF and VBP stay within 2% of their level. After the step, VBP must come within a tenth of its step of its final value. The peak-to-peak ripple of VBP and IREF over the last 1 us is printed first, so that a limit cycle shows even when nothing settles.
 
-| Condition | settle_us | idd_ma | iref_settle_us | vbp_step_mv | step_settle_us | Ripple of VBP and IREF (mV) |
-| --- | ---: | ---: | ---: | ---: | ---: | --- |
-| tt | 0.296 | 5.284 | 3.10 | -1.44 | 0.064 | 0 and 0.0002 |
-| ss_cold | 0.023 | 4.590 | 1.98 | -1.25 | 0.055 | 0 and 0 |
-| ss_hot | 0.459 | 5.186 | 2.70 | -1.73 | 0.081 | 0 and 0.0009 |
-| ff_cold | 0.289 | 5.649 | 3.91 | -1.24 | 0.054 | 0 and 0 |
-| sf_hot | 0.542 | 5.587 | 3.31 | -1.71 | 0.080 | 0.0001 and 0.0017 |
-| ss_cold_high | 0.035 | 5.070 | 3.17 | -1.25 | 0.052 | 0 and 0 |
-| ss_cold_high_bcs | 0.034 | 5.070 | 2.75 | -1.25 | 0.053 | 0 and 0 |
-| ff_hot | 0.924 | 5.709 | 3.54 | -1.70 | 0.083 | 0 and 0.0023 |
-| fs_cold | 0.316 | 4.762 | 3.05 | -1.25 | 0.054 | 0 and 0 |
-| fs_hot | 0.994 | 5.316 | 3.57 | -1.72 | 0.081 | 0.0001 and 0.0018 |
+While vcas is still low, xls is fully on and the mirror gate overshoots. Once the cascodes conduct, the reference mirror draws more than the source gives and pulls IREF down, to 0.28 to 0.48 V. From there IREF climbs as fast as the diode's 2.9 uA charges the 10 pF, and settles within 2% at most 1.30 us after the ramp. With the 2-element diode and 5 pF, IREF fell to 0.09 to 0.20 V and climbed at 0.7 uA into 5 pF, so it settled 2.0 to 3.9 us after the ramp, with the reference cascode in triode meanwhile. VBP is within 2% when the ramp ends, and 0.01 us later at ss_hot with 10 pF at the pin.
 
-IREF settles slowly after power-up. While vcas is still low, xls is fully on and the mirror gate overshoots. Once the cascodes conduct, the reference mirror then draws far more than the source gives and pulls IREF down to 0.09 to 0.20 V. From there the loop holds the mirror gate at its working level, and IREF climbs only as fast as the diode's 0.7 uA charges the 5 pF, 0.11 to 0.18 V/us, so it settles within 2% 2.0 to 3.9 us after the ramp. The reference cascode sits in triode until IREF has climbed. The supply current settles well before, but later than with the ideal source and no capacitor at the hot corners and crossings (table below). A step taken before IREF settles reads the climb, not the loop, so the step is at 8 us.
+The table gives the deck as it stands (3 pF at the pin) from the two runs above, and the same deck with 10 pF at the pin. The 10 pF figures come from the generated decks of those runs rerun in ngspice with cout = 10p on the reference mirror and read by `build/venv/bin/python -m beige.post startup` (about 10 s a run).
 
-The parent commit's figures come from the same configurations run in an export of that commit, `signoff sim build/crossings.toml startup --corner tt,ss_cold,ss_hot,ff_cold,sf_hot,ss_cold_high,ss_cold_high_bcs,ff_hot,fs_cold,fs_hot -j 2` (29 s). idd_ma is 0.3 to 0.7% higher with the mirror because the mirror gives slightly more than 50 uA at the pin's level (50.27 uA at tt), and every leg follows it.
+| Condition | settle_us | idd_ma | iref_settle_us | vbp_settle_us | vbp_step_mv | step_settle_us | settle_us, 10 pF | iref_settle_us, 10 pF | step_settle_us, 10 pF |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| tt | 0.027 | 5.285 | 0.84 | 0 | -1.44 | 0.190 | 0.876 | 0.82 | 0.340 |
+| ss_cold | 0.016 | 4.591 | 0.33 | 0 | -1.25 | 0.050 | 0.360 | 0.31 | 0.254 |
+| ss_hot | 0.033 | 5.186 | 0.73 | 0 | -1.73 | 0.216 | 0.726 | 0.72 | 0.430 |
+| ff_cold | 0.028 | 5.651 | 1.30 | 0 | -1.24 | 0.049 | 1.327 | 1.27 | 0.277 |
+| sf_hot | 0.043 | 5.588 | 1.05 | 0 | -1.71 | 0.217 | 1.046 | 1.06 | 0.438 |
+| ss_cold_high | 0.022 | 5.071 | 0.85 | 0 | -1.25 | 0.149 | 0.880 | 0.81 | 0.287 |
+| ss_cold_high_bcs | 0.020 | 5.071 | 0.66 | 0 | -1.25 | 0.170 | 0.726 | 0.63 | 0.279 |
+| ff_hot | 0.069 | 5.713 | 1.22 | 0 | -1.70 | 0.224 | 1.243 | 1.24 | 0.433 |
+| fs_cold | 0.021 | 4.763 | 0.79 | 0 | -1.25 | 0.050 | 0.779 | 0.74 | 0.279 |
+| fs_hot | 0.061 | 5.318 | 1.15 | 0 | -1.72 | 0.219 | 1.106 | 1.14 | 0.442 |
 
-| Condition | settle_us, ideal source, no xcomp | settle_us | idd_ma, ideal source, no xcomp | idd_ma |
-| --- | ---: | ---: | ---: | ---: |
-| tt | 0.259 | 0.296 | 5.259 | 5.284 |
-| ss_cold | 0.059 | 0.023 | 4.576 | 4.590 |
-| ss_hot | 0.077 | 0.459 | 5.162 | 5.186 |
-| ff_cold | 0.192 | 0.289 | 5.617 | 5.649 |
-| sf_hot | 0 | 0.542 | 5.555 | 5.587 |
-| ss_cold_high | 0.275 | 0.035 | 5.049 | 5.070 |
-| ff_hot | 0.356 | 0.924 | 5.672 | 5.709 |
-| fs_cold | 0.513 | 0.316 | 4.743 | 4.762 |
-| fs_hot | 0.520 | 0.994 | 5.288 | 5.316 |
+The ripple of VBP and IREF over the last 1 us is at most 0.0017 mV with 3 pF and 0.0009 mV with 10 pF. With 10 pF at the pin, settle_us follows IREF, because the pin current charges the pin's capacitance as IREF climbs. With the 2-element diode the same 10 pF deck gave settle_us of 2.62 us at tt and 3.53 us at ff_cold, over the 2 us of the start-up row. The step now settles in 0.05 to 0.44 us, against 0.05 to 0.08 us with 3 pF and the 2-element diode.
+
+idd_ma moves by at most 0.004 mA from the 2-element diode (5.7130 against 5.7092 mA at ff_hot). With the reference ramped 4 us after VDD (the same deck with the reference mirror's supply and current ramped from 4 to 5 us), idd_ma equals that of the ordinary start to 0.1 uA at tt, ss_cold, ss_hot, ff_cold, sf_hot, ss_cold_high, ff_hot, fs_cold and fs_hot, so the loop has one operating point, and IREF settles 0.46 to 1.25 us after the reference ramp ends.
 
 ## Buffer
 
 The mirror source does not move the buffer. At tt the ac bench trims to the same codes (bias 8, offset 15) and gives 1.9383 GHz and 0.0001 dB of peaking, against 1.9324 GHz and 0.0001 dB on the parent commit with the ideal source (`signoff sim signoff/beige_driver.toml ac --corner tt`, 8 s each). The stab deck keeps 86.28 deg and 12.76 dB at ff_cold, its worst corner (`signoff sim signoff/beige_driver.toml stab --corner tt,ss_cold,ss_hot,ff_cold,sf_hot -j 2`, 9 s).
 
-The DAC's levels and ratios are unchanged. `build/venv/bin/python -m tests.bias_dac_table` (54 s) gives the same IREF, mirror gate and reference VDS as on the parent commit to within 1 mV at every corner and crossing, and the largest current error moves by at most 0.07 percentage points. Each leg's current is now compared with its share of the current measured into the pin, because the mirror's current depends on the pin's level (49.4 to 49.9 uA at 0.74 V from 1.14 V, 50.27 uA at tt in the buffer, from the riref that `signoff sim signoff/beige_driver.toml model_fit --corner tt` fits, 40 s).
+The DAC's levels and ratios are unchanged. `build/venv/bin/python -m tests.bias_dac_table` (44 s) gives the same IBIAS, IOFS, mirror gate and reference VDS as with the 2-element diode to within 1 mV at every corner and crossing, and IREF within -1 to +3 mV (0.506 against 0.509 V at fs_hot). The largest current error keeps its size to within 0.07 percentage points (ff_hot, +0.35% on the fixed leg at code 0, against -0.28% on the offset leg at code 15). `build/venv/bin/python -m pytest tests/test_dacs.py` passes (65 tests, 7 s). Each leg's current is now compared with its share of the current measured into the pin, because the mirror's current depends on the pin's level (49.4 to 49.9 uA at 0.74 V from 1.14 V, 50.27 uA at tt in the buffer, from the riref that `signoff sim signoff/beige_driver.toml model_fit --corner tt` fits, 40 s).
 
 ## Not run
 
-Mismatch samples of the loop, the loop on an extracted bias_dac (the DAC is a schematic with its wire loads) and start-up with a slow supply ramp were not run.
+Mismatch samples of the loop, the loop on an extracted bias_dac (the DAC is a schematic with its wire loads) and start-up with a slow supply ramp were not run. The ac and stab benches of the buffer were not rerun with the 8-element diode and 10 pF.
