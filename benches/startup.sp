@@ -6,10 +6,11 @@ beige-driver start-up, supply ramped in 1 us at bias code 0 with the switches st
 vdd vdd 0 pwl(0 0 1u {vdd})
 vclkdd clkdd 0 {vdd}
 
-* reference, a pmos mirror on its own supply with 3 pF at the pin, stepped by 1 uA at 8 us
+* reference, a pmos mirror on its own supply stepped by 1 uA at 8 us, with the 10 pF that the pin allows at
+* most, because the largest source capacitance settles slowest
 vddref vddref 0 pwl(0 0 1u {vdd})
 ireference ref 0 pwl(0 0 1u 50u 8u 50u 8.01u 51u)
-xreference source ref vddref reference_mirror
+xreference source ref vddref reference_mirror cout=10p
 vpin source iref 0
 
 * lowest bias code, offset at mid scale, pins follow the supply

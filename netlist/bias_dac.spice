@@ -30,8 +30,8 @@ xsw_dio dio_s VDD dio_d VSS sg13_lv_nmos w={6*switch_w} l={switch_l} ng=6
 xmir_dio dio_d VM VSS VSS sg13_lv_nmos w={6*element_w} l={element_l} ng=6
 
 * level shifter, wide so it runs in weak inversion, its well at its source
-* four fingers for the diode's fourfold current; 14 um, in place of 16 um, because the cascoded elements carry
-* a little less than plain ones, and this keeps IREF within 3 mV of its level with the 2-element diode
+* four fingers of 14 um for the diode's fourfold current, in place of four of 16 um, because the cascoded
+* elements carry a little less than plain ones, and this keeps IREF within 3 mV of its level with the 2-element diode
 xls VM plevel IREF IREF sg13_lv_pmos w=56u l=1u ng=4
 * start-up path: turns the elements on while plevel is still high, and takes under a third of the shifter's
 * current once running, long and narrow for that, four fingers to keep its share

@@ -29,7 +29,7 @@ A plain 8-element diode sits at the mirror gate voltage, not at the legs' VDS, a
 
 ## Reference source in the benches
 
-A real reference is a PMOS mirror with its own output capacitance, and with an ideal source the loop's worst case is never simulated. The bench load therefore holds reference_mirror, a 1:1 PMOS mirror (80 um by 2 um, 16 fingers a side) whose diode takes an ideal 50 uA, with its output capacitance as the parameter cout (3 pF unless set). The command benches (through die_deck), the stab, startup and core_ac decks and the DAC tests all feed IREF from it. The mirror runs from its own supply, vddref, at the deck's VDD, so the supply current of the deck is the macro's alone. The fitted model's idd is read from vdd alone and its riref from the pin current, which is the mirror's supply current less the 50 uA reference. The thd bench's power figure adds the current into the IREF pin (the mirror's supply current less the 50 uA reference) to the supply current, because the system draws it from VDD, as the ideal source did.
+A real reference is a PMOS mirror with its own output capacitance, and with an ideal source the loop's worst case is never simulated. The bench load therefore holds reference_mirror, a 1:1 PMOS mirror (80 um by 2 um, 16 fingers a side) whose diode takes an ideal 50 uA, with its output capacitance as the parameter cout (3 pF unless set, 10 pF in the startup deck). The command benches (through die_deck), the stab, startup and core_ac decks and the DAC tests all feed IREF from it. The mirror runs from its own supply, vddref, at the deck's VDD, so the supply current of the deck is the macro's alone. The fitted model's idd is read from vdd alone and its riref from the pin current, which is the mirror's supply current less the 50 uA reference. The thd bench's power figure adds the current into the IREF pin (the mirror's supply current less the 50 uA reference) to the supply current, because the system draws it from VDD, as the ideal source did.
 
 With IREF held at 0.74 V from 1.14 V, the mirror keeps its VDS 0.179 V (ss_hot) to 0.249 V (ff_cold) above Vdsat and gives 49.4 to 49.9 uA at every corner and crossing (`build/venv/bin/python -m pytest tests/test_reference_source.py`, 2 s). In the bias_stab deck, IREF sits at 0.491 to 0.741 V, and the headroom is at least 0.345 V (ff, 125 C, 1.14 V).
 
@@ -81,7 +81,7 @@ The startup deck ramps VDD and the reference mirror's supply and reference curre
 
 While vcas is still low, xls is fully on and the mirror gate overshoots. Once the cascodes conduct, the reference mirror draws more than the source gives and pulls IREF down, to 0.28 to 0.48 V. From there IREF climbs as fast as the diode's 2.9 uA charges the 10 pF, and settles within 2% at most 1.30 us after the ramp. With the 2-element diode and 5 pF, IREF fell to 0.09 to 0.20 V and climbed at 0.7 uA into 5 pF, so it settled 2.0 to 3.9 us after the ramp, with the reference cascode in triode meanwhile. VBP is within 2% when the ramp ends, and 0.01 us later at ss_hot with 10 pF at the pin.
 
-The table gives the deck as it stands (3 pF at the pin) from the two runs above, and the same deck with 10 pF at the pin. The 10 pF figures come from the generated decks of those runs rerun in ngspice with cout = 10p on the reference mirror and read by `build/venv/bin/python -m beige.post startup` (about 10 s a run).
+The table gives the deck with 3 pF at the pin from the two runs above, and the same deck with 10 pF at the pin. The startup deck now holds 10 pF, the largest that the pin allows, because the start-up row must see the slowest source (`signoff sim signoff/beige_driver.toml startup --corner ff_cold` then gave settle_us 1.3266 us and iref_settle_us 1.2736 us, 12 s). The 10 pF figures come from the generated decks of those runs rerun in ngspice with cout = 10p on the reference mirror and read by `build/venv/bin/python -m beige.post startup` (about 10 s a run).
 
 | Condition | settle_us | idd_ma | iref_settle_us | vbp_settle_us | vbp_step_mv | step_settle_us | settle_us, 10 pF | iref_settle_us, 10 pF | step_settle_us, 10 pF |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
