@@ -55,32 +55,27 @@ def bias_stab_case(folder, source, code):
     return double_injection_margins(Path(folder) / f"bias_stab_{source}_code{code}")
 
 
-def stab(folder):
+def print_margins(cases, unity_unit, unity_scale):
+    """Margins of each labelled case and the worst of them, as the stability rows read them."""
     phase, gain = [], []
-    for code, switch in STAB_CASES:
-        pm, gm, unity, cross = stab_case(folder, code, switch)
-        label = f"code{code}_{'on' if switch else 'off'}"
+    for label, (pm, gm, unity, _) in cases:
         print(f"pm_{label}_deg = {pm:.3f}")
         print(f"gm_{label}_db = {gm:.3f}")
-        print(f"unity_{label}_ghz = {unity / 1e9:.4f}")
+        print(f"unity_{label}_{unity_unit} = {unity / unity_scale:.4f}")
         phase.append(pm)
         gain.append(gm)
     print(f"pm_deg = {measure.worst(phase, 'min')[1]:.3f}")
     print(f"gm_db = {measure.worst(gain, 'min')[1]:.3f}")
+
+
+def stab(folder):
+    print_margins([(f"code{code}_{'on' if switch else 'off'}", stab_case(folder, code, switch))
+                   for code, switch in STAB_CASES], "ghz", 1e9)
 
 
 def bias_stab(folder):
-    phase, gain = [], []
-    for source, code in BIAS_STAB_CASES:
-        pm, gm, unity, _ = bias_stab_case(folder, source, code)
-        label = f"{source}_code{code}"
-        print(f"pm_{label}_deg = {pm:.3f}")
-        print(f"gm_{label}_db = {gm:.3f}")
-        print(f"unity_{label}_mhz = {unity / 1e6:.4f}")
-        phase.append(pm)
-        gain.append(gm)
-    print(f"pm_deg = {measure.worst(phase, 'min')[1]:.3f}")
-    print(f"gm_db = {measure.worst(gain, 'min')[1]:.3f}")
+    print_margins([(f"{source}_code{code}", bias_stab_case(folder, source, code))
+                   for source, code in BIAS_STAB_CASES], "mhz", 1e6)
 
 
 def startup(folder, ramp_end=1e-6, step_time=8e-6, tail=1e-6):
