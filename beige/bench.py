@@ -689,9 +689,34 @@ def bench_model(die):
     print(f"thd_error_db = {error:.3f}")
 
 
+def bench_thd_nodes(die):
+    """THD at OUT, at X and at IN from one clocked run, each sampled at OUT's own instants, for design runs on
+    the output stage's mechanism."""
+    die.prepare()
+    session = die.session
+    set_tone(session, die.amplitude, die.tone_bin / (SAMPLES * CLOCK))
+    followers = follower_nodes(die)
+    stop = SETTLE + (SAMPLES + 1) * CLOCK
+    session.command("save v(outp) v(outn) v(inp) v(inn) v(xsp.gate) " + " ".join(followers))
+    session.command(f"tran {TRAN_STEP} {stop} 0 {TRAN_STEP}")
+    time = np.real(session.vector("time"))
+    traces = {label: np.real(session.vector(first) - session.vector(second))
+              for label, first, second in (("thd_dbc", "v(outp)", "v(outn)"), ("x_thd_dbc", *followers),
+                                           ("in_thd_dbc", "v(inp)", "v(inn)"))}
+    gate = np.real(session.vector("v(xsp.gate)"))
+    session.command("delete all")
+
+    _, instants = measure.sample_before_fall(time, traces["thd_dbc"], time, gate, die.lead)
+    instants = instants[instants >= SETTLE][:SAMPLES]
+    if instants.size != SAMPLES:
+        raise measure.MeasureError(f"{instants.size} samples after settling, expected {SAMPLES}")
+    for label, trace in traces.items():
+        print(f"{label} = {measure.thd_dbc(np.interp(instants, time, trace), die.tone_bin):.3f}")
+
+
 BENCHES = {"ratio": bench_ratio, "ratios": bench_ratios, "steps": bench_steps, "ac": bench_ac, "thd": bench_thd,
            "noise": bench_noise, "offset": bench_offset, "op": bench_op, "model_fit": bench_model_fit,
-           "model": bench_model}
+           "model": bench_model, "thd_nodes": bench_thd_nodes}
 
 
 def main(argv=None):
@@ -707,9 +732,9 @@ def main(argv=None):
     parser.add_argument("--lead", type=float, default=LEAD,
                         help="thd only: seconds between the sample and the start of the gate's fall")
     parser.add_argument("--tone-bin", type=int, default=TONE_BIN,
-                        help="thd only, outside sign-off: odd tone bin of the 256-sample record")
+                        help="thd and thd_nodes only, outside sign-off: odd tone bin of the 256-sample record")
     parser.add_argument("--amplitude", type=float, default=AMPLITUDE,
-                        help="thd only, outside sign-off: tone amplitude on each input, volts")
+                        help="thd and thd_nodes only, outside sign-off: tone amplitude on each input, volts")
     parser.add_argument("--process", choices=["tt", "ss", "ff", "sf", "fs"],
                         help="outside sign-off: another process corner on the named corner's supply and temperature")
     parser.add_argument("--extracted", action="store_true",
@@ -718,6 +743,8 @@ def main(argv=None):
                         help="outside sign-off: mirror gates held at DC, which opens both current loops")
     parser.add_argument("--passives", choices=["typ", "bcs", "wcs"],
                         help="outside sign-off: another resistor and capacitor corner for the named corner")
+    parser.add_argument("--source-ohm", type=float,
+                        help="outside sign-off: resistance of each input's source in place of 50 ohm")
     parser.add_argument("--temp", type=float, help="outside sign-off: another temperature for the named corner")
     parser.add_argument("--vdd", type=float, help="outside sign-off: another supply for the named corner")
     args = parser.parse_args(argv)
@@ -727,11 +754,14 @@ def main(argv=None):
                      (("process", args.process), ("temp", args.temp), ("vdd", args.vdd),
                       ("res", args.passives), ("cap", args.passives)) if value is not None}
         signal = (args.tone_bin, args.amplitude) != (TONE_BIN, AMPLITUDE)
-        if (overrides or args.held or args.extracted or signal) and os.environ.get("SIGNOFF_HEADER"):
-            raise SystemExit("--process, --passives, --temp, --vdd, --held, --extracted, --tone-bin and --amplitude "
-                             "are for runs outside sign-off")
-        if signal and args.bench != "thd":
-            raise SystemExit("--tone-bin and --amplitude apply to the thd bench only")
+        design = args.held or args.extracted or signal or args.source_ohm is not None
+        if (overrides or design) and os.environ.get("SIGNOFF_HEADER"):
+            raise SystemExit("--process, --passives, --temp, --vdd, --held, --extracted, --tone-bin, --amplitude "
+                             "and --source-ohm are for runs outside sign-off")
+        if signal and args.bench not in ("thd", "thd_nodes"):
+            raise SystemExit("--tone-bin and --amplitude apply to the thd and thd_nodes benches only")
+        if args.source_ohm is not None and not args.source_ohm > 0:
+            raise SystemExit(f"--source-ohm {args.source_ohm} must be positive")
         if args.tone_bin % 2 == 0 or not 0 < args.tone_bin < SAMPLES // 2:
             raise SystemExit(f"--tone-bin {args.tone_bin} must be odd and inside 1..{SAMPLES // 2 - 1}")
         if not 0 < args.amplitude <= VCMI:
@@ -742,6 +772,9 @@ def main(argv=None):
         die.lead = args.lead
         die.tone_bin = args.tone_bin
         die.amplitude = args.amplitude
+        if args.source_ohm is not None:
+            for resistor in ("rsp", "rsn"):
+                die.session.command(f"alter {resistor} = {args.source_ohm}")
         if args.bench == "trim":
             return 1 if trim(die, args.target) else 0
         BENCHES[args.bench](die)
