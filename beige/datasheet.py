@@ -286,6 +286,21 @@ def compare_points(entries, transistor):
     return rows
 
 
+def print_comparison(corners, records):
+    """The model's sweep of each corner, as the thd part leaves it, beside the transistor records."""
+    entries = [read_json(RUN_FOLDER / "thd" / corner / "thd.json") for corner in corners]
+    for corner, entry in zip(corners, entries):
+        if entry.get("corner") != corner:
+            raise DatasheetError(f"the sweep in build/datasheet/thd/{corner} was run at {entry.get('corner')!r}")
+    rows = compare_points(entries, read_transistor_points(records, corners))
+    print("corner, MHz, model dBc, transistors dBc, model less transistors dB")
+    for row in rows:
+        mark = " *" if row in flagged(rows) else ""
+        print(f"{row['corner']}, {row['hz'] / 1e6:.2f}, {row['model_dbc']:.2f}, {row['transistor_dbc']:.2f}, "
+              f"{row['difference_db']:+.2f}{mark}")
+    print(" ".join(difference_sentences(rows)))
+
+
 def flagged(rows, limit=DIFFERENCE_DB):
     return [row for row in rows if abs(row["difference_db"]) > limit]
 
@@ -864,8 +879,9 @@ def parse_arguments(argv):
     parser = argparse.ArgumentParser(prog="python -m beige.datasheet")
     # no choices here: Python 3.11's argparse checks an empty list against them and refuses it
     parser.add_argument("parts", nargs="*", metavar="PART",
-                        help="thd, ac, loops, tables, signoff or all; all, the default, is every one of them but "
-                             "signoff, which writes the sign-off sections of tables alone")
+                        help="thd, ac, loops, tables, signoff, compare or all; all, the default, is every one of them "
+                             "but signoff, which writes the sign-off sections of tables alone, and compare, which "
+                             "prints the model's sweeps in build/datasheet/thd beside the transistor records")
     parser.add_argument("--jobs", type=int, default=3, help="simulations at once")
     parser.add_argument("--model-corners", default=",".join(CORNERS),
                         help="corners of the model sweeps, with commas between them")
@@ -878,7 +894,7 @@ def parse_arguments(argv):
     parser.add_argument("--corner", help=argparse.SUPPRESS)
     parser.add_argument("--folder", help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
-    unknown = sorted(set(args.parts) - {"thd", "ac", "loops", "tables", "signoff", "all"})
+    unknown = sorted(set(args.parts) - {"thd", "ac", "loops", "tables", "signoff", "compare", "all"})
     if unknown:
         parser.error(f"not a part of the datasheet: {', '.join(unknown)}")
     if args.jobs < 1:
@@ -906,6 +922,16 @@ def main(argv=None):
         return 1
 
     model_corners = args.model_corners.split(",")
+    if args.parts == ["compare"]:
+        try:
+            print_comparison(model_corners, args.frequency_records)
+        except (DatasheetError, measure.MeasureError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if "compare" in args.parts:
+        print("error: compare runs alone", file=sys.stderr)
+        return 1
     command = shlex.join(["build/venv/bin/python", "-m", "beige.datasheet", *argv])
     parts = {"thd", "ac", "loops"} & set(args.parts) if "all" not in args.parts else {"thd", "ac", "loops"}
 

@@ -303,6 +303,30 @@ def write_records(tmp_path, records=None, header=True):
     return path
 
 
+def test_comparison_prints_each_corner_and_flags_the_far_points(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(datasheet, "RUN_FOLDER", tmp_path / "run")
+    for corner, value in (("tt", -70.0), ("sf_hot", -62.0)):
+        folder = tmp_path / "run" / "thd" / corner
+        folder.mkdir(parents=True)
+        (folder / "thd.json").write_text(json.dumps(model_entry(corner, lambda tone_bin, value=value: value)))
+    datasheet.print_comparison(["tt", "sf_hot"], write_records(tmp_path))
+    lines = capsys.readouterr().out.splitlines()
+    assert "tt, 97.66, -70.00, -67.50, -2.50 *" in lines
+    assert "sf_hot, 19.53, -62.00, -65.50, +3.50 *" in lines
+    assert len([line for line in lines if line.startswith(("tt,", "sf_hot,"))]) == 2 * len(BINS)
+
+
+def test_comparison_of_a_missing_or_misplaced_sweep_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "RUN_FOLDER", tmp_path / "run")
+    with pytest.raises(DatasheetError, match="missing"):
+        datasheet.print_comparison(["tt"], write_records(tmp_path))
+    folder = tmp_path / "run" / "thd" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "thd.json").write_text(json.dumps(model_entry("ss_hot", lambda tone_bin: -60.0)))
+    with pytest.raises(DatasheetError, match="ss_hot"):
+        datasheet.print_comparison(["tt"], write_records(tmp_path))
+
+
 def test_transistor_records_are_read(tmp_path):
     found = datasheet.read_transistor_points(write_records(tmp_path), ["ss_hot", "tt"])
     assert found["command"] == "python3 -m beige.sweep --jobs 4"
