@@ -99,12 +99,15 @@ DUT = "xdut vdd 0 inp inn outp outn iref b3 b2 b1 b0 o4 o3 o2 o1 o0 beige_driver
 
 
 # current drawn out of each output, zero except in the model fit's own runs; with the samplers off only
-# leakage would set the hold nodes, so 1 GOhm ties each to its output (under 1 nS above 1 MHz)
+# leakage would set the hold nodes, so 1 GOhm ties each to its output (under 1 nS above 1 MHz). The
+# samplers hang from OUT through 0 V sources, which read the current that they draw.
 PROBES = """
 iprobep outp 0 dc 0 ac 0 sin(0 0 1e8)
 iproben outn 0 dc 0 ac 0 sin(0 0 1e8)
 rprobep outp holdp 1g
 rproben outn holdn 1g
+vsensep outp outps 0
+vsensen outn outns 0
 """
 
 
@@ -140,8 +143,8 @@ rsp sp inp 50
 rsn sn inn 50
 
 {dut}
-xsp outp holdp clk clkdd 0 sampler
-xsn outn holdn clk clkdd 0 sampler
+xsp {"outps" if probes else "outp"} holdp clk clkdd 0 sampler
+xsn {"outns" if probes else "outn"} holdn clk clkdd 0 sampler
 vclk clk 0 dc {{vdd}} pulse({{vdd}} 0 {CLOCK / 2} {EDGE} {EDGE} {clock_low} {CLOCK})
 
 * switch alone, driven at the output level
@@ -495,10 +498,17 @@ FIT_TONE = 10e6
 FIT_PERIODS = 2
 FIT_POINTS = 256
 FIT_STEP = 0.2e-9
-# a current tone on the thd bench's tone, about the peak charge current of a track start at tt
-OUTPUT_FIT_CURRENT = 0.4e-3
-OUTPUT_FIT_PERIODS = 3
-OUTPUT_FIT_POINTS_A_PERIOD = 400
+# clocked records of the output stage's fit: the thd bench's own tone and two where the step is large, so
+# that no tone of the datasheet draws a larger step than the fit has seen
+OUTPUT_FIT_BINS = (25, 91, 127)
+OUTPUT_FIT_STEP = 2.5e-12
+# the model's currents move with its terms, so each step of the closed-loop fit goes only part of the way to
+# its solution, and the step whose worst bin is nearest the transistors is kept
+OUTPUT_LOOP_STEPS = 6
+OUTPUT_LOOP_RELAXATION = 0.3
+MODEL_DUT = "ndut vdd 0 inp inn outp outn iref b3 b2 b1 b0 o4 o3 o2 o1 o0 beige_model"
+# the model's own ideal pin voltages, vocm + e, beside the loaded ones
+MODEL_IDEAL = ("ndut#ep", "ndut#en")
 
 
 def compile_model(folder):
@@ -533,11 +543,10 @@ def pair_table(die):
     return table
 
 
-def output_stage(die):
-    """Output resistance from the impedance of each pin, and the drop's polynomial from a current tone drawn
-    out of OUTP, inputs held and samplers off; the deck's probes are back at zero afterwards."""
-    session, vdd = die.session, die.vdd
-    switches_held(session, vdd, False)
+def output_impedance(die):
+    """Impedance of one output pin, inputs held and samplers off; the deck's probes are back at zero afterwards."""
+    session = die.session
+    switches_held(session, die.vdd, False)
     for source in ("vip", "vin"):
         session.command(f"alter @{source}[acmag] = 0")
     session.command("alter @iprobep[acmag] = 0.5")
@@ -547,27 +556,89 @@ def output_stage(die):
     freq = np.real(session.vector("frequency"))
     # half an ampere out of each pin in antiphase: the differential voltage is the impedance of one pin
     impedance = -(session.vector("v(outp)") - session.vector("v(outn)"))
-    resistance = beige_model.fit_output_resistance(freq, impedance)
     for source, level in (("vip", 0.5), ("vin", -0.5), ("iprobep", 0), ("iproben", 0)):
         session.command(f"alter @{source}[acmag] = {level}")
+    set_supply(session, die.vdd)
+    return freq, impedance
 
-    period = 1 / TONE
-    step = period / OUTPUT_FIT_POINTS_A_PERIOD
-    set_tone(session, 0.0, TONE)
-    session.command(f"alter @iprobep[sin] = [ 0 {OUTPUT_FIT_CURRENT} {TONE} ]")
-    session.command("save v(outp)")
-    session.command(f"tran {step} {OUTPUT_FIT_PERIODS * period} 0 {step}")
+
+def clocked_record(die, tone_bin, ideal=None):
+    """Each pin's current and voltage over a clocked thd run on tone_bin and the run's sample instants, with
+    the nodes in ideal as the unloaded voltages; the thd bench's tone is back in place afterwards."""
+    session = die.session
+    set_tone(session, die.amplitude, tone_bin / (SAMPLES * CLOCK))
+    stop = SETTLE + (SAMPLES + 1) * CLOCK
+    grid = np.arange(0, stop, OUTPUT_FIT_STEP)
+    names = ["v(outp)", "v(outn)", "v(xsp.gate)", "i(vsensep)", "i(vsensen)", *(f"v({node})" for node in ideal or ())]
+    session.command("save " + " ".join(names))
+    session.command(f"tran {TRAN_STEP} {stop} 0 {TRAN_STEP}")
     time = np.real(session.vector("time"))
-    voltage = np.real(session.vector("v(outp)"))
+    traces = {name: np.interp(grid, time, np.real(session.vector(name))) for name in names}
     session.command("delete all")
-    session.command(f"alter @iprobep[sin] = [ 0 0 {TONE} ]")
-    set_tone(session, AMPLITUDE, TONE)
-    set_supply(session, vdd)
-    instants = (OUTPUT_FIT_PERIODS - 1) * period + np.arange(FIT_POINTS) * period / FIT_POINTS
-    if time[-1] < instants[-1]:
-        raise measure.MeasureError(f"the output current run stopped at {time[-1]:.3g} s")
-    polynomial = beige_model.fit_output_polynomial(np.interp(instants, time, voltage), OUTPUT_FIT_CURRENT, 1)
-    return resistance, polynomial
+    set_tone(session, die.amplitude, TONE)
+
+    output = traces["v(outp)"] - traces["v(outn)"]
+    _, instants = measure.sample_before_fall(grid, output, grid, traces["v(xsp.gate)"], die.lead)
+    record = {"tone_bin": tone_bin, "step": OUTPUT_FIT_STEP, "instants": instants[instants >= SETTLE][:SAMPLES],
+              "current": np.array([traces["i(vsensep)"], traces["i(vsensen)"]]),
+              "loaded": np.array([traces["v(outp)"], traces["v(outn)"]])}
+    if ideal:
+        record["unloaded"] = np.array([traces[f"v({node})"] for node in ideal])
+    return record
+
+
+def output_stage(die):
+    """The output stage's linear part from the impedance of each pin, and the transistors' clocked runs that
+    its nonlinear terms are fitted to."""
+    freq, impedance = output_impedance(die)
+    linear = beige_model.fit_output_impedance(freq, impedance)
+    records = [clocked_record(die, tone_bin) for tone_bin in OUTPUT_FIT_BINS]
+    np.savez(die.folder / "output_records.npz", frequency=freq, impedance=impedance,
+             **{f"{key}_{record['tone_bin']}": record[key] for record in records
+                for key in ("instants", "current", "loaded")})
+    linear["imax"] = beige_model.current_bound(records)
+    targets = {record["tone_bin"]: beige_model.loaded_harmonics(record) for record in records}
+    return linear, targets
+
+
+def load_model(die, card):
+    """The model in the die's place, in the same session: same sources, switches, clock, load and probes."""
+    header = os.environ.get("SIGNOFF_HEADER") or die.folder / "header.spice"
+    die.session.load(die_deck(header, None, card, die.load, MODEL_DUT, "beige-driver model", probes=True))
+    die.move(*die.corner_conditions)
+
+
+def output_loop(die, record, targets):
+    """The nonlinear terms of the output stage, fitted with the model in the bench's clocked load."""
+    die.session.command(f"osdi {compile_model(die.folder)}")
+    card = die.folder / "model_card.spice"
+    best = None
+    for step in range(OUTPUT_LOOP_STEPS + 1):
+        card.write_text(beige_model.model_card(record))
+        load_model(die, card)
+        # a step whose terms stall the model's run ends the search; the best step so far is kept and must run
+        try:
+            records = [clocked_record(die, tone_bin, MODEL_IDEAL) for tone_bin in OUTPUT_FIT_BINS]
+        except (SpiceError, measure.MeasureError) as error:
+            print(f"output_loop_step{step}: stopped, {str(error).splitlines()[0]}")
+            break
+        fit = beige_model.fit_output_loop(records, targets, record)
+        worst = max(abs(figures["model_thd_dbc"] - figures["transistor_thd_dbc"]) for figures in fit["bins"].values())
+        print(f"output_loop_step{step}_worst_db = {worst:.3f}")
+        if best is None or worst < best[0]:
+            best = (worst, {key: record[key] for key in beige_model.NONLINEAR_KEYS}, fit["bins"])
+        for key in beige_model.NONLINEAR_KEYS:
+            record[key] += OUTPUT_LOOP_RELAXATION * (fit[key] - record[key])
+    record.update(best[1])
+    card.write_text(beige_model.model_card(record))
+    beige_model.write_record(die.folder / "model_record.json", record)
+    for tone_bin, figures in best[2].items():
+        print(f"output_fit_bin{tone_bin}_model_thd_dbc = {figures['model_thd_dbc']:.3f}")
+        print(f"output_fit_bin{tone_bin}_transistor_thd_dbc = {figures['transistor_thd_dbc']:.3f}")
+    for key in beige_model.NONLINEAR_KEYS:
+        print(f"model_{key} = {record[key]:.5g}")
+    load_model(die, card)
+    return record, card
 
 
 def large_signal_record(die):
@@ -608,36 +679,23 @@ def fit_die(die):
     record["riref"] = point["v(iref)"] / IREF
     samples, amplitude = large_signal_record(die)
     polynomial = beige_model.fit_polynomial(samples, amplitude, 1)
-    resistance, output = output_stage(die)
-    record.update(c2=polynomial["c2"], c3=polynomial["c3"], rout=resistance["rout"], r2=output["r2"],
-                  r3=output["r3"], offset0=steps["offset0"],
-                  offset_step=steps["offset_step"], gain=table["gain"], f0=table["f0"], q=table["q"])
+    linear, targets = output_stage(die)
+    record.update(c2=polynomial["c2"], c3=polynomial["c3"], offset0=steps["offset0"],
+                  offset_step=steps["offset_step"], gain=table["gain"], f0=table["f0"], q=table["q"],
+                  imax=linear["imax"], **{key: linear[key] for key in beige_model.LINEAR_KEYS},
+                  **{key: 0.0 for key in beige_model.NONLINEAR_KEYS})
     details = {"pair_fit_error": max(table["fit_error"]), "offset_fit_residual_mv": steps["residual"] * 1e3,
                "large_signal_gain_ratio": polynomial["a1"] / table["gain"][bias],
                "polynomial_quadrature": polynomial["quadrature"],
-               "output_impedance_spread": resistance["spread"],
-               "output_tone_resistance_ratio": output["r1"] / resistance["rout"],
-               "output_polynomial_quadrature": output["quadrature"]}
-    return record, details
-
-
-def model_session_run(die, card, osdi):
-    """The model in the die's place, in the same session: same sources, switches, clock and load."""
-    die.session.command(f"osdi {osdi}")
-    header = os.environ.get("SIGNOFF_HEADER") or die.folder / "header.spice"
-    dut = "ndut vdd 0 inp inn outp outn iref b3 b2 b1 b0 o4 o3 o2 o1 o0 beige_model"
-    die.session.load(die_deck(header, None, card, die.load, dut, "beige-driver model"))
-    die.move(*die.corner_conditions)
-    return thd_run(die.session, die.vdd, die.lead)
+               "output_impedance_fit_error": linear["fit_error"]}
+    return record, details, targets
 
 
 def fitted_model(die):
-    """The die trimmed and fitted, its record and card written into the run folder, the fit's figures printed."""
+    """The die trimmed and its transistor runs fitted, the fit's figures printed; the output stage's nonlinear
+    terms are still zero, and output_loop sets them."""
     die.prepare()
-    record, details = fit_die(die)
-    beige_model.write_record(die.folder / "model_record.json", record)
-    card = die.folder / "model_card.spice"
-    card.write_text(beige_model.model_card(record))
+    record, details, targets = fit_die(die)
 
     bias = record["bias_code"]
     gain, f0, q = record["gain"][bias], record["f0"][bias], record["q"][bias]
@@ -647,22 +705,23 @@ def fitted_model(die):
     print(f"model_c2 = {record['c2']:.5f}")
     print(f"model_c3 = {record['c3']:.5f}")
     print(f"model_rout_ohm = {record['rout']:.4f}")
-    print(f"model_r2 = {record['r2']:.5g}")
-    print(f"model_r3 = {record['r3']:.5g}")
+    print(f"model_rrec_ohm = {record['rrec']:.4f}")
+    print(f"model_trec_ps = {record['trec'] * 1e12:.2f}")
+    print(f"model_imax_ma = {record['imax'] * 1e3:.4f}")
     print(f"model_offset0_mv = {record['offset0'] * 1e3:.4f}")
     print(f"model_offset_step_mv = {record['offset_step'] * 1e3:.4f}")
     print(f"offset_lsb_mv = {abs(record['offset_step']) * 1e3:.4f}")
     for name, value in details.items():
         print(f"{name} = {value:.5f}")
-    return record, card
+    return record, targets
 
 
 def bench_model_fit(die):
-    fitted_model(die)
+    output_loop(die, *fitted_model(die))
 
 
 def bench_model(die):
-    record, card = fitted_model(die)
+    record, targets = fitted_model(die)
     bias = record["bias_code"]
     die.session.command("ac dec 40 1e6 20e9")
     freq = np.real(die.session.vector("frequency"))
@@ -671,7 +730,8 @@ def bench_model(die):
                                                                        record["f0"][bias], record["q"][bias]))
 
     transistors = thd_run(die.session, die.vdd, die.lead, follower_nodes(die))
-    model = model_session_run(die, card, compile_model(die.folder))
+    output_loop(die, record, targets)
+    model = thd_run(die.session, die.vdd, die.lead)
     # the model's own response into the bench's load
     die.session.command("ac dec 40 1e6 20e9")
     freq = np.real(die.session.vector("frequency"))

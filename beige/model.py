@@ -4,9 +4,14 @@ The model is
     x = vin + offset0 + offset_step * offset_code
     u = gain(bias_code) * (x + c2 x^2 + c3 x^3)
     y = u / (1 + s / (w0 q) + s^2 / w0^2)
-    out = vocm +- y / 2 - (rout i + r2 i^2 + r3 i^3)
-with i the current drawn out of each output pin, and each function here finds one part of it from a record
-of the transistors.
+    e = +-y / 2
+    out = vocm + e - drop
+    drop = rout i + w + w1 + w2 + w3
+    w + trec dw/dt = rrec i
+    wk + trec_k dwk/dt = r2_k b^2 + r3_k b^3 + rv_k e b + rvv_k e^2 b    for k = 1, 2, 3
+    b = imax tanh(i / imax)
+with i the current drawn out of each output pin, e that pin's own signal, w its linear recovery node and w1 to
+w3 its nonlinear ones, and each function here finds one part of it from a record of the transistors.
 """
 
 import json
@@ -23,12 +28,30 @@ CODES = 16
 OFFSET_CODES = 32
 # the fit band ends where the pair no longer follows the response: above it the loops add a zero
 FIT_BAND = (1e6, 1e9)
-# the output impedance is read over the band of the track phase's charge current
+# the output impedance is read over the band of the track phase's charge current; above it the loops peak
 OUTPUT_BAND = (10e6, 1e9)
+RECOVERY_TIMES = np.geomspace(10e-12, 3e-9, 81)
 SCALE = 2 * np.pi * 1e9
 REFINEMENTS = 4
 PHASE_LIMIT_DEG = 30.0
-SCALAR_KEYS = ("vocm", "idd", "riref", "c2", "c3", "rout", "r2", "r3", "offset0", "offset_step")
+LINEAR_KEYS = ("rout", "rrec", "trec")
+# nonlinear terms of the drop, each through a recovery node of fixed time constant; the nodes span the track
+# phase and the loops' tail. No term acts at once, so that no term can fold the pin's voltage against its
+# current into a second operating point
+TERMS = ("r2", "r3", "rv", "rvv")
+NODE_TIMES = (100e-12, 300e-12, 1e-9)
+NONLINEAR_KEYS = tuple(f"{term}_{node}" for node in range(1, len(NODE_TIMES) + 1) for term in TERMS)
+OUTPUT_KEYS = (*LINEAR_KEYS, "imax", *NONLINEAR_KEYS)
+# the nonlinear terms see the current through imax tanh(i / imax), with imax this far above the largest
+# current of the fit's runs
+CURRENT_MARGIN = 1.5
+# the closed-loop fit pulls each coefficient toward zero by this much, in units of its largest column
+RIDGE = 0.1
+SCALAR_KEYS = ("vocm", "idd", "riref", "c2", "c3", *OUTPUT_KEYS, "offset0", "offset_step")
+SAMPLES = 256
+HARMONICS = (2, 3, 5)
+# a harmonic is fitted in error relative to itself, but never to less than this much of the fundamental
+HARMONIC_FLOOR_DB = -90.0
 RECORD_KEYS = ("corner", "bias_code", "offset_code", *SCALAR_KEYS, "gain", "f0", "q")
 
 
@@ -124,25 +147,192 @@ def fit_polynomial(samples, amplitude, cycles):
             "quadrature": float(quadrature / in_phase) if in_phase > 0 else 0.0}
 
 
-def fit_output_resistance(freq, impedance, band=OUTPUT_BAND):
-    """Output resistance of one pin: the mean real part of its impedance over band, log-spaced points."""
-    _, impedance = _band(freq, impedance, band, "impedance")
-    rout = float(np.mean(impedance.real))
-    if rout <= 0:
-        raise MeasureError(f"output resistance {rout:.3g} ohm is not positive")
-    return {"rout": rout, "spread": float(np.max(np.abs(np.abs(impedance) / rout - 1)))}
+def impedance_response(freq, rout, rrec, trec):
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    return rout + rrec / (1 + s * trec)
 
 
-def fit_output_polynomial(voltage, current_amplitude, cycles):
-    """r1, r2 and r3 of the drop r1 i + r2 i^2 + r3 i^3 from a pin's voltage over whole periods of a current
-    i = current_amplitude * sin(w t) drawn out of it, input held."""
-    voltage = _finite(np.asarray(voltage, dtype=float), "voltage")
-    drop = np.mean(voltage) - voltage
-    fit = fit_polynomial(drop, current_amplitude, cycles)
-    if fit["a1"] <= 0:
-        raise MeasureError(f"output resistance {fit['a1']:.3g} ohm from the current record is not positive")
-    return {"r1": fit["a1"], "r2": fit["c2"] * fit["a1"], "r3": fit["c3"] * fit["a1"], "lag_deg": fit["lag_deg"],
-            "quadrature": fit["quadrature"]}
+def fit_output_impedance(freq, impedance, band=OUTPUT_BAND, times=RECOVERY_TIMES):
+    """rout, rrec and trec of one pin's impedance rout + rrec / (1 + s trec), in relative error.
+
+    For each recovery time on the grid the other two follow by linear least squares; the best time is kept.
+    """
+    freq, impedance = _band(freq, impedance, band, "impedance")
+    s = 2j * np.pi * freq
+    weight = 1.0 / np.abs(impedance)
+    best = None
+    for trec in times:
+        matrix = np.column_stack([np.ones_like(s), 1 / (1 + s * trec)]) * weight[:, None]
+        target = impedance * weight
+        rout, rrec = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
+                                     np.concatenate([target.real, target.imag]), rcond=None)[0]
+        error = float(np.max(np.abs(impedance_response(freq, rout, rrec, trec) / impedance - 1)))
+        if best is None or error < best["fit_error"]:
+            best = {"rout": float(rout), "rrec": float(rrec), "trec": float(trec), "fit_error": error}
+    if best["rout"] + best["rrec"] <= 0:
+        raise MeasureError(f"output resistance {best['rout'] + best['rrec']:.3g} ohm at DC is not positive")
+    return best
+
+
+def recovery(values, step, trec):
+    """values through the recovery node, w + trec dw/dt = values, by backward Euler from values[0]."""
+    factor = step / (trec + step)
+    result = np.empty_like(values)
+    level = values[0]
+    for index, value in enumerate(values.tolist()):
+        level += factor * (value - level)
+        result[index] = level
+    return result
+
+
+def output_columns(current, level, step, trec, imax):
+    """Each term of the drop for one pin, from its current and its own signal, unscaled."""
+    bounded = imax * np.tanh(current / imax)
+    drives = {"r2": bounded ** 2, "r3": bounded ** 3, "rv": level * bounded, "rvv": level ** 2 * bounded}
+    columns = {"rout": current, "rrec": recovery(current, step, trec)}
+    for node, time in enumerate(NODE_TIMES, 1):
+        columns.update({f"{term}_{node}": recovery(drives[term], step, time) for term in TERMS})
+    return columns
+
+
+def sampled_harmonics(samples, tone_bin, phase, orders):
+    """Complex harmonics of a coherent record, each turned by its order times phase."""
+    samples = _finite(np.asarray(samples, dtype=float), "samples")
+    spectrum = np.fft.fft(samples) * 2 / samples.size
+    return np.array([spectrum[order * tone_bin % samples.size] * np.exp(-1j * order * phase) for order in orders])
+
+
+def _clocked(record):
+    """The arrays of one clocked record, checked."""
+    missing = [key for key in ("tone_bin", "step", "current", "unloaded", "loaded", "instants") if key not in record]
+    if missing:
+        raise MeasureError(f"clocked record lacks {', '.join(missing)}")
+    tone_bin = record["tone_bin"]
+    if not (isinstance(tone_bin, (int, np.integer)) and tone_bin % 2 == 1 and 0 < tone_bin < SAMPLES // 2):
+        raise MeasureError(f"tone bin {tone_bin!r} must be odd and inside 1..{SAMPLES // 2 - 1}")
+    if not record["step"] > 0:
+        raise MeasureError(f"time step {record['step']} must be positive")
+    arrays = {}
+    for key in ("current", "unloaded", "loaded"):
+        array = _finite(np.asarray(record[key], dtype=float), key)
+        if array.ndim != 2 or array.shape[0] != 2:
+            raise MeasureError(f"{key} must hold one trace for each pin, got shape {array.shape}")
+        arrays[key] = array
+    if len({array.shape for array in arrays.values()}) != 1:
+        raise MeasureError("current, unloaded and loaded traces differ in length")
+    instants = _finite(np.asarray(record["instants"], dtype=float), "instants")
+    length = arrays["current"].shape[1]
+    if instants.size != SAMPLES:
+        raise MeasureError(f"{instants.size} sample instants, expected {SAMPLES}")
+    if np.any(np.diff(instants) <= 0) or instants[0] < 0 or instants[-1] > (length - 1) * record["step"]:
+        raise MeasureError("sample instants do not rise inside the record")
+    return tone_bin, float(record["step"]), arrays, instants
+
+
+def clocked_terms(record, trec, imax):
+    """Harmonics 1, 2, 3 and 5 of the sampled differential drop and of each of its terms, for one clocked record.
+
+    Phases are taken against the loaded output's fundamental; the levels are each pin's unloaded voltage less
+    the unloaded common mode.
+    """
+    tone_bin, step, arrays, instants = _clocked(record)
+    time = step * np.arange(arrays["current"].shape[1])
+    loaded = np.interp(instants, time, arrays["loaded"][0] - arrays["loaded"][1])
+    unloaded = np.interp(instants, time, arrays["unloaded"][0] - arrays["unloaded"][1])
+    phase = float(np.angle(np.fft.fft(loaded)[tone_bin]))
+    orders = (1, *HARMONICS)
+    window = time >= instants[0]
+    common = float(np.mean(0.5 * (arrays["unloaded"][0, window] + arrays["unloaded"][1, window])))
+    columns = [output_columns(arrays["current"][side], arrays["unloaded"][side] - common, step, trec, imax)
+               for side in (0, 1)]
+    terms = {name: sampled_harmonics(np.interp(instants, time, columns[0][name] - columns[1][name]), tone_bin,
+                                     phase, orders) for name in columns[0]}
+    return {"drop": sampled_harmonics(unloaded - loaded, tone_bin, phase, orders),
+            "loaded": sampled_harmonics(loaded, tone_bin, phase, orders),
+            "unloaded": sampled_harmonics(unloaded, tone_bin, phase, orders), "terms": terms}
+
+
+def current_bound(records):
+    """imax: CURRENT_MARGIN times the largest current out of either pin in the clocked records."""
+    if not records:
+        raise MeasureError("no clocked record to bound the current")
+    largest = 0.0
+    for record in records:
+        if "current" not in record:
+            raise MeasureError("clocked record lacks current")
+        current = _finite(np.asarray(record["current"], dtype=float), "current")
+        if current.ndim != 2 or current.shape[0] != 2:
+            raise MeasureError(f"current must hold one trace for each pin, got shape {current.shape}")
+        largest = max(largest, float(np.max(np.abs(current))))
+    if largest == 0:
+        raise MeasureError("the clocked records draw no current")
+    return CURRENT_MARGIN * largest
+
+
+def loaded_harmonics(record):
+    """Harmonics 1, 2, 3 and 5 of a clocked record's sampled differential output, against its fundamental."""
+    for key in ("tone_bin", "step", "loaded", "instants"):
+        if key not in record:
+            raise MeasureError(f"clocked record lacks {key}")
+    loaded = _finite(np.asarray(record["loaded"], dtype=float), "loaded")
+    if loaded.ndim != 2 or loaded.shape[0] != 2:
+        raise MeasureError(f"loaded must hold one trace for each pin, got shape {loaded.shape}")
+    instants = _finite(np.asarray(record["instants"], dtype=float), "instants")
+    time = record["step"] * np.arange(loaded.shape[1])
+    if instants.size != SAMPLES or np.any(np.diff(instants) <= 0) or instants[-1] > time[-1]:
+        raise MeasureError(f"{instants.size} sample instants that do not rise inside the record, expected {SAMPLES}")
+    samples = np.interp(instants, time, loaded[0] - loaded[1])
+    phase = float(np.angle(np.fft.fft(samples)[record["tone_bin"]]))
+    return sampled_harmonics(samples, record["tone_bin"], phase, (1, *HARMONICS))
+
+
+def fit_output_loop(model_records, targets, stage, ridge=RIDGE):
+    """One step of the output stage's closed-loop fit: new nonlinear terms from the model's own clocked runs.
+
+    model_records are clocked records of the model with the terms in stage, one for each tone bin of
+    targets, which holds the transistors' loaded harmonics 1, 2, 3 and 5 at that bin. The model's loaded
+    output less its present nonlinear drop is the base, and the new terms make the base less their drop have
+    the transistors' harmonics relative to the fundamental, each in error relative to the harmonic itself.
+    The model's currents move with the terms, so the step is repeated until the figures settle.
+    """
+    if not model_records:
+        raise MeasureError("no clocked record of the model to fit the output stage")
+    missing = [key for key in (*LINEAR_KEYS, "imax", *NONLINEAR_KEYS) if key not in stage]
+    if missing:
+        raise MeasureError(f"output stage lacks {', '.join(missing)}")
+    if not (stage["trec"] > 0 and stage["imax"] > 0):
+        raise MeasureError("recovery time and current bound must be positive")
+    rows, values, figures = [], [], {}
+    for record in model_records:
+        tone_bin = record.get("tone_bin")
+        if tone_bin not in targets:
+            raise MeasureError(f"no transistor harmonics at bin {tone_bin}")
+        target = _finite(np.asarray(targets[tone_bin], dtype=complex), f"transistor harmonics at bin {tone_bin}")
+        if target.size != len(HARMONICS) + 1 or target[0] == 0:
+            raise MeasureError(f"transistor harmonics at bin {tone_bin} must hold a fundamental and {HARMONICS}")
+        harmonics = clocked_terms(record, stage["trec"], stage["imax"])
+        loaded = harmonics["loaded"]
+        base = loaded + sum(stage[name] * harmonics["terms"][name] for name in NONLINEAR_KEYS)
+        wanted = target * abs(loaded[0]) / abs(target[0])
+        for index in range(1, len(HARMONICS) + 1):
+            weight = 1 / max(abs(wanted[index]), abs(loaded[0]) * 10 ** (HARMONIC_FLOOR_DB / 20))
+            row = np.array([harmonics["terms"][name][index] for name in NONLINEAR_KEYS]) * weight
+            value = (base[index] - wanted[index]) * weight
+            rows += [row.real, row.imag]
+            values += [value.real, value.imag]
+        figures[tone_bin] = {"model_thd_dbc": _thd(loaded), "transistor_thd_dbc": _thd(target)}
+    matrix = np.array(rows)
+    scale = np.max(np.abs(matrix), axis=0)
+    if np.any(scale == 0):
+        raise MeasureError("an output term does not reach the sampled output")
+    size = len(NONLINEAR_KEYS)
+    stacked = np.vstack([matrix / scale, ridge * np.eye(size)])
+    solution = np.linalg.lstsq(stacked, np.concatenate([values, np.zeros(size)]), rcond=None)[0] / scale
+    return {**{name: float(value) for name, value in zip(NONLINEAR_KEYS, solution)}, "bins": figures}
+
+
+def _thd(harmonics):
+    return float(10 * np.log10(np.sum(np.abs(harmonics[1:]) ** 2) / abs(harmonics[0]) ** 2))
 
 
 def fit_offset_steps(offsets):
@@ -196,7 +386,8 @@ def model_card(record, name="beige_model"):
     """The .model line that gives the compiled module one corner's parameters."""
     values = [f"vocm={record['vocm']:.6g}", f"idd={record['idd']:.6g}", f"riref={record['riref']:.6g}",
               f"c2={record['c2']:.6g}", f"c3={record['c3']:.6g}",
-              f"rout={record['rout']:.6g}", f"r2={record['r2']:.6g}", f"r3={record['r3']:.6g}",
+              *[f"{key}={record[key]:.6g}" for key in OUTPUT_KEYS],
+              *[f"trec_{node}={time:.6g}" for node, time in enumerate(NODE_TIMES, 1)],
               f"offset0={record['offset0']:.6g}", f"offset_step={record['offset_step']:.6g}"]
     for code in range(CODES):
         values += [f"gain{code}={record['gain'][code]:.6g}", f"f0_{code}={record['f0'][code]:.6g}",

@@ -97,11 +97,19 @@ MODEL_PARAMETERS = (("gain0 to gain15", "V/V",
                      "small-signal response with the samplers held off, one fit for each bias code"),
                     ("f0_0 to f0_15", "Hz", "the same fits"),
                     ("q0 to q15", "", "the same fits"),
-                    ("rout", "ohm", "impedance of each output pin from 10 MHz to 1 GHz, samplers off"),
                     ("c2", "1/V", "10 MHz tone record of OUT"),
                     ("c3", "1/V^2", "10 MHz tone record of OUT"),
-                    ("r2", "V/A^2", "97.66 MHz tone record of a 0.4 mA current drawn out of OUTP, inputs held"),
-                    ("r3", "V/A^3", "the same record"),
+                    ("rout", "ohm", "impedance of each output pin from 10 MHz to 1 GHz, samplers off"),
+                    ("rrec", "ohm", "the same impedance"),
+                    ("trec", "s", "the same impedance"),
+                    ("imax", "A", "1.5 times the largest current out of a pin in the transistors' clocked thd runs "
+                                  "at 97.66, 355.5 and 496.1 MHz"),
+                    ("r2_1, r2_2, r2_3", "V/A^2", "closed-loop fit of the model in the bench's clocked load to "
+                                                  "the harmonics of the same transistor runs"),
+                    ("r3_1, r3_2, r3_3", "V/A^3", "the same fit"),
+                    ("rv_1, rv_2, rv_3", "ohm/V", "the same fit"),
+                    ("rvv_1, rvv_2, rvv_3", "ohm/V^2", "the same fit"),
+                    ("trec_1, trec_2, trec_3", "s", "fixed at 100 ps, 300 ps and 1 ns"),
                     ("offset0", "V", "input-referred offset at the 32 offset codes"),
                     ("offset_step", "V", "input-referred offset at the 32 offset codes"),
                     ("vocm", "V", "operating point"),
@@ -112,7 +120,9 @@ MODEL_PARAMETERS = (("gain0 to gain15", "V/V",
 def usage_section():
     lines = ["### Using the model", "",
              "The module beige_driver_va has the pins of the transistor top in the same order. Each output is the "
-             "ideal value behind a drop of rout i + r2 i^2 + r3 i^3, where i is the current out of the pin.", ""]
+             "ideal value e behind a drop of rout i + w + w1 + w2 + w3, where i is the current out of the pin, "
+             "the recovery node w follows rrec i with the time constant trec, and each node wk follows r2_k b^2 + "
+             "r3_k b^3 + rv_k e b + rvv_k e^2 b with the time constant trec_k, for b = imax tanh(i / imax).", ""]
     lines += ["| Pin | Model |", "|---|---|"]
     lines += [f"| {pins} | {role} |" for pins, role in MODEL_PINS]
     lines += ["", "The model bench (`python3 -m beige.bench model`) trims the die and sets every parameter from "

@@ -1,5 +1,5 @@
 // the pole pair is the buffer's own, fitted with the outputs unloaded; the load of the bench draws its
-// current through the output stage. The inputs draw no current, so the pole of the 50 ohm source and the
+// current through the output stage, whose recovery node carries the track-start step's tail. The inputs draw no current, so the pole of the 50 ohm source and the
 // input capacitance is part of the fitted pair
 
 `include "disciplines.vams"
@@ -8,7 +8,7 @@
 module beige_driver_va(vdd, vss, inp, inn, outp, outn, iref, b3, b2, b1, b0, o4, o3, o2, o1, o0);
     inout vdd, vss, inp, inn, outp, outn, iref, b3, b2, b1, b0, o4, o3, o2, o1, o0;
     electrical vdd, vss, inp, inn, outp, outn, iref, b3, b2, b1, b0, o4, o3, o2, o1, o0;
-    electrical y, z, ep, en;
+    electrical y, z, ep, en, wp, wn, w1p, w1n, w2p, w2n, w3p, w3n;
 
     // gain at 10 MHz and the pole pair (natural frequency in Hz, quality factor) for each bias code
     parameter real gain0 = 0.77 from (0:inf);
@@ -64,10 +64,28 @@ module beige_driver_va(vdd, vss, inp, inn, outp, outn, iref, b3, b2, b1, b0, o4,
     parameter real c2 = 0;
     parameter real c3 = 0;
 
-    // output stage of each pin: a drop of rout i + r2 i^2 + r3 i^3 for a current i out of the pin
-    parameter real rout = 0 from [0:inf);
-    parameter real r2 = 0;
-    parameter real r3 = 0;
+    // output stage of each pin, for a current i out of the pin and the pin's own signal e: a resistance, a
+    // linear recovery node, and three recovery nodes driven by p(b, e) = r2 b^2 + r3 b^3 + rv e b + rvv e^2 b
+    // with b = imax tanh(i / imax)
+    parameter real rout = 0;
+    parameter real rrec = 0;
+    parameter real trec = 100e-12 from (0:inf);
+    parameter real imax = 1e-3 from (0:inf);
+    parameter real trec_1 = 100e-12 from (0:inf);
+    parameter real r2_1 = 0;
+    parameter real r3_1 = 0;
+    parameter real rv_1 = 0;
+    parameter real rvv_1 = 0;
+    parameter real trec_2 = 300e-12 from (0:inf);
+    parameter real r2_2 = 0;
+    parameter real r3_2 = 0;
+    parameter real rv_2 = 0;
+    parameter real rvv_2 = 0;
+    parameter real trec_3 = 1e-9 from (0:inf);
+    parameter real r2_3 = 0;
+    parameter real r3_3 = 0;
+    parameter real rv_3 = 0;
+    parameter real rvv_3 = 0;
 
     // input-referred offset at offset code 0 and its change for one code step, in volts
     parameter real offset0 = 0;
@@ -78,7 +96,14 @@ module beige_driver_va(vdd, vss, inp, inn, outp, outn, iref, b3, b2, b1, b0, o4,
     parameter real idd = 0 from [0:inf);
     parameter real riref = 10e3 from (0:inf);
 
-    real threshold, x, u, gain, f0, q, w0, ipos, ineg;
+    real threshold, x, u, gain, f0, q, w0, ipos, ineg, epos, eneg, bpos, bneg;
+
+    // the drive p(b, e) of one pin's nonlinear recovery node
+    analog function real drop_terms;
+        input b, e, a2, a3, av, avv;
+        real b, e, a2, a3, av, avv;
+        drop_terms = a2 * b * b + a3 * b * b * b + av * e * b + avv * e * e * b;
+    endfunction
     integer bcode, ocode;
 
     analog begin
@@ -120,12 +145,29 @@ module beige_driver_va(vdd, vss, inp, inn, outp, outn, iref, b3, b2, b1, b0, o4,
         I(y) <+ V(y) + V(z) / q + ddt(V(z)) / w0 - u;
 
         // outputs behind the output stage
-        V(ep, vss) <+ vocm + 0.5 * V(y);
-        V(en, vss) <+ vocm - 0.5 * V(y);
+        epos = 0.5 * V(y);
+        eneg = -0.5 * V(y);
+        V(ep, vss) <+ vocm + epos;
+        V(en, vss) <+ vocm + eneg;
         ipos = I(ep, outp);
         ineg = I(en, outn);
-        V(ep, outp) <+ rout * ipos + r2 * ipos * ipos + r3 * ipos * ipos * ipos;
-        V(en, outn) <+ rout * ineg + r2 * ineg * ineg + r3 * ineg * ineg * ineg;
+
+        bpos = imax * tanh(ipos / imax);
+        bneg = imax * tanh(ineg / imax);
+
+        // recovery nodes: w + trec dw/dt = rrec i, wk + trec_k dwk/dt = p(b, e) with the terms of node k
+        I(wp) <+ V(wp) + trec * ddt(V(wp)) - rrec * ipos;
+        I(wn) <+ V(wn) + trec * ddt(V(wn)) - rrec * ineg;
+        I(w1p) <+ V(w1p) + trec_1 * ddt(V(w1p)) - drop_terms(bpos, epos, r2_1, r3_1, rv_1, rvv_1);
+        I(w1n) <+ V(w1n) + trec_1 * ddt(V(w1n)) - drop_terms(bneg, eneg, r2_1, r3_1, rv_1, rvv_1);
+        I(w2p) <+ V(w2p) + trec_2 * ddt(V(w2p)) - drop_terms(bpos, epos, r2_2, r3_2, rv_2, rvv_2);
+        I(w2n) <+ V(w2n) + trec_2 * ddt(V(w2n)) - drop_terms(bneg, eneg, r2_2, r3_2, rv_2, rvv_2);
+        I(w3p) <+ V(w3p) + trec_3 * ddt(V(w3p)) - drop_terms(bpos, epos, r2_3, r3_3, rv_3, rvv_3);
+        I(w3n) <+ V(w3n) + trec_3 * ddt(V(w3n)) - drop_terms(bneg, eneg, r2_3, r3_3, rv_3, rvv_3);
+
+        // drop: rout i + w + w1 + w2 + w3
+        V(ep, outp) <+ rout * ipos + V(wp) + V(w1p) + V(w2p) + V(w3p);
+        V(en, outn) <+ rout * ineg + V(wn) + V(w1n) + V(w2n) + V(w3n);
 
         // supply
         I(vdd, vss) <+ idd;

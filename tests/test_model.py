@@ -128,9 +128,16 @@ def test_wrong_offset_records_fail(offsets):
 
 # record
 
+LINEAR = {"rout": 18.0, "rrec": 15.0, "trec": 200e-12}
+IMAX = 2e-3
+NONLINEAR = {"r2_1": -9e4, "r3_1": -1.4e7, "rv_1": -40.0, "rvv_1": -200.0, "r2_2": 3e4, "r3_2": 5e6, "rv_2": 60.0,
+             "rvv_2": 100.0, "r2_3": -1e4, "r3_3": 2e6, "rv_3": -30.0, "rvv_3": 50.0}
+ZERO = {key: 0.0 for key in NONLINEAR}
+
+
 def sample_record():
     return {"corner": "tt", "bias_code": 8, "offset_code": 16, "vocm": 0.31, "idd": 6.2e-3, "riref": 9e3,
-            "c2": 0.001, "c3": -0.02, "rout": 30.0, "r2": -300.0, "r3": 8e5, "offset0": 4e-3, "offset_step": -0.3e-3,
+            "c2": 0.001, "c3": -0.02, **LINEAR, "imax": IMAX, **NONLINEAR, "offset0": 4e-3, "offset_step": -0.3e-3,
             "gain": [GAIN] * 16, "f0": [F0] * 16, "q": [Q] * 16}
 
 
@@ -139,12 +146,22 @@ def sample_record():
 OUTPUT_FREQ = np.logspace(6, 10, 81)
 
 
-@pytest.mark.parametrize("rout", [12.0, 33.0])
-def test_output_resistance_comes_back(rout):
-    impedance = rout * (1 + 0.05j * OUTPUT_FREQ / 1e9)
-    fit = model.fit_output_resistance(OUTPUT_FREQ, impedance)
-    assert fit["rout"] == pytest.approx(rout, rel=1e-9)
-    assert model.fit_output_resistance(OUTPUT_FREQ, 2 * impedance)["rout"] == pytest.approx(2 * rout, rel=1e-9)
+@pytest.mark.parametrize("scale", [1.0, 2.0])
+def test_output_impedance_comes_back(scale):
+    impedance = model.impedance_response(OUTPUT_FREQ, *(scale * LINEAR[key] for key in ("rout", "rrec")),
+                                         LINEAR["trec"])
+    fit = model.fit_output_impedance(OUTPUT_FREQ, impedance, times=np.array([100e-12, 200e-12, 400e-12]))
+    for key in ("rout", "rrec"):
+        assert fit[key] == pytest.approx(scale * LINEAR[key], rel=1e-6)
+    assert fit["trec"] == pytest.approx(200e-12, rel=1e-9)
+    assert fit["fit_error"] < 1e-6
+
+
+def test_a_recovery_of_the_other_sign_is_told_apart():
+    impedance = model.impedance_response(OUTPUT_FREQ, 40.0, -8.0, 300e-12)
+    fit = model.fit_output_impedance(OUTPUT_FREQ, impedance)
+    assert fit["rrec"] == pytest.approx(-8.0, rel=0.05)
+    assert fit["rout"] == pytest.approx(40.0, rel=0.02)
 
 
 @pytest.mark.parametrize("case", ["few", "nan", "negative", "shape"])
@@ -159,39 +176,153 @@ def test_a_bad_impedance_sweep_fails(case):
     else:
         impedance = impedance[:-1]
     with pytest.raises(MeasureError):
-        model.fit_output_resistance(freq, impedance)
+        model.fit_output_impedance(freq, impedance)
 
 
-def pin_voltage(r1, r2, r3, current=0.4e-3, points=256, level=0.31):
-    i = current * np.sin(2 * np.pi * np.arange(points) / points)
-    return level - (r1 * i + r2 * i ** 2 + r3 * i ** 3)
+def test_recovery_node_follows_a_step():
+    step, trec = 1e-12, 50e-12
+    values = np.r_[0.0, np.ones(1000)]
+    result = model.recovery(values, step, trec)
+    time = step * np.arange(values.size)
+    assert result[0] == 0.0
+    # backward Euler lags the exact exponential by under a step here
+    assert np.allclose(result[1:], 1 - np.exp(-time[1:] / trec), atol=0.01)
 
 
-def test_output_polynomial_comes_back():
-    fit = model.fit_output_polynomial(pin_voltage(33.0, -300.0, 8e5), 0.4e-3, 1)
-    assert fit["r1"] == pytest.approx(33.0, rel=1e-6)
-    assert fit["r2"] == pytest.approx(-300.0, rel=1e-6)
-    assert fit["r3"] == pytest.approx(8e5, rel=1e-6)
+# a clocked record: each pin draws a track-start pulse of C (e(t) - e(t - T)) with a tail, plus a common pulse
+# at each clock edge, and its loaded voltage is the ideal one less the drop of known terms
+
+STEP = 10e-12
+PERIOD = 1e-9
+# the bins and amplitudes of the synthetic runs; a symmetric pair shows only the odd terms at its differential
+# output, so the tests read r3_k and rvv_k, and r2_k and rv_k only through the fixed point
+TEST_RUNS = ((5, 0.06), (25, 0.09), (45, 0.115), (65, 0.14), (91, 0.1), (127, 0.13))
+ODD = [key for key in NONLINEAR if key.startswith(("r3_", "rvv_"))]
 
 
-@pytest.mark.parametrize("r2, r3", [(300.0, 8e5), (-300.0, -8e5), (-600.0, 1.6e6)])
-def test_a_flipped_or_doubled_output_term_is_told_apart(r2, r3):
-    fit = model.fit_output_polynomial(pin_voltage(33.0, r2, r3), 0.4e-3, 1)
-    assert fit["r2"] == pytest.approx(r2, rel=1e-6)
-    assert fit["r3"] == pytest.approx(r3, rel=1e-6)
+def clocked_record(tone_bin, terms, amplitude=0.115, common=0.31):
+    time = STEP * np.arange(int(8 * PERIOD / STEP) + int(256 * PERIOD / STEP) + 1)
+    frequency = tone_bin / (256 * PERIOD)
+
+    def signal(instant):
+        wave = np.sin(2 * np.pi * frequency * instant)
+        return amplitude * (wave - 0.05 * wave ** 3 + 0.02 * wave ** 2)
+
+    unloaded = np.array([common + signal(time), common - signal(time)])
+    since = np.mod(time, PERIOD)
+    pulse = np.exp(-since / 60e-12) * (since < PERIOD / 2)
+    held = np.floor(time / PERIOD) * PERIOD - PERIOD / 2
+    previous = np.array([common + signal(held), common - signal(held)])
+    edge = 0.5e-3 * np.exp(-np.abs(since - 0.5e-9) / 30e-12) * (1 - 3 * (unloaded - common))
+    current = 1e-12 * (unloaded - previous) * pulse / 60e-12 + edge
+    drop = np.zeros_like(unloaded)
+    for side in (0, 1):
+        columns = model.output_columns(current[side], unloaded[side] - common, STEP, terms["trec"], IMAX)
+        drop[side] = sum(value * columns[key] for key, value in terms.items() if key != "trec")
+    instants = 8 * PERIOD + PERIOD / 2 - 20e-12 + PERIOD * np.arange(256)
+    return {"tone_bin": tone_bin, "step": STEP, "instants": instants, "current": current,
+            "unloaded": unloaded, "loaded": unloaded - drop}
 
 
-@pytest.mark.parametrize("case", ["nan", "empty", "rising"])
-def test_a_bad_output_record_fails(case):
-    voltage = pin_voltage(33.0, -300.0, 8e5)
-    if case == "nan":
-        voltage[7] = np.nan
-    elif case == "empty":
-        voltage = voltage[:0]
+def stage(terms):
+    return {**LINEAR, "imax": IMAX, **terms}
+
+
+def runs(terms):
+    return [clocked_record(tone_bin, {**LINEAR, **terms}, amplitude) for tone_bin, amplitude in TEST_RUNS]
+
+
+def targets_of(terms):
+    return {record["tone_bin"]: model.loaded_harmonics(record) for record in runs(terms)}
+
+
+@pytest.fixture(scope="module")
+def model_records():
+    """The model's runs with its nonlinear terms still zero."""
+    return runs(ZERO)
+
+
+@pytest.fixture(scope="module")
+def fitted_records():
+    """The model's runs with the terms of the synthetic transistors."""
+    return runs(NONLINEAR)
+
+
+def test_output_loop_keeps_terms_that_already_fit(fitted_records):
+    fit = model.fit_output_loop(fitted_records, targets_of(NONLINEAR), stage(NONLINEAR), ridge=0.0)
+    for key, value in NONLINEAR.items():
+        assert fit[key] == pytest.approx(value, rel=1e-6), key
+    for figures in fit["bins"].values():
+        assert figures["model_thd_dbc"] == pytest.approx(figures["transistor_thd_dbc"], abs=1e-6)
+
+
+def test_one_step_from_zero_comes_near_the_odd_terms(model_records):
+    # the step holds the currents of the zero-term runs, so it lands near the answer and not on it
+    fit = model.fit_output_loop(model_records, targets_of(NONLINEAR), stage(ZERO), ridge=0.0)
+    for key in ODD:
+        assert fit[key] == pytest.approx(NONLINEAR[key], rel=0.25), key
+
+
+@pytest.mark.parametrize("key, factor", [("r3_1", 2.0), ("r3_2", -1.0), ("rvv_1", -1.0), ("rvv_3", 2.0)])
+def test_a_doubled_or_flipped_output_term_is_told_apart(fitted_records, key, factor):
+    terms = {**NONLINEAR, key: factor * NONLINEAR[key]}
+    fit = model.fit_output_loop(fitted_records, targets_of(terms), stage(NONLINEAR), ridge=0.0)
+    assert fit[key] == pytest.approx(factor * NONLINEAR[key], rel=0.15)
+
+
+def test_current_bound_and_loaded_harmonics(model_records):
+    largest = max(np.max(np.abs(record["current"])) for record in model_records)
+    assert model.current_bound(model_records) == pytest.approx(model.CURRENT_MARGIN * largest, rel=1e-12)
+    record = {"tone_bin": 25, "step": STEP, "instants": model_records[0]["instants"]}
+    time = STEP * np.arange(model_records[0]["loaded"].shape[1])
+    wave = np.sin(2 * np.pi * 25 / 256e-9 * time)
+    record["loaded"] = np.array([0.3 + 0.1 * (wave - 0.04 * wave ** 3), 0.3 - 0.1 * (wave - 0.04 * wave ** 3)])
+    harmonics = model.loaded_harmonics(record)
+    # sin^3 = (3 sin - sin 3x) / 4: harmonic 3 is 0.01 against a fundamental of 0.97, and a sine of 3x
+    # with a plus sign turns by 180 deg against the third power of the fundamental, sin^3 x being (3 sin x - sin 3x) / 4
+    assert abs(harmonics[2]) / abs(harmonics[0]) == pytest.approx(0.01 / 0.97, rel=1e-3)
+    assert np.real(harmonics[2] * np.conj(harmonics[0] ** 3)) < 0
+
+
+@pytest.mark.parametrize("case", ["none", "nan", "short", "instants", "bin", "pins", "stage", "imax"])
+def test_a_bad_clocked_record_fails(model_records, case):
+    records, terms = [dict(record) for record in model_records], stage(ZERO)
+    targets = targets_of(ZERO)
+    if case == "none":
+        records = []
+    elif case == "nan":
+        records[0]["current"] = records[0]["current"].copy()
+        records[0]["current"][1, 500] = np.nan
+    elif case == "short":
+        records[1]["loaded"] = records[1]["loaded"][:, :-10]
+    elif case == "instants":
+        records[0]["instants"] = records[0]["instants"][:200]
+    elif case == "bin":
+        del targets[91]
+    elif case == "pins":
+        records[0]["unloaded"] = records[0]["unloaded"][0]
+    elif case == "stage":
+        del terms["trec"]
     else:
-        voltage = 2 * 0.31 - voltage
+        terms["imax"] = 0.0
     with pytest.raises(MeasureError):
-        model.fit_output_polynomial(voltage, 0.4e-3, 1)
+        model.fit_output_loop(records, targets, terms)
+
+
+@pytest.mark.parametrize("case", ["none", "nan", "short"])
+def test_a_bad_record_for_the_bound_or_the_harmonics_fails(model_records, case):
+    record = dict(model_records[0])
+    if case == "none":
+        with pytest.raises(MeasureError):
+            model.current_bound([])
+        return
+    if case == "nan":
+        record["loaded"] = record["loaded"].copy()
+        record["loaded"][0, 100] = np.nan
+    else:
+        record["instants"] = record["instants"][:-1]
+    with pytest.raises(MeasureError):
+        model.loaded_harmonics(record)
 
 
 def test_record_round_trip(tmp_path):
@@ -285,6 +416,24 @@ def test_compiled_model_drops_its_output_stage_under_load(tmp_path, current):
     record["offset0"], record["offset_step"], record["c2"], record["c3"] = 0.0, 0.0, 0.0, 0.0
     output = run_model(tmp_path, record, "dc vip 0.05 0.05 0.05\nprint v(outp) v(outn)",
                        load=f"iload outp 0 dc {current}")
-    drop = 30.0 * current - 300.0 * current ** 2 + 8e5 * current ** 3
-    assert printed(output, "v(outp)")[0] == pytest.approx(0.31 + 0.5 * GAIN * 0.05 - drop, abs=2e-5)
-    assert printed(output, "v(outn)")[0] == pytest.approx(0.31 - 0.5 * GAIN * 0.05, abs=2e-5)
+    # at DC every recovery node has settled
+    level = 0.5 * GAIN * 0.05
+    bounded = IMAX * math.tanh(current / IMAX)
+    drop = (LINEAR["rout"] + LINEAR["rrec"]) * current
+    for node in (1, 2, 3):
+        drop += (NONLINEAR[f"r2_{node}"] * bounded ** 2 + NONLINEAR[f"r3_{node}"] * bounded ** 3
+                 + NONLINEAR[f"rv_{node}"] * level * bounded + NONLINEAR[f"rvv_{node}"] * level ** 2 * bounded)
+    assert printed(output, "v(outp)")[0] == pytest.approx(0.31 + level - drop, abs=2e-5)
+    assert printed(output, "v(outn)")[0] == pytest.approx(0.31 - level, abs=2e-5)
+
+
+@pytest.mark.parametrize("frequency", [50e6, 700e6, 3e9])
+def test_compiled_output_impedance_follows_its_terms(tmp_path, frequency):
+    record = sample_record()
+    record["offset0"], record["offset_step"] = 0.0, 0.0
+    output = run_model(tmp_path, record, "alter @vip[acmag] = 0\nalter @vin[acmag] = 0\n"
+                        f"ac lin 1 {frequency} {frequency}\nlet z = -v(outp)\nprint real(z) imag(z)",
+                       load="iload outp 0 dc 0 ac 1")
+    expected = model.impedance_response(np.array([frequency]), LINEAR["rout"], LINEAR["rrec"], LINEAR["trec"])[0]
+    assert printed(output, "real(z)")[0] == pytest.approx(expected.real, rel=1e-4)
+    assert printed(output, "imag(z)")[0] == pytest.approx(expected.imag, rel=1e-4)

@@ -74,12 +74,12 @@ def test_usage_lists_every_pin_and_parameter_of_the_model():
     ports, parameters = model_ports_and_parameters()
     assert set(ports) <= listed
     assert set(parameters) <= listed
-    assert {"rout", "r2", "r3", "gain15", "f0_0", "q7"} <= listed
+    assert {"rout", "r2_1", "r3_3", "gain15", "f0_0", "q7"} <= listed
 
 
 def test_usage_gives_the_units_and_the_load_commands():
     text = sheet.usage_section()
-    assert "| rout | ohm |" in text and "| r2 | V/A^2 |" in text and "| r3 | V/A^3 |" in text
+    assert "| rout | ohm |" in text and "| imax | A |" in text and "| trec | s |" in text
     assert "| c3 | 1/V^2 |" in text
     assert "openvaf model/beige_driver.va" in text
     assert "pre_osdi build/model/beige_driver.osdi" in text
