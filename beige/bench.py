@@ -592,18 +592,15 @@ def clocked_record(die, tone_bin, ideal=None):
     return record
 
 
-def output_stage(die):
-    """The output stage's linear part from the impedance of each pin, and the transistors' clocked runs that
-    its nonlinear terms are fitted to."""
-    freq, impedance = output_impedance(die)
-    linear = beige_model.fit_output_impedance(freq, impedance)
+def output_targets(die):
+    """The transistors' clocked runs that the output stage's nonlinear terms are fitted to: the current bound
+    imax and the loaded harmonics at each fit bin."""
     records = [clocked_record(die, tone_bin) for tone_bin in OUTPUT_FIT_BINS]
-    np.savez(die.folder / "output_records.npz", frequency=freq, impedance=impedance,
+    np.savez(die.folder / "output_records.npz",
              **{f"{key}_{record['tone_bin']}": record[key] for record in records
                 for key in ("instants", "current", "loaded")})
-    linear["imax"] = beige_model.current_bound(records)
     targets = {record["tone_bin"]: beige_model.loaded_harmonics(record) for record in records}
-    return linear, targets
+    return beige_model.current_bound(records), targets
 
 
 def load_model(die, card):
@@ -686,23 +683,23 @@ def fit_die(die):
     record["riref"] = point["v(iref)"] / (-point["i(vddref)"] - IREF)
     samples, amplitude = large_signal_record(die)
     polynomial = beige_model.fit_polynomial(samples, amplitude, 1)
-    linear, targets = output_stage(die)
+    linear = beige_model.fit_output_impedance(*output_impedance(die))
     record.update(c2=polynomial["c2"], c3=polynomial["c3"], offset0=steps["offset0"],
                   offset_step=steps["offset_step"], gain=table["gain"], f0=table["f0"], q=table["q"],
-                  imax=linear["imax"], **{key: linear[key] for key in beige_model.LINEAR_KEYS},
+                  **{key: linear[key] for key in beige_model.LINEAR_KEYS},
                   **{key: 0.0 for key in beige_model.NONLINEAR_KEYS})
     details = {"pair_fit_error": max(table["fit_error"]), "offset_fit_residual_mv": steps["residual"] * 1e3,
                "large_signal_gain_ratio": polynomial["a1"] / table["gain"][bias],
                "polynomial_quadrature": polynomial["quadrature"],
                "output_impedance_fit_error": linear["fit_error"]}
-    return record, details, targets
+    return record, details
 
 
 def fitted_model(die):
-    """The die trimmed and its transistor runs fitted, the fit's figures printed; the output stage's nonlinear
-    terms are still zero, and output_loop sets them."""
+    """The die trimmed and its transistor runs fitted without a clocked run, the fit's figures printed; the
+    output stage's nonlinear terms are still zero, and output_loop sets them in the model bench."""
     die.prepare()
-    record, details, targets = fit_die(die)
+    record, details = fit_die(die)
 
     bias = record["bias_code"]
     gain, f0, q = record["gain"][bias], record["f0"][bias], record["q"][bias]
@@ -714,21 +711,22 @@ def fitted_model(die):
     print(f"model_rout_ohm = {record['rout']:.4f}")
     print(f"model_rrec_ohm = {record['rrec']:.4f}")
     print(f"model_trec_ps = {record['trec'] * 1e12:.2f}")
-    print(f"model_imax_ma = {record['imax'] * 1e3:.4f}")
     print(f"model_offset0_mv = {record['offset0'] * 1e3:.4f}")
     print(f"model_offset_step_mv = {record['offset_step'] * 1e3:.4f}")
     print(f"offset_lsb_mv = {abs(record['offset_step']) * 1e3:.4f}")
     for name, value in details.items():
         print(f"{name} = {value:.5f}")
-    return record, targets
+    return record
 
 
 def bench_model_fit(die):
-    output_loop(die, *fitted_model(die))
+    fitted_model(die)
 
 
 def bench_model(die):
-    record, targets = fitted_model(die)
+    record = fitted_model(die)
+    record["imax"], targets = output_targets(die)
+    print(f"model_imax_ma = {record['imax'] * 1e3:.4f}")
     bias = record["bias_code"]
     die.session.command("ac dec 40 1e6 20e9")
     freq = np.real(die.session.vector("frequency"))

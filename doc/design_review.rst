@@ -275,8 +275,8 @@ The landing with csf_core drawn and extracted, the behavioural model and the dat
    * - D8
      - The model's THD has no frequency dependence and is optimistic away from tt.
      - moderate
-     - The model's outputs drive the bench's load through an output stage (a fitted rout and a polynomial in the output current), and the pole pairs are fitted without the load. At 97.66 MHz the model is within 0.6 dB at ss_hot and sf_hot and 2.67, 4.36 and 2.22 dB pessimistic at tt, ss_cold and ff_cold. Over frequency it follows tt within 0.2 dB at 19.5 and 175.8 MHz, but above 250 MHz the transistors distort up to 23 dB more at every corner. Three attempts on the stage are in the design note "Behavioural model against the extracted transistors"; the datasheet draws the transistor points beside the model's curves and names every point more than 2 dB apart. Listed in signoff/pending as model_corners and model_frequency.
-     - ``make model`` (every corner, extracted core), then ``make datasheet`` against the records of ``make thd-frequency``; the model_thd row in every sign-off run (2.674 dB at tt).
+     - The model's outputs drive the bench's load through an output stage, and the pole pairs are fitted without the load. The stage is now a resistance and a linear recovery node from each pin's impedance, and three nonlinear recovery nodes fitted in a closed loop to the transistors' clocked records at 97.66, 355.5 and 496.1 MHz (F2). At 97.66 MHz the model is 1.63, 3.52, 1.21, 2.55 and 0.41 dB from the transistors at tt, ss_cold, ss_hot, ff_cold and sf_hot (97.66 MHz is one of the fit's bins). Over frequency it is within 2 dB at 19.5 MHz at every corner and up to 24 dB optimistic above 250 MHz at ff_cold, where the fit kept no nonlinear term. The attempts are in the design note "Behavioural model against the extracted transistors"; the datasheet draws the transistor points beside the model's curves and names every point more than 2 dB apart. Listed in signoff/pending as model_corners and model_frequency.
+     - ``make model`` (every corner, extracted core), then the model's sweeps (``python -m beige.datasheet --measure model``) against the records of ``make thd-frequency``; the model_thd row in every sign-off run.
      - yes
    * - D9
      - The stab deck's switch-off runs had no DC path at the hold nodes.
@@ -287,7 +287,7 @@ The landing with csf_core drawn and extracted, the behavioural model and the dat
    * - D10
      - THD falls apart above 100 MHz, and no document shows it.
      - serious
-     - On an intermediate circuit (the wider M1 and M2, M2 at L = 0.25 um and 25% more core current) the -56 dBc crossing moved from about 350 to 423 MHz at tt, from 310 to 340 MHz at ss_cold and from 306 to 347 MHz at sf_hot, with ss_hot and ff_cold under -56 dBc up to 496 MHz. That circuit failed the model row and was not kept. The final circuit crosses near 264 MHz at tt, 220 at ss_cold, 165 at ss_hot, 269 at ff_cold and 283 at sf_hot, below the previous circuit, because its wider followers run at the landed current. What sets the crossing is the recovery of OUT from the sampler's charge step in each track phase, a step that grows as 2A sin(pi f / fs), so M2's speed and current set it (design note "THD of -62 dBc at the slow corners"). -56 dBc up to 496 MHz is not reached, and is listed in signoff/pending as thd_frequency.
+     - On an intermediate circuit (the wider M1 and M2, M2 at L = 0.25 um and 25% more core current) the -56 dBc crossing moved from about 350 to 423 MHz at tt, from 310 to 340 MHz at ss_cold and from 306 to 347 MHz at sf_hot, with ss_hot and ff_cold under -56 dBc up to 496 MHz. That circuit failed the model row and was not kept. The final circuit crosses near 264 MHz at tt, 220 at ss_cold, 165 at ss_hot, 269 at ff_cold and 283 at sf_hot, below the previous circuit, because its wider followers run at the landed current. What sets the crossing is the recovery of OUT from the sampler's charge step in each track phase, a step that grows as 2A sin(pi f / fs), so M2's speed and current set it. At ss_hot and 175.8 MHz a fixed 40 ohm in place of the switch takes THD at OUT from -55.46 to -66.38 dBc, the 50 ohm source at 1 mOhm moves it by 0.2 dB, and holding the loops gains 7 dB at OUT while X loses 9.6 dB: the step's distortion reaches X through the current loops (design note "THD of -62 dBc at the slow corners", section "The track-start step"). -56 dBc up to 496 MHz is not reached, and is listed in signoff/pending as thd_frequency.
      - ``make thd-frequency`` (``python3 -m beige.sweep``, bins 5, 25, 45, 65, 91 and 127 at every corner, extracted core, trimmed), on the intermediate and the final circuit; table in the README.
      - yes
 
@@ -395,6 +395,44 @@ Review of the bias trim, the bias DAC and the merged core
      - minor
      - The reference is built like a leg (cascode, always-on switch, 138 elements) with its drain at IREF, and the common mirror gate comes from a two-element diode fed through a PMOS level shifter that holds IREF between the IBIAS and IOFS levels. vcas comes from a cascode copy over a stacked element, which puts every mirror element at 0.13 to 0.20 V (design note "Bias DAC reference at the legs' VDS"). With the outputs 0.1 V below their own levels the offset legs still lose up to 4.8% at ss, 125 C, code 15, where IOFS would sit at 0.21 V; at their own levels they hold.
      - ``python3 -m tests.bias_dac_table`` at every corner and crossing, codes 0 to 15, outputs at the levels the buffer gives them: largest VDS gap 7.8 mV, largest current error 0.79% (112 mV and 3.3% before, ff, 125 C, 1.14 V); ``tests/test_dacs.py`` holds tt, ss_cold and ff, 125 C, 1.14 V at codes 0, 8 and 15 to 10 mV and 1%.
+     - yes
+
+Review of the offset fix, the bias DAC reference and the model's output stage
+-----------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Ran
+   * - F1
+     - The bias DAC's reference loop has two low poles and about 35 dB of gain, and oscillates near 1.6 MHz when IREF comes from a PMOS mirror with 3 pF at the pin.
+     - serious
+     - A 10 pF cap_cmim from IREF to the diode side of the mirror gate splits the poles, and the gate diode carries 8 elements (6 of them under their own cascode and switch) in place of 2, so that IREF settles within 1.3 us of power-up where 5 pF and 2 elements took up to 3.9 us (design note "Bias DAC reference loop"). The mirror gate is brought out as VM and VMG so that the loop can be opened. Every bench feeds IREF from a PMOS mirror with its capacitance (3 pF, 10 pF in the startup deck), and the pin table allows at most 10 pF.
+     - Rows bias_loop_phase_margin and bias_loop_gain_margin (bias_stab deck: ideal source and mirrors with 0, 3 and 10 pF, codes 0 and 15) at every corner, and at the crossings ss at -40 C and 1.32 V (wcs and bcs), ff at 125 C and 1.14 V, fs at -40 C and 125 C: at least 67.9 deg and 15.7 dB. The startup deck with a 1 uA step of the source at every corner and crossing. Planted fault ``tests/faults/bias_loop_compensation.patch``, caught by the phase margin row.
+     - yes
+   * - F2
+     - Above 150 MHz the sampler's track-start step sets THD, and the model's output stage, fitted from a small sine with the samplers off, never sees it.
+     - moderate
+     - The output stage is a resistance and a linear recovery node from each pin's impedance, and three nonlinear recovery nodes (100 ps, 300 ps, 1 ns) in the pin current and the pin's own signal, fitted with the model in the bench's own switches and capacitors to the transistors' clocked records at 97.66, 355.5 and 496.1 MHz (design note "Behavioural model against the extracted transistors"). The four mechanism runs were repeated at ss_hot, 175.8 MHz (design note "THD of -62 dBc at the slow corners"), and D10's row and that note carry the mechanism. The model is within 1.63 dB at tt (model_thd), but model_corners (1 dB at every corner) and model_frequency (2 dB at 19.5 to 496.1 MHz) stay open with four recorded attempts.
+     - ``make model`` at every corner; the model's sweeps against the records of ``make thd-frequency``; ``python -m beige.bench thd_nodes --extracted --corner ss_hot --tone-bin 45`` with ``--source-ohm 1e-3``, a 40 ohm switch netlist and ``--held``; model_thd in every sign-off run.
+     - yes
+   * - F3
+     - The faster output stage (M2 at L = 0.25 um, 25% more current) was set aside because the model missed the transistors by 4.1 dB.
+     - moderate
+     - Not mended in this revision. The model with the step-fitted stage is in place, so the faster stage can now be taken back and the model refitted to it. thd_stretch, thd_frequency and sample_instant stay listed in signoff/pending with the landed circuit's figures.
+     - thd_stretch in every sign-off run; ``make thd-frequency`` (run on this revision's circuit).
+     - yes, on the landed circuit
+   * - F4
+     - Documents quoted runs that did not make their figures, named a CI run by an absolute folder, and gave a wrong layout size.
+     - minor
+     - The datasheet's sign-off tables are generated from one named CI run copied into build/signoff, and beige.datasheet refuses a sign-off folder outside the project. The layout script prints the size over every shape, as the picture's title does (97.8 by 140.1 um), and README and the datasheet say so. The slow-corner note gives the model's figure with and without its first output stage.
+     - ``tests/test_datasheet.py::test_signoff_run_outside_the_project_is_refused``; the datasheet regenerated from the CI run named in its text.
      - yes
 
 Review of the modes beyond the specification

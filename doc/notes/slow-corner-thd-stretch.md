@@ -47,4 +47,17 @@ The best circuit, the last row of the table with 25% more current in place of 11
 
 ## Kept
 
-M1 800 um at L = 0.2 um, M2 600 um at L = 0.3 um, and M5B, M12 and M3 at L = 0.3 um for the offset (design note "Offset drift after the 27 C trim"), with the core current of the landed design. On the extracted core, trimmed, the thd bench reads -69.24, -62.94, -59.31, -74.01 and -61.72 dBc at tt, ss_cold, ss_hot, ff_cold and sf_hot (`python3 -m beige.bench thd --extracted --corner C`), against -72.11, -59.63, -60.39, -78.93 and -62.33 dBc before, and the model is 0.57 dB from the transistors at tt. The stretch row is missed at ss_hot and sf_hot and stays listed in signoff/pending. It needs a model that carries the dynamic distortion before the faster output stage can be kept.
+M1 800 um at L = 0.2 um, M2 600 um at L = 0.3 um, and M5B, M12 and M3 at L = 0.3 um for the offset (design note "Offset drift after the 27 C trim"), with the core current of the landed design. On the extracted core, trimmed, the thd bench reads -69.24, -62.94, -59.31, -74.01 and -61.72 dBc at tt, ss_cold, ss_hot, ff_cold and sf_hot (`python3 -m beige.bench thd --extracted --corner C`), against -72.11, -59.63, -60.39, -78.93 and -62.33 dBc before. With that circuit the model without an output stage was 0.57 dB from the transistors at tt, and the model with its first output stage (rout and a polynomial in the output current) 2.67 dB (`make model`). The stretch row is missed at ss_hot and sf_hot and stays listed in signoff/pending.
+
+## The track-start step
+
+The mechanism above was measured again at ss_hot and 175.8 MHz on the merged extracted core at the trimmed codes (10 and 15), with THD read at OUT, X and IN from one clocked run (`build/venv/bin/python -m beige.bench thd_nodes --extracted --corner ss_hot --tone-bin 45`, about 2.5 min a run):
+
+| Run | OUT (dBc) | X (dBc) | IN (dBc) |
+| --- | ---: | ---: | ---: |
+| as landed | -55.46 | -74.11 | -76.00 |
+| 50 ohm source at 1 mOhm (`--source-ohm 1e-3`) | -55.66 | -73.77 | -133.59 |
+| switch replaced by a fixed 40 ohm (a netlist folder whose load.spice holds `rsw OUT HOLD 40`) | -66.38 | -70.40 | -87.63 |
+| both loops held at DC (`--held`) | -62.42 | -64.52 | -82.05 |
+
+The sampler's step sets THD at OUT above 150 MHz (10.9 dB between the clocked switch and a fixed 40 ohm), while the 50 ohm source is worth 0.2 dB. Each track start connects a capacitor that still holds the previous sample, so the buffer delivers a current pulse of about C (V(t) - V(t - T)), nearly C T dV/dt, and the part of its recovery that is left at the sample instant depends on the signal. The pulse flows through M2 and, through the positive loop, through M9, and the negative loop carries it to M5B and X, so the distortion at X arrives through the current loops. At ss_hot holding the loops gains 7 dB at OUT and loses 9.6 dB at X, so there the loops move the step's distortion from OUT to X. The model's output stage is now fitted to the transistors' clocked records (design note "Behavioural model against the extracted transistors"), so that the faster output stage above can be judged against a model that carries the step.
