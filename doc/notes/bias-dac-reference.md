@@ -1,6 +1,6 @@
 # Bias DAC reference at the legs' VDS
 
-Every leg of bias_dac is a switch, a cascode with its gate at vcas and a stack of mirror elements (0.36 uA each, 50 uA in 140). A leg copies the reference exactly only when its mirror elements sit at the same VDS as the reference's. Even at L = 4 um an element's current moves by about 0.3% for every 10 mV of VDS, as the previous DAC showed at ff, 125 C, 1.14 V (112 mV, 3.3%, table below). The reference is therefore built like a leg. IREF flows through a cascode at vcas, a switch that is always on and 132 elements, and an eight-element diode sets the common mirror gate (vmirror). The diode is fed from IREF through a wide PMOS level shifter, so vmirror is not the reference cascode's drain.
+Every leg of bias_dac is a switch, a cascode with its gate at vcas and a stack of mirror elements (0.36 uA each, 50 uA in 140). A leg copies the reference exactly only when its mirror elements sit at the same VDS as the reference's. Even at L = 4 um an element's current moves by about 0.3% for every 10 mV of VDS, as the previous DAC showed at ff, 125 C, 1.14 V (112 mV, 3.3%, table below). The reference is therefore built like a leg. IREF flows through a cascode at vcas, a switch that is always on and 132 elements, and an eight-element diode sets the common mirror gate (VM, tied to VMG at the top level). The diode is fed from IREF through a wide PMOS level shifter, so the mirror gate is not the reference cascode's drain.
 
 ## Design
 
@@ -11,10 +11,10 @@ That pull is what the level shifter serves. At ff_cold the previous reference ca
 | Device | Size | Role |
 | --- | --- | --- |
 | xcas_ref, xsw_ref, xmir_ref | 132 cascode, switch and mirror elements | reference leg, drain at IREF |
-| xdio_ref | 2 elements, diode | mirror gate vmirror |
-| xcas_dio, xsw_dio, xmir_dio | 6 cascode, switch and mirror elements, drain at vmirror | rest of the diode, at the legs' VDS |
-| xls | PMOS 56u/1u in 4 fingers, well at IREF | level shifter from IREF down to vmirror |
-| xstart | NMOS diode 2u/20u in 4 fingers | start-up path from IREF to vmirror |
+| xdio_ref | 2 elements, diode | mirror gate VM |
+| xcas_dio, xsw_dio, xmir_dio | 6 cascode, switch and mirror elements, drain at VM | rest of the diode, at the legs' VDS |
+| xls | PMOS 56u/1u in 4 fingers, well at IREF | level shifter from IREF down to VM |
+| xstart | NMOS diode 2u/20u in 4 fingers | start-up path from IREF to VM |
 | xmir_lvl, xpd_hi, xpd_lo | 3 elements, two PMOS diodes 1.3u/1u | gate of the shifter, two VSG below VDD |
 | xmir_vcas, xpd_vcas, xpm_vcas | 6 elements, PMOS 16u/0.5u diode and copy | 2.1 uA into vcas |
 | xcopy_vcas, xstack_vcas | 6 cascode elements, NMOS 1.7u/4u | vcas, one cascode VGS above the legs' mirror VDS |
@@ -25,14 +25,14 @@ The law of the DAC is unchanged: (13 + code) times 8 elements at IBIAS and (20 +
 
 ## Start-up
 
-IREF is forced from outside, so no zero-current state exists. At power-up plevel, the shifter's gate, starts high and the shifter is off. IREF then rises until the start-up diode conducts into vmirror, the elements draw current and plevel falls, after which the shifter carries the diode current. Running, the start-up diode takes at most a third of it (ff_cold). While vcas is still low the reference cascode is off, so IREF goes into the two-element diode and vmirror overshoots, up to 0.8 V at ss_cold. The wide vcas diode and copy use that overshoot to charge the large gate area of the cascodes quickly.
+IREF is forced from outside, so no zero-current state exists. At power-up plevel, the shifter's gate, starts high and the shifter is off. IREF then rises until the start-up diode conducts into the mirror gate, the elements draw current and plevel falls, after which the shifter carries the diode current. Running, the start-up diode takes at most a third of it (ff_cold). While vcas is still low the reference cascode is off, so IREF goes into the diode and the mirror gate overshoots, up to 0.8 V at ss_cold. The wide vcas diode and copy use that overshoot to charge the large gate area of the cascodes quickly.
 
 | Corner | settle_us | idd_ma |
 | --- | ---: | ---: |
 | ss_cold | 0.058 | 5.604 |
 | ff_cold | 0.193 | 6.796 |
 
-Figures from `signoff sim signoff/beige_driver.toml startup --corner CORNER --schematic`. The previous DAC settled within the ramp (0 us) in the same deck, and with 1u/2u PMOS devices at vcas the new one took 0.68 and 0.96 us. The planted fault (the fixed leg's mirror drawn with 14 elements in place of 104) gives 0.92 mA at ss_cold and 1.10 mA at ff_cold in the same deck, under the 2 mA of the start-up current row.
+Figures from `signoff sim signoff/beige_driver.toml startup --corner CORNER --schematic` on the DAC of that revision, with the two-element diode, no compensation and an ideal IREF source. The start-up of the present DAC, with its eight-element diode, 10 pF of compensation and a PMOS mirror source, is in the design note "Bias DAC reference loop". The previous DAC settled within the ramp (0 us) in the same deck, and with 1u/2u PMOS devices at vcas the new one took 0.68 and 0.96 us. The planted fault (the fixed leg's mirror drawn with 14 elements in place of 104) gives 0.92 mA at ss_cold and 1.10 mA at ff_cold in the same deck, under the 2 mA of the start-up current row.
 
 ## Fault
 
