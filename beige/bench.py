@@ -627,6 +627,9 @@ def output_loop(die, record, targets):
         fit = beige_model.fit_output_loop(records, targets, record)
         worst = max(abs(figures["model_thd_dbc"] - figures["transistor_thd_dbc"]) for figures in fit["bins"].values())
         print(f"output_loop_step{step}_worst_db = {worst:.3f}")
+        for tone_bin, figures in fit["bins"].items():
+            print(f"output_loop_step{step}_bin{tone_bin}_error_db = "
+                  f"{figures['model_thd_dbc'] - figures['transistor_thd_dbc']:.3f}")
         if best is None or worst < best[0]:
             best = (worst, {key: record[key] for key in beige_model.NONLINEAR_KEYS}, fit["bins"])
         for key in beige_model.NONLINEAR_KEYS:

@@ -45,8 +45,9 @@ OUTPUT_KEYS = (*LINEAR_KEYS, "imax", *NONLINEAR_KEYS)
 # the nonlinear terms see the current through imax tanh(i / imax), with imax this far above the largest
 # current of the fit's runs
 CURRENT_MARGIN = 1.5
-# the closed-loop fit pulls each coefficient toward zero by this much, in units of its largest column
-RIDGE = 0.1
+# the closed-loop fit pulls each coefficient toward zero by this much, in units of its largest column; at 0.1
+# the search wandered between steps at tt, and at 0.3 it closes on the transistors within the six steps
+RIDGE = 0.3
 SCALAR_KEYS = ("vocm", "idd", "riref", "c2", "c3", *OUTPUT_KEYS, "offset0", "offset_step")
 SAMPLES = 256
 HARMONICS = (2, 3, 5)

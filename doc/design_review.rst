@@ -287,7 +287,7 @@ The landing with csf_core drawn and extracted, the behavioural model and the dat
    * - D10
      - THD falls apart above 100 MHz, and no document shows it.
      - serious
-     - On an intermediate circuit (the wider M1 and M2, M2 at L = 0.25 um and 25% more core current) the -56 dBc crossing moved from about 350 to 423 MHz at tt, from 310 to 340 MHz at ss_cold and from 306 to 347 MHz at sf_hot, with ss_hot and ff_cold under -56 dBc up to 496 MHz. That circuit failed the model row and was not kept. The final circuit crosses near 264 MHz at tt, 220 at ss_cold, 165 at ss_hot, 269 at ff_cold and 283 at sf_hot, below the previous circuit, because its wider followers run at the landed current. What sets the crossing is the recovery of OUT from the sampler's charge step in each track phase, a step that grows as 2A sin(pi f / fs), so M2's speed and current set it. At ss_hot and 175.8 MHz a fixed 40 ohm in place of the switch takes THD at OUT from -55.46 to -66.38 dBc, the 50 ohm source at 1 mOhm moves it by 0.2 dB, and holding the loops gains 7 dB at OUT while X loses 9.6 dB: the step's distortion reaches X through the current loops (design note "THD of -62 dBc at the slow corners", section "The track-start step"). -56 dBc up to 496 MHz is not reached, and is listed in signoff/pending as thd_frequency.
+     - On an intermediate circuit (the wider M1 and M2, M2 at L = 0.25 um and 25% more core current) the -56 dBc crossing moved from about 350 to 423 MHz at tt, from 310 to 340 MHz at ss_cold and from 306 to 347 MHz at sf_hot, with ss_hot and ff_cold under -56 dBc up to 496 MHz. That circuit failed the model row and was not kept. The final circuit crosses near 267 MHz at tt, 222 at ss_cold, 166 at ss_hot, 274 at ff_cold and 282 at sf_hot (``make thd-frequency`` on the circuit with the compensated bias reference and its PMOS mirror source, 23 min at three jobs), below the previous circuit, because its wider followers run at the landed current. What sets the crossing is the recovery of OUT from the sampler's charge step in each track phase, a step that grows as 2A sin(pi f / fs), so M2's speed and current set it. At ss_hot and 175.8 MHz a fixed 40 ohm in place of the switch takes THD at OUT from -55.46 to -66.38 dBc, the 50 ohm source at 1 mOhm moves it by 0.2 dB, and holding the loops gains 7 dB at OUT while X loses 9.6 dB: the step's distortion reaches X through the current loops (design note "THD of -62 dBc at the slow corners", section "The track-start step"). -56 dBc up to 496 MHz is not reached, and is listed in signoff/pending as thd_frequency.
      - ``make thd-frequency`` (``python3 -m beige.sweep``, bins 5, 25, 45, 65, 91 and 127 at every corner, extracted core, trimmed), on the intermediate and the final circuit; table in the README.
      - yes
 
