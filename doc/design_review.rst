@@ -275,7 +275,7 @@ The landing with csf_core drawn and extracted, the behavioural model and the dat
    * - D8
      - The model's THD has no frequency dependence and is optimistic away from tt.
      - moderate
-     - The model's outputs drive the bench's load through an output stage, and the pole pairs are fitted without the load. The stage is now a resistance and a linear recovery node from each pin's impedance, and three nonlinear recovery nodes fitted in a closed loop to the transistors' clocked records at 97.66, 355.5 and 496.1 MHz (F2). At 97.66 MHz the model is 1.63, 3.52, 1.21, 2.55 and 0.41 dB from the transistors at tt, ss_cold, ss_hot, ff_cold and sf_hot (97.66 MHz is one of the fit's bins). Over frequency it is within 2 dB at 19.5 MHz at every corner and up to 24 dB optimistic above 250 MHz at ff_cold, where the fit kept no nonlinear term. The attempts are in the design note "Behavioural model against the extracted transistors"; the datasheet draws the transistor points beside the model's curves and names every point more than 2 dB apart. Listed in signoff/pending as model_corners and model_frequency.
+     - The model's outputs drive the bench's load through an output stage, and the pole pairs are fitted without the load. The stage is now a resistance and a linear recovery node from each pin's impedance, and three nonlinear recovery nodes fitted in a closed loop to the transistors' clocked records at 97.66, 355.5 and 496.1 MHz (F2). At 97.66 MHz the model is 0.55, 2.62, 0.68, 1.21 and 0.06 dB from the transistors at tt, ss_cold, ss_hot, ff_cold and sf_hot (97.66 MHz is one of the fit's bins). Over frequency it follows tt within 1 dB from 19.5 to 496.1 MHz, and misses 2 dB above 250 MHz at ss_cold, ss_hot and ff_cold and at 355.5 MHz at sf_hot, by up to 5.0 dB (optimistic). The attempts are in the design note "Behavioural model against the extracted transistors"; the datasheet draws the transistor points beside the model's curves and names every point more than 2 dB apart. Listed in signoff/pending as model_corners and model_frequency.
      - ``make model`` (every corner, extracted core), then the model's sweeps (``python -m beige.datasheet --measure model``) against the records of ``make thd-frequency``; the model_thd row in every sign-off run.
      - yes
    * - D9
@@ -419,7 +419,7 @@ Review of the offset fix, the bias DAC reference and the model's output stage
    * - F2
      - Above 150 MHz the sampler's track-start step sets THD, and the model's output stage, fitted from a small sine with the samplers off, never sees it.
      - moderate
-     - The output stage is a resistance and a linear recovery node from each pin's impedance, and three nonlinear recovery nodes (100 ps, 300 ps, 1 ns) in the pin current and the pin's own signal, fitted with the model in the bench's own switches and capacitors to the transistors' clocked records at 97.66, 355.5 and 496.1 MHz (design note "Behavioural model against the extracted transistors"). The four mechanism runs were repeated at ss_hot, 175.8 MHz (design note "THD of -62 dBc at the slow corners"), and D10's row and that note carry the mechanism. The model is within 1.63 dB at tt (model_thd), but model_corners (1 dB at every corner) and model_frequency (2 dB at 19.5 to 496.1 MHz) stay open with four recorded attempts.
+     - The output stage is a resistance and a linear recovery node from each pin's impedance, and three nonlinear recovery nodes (100 ps, 300 ps, 1 ns) in the pin current and the pin's own signal, fitted with the model in the bench's own switches and capacitors to the transistors' clocked records at 97.66, 355.5 and 496.1 MHz (design note "Behavioural model against the extracted transistors"). The four mechanism runs were repeated at ss_hot, 175.8 MHz (design note "THD of -62 dBc at the slow corners"), and D10's row and that note carry the mechanism. The fit closes with a ridge of 0.3 on the terms. At 97.66 MHz the model is 0.55, 2.62, 0.68, 1.21 and 0.06 dB from the transistors at tt, ss_cold, ss_hot, ff_cold and sf_hot, so model_thd keeps 2.45 dB to spare, while model_corners (1 dB at every corner) and model_frequency (2 dB from 19.5 to 496.1 MHz) stay open with their attempts recorded.
      - ``make model`` at every corner; the model's sweeps against the records of ``make thd-frequency``; ``python -m beige.bench thd_nodes --extracted --corner ss_hot --tone-bin 45`` with ``--source-ohm 1e-3``, a 40 ohm switch netlist and ``--held``; model_thd in every sign-off run.
      - yes
    * - F3

@@ -59,36 +59,36 @@ Mismatch moves the code too. Sixty mismatch samples of an ss die trim to codes 1
 
 | Bias code | Gain (dB) | f0 (GHz) | q | Model -3 dB bandwidth (GHz) |
 |---|---|---|---|---|
-| 0 | -1.817 | 2.456 | 0.638 | 2.192 |
-| 1 | -1.825 | 2.530 | 0.647 | 2.297 |
-| 2 | -1.833 | 2.598 | 0.656 | 2.395 |
-| 3 | -1.841 | 2.661 | 0.663 | 2.486 |
-| 4 | -1.849 | 2.721 | 0.671 | 2.573 |
-| 5 | -1.856 | 2.777 | 0.677 | 2.654 |
-| 6 | -1.864 | 2.829 | 0.684 | 2.732 |
-| 7 | -1.871 | 2.878 | 0.690 | 2.805 |
-| 8 | -1.877 | 2.925 | 0.695 | 2.876 |
-| 9 | -1.884 | 2.970 | 0.701 | 2.943 |
-| 10 | -1.890 | 3.012 | 0.706 | 3.007 |
-| 11 | -1.896 | 3.053 | 0.711 | 3.069 |
-| 12 | -1.902 | 3.091 | 0.716 | 3.128 |
-| 13 | -1.907 | 3.129 | 0.720 | 3.184 |
-| 14 | -1.912 | 3.164 | 0.724 | 3.240 |
-| 15 | -1.917 | 3.199 | 0.728 | 3.292 |
+| 0 | -1.817 | 2.461 | 0.639 | 2.200 |
+| 1 | -1.826 | 2.535 | 0.648 | 2.305 |
+| 2 | -1.834 | 2.603 | 0.656 | 2.402 |
+| 3 | -1.842 | 2.667 | 0.664 | 2.494 |
+| 4 | -1.850 | 2.726 | 0.671 | 2.580 |
+| 5 | -1.857 | 2.782 | 0.678 | 2.662 |
+| 6 | -1.864 | 2.834 | 0.684 | 2.739 |
+| 7 | -1.871 | 2.884 | 0.690 | 2.813 |
+| 8 | -1.878 | 2.930 | 0.696 | 2.884 |
+| 9 | -1.885 | 2.975 | 0.701 | 2.951 |
+| 10 | -1.891 | 3.017 | 0.707 | 3.015 |
+| 11 | -1.897 | 3.058 | 0.712 | 3.076 |
+| 12 | -1.903 | 3.097 | 0.716 | 3.135 |
+| 13 | -1.908 | 3.134 | 0.721 | 3.192 |
+| 14 | -1.913 | 3.169 | 0.725 | 3.247 |
+| 15 | -1.918 | 3.204 | 0.729 | 3.300 |
 
 | Offset codes | Input-referred offset at each code (mV) |
 |---|---|
-| 0 to 7 | +11.39 +10.65 +9.92 +9.18 +8.45 +7.71 +6.98 +6.24 |
-| 8 to 15 | +5.51 +4.77 +4.04 +3.31 +2.57 +1.84 +1.10 +0.37 |
-| 16 to 23 | -0.37 -1.10 -1.84 -2.57 -3.31 -4.04 -4.77 -5.51 |
-| 24 to 31 | -6.24 -6.98 -7.71 -8.45 -9.18 -9.92 -10.65 -11.39 |
+| 0 to 7 | +11.41 +10.68 +9.94 +9.20 +8.47 +7.73 +6.99 +6.26 |
+| 8 to 15 | +5.52 +4.79 +4.05 +3.31 +2.58 +1.84 +1.10 +0.37 |
+| 16 to 23 | -0.37 -1.10 -1.84 -2.58 -3.31 -4.05 -4.79 -5.52 |
+| 24 to 31 | -6.26 -6.99 -7.73 -8.47 -9.20 -9.94 -10.68 -11.41 |
 
 The typical die trims to bias code 8 and offset code 15.
 <!-- end: codes -->
 
 ## Performance
 
-Each figure below was made by `signoff run signoff/beige_driver.toml` or `signoff run signoff/csf_core.toml` at the corners listed, after the trim, in the CI run (`.ci/run` on a clean clone) of commit bed59ec, whose build/signoff folder the tables were generated from. The model_thd figure compares the behavioural model with the extracted transistors in the same bench, and model_offset_lsb is the model's fitted offset step. csf_core is simulated as drawn, extracted by Magic (capacitance only) and with the parallel fingers of each device merged with m, and replica_bias, bias_dac and offset_dac as schematics with their estimated wire loads. The sign-off tool labels every figure of the buffer's configuration "schematic" in its own table because that configuration mixes the two, so the Netlist column here says which one each bench used. Noise is an estimate from .noise, because ngspice devices are noiseless in transient.
+Each figure below was made by `signoff run signoff/beige_driver.toml` or `signoff run signoff/csf_core.toml` at the corners listed, after the trim, in the CI run (`.ci/run` on a clean clone) of commit 366fcb4, whose build/signoff folder was copied into the work tree's build/signoff and the tables generated from it. The model_thd figure compares the behavioural model with the extracted transistors in the same bench, and model_offset_lsb is the model's fitted offset step. csf_core is simulated as drawn, extracted by Magic (capacitance only) and with the parallel fingers of each device merged with m, and replica_bias, bias_dac and offset_dac as schematics with their estimated wire loads. The sign-off tool labels every figure of the buffer's configuration "schematic" in its own table because that configuration mixes the two, so the Netlist column here says which one each bench used. Noise is an estimate from .noise, because ngspice devices are noiseless in transient.
 
 THD is taken at OUT, sampled 20 ps before each switch gate starts to fall, with the instants put on the clock's periodic grid. The THD of the voltage held on the capacitor is printed beside it as a record and is much worse at ss_cold, because the plain NMOS switch of the sampling network has only tens of millivolts of overdrive at the output peak there. At that corner the switch, not the buffer, limits the held sample.
 
@@ -96,39 +96,41 @@ THD is taken at OUT, sampled 20 ps before each switch gate starts to fall, with 
 <!-- generated: results -->
 A cell holds the figure at that corner, and for a row with mismatch samples the worst sample against the limit. A blank cell is a corner at which the row is not judged. The netlist column is the one that the file names.
 
-Made by `build/venv/bin/python -m beige.datasheet signoff --signoff /tmp/ci/main/build/signoff`.
+Made by `build/venv/bin/python -m beige.datasheet all --jobs 7`.
 
 #### beige_driver
 
-From /tmp/ci/main/build/signoff/beige_driver/spec/values.csv.
+From build/signoff/beige_driver/spec/values.csv.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | sf_hot | Netlist |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | --- |
-| function_tt | at least 56 | dB | 69.251 |  |  |  |  | schematic |
-| function | at least 56 | dB | 69.251 | 62.948 | 59.309 | 74.017 | 61.723 | schematic |
-| bandwidth | at least 1 | GHz | 1.9324 | 2.1269 | 1.6301 | 2.1947 | 1.5716 | schematic |
-| bandwidth_stretch | at least 1.5 | GHz | 1.9324 | 2.1269 | 1.6301 | 2.1947 | 1.5716 | schematic |
-| peaking | at most 1 | dB | 0.0001 | 0.0001 | 0.0002 | 0.4523 | 0.0002 | schematic |
-| thd | at most -56 | dBc | -69.251 | -62.949 | -59.309 | -74.018 | -61.723 | schematic |
-| thd_stretch | at most -62 | dBc | -69.251 | -62.949 | -59.309 | -74.018 | -61.723 | schematic |
-| noise | at most 150 | uVrms | 76.334 | 65.781 | 93.455 | 64.154 | 94.227 | schematic |
-| offset | at most 2 | mV | 0.9681 (sample 16, worst of 30) |  |  |  |  | schematic |
-| power | at most 15 | mW | 9.6425 |  |  |  |  | schematic |
-| model_thd | at most 3 | dB | 2.682 |  |  |  |  | schematic |
-| switch_bw | at least 3 | GHz |  | 4.9432 |  |  |  | schematic |
-| loop_phase_margin | at least 45 | deg | 87.612 | 96.126 | 88.985 | 86.255 | 88.408 | schematic |
-| loop_gain_margin | at least 10 | dB | 14.921 | 18.313 | 17.642 | 12.749 | 15.462 | schematic |
-| startup | at most 2 | us | 0.2592 | 0.0592 | 0.0773 | 0.192 | 0.0 | schematic |
-| startup_current | at least 2 | mA | 5.2591 | 4.5758 | 5.1618 | 5.6168 | 5.555 | schematic |
-| model_offset_lsb | 0.68 to 0.9 | mV | 0.7346 |  |  |  |  | schematic |
+| function_tt | at least 56 | dB | 69.344 |  |  |  |  | schematic |
+| function | at least 56 | dB | 69.344 | 63.019 | 59.335 | 74.252 | 61.756 | schematic |
+| bandwidth | at least 1 | GHz | 1.9385 | 2.1307 | 1.635 | 2.2037 | 1.5785 | schematic |
+| bandwidth_stretch | at least 1.5 | GHz | 1.9385 | 2.1307 | 1.635 | 2.2037 | 1.5785 | schematic |
+| peaking | at most 1 | dB | 0.0001 | 0.0001 | 0.0002 | 0.4522 | 0.0002 | schematic |
+| thd | at most -56 | dBc | -69.344 | -63.019 | -59.335 | -74.253 | -61.756 | schematic |
+| thd_stretch | at most -62 | dBc | -69.344 | -63.019 | -59.335 | -74.253 | -61.756 | schematic |
+| noise | at most 150 | uVrms | 76.239 | 65.739 | 93.34 | 64.063 | 94.057 | schematic |
+| offset | at most 2 | mV | 0.7685 (sample 10, worst of 30) |  |  |  |  | schematic |
+| power | at most 15 | mW | 9.6905 |  |  |  |  | schematic |
+| model_thd | at most 3 | dB | 0.436 |  |  |  |  | schematic |
+| switch_bw | at least 3 | GHz |  | 4.9429 |  |  |  | schematic |
+| loop_phase_margin | at least 45 | deg | 87.655 | 96.144 | 89.047 | 86.283 | 88.471 | schematic |
+| loop_gain_margin | at least 10 | dB | 14.939 | 18.335 | 17.678 | 12.757 | 15.485 | schematic |
+| bias_loop_phase_margin | at least 45 | deg | 74.471 | 76.223 | 76.202 | 74.061 | 76.772 | schematic |
+| bias_loop_gain_margin | at least 10 | dB | 16.126 | 16.136 | 16.476 | 15.712 | 16.409 | schematic |
+| startup | at most 2 | us | 0.8757 | 0.3603 | 0.7256 | 1.3266 | 1.0462 | schematic |
+| startup_current | at least 2 | mA | 5.2851 | 4.5908 | 5.1861 | 5.6509 | 5.5878 | schematic |
+| model_offset_lsb | 0.68 to 0.9 | mV | 0.7363 |  |  |  |  | schematic |
 
 #### csf_core
 
-From /tmp/ci/main/build/signoff/csf_core/spec/values.csv.
+From build/signoff/csf_core/spec/values.csv.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | sf_hot | Netlist |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | --- |
-| core_bandwidth | at least 1 | GHz | 1.932319 | 2.019604 |  | 2.325923 |  | layout |
+| core_bandwidth | at least 1 | GHz | 1.938463 | 2.023392 |  | 2.335224 |  | layout |
 <!-- end: results -->
 
 ### Rows not met
@@ -141,13 +143,17 @@ Every item below is in signoff/pending, printed by each sign-off run.
 | Item | State |
 |---|---|
 | thd_stretch | stretch goal of -62 dBc; on the extracted core (sign-off run of this revision on a clean clone) ss_hot reads -59.31 dBc and sf_hot -61.72 at their trimmed codes (ss_cold -62.95, tt -69.25, ff_cold -74.02), and ss at 125 C with bcs passives -61.89; a faster M2 with 25% more current reached -62.03 at ss_hot, but its static cubic rose and the model then missed the transistors by 4.1 dB at tt against the 3 dB row, so it was not kept; the attempts are in the design note on THD at the slow corners |
-| thd_frequency | THD under -56 dBc up to 496 MHz is not reached: on the extracted core (make thd-frequency) the final circuit crosses -56 dBc near 264 MHz at tt, 220 at ss_cold, 165 at ss_hot, 269 at ff_cold and 283 at sf_hot, lower than the previous circuit (about 350 MHz at tt, 310 at ss_cold), because its wider followers carry the landed current; the intermediate circuit with M2 at L = 0.25 um and 25% more current crossed near 423 MHz at tt but failed the model row |
+| thd_frequency | THD under -56 dBc up to 496 MHz is not reached: on the extracted core (make thd-frequency) the circuit of this revision crosses -56 dBc near 267 MHz at tt, 222 at ss_cold, 166 at ss_hot, 274 at ff_cold and 282 at sf_hot and reads -43.55 to -53.48 dBc at 496 MHz, lower than the previous circuit (about 350 MHz at tt, 310 at ss_cold), because its wider followers carry the landed current; the intermediate circuit with M2 at L = 0.25 um and 25% more current crossed near 423 MHz at tt but failed the model row |
 | sample_instant | thd on the extracted core at ss_cold moved by 1.07 dB (-62.94 to -61.87 dBc, codes as trimmed) when the sample was taken 10 ps earlier, against 0.5 dB allowed; OUT is still recovering from the sampler's charge step at the end of the track phase |
-| model_corners | the model with its output stage (rout and a polynomial in the output current, make model on the extracted core) misses the transistors by 2.67 dB at tt, 4.36 at ss_cold, 0.59 at ss_hot, 2.22 at ff_cold and 0.28 at sf_hot at 97.66 MHz against 1 dB, pessimistic at tt, ss_cold and ff_cold; the transistors' distortion under load depends on how fast the output current changes and on a recovery tail after the track-start step that a static output polynomial cannot carry; three attempts (rout swept, an output capacitance, the polynomial from a 2 mA tone) are in the design note on the behavioural model |
-| model_frequency | the model is not within 2 dB of the extracted transistors over frequency: at tt it differs by +0.17, +0.10, -13.14 and -16.65 dB at 19.5, 175.8, 355.5 and 496.1 MHz, and at ss_cold by -0.34, +2.80, -3.80 and -1.20 dB (make datasheet against the records of make thd-frequency); above 250 MHz the transistors' distortion, at X as well as at OUT, grows far faster than the output stage of the model can carry, so the datasheet draws the transistor points there |
+| model_corners | the model with its output stage fitted in the clocked load (a resistance and a recovery node from each pin's impedance, three nonlinear recovery nodes fitted in a closed loop with a ridge of 0.3, make model on the extracted core) misses the transistors by 2.62 dB at ss_cold and 1.21 dB at ff_cold at 97.66 MHz against 1 dB (0.55 at tt, 0.68 at ss_hot, 0.06 at sf_hot), where the search had not closed at its sixth step (worst fit bin 2.82 and 2.47 dB); the attempts are in the design note on the behavioural model |
+| model_frequency | the model is not within 2 dB of the extracted transistors over frequency: model less transistors at 19.5, 175.8, 355.5 and 496.1 MHz is +0.20, -4.53, -1.87 and -2.76 dB at tt, -0.72, +1.65, -4.58 and -2.20 at ss_cold, +0.11, -2.95, -4.96 and -3.73 at ss_hot, +0.55, -3.33, -20.55 and -24.28 at ff_cold and +0.88, -0.80, -3.30 and -3.73 at sf_hot (the model's sweeps of beige.datasheet --measure model against the records of make thd-frequency); every miss is optimistic; at ss_cold, ss_hot and ff_cold the closed-loop fit kept the stage with its nonlinear terms at zero, so the model stays near its unloaded distortion there (-24.28 dB at ff_cold at 496.1 MHz) |
 | mirror_slack_hot | M4 and M8 share a slack G - Vdsat4 - Vdsat8 that is too small hot on fast NMOS: on the 0.6 Vppd swing M4 keeps -7.8 mV and M8 12.9 mV at ff, 125 C, 1.14 V, code 3, and M4 11.1 mV at fs, 125 C, code 6, against 30 mV (make optable, schematic); three attempts (VBNC higher, a wider mirror, more core current) are in the design review, E2 |
 | output_trough_sf_hot | M9 keeps 20.5 mV above Vdsat at the OUT trough at sf_hot, code 10, on the 0.6 Vppd swing, against 30 mV (make optable, schematic); three attempts (M2 wider, M2 shorter, a wider mirror) are in the design review, E1 |
 | crossing_ff_hot | ff at 125 C and 1.14 V with bcs passives, trimmed to code 6, reads THD -65.52 dBc on the extracted core, worse than ff_cold (-74.01 dBc) though inside the thd row by 9.5 dB; it is not a corner of the configuration, which keeps its five |
+| power_down | not built yet: PD pin, bias and replica pull-downs, the VBNC string opened at both ends, supply current with PD high and wake-up rows (beige-driver architecture, section Power-down) |
+| offset_calibration | not built yet: comparator, chopper, half-weight offset unit, SAR logic with its Icarus benches and OpenROAD flow, calibration bench (beige-driver architecture, section Offset calibration) |
+| whole_macro_drawn | not built yet: replica_bias, bias_dac, offset_dac, comparator and chopper drawn as leaves, and the macro's LEF abstract (beige-driver architecture, section Whole macro drawn) |
+| second_channel | not built yet: I and Q buffers sharing the bias, crosstalk and channel matching rows (beige-driver architecture, section Second channel) |
 <!-- end: pending -->
 
 ## Curves
@@ -159,13 +165,13 @@ The behavioural model (model/beige_driver.va, compiled by OpenVAF) takes the pla
 
 Made by `build/venv/bin/python -m beige.datasheet all --jobs 7`.
 
-| Corner | Record | Bias code | Offset code | c2 (1/V) | c3 (1/V^2) | rout (ohm) | r2 (V/A^2) | r3 (V/A^3) | thd_run, 0.6 Vppd, bin 25 (dBc) |
-| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| tt | build/model/tt/model_record.json | 8 | 15 | -2.98e-05 | -0.0164 | 31.5 | -331 | 8.54e+05 | -66.57 |
-| ss_cold | build/model/ss_cold/model_record.json | 10 | 15 | -5.81e-05 | -0.0265 | 26.8 | -847 | 6.48e+05 | -58.58 |
-| ss_hot | build/model/ss_hot/model_record.json | 10 | 15 | -6.52e-05 | -0.0274 | 35.2 | -192 | 6.58e+05 | -59.90 |
-| ff_cold | build/model/ff_cold/model_record.json | 6 | 15 | -1.54e-05 | -0.0116 | 29.3 | -475 | 1.05e+06 | -71.79 |
-| sf_hot | build/model/sf_hot/model_record.json | 7 | 15 | -4.91e-05 | -0.0274 | 38.6 | 87 | 9.68e+05 | -62.00 |
+| Corner | Record | Bias code | Offset code | c2 (1/V) | c3 (1/V^2) | rout (ohm) | thd_run, 0.6 Vppd, bin 25 (dBc) |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| tt | build/model/tt/model_record.json | 8 | 15 | -2.99e-05 | -0.0164 | 26.8 | -68.78 |
+| ss_cold | build/model/ss_cold/model_record.json | 10 | 15 | -5.84e-05 | -0.0266 | 23 | -60.40 |
+| ss_hot | build/model/ss_hot/model_record.json | 10 | 15 | -6.57e-05 | -0.0276 | 31.1 | -58.65 |
+| ff_cold | build/model/ff_cold/model_record.json | 6 | 15 | -1.55e-05 | -0.0116 | 24.1 | -73.04 |
+| sf_hot | build/model/sf_hot/model_record.json | 7 | 15 | -4.94e-05 | -0.0275 | 34 | -61.82 |
 
 Over amplitude, the tone is on bin 25 (97.656 MHz). The sweep ends at 0.68 Vppd, the largest input at which every core device stays saturated at every corner (schematic, `python3 -m beige.optable --amplitude A --corners tt,ss_cold,ss_hot,ff_cold,sf_hot`). The cubic was fitted at 0.6 Vppd, so the 0.68 Vppd row, marked (e), is an extrapolation of the polynomial. The diamonds and the last row are the transistors at 0.6 Vppd, the thd row of the sign-off run (`signoff run signoff/beige_driver.toml`, build/signoff/beige_driver/spec/values.csv).
 
@@ -173,72 +179,72 @@ Over amplitude, the tone is on bin 25 (97.656 MHz). The sweep ends at 0.68 Vppd,
 
 | Input (Vppd) | tt (dBc) | ss_cold (dBc) | ss_hot (dBc) | ff_cold (dBc) | sf_hot (dBc) |
 | ---: | ---: | ---: | ---: | ---: | ---: |
-| 0.1 | -97.90 | -91.11 | -91.49 | -102.54 | -93.30 |
-| 0.2 | -86.14 | -78.93 | -79.45 | -90.54 | -81.28 |
-| 0.3 | -78.80 | -71.74 | -72.34 | -83.47 | -74.21 |
-| 0.4 | -73.76 | -66.43 | -67.24 | -78.59 | -69.18 |
-| 0.5 | -69.82 | -62.19 | -63.23 | -74.76 | -65.24 |
-| 0.6 | -66.57 | -58.58 | -59.90 | -71.79 | -62.00 |
-| 0.68 (e) | -64.30 | -56.00 | -57.57 | -69.51 | -59.76 |
-| 0.6, transistors | -69.24 | -62.94 | -59.31 | -74.01 | -61.72 |
+| 0.1 | -99.35 | -89.37 | -89.63 | -101.23 | -91.30 |
+| 0.2 | -87.03 | -79.20 | -77.90 | -92.16 | -80.28 |
+| 0.3 | -80.89 | -73.08 | -70.72 | -84.89 | -73.96 |
+| 0.4 | -76.14 | -68.14 | -65.81 | -80.02 | -68.86 |
+| 0.5 | -72.22 | -63.95 | -61.89 | -76.41 | -64.98 |
+| 0.6 | -68.78 | -60.40 | -58.65 | -73.04 | -61.82 |
+| 0.68 (e) | -66.49 | -57.92 | -56.40 | -70.89 | -59.61 |
+| 0.6, transistors | -69.34 | -63.02 | -59.34 | -74.25 | -61.76 |
 
-Over frequency, the input is 0.6 Vppd. Every tone is on an odd bin k of the record (k times 1e9/256 Hz), so no harmonic from 2 to 5 folds onto the tone or DC. The row of bin 25 agrees with thd_run within 0.01 dB at every corner. The squares are the merged extracted core at bins 5, 25, 45, 65, 91, 127, made by `python3 -m beige.sweep --jobs 4 --folder build/thd_frequency --record doc/records/thd_frequency.json` (doc/records/thd_frequency.json).
+Over frequency, the input is 0.6 Vppd. Every tone is on an odd bin k of the record (k times 1e9/256 Hz), so no harmonic from 2 to 5 folds onto the tone or DC. The row of bin 25 agrees with thd_run within 0.01 dB at every corner. The squares are the merged extracted core at bins 5, 25, 45, 65, 91, 127, made by `python3 -m beige.sweep --jobs 3 --folder build/thd_frequency --record doc/records/thd_frequency.json` (doc/records/thd_frequency.json).
 
 ![THD over frequency](figures/thd_frequency.png)
 
-At tt the model differs from the transistors by more than 2 dB at 97.66, 253.91, 355.47 and 496.09 MHz, so the transistor points are the figures to use there. At ss_cold the model differs from the transistors by more than 2 dB at 97.66, 175.78 and 355.47 MHz, so the transistor points are the figures to use there. At ss_hot the model differs from the transistors by more than 2 dB at 175.78, 253.91, 355.47 and 496.09 MHz, so the transistor points are the figures to use there. At ff_cold the model differs from the transistors by more than 2 dB at 97.66, 175.78, 253.91, 355.47 and 496.09 MHz, so the transistor points are the figures to use there. At sf_hot the model differs from the transistors by more than 2 dB at 253.91, 355.47 and 496.09 MHz, so the transistor points are the figures to use there.
+At ss_cold the model differs from the transistors by more than 2 dB at 97.66, 253.91, 355.47 and 496.09 MHz, so the transistor points are the figures to use there. At ss_hot the model differs from the transistors by more than 2 dB at 175.78, 253.91, 355.47 and 496.09 MHz, so the transistor points are the figures to use there. At ff_cold the model differs from the transistors by more than 2 dB at 253.91 and 355.47 MHz, so the transistor points are the figures to use there. At sf_hot the model differs from the transistors by more than 2 dB at 355.47 MHz, so the transistor points are the figures to use there.
 
 The model is read at the transistors' own bin, and the difference is the model's figure less the transistors'.
 
 | Corner | Frequency (MHz) | Model THD (dBc) | Transistor THD (dBc) | Difference (dB) |
 | --- | ---: | ---: | ---: | ---: |
-| tt | 19.53 | -68.06 | -68.23 | +0.17 |
-| tt | 97.66 | -66.57 | -69.24 | +2.67 |
-| tt | 175.78 | -64.83 | -64.93 | +0.10 |
-| tt | 253.91 | -63.58 | -56.80 | -6.78 |
-| tt | 355.47 | -62.21 | -49.07 | -13.14 |
-| tt | 496.09 | -60.07 | -43.42 | -16.65 |
-| ss_cold | 19.53 | -63.59 | -63.24 | -0.34 |
-| ss_cold | 97.66 | -58.58 | -62.94 | +4.36 |
-| ss_cold | 175.78 | -55.79 | -58.59 | +2.80 |
-| ss_cold | 253.91 | -54.73 | -53.98 | -0.74 |
-| ss_cold | 355.47 | -54.35 | -50.55 | -3.80 |
-| ss_cold | 496.09 | -53.29 | -52.09 | -1.20 |
-| ss_hot | 19.53 | -63.35 | -63.66 | +0.31 |
-| ss_hot | 97.66 | -59.90 | -59.31 | -0.59 |
-| ss_hot | 175.78 | -57.71 | -55.46 | -2.25 |
-| ss_hot | 253.91 | -57.05 | -53.48 | -3.57 |
-| ss_hot | 355.47 | -57.14 | -52.60 | -4.53 |
-| ss_hot | 496.09 | -56.45 | -53.46 | -2.99 |
-| ff_cold | 19.53 | -71.66 | -72.25 | +0.59 |
-| ff_cold | 97.66 | -71.79 | -74.01 | +2.22 |
-| ff_cold | 175.78 | -70.79 | -67.48 | -3.31 |
-| ff_cold | 253.91 | -69.92 | -57.28 | -12.64 |
-| ff_cold | 355.47 | -68.84 | -48.57 | -20.27 |
-| ff_cold | 496.09 | -66.87 | -43.50 | -23.37 |
-| sf_hot | 19.53 | -63.69 | -64.00 | +0.31 |
-| sf_hot | 97.66 | -62.00 | -61.72 | -0.28 |
-| sf_hot | 175.78 | -60.52 | -58.84 | -1.68 |
-| sf_hot | 253.91 | -59.92 | -57.05 | -2.87 |
-| sf_hot | 355.47 | -59.57 | -53.36 | -6.21 |
-| sf_hot | 496.09 | -58.47 | -46.48 | -11.99 |
+| tt | 19.53 | -68.90 | -68.22 | -0.68 |
+| tt | 97.66 | -68.78 | -69.33 | +0.55 |
+| tt | 175.78 | -66.12 | -65.17 | -0.95 |
+| tt | 253.91 | -57.49 | -57.01 | -0.48 |
+| tt | 355.47 | -48.61 | -49.23 | +0.62 |
+| tt | 496.09 | -43.75 | -43.55 | -0.20 |
+| ss_cold | 19.53 | -63.41 | -63.22 | -0.19 |
+| ss_cold | 97.66 | -60.40 | -63.01 | +2.61 |
+| ss_cold | 175.78 | -57.82 | -58.70 | +0.88 |
+| ss_cold | 253.91 | -58.24 | -54.09 | -4.14 |
+| ss_cold | 355.47 | -53.52 | -50.70 | -2.82 |
+| ss_cold | 496.09 | -55.01 | -52.40 | -2.61 |
+| ss_hot | 19.53 | -62.64 | -63.62 | +0.98 |
+| ss_hot | 97.66 | -58.65 | -59.33 | +0.68 |
+| ss_hot | 175.78 | -57.63 | -55.51 | -2.12 |
+| ss_hot | 253.91 | -58.47 | -53.52 | -4.95 |
+| ss_hot | 355.47 | -56.25 | -52.63 | -3.62 |
+| ss_hot | 496.09 | -58.39 | -53.48 | -4.90 |
+| ff_cold | 19.53 | -71.00 | -72.23 | +1.23 |
+| ff_cold | 97.66 | -73.04 | -74.25 | +1.21 |
+| ff_cold | 175.78 | -67.26 | -68.01 | +0.75 |
+| ff_cold | 253.91 | -60.02 | -57.73 | -2.30 |
+| ff_cold | 355.47 | -51.40 | -48.92 | -2.47 |
+| ff_cold | 496.09 | -43.60 | -43.80 | +0.20 |
+| sf_hot | 19.53 | -63.42 | -63.97 | +0.55 |
+| sf_hot | 97.66 | -61.82 | -61.76 | -0.06 |
+| sf_hot | 175.78 | -59.72 | -58.88 | -0.83 |
+| sf_hot | 253.91 | -57.81 | -57.05 | -0.77 |
+| sf_hot | 355.47 | -56.66 | -53.32 | -3.34 |
+| sf_hot | 496.09 | -48.37 | -46.47 | -1.90 |
 
 The whole sweep of the model, made by `build/venv/bin/python -m beige.datasheet all --jobs 7`:
 
 | Bin | Frequency (MHz) | tt (dBc) | ss_cold (dBc) | ss_hot (dBc) | ff_cold (dBc) | sf_hot (dBc) |
 | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| 3 | 11.72 | -68.11 | -63.90 | -63.52 | -71.69 | -63.74 |
-| 5 | 19.53 | -68.06 | -63.59 | -63.35 | -71.66 | -63.69 |
-| 7 | 27.34 | -67.99 | -63.16 | -63.10 | -71.75 | -63.59 |
-| 9 | 35.16 | -67.88 | -62.65 | -62.79 | -71.67 | -63.46 |
-| 11 | 42.97 | -67.77 | -62.11 | -62.45 | -71.74 | -63.32 |
-| 17 | 66.41 | -67.30 | -60.45 | -61.31 | -71.90 | -62.79 |
-| 25 | 97.66 | -66.57 | -58.58 | -59.90 | -71.79 | -62.00 |
-| 33 | 128.91 | -65.82 | -57.18 | -58.79 | -71.43 | -61.30 |
-| 45 | 175.78 | -64.83 | -55.79 | -57.71 | -70.79 | -60.52 |
-| 65 | 253.91 | -63.58 | -54.73 | -57.05 | -69.92 | -59.92 |
-| 91 | 355.47 | -62.21 | -54.35 | -57.14 | -68.84 | -59.57 |
-| 127 | 496.09 | -60.07 | -53.29 | -56.45 | -66.87 | -58.47 |
+| 3 | 11.72 | -69.31 | -64.13 | -63.46 | -70.81 | -63.43 |
+| 5 | 19.53 | -68.90 | -63.41 | -62.64 | -71.00 | -63.42 |
+| 7 | 27.34 | -68.42 | -62.72 | -61.81 | -71.16 | -63.34 |
+| 9 | 35.16 | -68.02 | -62.20 | -61.09 | -71.40 | -63.22 |
+| 11 | 42.97 | -67.87 | -61.88 | -60.54 | -71.71 | -63.11 |
+| 17 | 66.41 | -67.91 | -61.42 | -59.49 | -72.63 | -62.58 |
+| 25 | 97.66 | -68.78 | -60.40 | -58.65 | -73.04 | -61.82 |
+| 33 | 128.91 | -69.37 | -59.09 | -58.02 | -71.56 | -60.98 |
+| 45 | 175.78 | -66.12 | -57.82 | -57.63 | -67.26 | -59.72 |
+| 65 | 253.91 | -57.49 | -58.24 | -58.47 | -60.02 | -57.81 |
+| 91 | 355.47 | -48.61 | -53.52 | -56.25 | -51.40 | -56.66 |
+| 127 | 496.09 | -43.75 | -55.01 | -58.39 | -43.60 | -48.37 |
 
 ### Frequency response of the extracted core
 
@@ -250,11 +256,11 @@ Made by `build/venv/bin/python -m beige.datasheet all --jobs 7`.
 
 | Corner | Bias code | Offset code | Gain at 10 MHz (dB) | -3 dB bandwidth (GHz) | Peaking (dB) |
 | --- | ---: | ---: | ---: | ---: | ---: |
-| tt | 8 | 15 | -1.88 | 1.932 | 0.0001 |
-| ss_cold | 10 | 15 | -1.75 | 2.127 | 0.0001 |
-| ss_hot | 10 | 15 | -2.16 | 1.630 | 0.0002 |
-| ff_cold | 6 | 15 | -1.63 | 2.195 | 0.4522 |
-| sf_hot | 7 | 15 | -2.15 | 1.572 | 0.0002 |
+| tt | 8 | 15 | -1.88 | 1.938 | 0.0001 |
+| ss_cold | 10 | 15 | -1.75 | 2.131 | 0.0001 |
+| ss_hot | 10 | 15 | -2.16 | 1.635 | 0.0002 |
+| ff_cold | 6 | 15 | -1.63 | 2.204 | 0.4521 |
+| sf_hot | 7 | 15 | -2.15 | 1.579 | 0.0002 |
 
 ### Current loops closed and held
 
@@ -279,9 +285,9 @@ Made by `build/venv/bin/python -m beige.datasheet all --jobs 7`, which runs thes
 
 | Corner | Bias code | Offset code | Bandwidth closed (GHz) | Bandwidth held (GHz) | THD closed (dBc) | THD held (dBc) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| tt | 8 | 16 | 2.214 | 1.484 | -69.20 | -66.13 |
-| ss_hot | 11 | 16 | 1.933 | 1.241 | -61.27 | -59.29 |
-| sf_hot | 7 | 16 | 1.816 | 1.157 | -62.75 | -62.23 |
+| tt | 8 | 16 | 2.221 | 1.490 | -69.25 | -66.14 |
+| ss_hot | 11 | 16 | 1.938 | 1.245 | -61.33 | -59.25 |
+| sf_hot | 7 | 16 | 1.822 | 1.162 | -62.83 | -62.22 |
 <!-- end: curves -->
 
 ## Behavioural model
@@ -293,25 +299,28 @@ model/beige_driver.va is a Verilog-A model compiled by OpenVAF, with the same pi
 | offset | x = V(INP, INN) + offset0 + offset_step * OFST |
 | polynomial | u = gain(BIAS) * (x + c2 x^2 + c3 x^3) |
 | pole pair | y = u / (1 + s / (w0 q) + s^2 / w0^2), w0 = 2 pi f0(BIAS) |
-| outputs | V(OUTP) = vocm + y / 2 - d(i_P), V(OUTN) = vocm - y / 2 - d(i_N) |
-| output stage | d(i) = rout i + r2 i^2 + r3 i^3, i the current out of the pin |
+| outputs | V(OUTP) = vocm + e_P - d_P, V(OUTN) = vocm + e_N - d_N, with e_P = y / 2 and e_N = -y / 2 |
+| output stage | d = rout i + w + w1 + w2 + w3, i the current out of the pin |
+| linear recovery | w + trec dw/dt = rrec i |
+| nonlinear recovery, k = 1, 2, 3 | wk + trec_k dwk/dt = r2_k b^2 + r3_k b^3 + rv_k e b + rvv_k e^2 b, b = imax tanh(i / imax), trec_k = 100 ps, 300 ps, 1 ns |
 
-The bias code selects gain, f0 and q from a table of sixteen, and the offset code adds its step. The pole pair is the buffer's own, fitted with the samplers held off, and the load's pole comes from rout and the testbench's capacitor. The inputs draw no current, so the pole of the 50 ohm source and the input capacitance is part of the fitted pair. VDD draws the measured supply current and IREF looks like the resistance that the reference input showed at the operating point. The fitted q lies between 0.655 and 0.735 on the extracted core at the trimmed codes (`make model`), so the poles are a complex pair.
+The bias code selects gain, f0 and q from a table of sixteen, and the offset code adds its step. The pole pair is the buffer's own, fitted with the samplers held off, and the testbench's switch and capacitor draw their current through the output stage, whose recovery nodes carry the buffer's recovery from the sampler's track-start step. The inputs draw no current, so the pole of the 50 ohm source and the input capacitance is part of the fitted pair. VDD draws the measured supply current and IREF looks like the resistance that the reference input showed at the operating point. The fitted q lies between 0.655 and 0.735 on the extracted core at the trimmed codes (`make model`), so the poles are a complex pair.
 
 The parameters of one corner come from the model bench (`python3 -m beige.bench model`), which trims the die, then fits the transistors at the corner:
 
 | Parameter | Run |
 | --- | --- |
 | gain, f0, q for each bias code | AC from 1 MHz to 1 GHz with the samplers held off, relative-error fit of a second-order response |
-| rout | impedance of each output pin from 10 MHz to 1 GHz (0.5 A ac drawn out of each output in antiphase, inputs held, samplers off), mean real part |
+| rout, rrec, trec | impedance of each output pin from 10 MHz to 1 GHz (0.5 A ac drawn out of each output in antiphase, inputs held, samplers off), relative-error fit of rout + rrec / (1 + s trec) |
 | c2, c3 | one period of a 10 MHz, 0.6 Vppd tone with the switches on, from the in-phase parts of harmonics 2 and 3 |
-| r2, r3 | one period of a 0.4 mA, 97.66 MHz current tone drawn out of OUTP, inputs held, samplers off, from the in-phase parts of harmonics 2 and 3 of the drop |
+| imax | 1.5 times the largest current out of a pin in the transistors' clocked runs at 97.66, 355.5 and 496.1 MHz |
+| r2_k, r3_k, rv_k, rvv_k | closed-loop fit: the model runs in the testbench's clocked load at 97.66, 355.5 and 496.1 MHz, and six steps, each 30% of the way with a ridge of 0.3, bring its harmonics 2, 3 and 5 to the transistors'; the step nearest the transistors on its worst bin is kept |
 | offset0, offset_step | input-referred offset at each of the 32 offset codes, straight-line fit |
 | vocm, idd, riref | operating point |
 
-The same bench then puts the model in the die's place, with the same sources, switches, clock and capacitors, and prints the THD of both, and thd_error_db, their difference. The sign-off row model_thd holds it to 3 dB at tt. `make model` runs the bench at every corner on the extracted core and writes each parameter set to build/model/CORNER/.
+The same bench then puts the model in the die's place, with the same sources, switches, clock and capacitors, and prints the THD of both, and thd_error_db, their difference. The sign-off row model_thd holds it to 3 dB at tt. 97.66 MHz is one of the fit's bins, so that figure is in-sample, and 19.5, 175.8 and 253.9 MHz are not fitted. `make model` runs the bench at every corner on the extracted core and writes each parameter set to build/model/CORNER/. model_fit, the short bench that the sign-off offset-step row reads, fits everything above but the clocked terms.
 
-The model follows the transistors within 0.6 dB at 97.66 MHz at ss_hot and sf_hot, where the followers' recovery from the track-start step sets THD, and is 2.2 to 4.4 dB pessimistic at tt, ff_cold and ss_cold. Above 250 MHz the transistors distort far more than the model at every corner. The drop's harmonics in the current record are about three times larger in quadrature than in phase, so the followers' distortion under load depends on how fast the current changes as well as on its value, which a polynomial in the current does not hold. Where the model parts from the transistors by more than 2 dB, the transistor points of the THD curves are the figures to use.
+At tt the model follows the transistors within 1 dB from 19.5 to 496.1 MHz. At ss_cold it is 2.6 dB pessimistic at 97.66 MHz and optimistic by up to 4.1 dB above 250 MHz, at ss_hot optimistic by up to 5 dB above 175.8 MHz, and at ff_cold and sf_hot within 2 dB but for 253.9 and 355.5 MHz at ff_cold and 355.5 MHz at sf_hot (table below). Where the model parts from the transistors by more than 2 dB, the transistor points of the THD curves are the figures to use.
 
 <!-- generated: model -->
 *Generated by `make datasheet` (beige/sheet.py) from the logs of `make model` in build/model.*
@@ -319,21 +328,21 @@ The model follows the transistors within 0.6 dB at 97.66 MHz at ss_hot and sf_ho
 | Figure | tt | ss_cold | ss_hot | ff_cold | sf_hot |
 |---|---|---|---|---|---|
 | bias and offset codes | 8, 15 | 10, 15 | 10, 15 | 6, 15 | 7, 15 |
-| THD, model (dBc) | -66.57 | -58.58 | -59.90 | -71.79 | -62.00 |
-| THD, extracted transistors (dBc) | -69.24 | -62.94 | -59.31 | -74.01 | -61.72 |
-| thd_error_db (dB) | 2.67 | 4.36 | 0.59 | 2.22 | 0.28 |
-| bandwidth, model (GHz) | 2.177 | 2.280 | 1.748 | 2.615 | 1.722 |
-| bandwidth, extracted transistors (GHz) | 1.932 | 2.127 | 1.630 | 2.195 | 1.572 |
-| f0 (GHz), q | 2.925, 0.695 | 3.193, 0.697 | 2.688, 0.655 | 3.136, 0.735 | 2.585, 0.667 |
-| c2, c3 (1/V, 1/V^2) | -0.0000, -0.0164 | -0.0001, -0.0265 | -0.0001, -0.0274 | -0.0000, -0.0116 | -0.0001, -0.0274 |
-| offset step (mV) | 0.735 | 0.688 | 0.890 | 0.612 | 0.838 |
-| largest pair fit error | 0.027 | 0.016 | 0.054 | 0.014 | 0.051 |
+| THD, model (dBc) | -68.78 | -60.40 | -58.65 | -73.04 | -61.82 |
+| THD, extracted transistors (dBc) | -69.34 | -63.01 | -59.33 | -74.25 | -61.76 |
+| thd_error_db (dB) | 0.55 | 2.62 | 0.68 | 1.21 | 0.06 |
+| bandwidth, model (GHz) | 2.265 | 2.375 | 1.814 | 2.715 | 1.793 |
+| bandwidth, extracted transistors (GHz) | 1.938 | 2.131 | 1.635 | 2.204 | 1.579 |
+| f0 (GHz), q | 2.930, 0.696 | 3.196, 0.698 | 2.693, 0.656 | 3.143, 0.736 | 2.591, 0.668 |
+| c2, c3 (1/V, 1/V^2) | -0.0000, -0.0164 | -0.0001, -0.0266 | -0.0001, -0.0276 | -0.0000, -0.0117 | -0.0001, -0.0275 |
+| offset step (mV) | 0.736 | 0.689 | 0.892 | 0.614 | 0.840 |
+| largest pair fit error | 0.026 | 0.016 | 0.053 | 0.014 | 0.050 |
 | 10 MHz gain over AC gain | 1.0001 | 1.0002 | 1.0002 | 1.0001 | 1.0002 |
-| power, model and transistors (mW) | 9.64, 9.64 | 8.81, 8.80 | 9.68, 9.68 | 10.32, 10.32 | 9.19, 9.20 |
+| power, model and transistors (mW) | 9.69, 9.69 | 8.84, 8.83 | 9.73, 9.73 | 10.38, 10.39 | 9.24, 9.25 |
 
 ### Using the model
 
-The module beige_driver_va has the pins of the transistor top in the same order. Each output is the ideal value behind a drop of rout i + r2 i^2 + r3 i^3, where i is the current out of the pin.
+The module beige_driver_va has the pins of the transistor top in the same order. Each output is the ideal value e behind a drop of rout i + w + w1 + w2 + w3, where i is the current out of the pin, the recovery node w follows rrec i with the time constant trec, and each node wk follows r2_k b^2 + r3_k b^3 + rv_k e b + rvv_k e^2 b with the time constant trec_k, for b = imax tanh(i / imax).
 
 | Pin | Model |
 |---|---|
@@ -351,11 +360,17 @@ The model bench (`python3 -m beige.bench model`) trims the die and sets every pa
 | gain0 to gain15 | V/V | small-signal response with the samplers held off, one fit for each bias code |
 | f0_0 to f0_15 | Hz | the same fits |
 | q0 to q15 |  | the same fits |
-| rout | ohm | impedance of each output pin from 10 MHz to 1 GHz, samplers off |
 | c2 | 1/V | 10 MHz tone record of OUT |
 | c3 | 1/V^2 | 10 MHz tone record of OUT |
-| r2 | V/A^2 | 97.66 MHz tone record of a 0.4 mA current drawn out of OUTP, inputs held |
-| r3 | V/A^3 | the same record |
+| rout | ohm | impedance of each output pin from 10 MHz to 1 GHz, samplers off |
+| rrec | ohm | the same impedance |
+| trec | s | the same impedance |
+| imax | A | 1.5 times the largest current out of a pin in the transistors' clocked thd runs at 97.66, 355.5 and 496.1 MHz |
+| r2_1, r2_2, r2_3 | V/A^2 | closed-loop fit of the model in the bench's clocked load to the harmonics of the same transistor runs |
+| r3_1, r3_2, r3_3 | V/A^3 | the same fit |
+| rv_1, rv_2, rv_3 | ohm/V | the same fit |
+| rvv_1, rvv_2, rvv_3 | ohm/V^2 | the same fit |
+| trec_1, trec_2, trec_3 | s | fixed at 100 ps, 300 ps and 1 ns |
 | offset0 | V | input-referred offset at the 32 offset codes |
 | offset_step | V | input-referred offset at the 32 offset codes |
 | vocm | V | operating point |
@@ -387,17 +402,17 @@ The model has no noise, no start-up and no supply rejection, and it holds no sam
 The buffer follows the topology of Leonardo and Goes, "An Energy-Efficient Wideband Input-Buffer for High-Speed CMOS ADCs" (section 3), whose Table 1 gives simulated figures in a 1.2 V, 130 nm standard CMOS process. The figure of merit is that paper's FOM-W, power / (2^((SNDR - 1.76) / 6.02) * 2 * BW). The processes, the source and load and the input tone differ, and the paper's SNDR includes transient noise while here the SINAD of the transient run (distortion only) is combined with the .noise estimate across the sampling capacitors, so the comparison is indicative only.
 
 <!-- generated: comparison -->
-*Generated by `make datasheet` (beige/sheet.py) from the thd, ac and noise runs at tt in /tmp/ci/main/build/signoff/beige_driver (`python3 -m beige.fom`).*
+*Generated by `make datasheet` (beige/sheet.py) from the thd, ac and noise runs at tt in build/signoff/beige_driver (`python3 -m beige.fom`).*
 
 | Figure | Reference buffer (Table 1) | beige-driver |
 |---|---|---|
 | Process | 130 nm CMOS, 1.2 V | IHP SG13G2 sg13_lv, 1.2 V |
 | Input tone (MHz) | 109 | 97.65625 |
-| Bandwidth at 1 pF (GHz) | 2.2 | 1.93 |
+| Bandwidth at 1 pF (GHz) | 2.2 | 1.94 |
 | THD (dBc) | -69.0 (HD2 and HD3) | -69.3 (harmonics 2 to 5) |
-| SNDR (dB) | 60 (transient noise) | 64.9 (SINAD 69.3 with 76 uVrms .noise) |
-| Power (mW) | 6.60 | 9.64 |
-| FOM-W (fJ) | 1.83 (recomputed 1.84) | 1.73 |
+| SNDR (dB) | 60 (transient noise) | 65.0 (SINAD 69.3 with 76 uVrms .noise) |
+| Power (mW) | 6.60 | 9.69 |
+| FOM-W (fJ) | 1.83 (recomputed 1.84) | 1.72 |
 <!-- end: comparison -->
 
 ## Layout

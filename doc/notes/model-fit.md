@@ -61,39 +61,46 @@ Each pin's drop is a resistance, a linear recovery node and three nonlinear reco
 
 where i is the current out of the pin and e the pin's own ideal signal. The nodes' time constants are fixed at 100 ps, 300 ps and 1 ns, which span the track phase and the loops' tail. No nonlinear term acts at once. An earlier form with instantaneous polynomial terms in i could fold a pin's voltage against its current: at tt the model then latched at -0.93 V on OUTP within 2 ns, and at ss_cold and ff_cold the transient stopped with a time step too small. The bound imax keeps each node's drive finite for currents beyond the fit's (1.5 times the largest current out of a pin in the transistors' runs).
 
-The model bench fits the stage in two parts. rout, rrec and trec come from each pin's impedance from 10 MHz to 1 GHz with the samplers off (a fit of rout + rrec / (1 + s trec), 20 to 33% from the sweep near 1 GHz, where the loops peak). The nonlinear terms come from clocked thd runs of the transistors at 97.66, 355.5 and 496.1 MHz (tone bins 25, 91 and 127), so that no tone of the datasheet draws a larger step than the fit has seen. The model is put in the transistors' place in the same bench, with the same switches and capacitors, and run at the same three bins. Each step of the fit solves for the terms that give the model's sampled output the transistors' harmonics 2, 3 and 5 against the fundamental, with the model's own currents held, and moves the terms 30% of the way there, because the currents move with the terms. Six steps follow the start with the terms at zero, and the step whose worst bin is nearest the transistors is kept. A step whose model run stalls ends the search.
+The model bench fits the stage in two parts. rout, rrec and trec come from each pin's impedance from 10 MHz to 1 GHz with the samplers off (a fit of rout + rrec / (1 + s trec), 20 to 33% from the sweep near 1 GHz, where the loops peak). The nonlinear terms come from clocked thd runs of the transistors at 97.66, 355.5 and 496.1 MHz (tone bins 25, 91 and 127), so that no tone of the datasheet draws a larger step than the fit has seen. The model is put in the transistors' place in the same bench, with the same switches and capacitors, and run at the same three bins. Each step of the fit solves for the terms that give the model's sampled output the transistors' harmonics 2, 3 and 5 against the fundamental, with the model's own currents held, and moves the terms 30% of the way there, because the currents move with the terms. A ridge of 0.3 (in units of each term's largest column) pulls every term toward zero. Six steps follow the start with the terms at zero, and the step whose worst bin is nearest the transistors is kept. A step whose model run stalls ends the search. The bin of 97.66 MHz is one of the fit's, so the model's figure there is in-sample; 19.5, 175.8 and 253.9 MHz are not fitted.
 
 A fit of the same terms to the transistors' own drop, with their currents, matched all three bins within 0.6 dB but missed by 2.3 dB at tt and 7.2 dB at ss_hot once the model drew its own current, so the fit is now done in the closed loop.
 
 ### Results at 97.66 MHz
 
-`make model JOBS=4` (each corner's log in build/model), THD of the model less THD of the transistors in the same bench:
+The first run of this stage, on the circuit before the bias reference was compensated and with a ridge of 0.1, gave 1.63, 3.52, 1.21, 2.55 and 0.41 dB at tt, ss_cold, ss_hot, ff_cold and sf_hot. The same fit on the compensated circuit (`make model JOBS=5`, 15 min 41 s) gave 2.77, 3.59, 1.16, 2.85 and 1.25 dB. The worst bin at tt went 17.4, 6.9, 6.7, 3.3, 9.0, 9.2 and 6.0 dB over the seven steps: the search wandered, and the kept step depended on where it happened to stop. Four scratch runs of the model bench at tt (copies of the project with the fit's settings changed, each 16 to 20 min) then gave:
 
-| Corner | Transistors (dBc) | Model (dBc) | Error (dB) | Error with the earlier stage (dB) | Step kept | rout, rrec (ohm) | trec (ps) | imax (mA) | Wall time |
-| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| tt | -69.24 | -67.61 | 1.63 | 2.67 | 3 | 26.8, 6.7 | 774 | 3.27 | 15 min 40 s |
-| ss_cold | -62.94 | -59.42 | 3.52 | 4.36 | 0 | 23.0, 5.2 | 582 | 2.88 | 15 min 49 s |
-| ss_hot | -59.31 | -60.51 | 1.21 | 0.59 | 0 | 31.2, 6.7 | 1275 | 2.59 | 14 min 48 s |
-| ff_cold | -74.01 | -71.46 | 2.55 | 2.22 | 0 | 24.4, 6.6 | 582 | 4.79 | 11 min 32 s |
-| sf_hot | -61.72 | -61.31 | 0.41 | 0.28 | 6 | 34.2, 7.8 | 1471 | 3.04 | 14 min 44 s |
+| Relaxation | Ridge | Steps | Worst bin, step by step (dB) | Error at 97.66 MHz (dB) |
+| ---: | ---: | ---: | --- | ---: |
+| 0.15 | 0.1 | 10 | 17.4, 28.4, 12.0, 18.9, 23.7, 20.0, 16.6, 12.0, 9.1, 8.2, 8.3 | 0.49 |
+| 0.5 | 0.1 | 6 | 17.4, 6.9, 4.7, 7.8, 7.2, 10.0, 9.5 | 4.51 |
+| 0.3 | 0.3 | 6 | 17.4, 13.6, 9.8, 3.5, 3.6, 1.2, 0.6 | 0.55 |
+| 0.15 | 0.3 | 10 | 17.4, 26.6, 19.4, 12.5, 8.0, 5.0, 3.5, 2.4, 1.6, 0.9, 0.4 | 0.21 |
 
-The run took 26 min with four corners at once. Its ff_cold bench stopped because the model's run at the first step lost its clock edges, which ended the bench before a stalled step could end only the search. ff_cold was then run alone with the same bench after that change (`build/venv/bin/python -m beige.bench model --extracted --corner ff_cold --folder build/model/ff_cold`); it stopped at step 1 and kept step 0. Step 0 is the stage with its nonlinear terms at zero, so at ss_cold, ss_hot and ff_cold the kept model is the resistance and the linear recovery node alone.
+With a ridge of 0.3 the search closes on the transistors at all three bins, and the six steps of the landed bench are kept with it. `make model JOBS=5` (17 min 55 s, every corner at its trimmed codes, each corner's log in build/model) then gives, as THD of the model less THD of the transistors in the same bench:
 
-The tt error of 1.63 dB keeps the model_thd row (3 dB) with 1.37 dB to spare. The 1 dB target of the model_corners row is met at sf_hot only, and the row stays open.
+| Corner | Transistors (dBc) | Model (dBc) | Error (dB) | Error with the first stage (dB) | Step kept, its worst bin (dB) | rout, rrec (ohm) | trec (ps) | imax (mA) |
+| --- | ---: | ---: | ---: | ---: | --- | ---: | ---: | ---: |
+| tt | -69.34 | -68.78 | 0.55 | 2.67 | 6, 0.62 | 26.8, 6.7 | 774 | 3.27 |
+| ss_cold | -63.01 | -60.40 | 2.62 | 4.36 | 5, 2.82 | 23.0, 5.2 | 582 | 2.88 |
+| ss_hot | -59.33 | -58.65 | 0.68 | 0.59 | 4, 4.88 | 31.1, 6.6 | 1275 | 2.59 |
+| ff_cold | -74.25 | -73.04 | 1.21 | 2.22 | 6, 2.47 | 24.1, 6.7 | 542 | 4.77 |
+| sf_hot | -61.76 | -61.82 | 0.06 | 0.28 | 6, 3.32 | 34.0, 7.7 | 1471 | 3.05 |
+
+The first stage's errors are those of the earlier revision's `make model`. The model_thd row (3 dB at tt) keeps 2.45 dB to spare. The 1 dB target of the model_corners row is missed at ss_cold and ff_cold, where the search had not closed at its sixth step (worst bins 2.8 and 2.5 dB), and the row stays open. More steps would cost about 1.2 min each at every corner and in the sign-off model bench.
 
 ### Over frequency
 
-The model's sweeps come from `build/venv/bin/python -m beige.datasheet --measure model --corner C --record build/model/C/model_record.json --folder build/datasheet/thd/C` at each corner, and `build/venv/bin/python -m beige.datasheet compare` sets them beside the transistors' records (doc/records/thd_frequency.json, make thd-frequency). Model less transistors, in dB:
+The model's sweeps come from `make datasheet JOBS=7` (6 min 16 s, each corner's sweep 5.1 to 5.8 min, `python -m beige.datasheet --measure model` on the records of `make model` above), and `build/venv/bin/python -m beige.datasheet compare` sets them beside the transistors' records of this revision (doc/records/thd_frequency.json, `make thd-frequency JOBS=3`, 23 min 14 s). Model less transistors, in dB:
 
 | Corner | 19.5 MHz | 97.66 MHz | 175.8 MHz | 253.9 MHz | 355.5 MHz | 496.1 MHz |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| tt | +0.20 | +1.63 | -4.53 | -5.74 | -1.87 | -2.76 |
-| ss_cold | -0.72 | +3.52 | +1.65 | -1.88 | -4.58 | -2.20 |
-| ss_hot | +0.11 | -1.21 | -2.95 | -4.18 | -4.96 | -3.73 |
-| ff_cold | +0.55 | +2.56 | -3.33 | -12.79 | -20.55 | -24.28 |
-| sf_hot | +0.88 | +0.41 | -0.80 | -1.49 | -3.30 | -3.73 |
+| tt | -0.68 | +0.55 | -0.95 | -0.48 | +0.62 | -0.20 |
+| ss_cold | -0.19 | +2.61 | +0.88 | -4.14 | -2.82 | -2.61 |
+| ss_hot | +0.98 | +0.68 | -2.12 | -4.95 | -3.62 | -4.90 |
+| ff_cold | +1.23 | +1.21 | +0.75 | -2.30 | -2.47 | +0.20 |
+| sf_hot | +0.55 | -0.06 | -0.83 | -0.77 | -3.34 | -1.90 |
 
-Each sweep took 4 min 10 s to 5 min 8 s. The sweep repeats the bench's point at 97.66 MHz within 0.01 dB. The 2 dB target of the model_frequency row is met at every corner at 19.5 MHz, at ss_cold and sf_hot at 175.8 and 253.9 MHz, and at tt at 355.5 MHz. Every miss above 150 MHz is optimistic. At ff_cold the kept stage has no nonlinear terms, so the model stays near its unloaded distortion (-70 dBc) while the transistors rise to -43.5 dBc, and the row stays open.
+At tt the model follows the transistors within 1 dB over the whole band, the fitted bins and the three that were not fitted alike. The 2 dB target of the model_frequency row is met at every corner at 19.5 MHz and at every corner but ss_hot at 175.8 MHz. It is missed above 250 MHz at ss_cold, ss_hot and ff_cold and at 355.5 MHz at sf_hot, where the model is optimistic by 2.3 to 5.0 dB, and at ss_cold at 97.66 MHz (2.6 dB pessimistic). At those corners the search had not closed at its sixth step, and the row stays open.
 
 ### Attempts
 
@@ -102,6 +109,6 @@ Attempts 1 and 2 were model bench runs of those stages (`make model JOBS=4`, and
 1. Terms fitted to the transistors' own drop. Static and lagged polynomial terms in i and e i (16 terms) were fitted to the harmonics of the transistors' sampled drop (clocked output less the output with the samplers held off), driven by the transistors' own currents. They matched 97.66, 355.5 and 496.1 MHz within 0.6 dB on those currents, but `make model` then gave -66.90 against -69.24 dBc at tt (2.35 dB) and -52.14 against -59.31 dBc at ss_hot (7.17 dB), and the model's transient stopped at ss_cold and ff_cold. The model draws its own current, which the fit never saw, and the instantaneous cubic folded the pin's voltage against its current. This is why the fit now runs in the closed loop and no term acts at once.
 2. An inductance in series. rout + s lout + rrec / (1 + s trec) follows the impedance within 5.8% to 1 GHz at tt (1.49 nH), against 27% without lout. The model's transient then stopped at the first clock edge at tt and sf_hot (time step too small at 0.59 ns), since the switch's gate pulse met an undamped series inductance, so lout was taken out.
 3. Terms fed from the ideal signal's slope instead of the current. Cubes and products of de/dt and e, static and through the recovery nodes, need no current and cannot fold the output. Fitted to 97.66, 355.5 and 496.1 MHz at ss_hot on the transistors' drop, each of six sets of terms and recovery times still missed one of the fitted bins by 2.9 to 7.6 dB, because no term without a delay follows V(t) - V(t - T) near half the clock rate.
-4. The closed-loop fit without relaxation. The first full step took the model to -17.8 dBc at 355.5 MHz at ss_hot and -27 dBc at tt, so each step now goes 30% of the way with a ridge of 0.1. Even so the search wanders: the worst bin at tt over the seven steps was 17.5, 6.8, 7.0, 2.8, 17.1, 8.8 and 5.4 dB, and at ss_cold, ss_hot and ff_cold no step beat the start. A fit that follows the change of the model's currents with its terms, rather than holding them, would be the next step.
+4. The closed-loop fit without relaxation. The first full step took the model to -17.8 dBc at 355.5 MHz at ss_hot and -27 dBc at tt, so each step now goes 30% of the way with a ridge of 0.1. Even so the search wanders: the worst bin at tt over the seven steps was 17.5, 6.8, 7.0, 2.8, 17.1, 8.8 and 5.4 dB, and at ss_cold, ss_hot and ff_cold no step beat the start. A fit that follows the change of the model's currents with its terms, rather than holding them, would be the next step. On the compensated circuit the same settings gave 2.77 dB at tt, and a ridge of 0.3 then made the search close (section "Results at 97.66 MHz").
 
-The earlier stage's figures and its three attempts are in the section above. The stage here is kept because it holds tt under 2 dB and cuts the misses at 355.5 and 496.1 MHz at tt from -13.14 and -16.65 dB to -1.87 and -2.76 dB. It loses 175.8 MHz at tt (-4.53 dB, +0.10 dB before), where the kept step's terms go the wrong way, and the other corners are close to the earlier figures at 97.66 MHz.
+The earlier stage's figures and its three attempts are in the section above. The stage here is kept because it holds tt within 1 dB from 19.5 to 496.1 MHz, where the earlier stage missed by -13.14 and -16.65 dB at 355.5 and 496.1 MHz, and because it brings every corner closer at 97.66 MHz but ss_hot (0.68 against 0.59 dB).
