@@ -96,7 +96,7 @@ THD is taken at OUT, sampled 20 ps before each switch gate starts to fall, with 
 <!-- generated: results -->
 A cell holds the figure at that corner, and for a row with mismatch samples the worst sample against the limit. A blank cell is a corner at which the row is not judged. The netlist column is the one that the file names.
 
-Made by `build/venv/bin/python -m beige.datasheet all --jobs 7`.
+Made by `build/venv/bin/python -m beige.datasheet signoff`.
 
 #### beige_driver
 
@@ -142,11 +142,11 @@ Every item below is in signoff/pending, printed by each sign-off run.
 
 | Item | State |
 |---|---|
-| thd_stretch | stretch goal of -62 dBc; on the extracted core (sign-off run of this revision on a clean clone) ss_hot reads -59.31 dBc and sf_hot -61.72 at their trimmed codes (ss_cold -62.95, tt -69.25, ff_cold -74.02), and ss at 125 C with bcs passives -61.89; a faster M2 with 25% more current reached -62.03 at ss_hot, but its static cubic rose and the model then missed the transistors by 4.1 dB at tt against the 3 dB row, so it was not kept; the attempts are in the design note on THD at the slow corners |
+| thd_stretch | stretch goal of -62 dBc; on the extracted core (sign-off run of this revision on a clean clone) ss_hot reads -59.34 dBc and sf_hot -61.76 at their trimmed codes (ss_cold -63.02, tt -69.34, ff_cold -74.25), and ss at 125 C with bcs passives -61.89 (previous revision's bias DAC); a faster M2 with 25% more current reached -62.03 at ss_hot, but its static cubic rose and the model then missed the transistors by 4.1 dB at tt against the 3 dB row, so it was not kept; the attempts are in the design note on THD at the slow corners |
 | thd_frequency | THD under -56 dBc up to 496 MHz is not reached: on the extracted core (make thd-frequency) the circuit of this revision crosses -56 dBc near 267 MHz at tt, 222 at ss_cold, 166 at ss_hot, 274 at ff_cold and 282 at sf_hot and reads -43.55 to -53.48 dBc at 496 MHz, lower than the previous circuit (about 350 MHz at tt, 310 at ss_cold), because its wider followers carry the landed current; the intermediate circuit with M2 at L = 0.25 um and 25% more current crossed near 423 MHz at tt but failed the model row |
-| sample_instant | thd on the extracted core at ss_cold moved by 1.07 dB (-62.94 to -61.87 dBc, codes as trimmed) when the sample was taken 10 ps earlier, against 0.5 dB allowed; OUT is still recovering from the sampler's charge step at the end of the track phase |
+| sample_instant | thd on the extracted core at ss_cold moved by 1.07 dB (-62.94 to -61.87 dBc, codes as trimmed, previous revision's bias DAC, not rerun) when the sample was taken 10 ps earlier, against 0.5 dB allowed; OUT is still recovering from the sampler's charge step at the end of the track phase |
 | model_corners | the model with its output stage fitted in the clocked load (a resistance and a recovery node from each pin's impedance, three nonlinear recovery nodes fitted in a closed loop with a ridge of 0.3, make model on the extracted core) misses the transistors by 2.62 dB at ss_cold and 1.21 dB at ff_cold at 97.66 MHz against 1 dB (0.55 at tt, 0.68 at ss_hot, 0.06 at sf_hot), where the search had not closed at its sixth step (worst fit bin 2.82 and 2.47 dB); the attempts are in the design note on the behavioural model |
-| model_frequency | the model is not within 2 dB of the extracted transistors over frequency: model less transistors at 19.5, 175.8, 355.5 and 496.1 MHz is +0.20, -4.53, -1.87 and -2.76 dB at tt, -0.72, +1.65, -4.58 and -2.20 at ss_cold, +0.11, -2.95, -4.96 and -3.73 at ss_hot, +0.55, -3.33, -20.55 and -24.28 at ff_cold and +0.88, -0.80, -3.30 and -3.73 at sf_hot (the model's sweeps of beige.datasheet --measure model against the records of make thd-frequency); every miss is optimistic; at ss_cold, ss_hot and ff_cold the closed-loop fit kept the stage with its nonlinear terms at zero, so the model stays near its unloaded distortion there (-24.28 dB at ff_cold at 496.1 MHz) |
+| model_frequency | the model is not within 2 dB of the extracted transistors over frequency at every corner: model less transistors at 19.5, 97.66, 175.8, 253.9, 355.5 and 496.1 MHz is -0.68, +0.55, -0.95, -0.48, +0.62 and -0.20 dB at tt (met), -0.19, +2.61, +0.88, -4.14, -2.82 and -2.61 at ss_cold, +0.98, +0.68, -2.12, -4.95, -3.62 and -4.90 at ss_hot, +1.23, +1.21, +0.75, -2.30, -2.47 and +0.20 at ff_cold, +0.55, -0.06, -0.83, -0.77, -3.34 and -1.90 at sf_hot (make datasheet against the records of make thd-frequency, both on this revision); where the closed-loop fit of the output stage had not closed at its sixth step the model is optimistic above 250 MHz; the attempts are in the design note on the behavioural model |
 | mirror_slack_hot | M4 and M8 share a slack G - Vdsat4 - Vdsat8 that is too small hot on fast NMOS: on the 0.6 Vppd swing M4 keeps -7.8 mV and M8 12.9 mV at ff, 125 C, 1.14 V, code 3, and M4 11.1 mV at fs, 125 C, code 6, against 30 mV (make optable, schematic); three attempts (VBNC higher, a wider mirror, more core current) are in the design review, E2 |
 | output_trough_sf_hot | M9 keeps 20.5 mV above Vdsat at the OUT trough at sf_hot, code 10, on the 0.6 Vppd swing, against 30 mV (make optable, schematic); three attempts (M2 wider, M2 shorter, a wider mirror) are in the design review, E1 |
 | crossing_ff_hot | ff at 125 C and 1.14 V with bcs passives, trimmed to code 6, reads THD -65.52 dBc on the extracted core, worse than ff_cold (-74.01 dBc) though inside the thd row by 9.5 dB; it is not a corner of the configuration, which keeps its five |

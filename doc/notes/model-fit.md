@@ -10,7 +10,7 @@ Fix: the detected edges are put on their best-fit periodic grid before the 20 ps
 
 The model's THD came within 1.80 dB of the extracted transistors at tt and 0.30 dB at sf_hot, but it was 5.40, 3.94 and 4.41 dB optimistic at ss_cold, ss_hot and ff_cold (`make model`, with the sample instants on the clock grid; before that fix the figures were 1.37, 0.28, 5.07, 3.68 and 4.20 dB). The cubic is fitted from one period of a 10 MHz tone, where the buffer is quasi-static. At 97.66 MHz the follower also carries the capacitive load current and the output is still settling from the start of the track phase at the slow corners, so the transistors' distortion grows with frequency while the model's does not. A model with a frequency-dependent term would close the gap. It is not part of the specified model structure, so the corner figures are recorded and listed as open.
 
-## Output stage: the load current through the followers
+## First output stage: the load current through the followers
 
 The model now has an output stage on each pin: the ideal output behind a drop of rout i + r2 i^2 + r3 i^3, where i is the current drawn out of the pin, and the pole pairs are fitted with the samplers held off, so the bench's own switch and capacitor draw the current. The model bench reads rout as the mean real part of each pin's impedance from 10 MHz to 1 GHz (a current of 0.5 A ac drawn out of each output in antiphase, inputs held, samplers off) and r2 and r3 from the in-phase harmonics of a 0.4 mA, 97.66 MHz current tone drawn out of OUTP. The impedance is flat at 27 to 36 ohm up to 250 MHz, falls to 19 to 26 ohm at 1 GHz and rises again near 2 GHz. The same rout (31.9 ohm at tt) follows from the loaded and unloaded responses with the switch's own impedance, so the two readings agree.
 
