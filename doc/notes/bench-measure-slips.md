@@ -9,3 +9,7 @@
 ## Datasheet parts refused when none was named
 
 `make datasheet` stopped at every model and core task, because each task starts `python -m beige.datasheet --measure ...` with no part named, and the argparse of the Python 3.11 in build/venv checks the empty part list against the allowed parts and refuses it ("invalid choice: []"). The argparse of /usr/bin/python3 (3.13) accepts the same call. The parts are now checked after parsing, in `parse_arguments`, and tests cover an empty list, an unknown part, an unknown model corner and zero jobs.
+
+## Fault patch left behind by a renamed node
+
+When bias_dac brought its mirror gate out as the ports VM and VMG, the planted fault tests/faults/fixed_leg_elements.patch still quoted the fixed leg's line with the old node name vmirror, so it no longer applied and its fault would have failed to run in sign-off. `git apply --check` on every patch in tests/faults showed it before any CI run. The patch was made again from the renamed line, keeping its description, and with it applied `signoff sim signoff/beige_driver.toml startup --corner ss_cold` reads 0.78 mA against the 2 mA of the start-up current row. Every patch in tests/faults is checked with `git apply --check` after a netlist edit.
