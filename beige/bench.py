@@ -361,16 +361,19 @@ def follower_nodes(die):
     raise measure.MeasureError("follower nodes X of the two halves not found in the netlist")
 
 
-def thd_run(session, vdd, lead, followers=(), tone_bin=TONE_BIN):
-    """Figures of one clocked run of the loaded circuit: OUT sampled just before each gate's fall."""
+def thd_run(session, vdd, lead, followers=(), tone_bin=TONE_BIN, extra=()):
+    """Figures of one clocked run of the loaded circuit: OUT sampled just before each gate's fall. Each
+    (label, first, second) of extra adds the THD of that node pair at OUT's instants under its label."""
     stop = SETTLE + (SAMPLES + 1) * CLOCK
-    session.command("save v(outp) v(outn) v(holdp) v(holdn) v(xsp.gate) i(vdd) i(vddref) " + " ".join(followers))
+    nodes = [*followers, *(node for _, *pair in extra for node in pair)]
+    session.command("save v(outp) v(outn) v(holdp) v(holdn) v(xsp.gate) i(vdd) i(vddref) " + " ".join(nodes))
     session.command(f"tran {TRAN_STEP} {stop} 0 {TRAN_STEP}")
     time = np.real(session.vector("time"))
     gate = np.real(session.vector("v(xsp.gate)"))
     output = np.real(session.vector("v(outp)") - session.vector("v(outn)"))
     held = np.real(session.vector("v(holdp)") - session.vector("v(holdn)"))
     follower = np.real(session.vector(followers[0]) - session.vector(followers[1])) if followers else None
+    others = {label: np.real(session.vector(first) - session.vector(second)) for label, first, second in extra}
     # the reference current into the pin counts, as the system draws it from VDD
     current = -np.real(session.vector("i(vdd)")) - np.real(session.vector("i(vddref)")) - IREF
     # a save list outlives its analysis, and later operating points would keep only these vectors
@@ -385,6 +388,8 @@ def thd_run(session, vdd, lead, followers=(), tone_bin=TONE_BIN):
                "sinad_db": measure.sinad_db(samples, tone_bin)}
     if followers:
         figures["x_thd_dbc"] = measure.thd_dbc(np.interp(instants, time, follower), tone_bin)
+    for label, trace in others.items():
+        figures[label] = measure.thd_dbc(np.interp(instants, time, trace), tone_bin)
     held_samples = np.interp(instants + lead + HOLD_DELAY, time, held)
     figures["held_thd_dbc"] = measure.thd_dbc(held_samples, tone_bin)
     figures["output_amplitude_v"] = np.sqrt(measure.coherent_spectrum(samples)[tone_bin] * 2)
@@ -761,25 +766,11 @@ def bench_thd_nodes(die):
     """THD at OUT, at X and at IN from one clocked run, each sampled at OUT's own instants, for design runs on
     the output stage's mechanism."""
     die.prepare()
-    session = die.session
-    set_tone(session, die.amplitude, die.tone_bin / (SAMPLES * CLOCK))
-    followers = follower_nodes(die)
-    stop = SETTLE + (SAMPLES + 1) * CLOCK
-    session.command("save v(outp) v(outn) v(inp) v(inn) v(xsp.gate) " + " ".join(followers))
-    session.command(f"tran {TRAN_STEP} {stop} 0 {TRAN_STEP}")
-    time = np.real(session.vector("time"))
-    traces = {label: np.real(session.vector(first) - session.vector(second))
-              for label, first, second in (("thd_dbc", "v(outp)", "v(outn)"), ("x_thd_dbc", *followers),
-                                           ("in_thd_dbc", "v(inp)", "v(inn)"))}
-    gate = np.real(session.vector("v(xsp.gate)"))
-    session.command("delete all")
-
-    _, instants = measure.sample_before_fall(time, traces["thd_dbc"], time, gate, die.lead)
-    instants = instants[instants >= SETTLE][:SAMPLES]
-    if instants.size != SAMPLES:
-        raise measure.MeasureError(f"{instants.size} samples after settling, expected {SAMPLES}")
-    for label, trace in traces.items():
-        print(f"{label} = {measure.thd_dbc(np.interp(instants, time, trace), die.tone_bin):.3f}")
+    set_tone(die.session, die.amplitude, die.tone_bin / (SAMPLES * CLOCK))
+    figures = thd_run(die.session, die.vdd, die.lead, follower_nodes(die), die.tone_bin,
+                      extra=[("in_thd_dbc", "v(inp)", "v(inn)")])
+    for label in ("thd_dbc", "x_thd_dbc", "in_thd_dbc"):
+        print(f"{label} = {figures[label]:.3f}")
 
 
 BENCHES = {"ratio": bench_ratio, "ratios": bench_ratios, "steps": bench_steps, "ac": bench_ac, "thd": bench_thd,

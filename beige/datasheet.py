@@ -293,9 +293,10 @@ def print_comparison(corners, records):
         if entry.get("corner") != corner:
             raise DatasheetError(f"the sweep in build/datasheet/thd/{corner} was run at {entry.get('corner')!r}")
     rows = compare_points(entries, read_transistor_points(records, corners))
+    far = flagged(rows)
     print("corner, MHz, model dBc, transistors dBc, model less transistors dB")
     for row in rows:
-        mark = " *" if row in flagged(rows) else ""
+        mark = " *" if row in far else ""
         print(f"{row['corner']}, {row['hz'] / 1e6:.2f}, {row['model_dbc']:.2f}, {row['transistor_dbc']:.2f}, "
               f"{row['difference_db']:+.2f}{mark}")
     print(" ".join(difference_sentences(rows)))
