@@ -12,15 +12,15 @@
 * reference leg
 * the mirror gate sits a level shift below IREF, so the reference cascode's drain (IREF) can sit
 * in the middle of the IBIAS and IOFS levels and the cascode's drain-induced VGS shift is the same as the legs'
-* 132 elements, in place of 140, because the gate diode carries the other 8
-xcas_ref IREF vcas ref_s VSS sg13_lv_nmos w={132*cascode_w} l={cascode_l} ng=132
+* 131 elements, in place of 140, because the gate diode carries 8 and the start-up sense sink 1
+xcas_ref IREF vcas ref_s VSS sg13_lv_nmos w={131*cascode_w} l={cascode_l} ng=131
 * always on, matches the leg switches
-xsw_ref ref_s VDD ref_d VSS sg13_lv_nmos w={132*switch_w} l={switch_l} ng=132
-xmir_ref ref_d VMG VSS VSS sg13_lv_nmos w={132*element_w} l={element_l} ng=132
+xsw_ref ref_s VDD ref_d VSS sg13_lv_nmos w={131*switch_w} l={switch_l} ng=131
+xmir_ref ref_d VMG VSS VSS sg13_lv_nmos w={131*element_w} l={element_l} ng=131
 
 * gate diode of 8 elements
-* IREF can rise no faster than the shifter's standing current charges xcomp, so the diode carries 8 elements
-* in place of 2 and IREF settles within 1.3 us of the supply ramp, where 2 elements took up to 3.9 us
+* while the loop holds IREF, xcomp charges no faster than the shifter's standing current, so the diode carries
+* 8 elements in place of 2; the start-up kick below covers the climb after power-up
 * 2 plain elements conduct before vcas is up, so the gate never floats at power-up. Their larger VDS costs
 * the legs 0.04 to 0.17% of their current
 xdio_ref VM VM VSS VSS sg13_lv_nmos w={2*element_w} l={element_l} ng=2
@@ -41,6 +41,32 @@ xstart IREF IREF VM VSS sg13_lv_nmos w=2u l=20u ng=4
 * where 8 pF left 50 deg (a plain 8-element diode), both with 10 pF at the pin
 * on the diode side, so that a bench opening VM from VMG breaks this path as well, bottom plate on VM
 xcomp IREF VM cap_cmim w=81.6u l=81.6u
+
+* start-up kick
+* while IREF sits far below its level the shifter is off, and only the diode's 2.9 uA charges xcomp (0.26 V/us).
+* The kick then draws charge through xcomp from the diode side and feeds IREF, and it stops once the
+* shifter conducts again. It is off in operation, so the loop and its margins do not see it.
+* two of the shifter's four fingers at its density: in operation they could carry 1.45 uA, four times the
+* element below, so sense falls only once IREF is 1.4 n*Ut (35 to 60 mV) below its level
+xsense sense plevel IREF IREF sg13_lv_pmos w=28u l=1u ng=2
+* one element of the reference, with its cascode and switch, so the reference still takes IREF in 140 elements
+xcas_sense sense vcas sense_s VSS sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1
+xsw_sense sense_s VDD sense_d VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1
+xmir_sense sense_d VMG VSS VSS sg13_lv_nmos w={element_w} l={element_l} ng=1
+* an eighth of the vcas diode pulls kick up with 0.26 uA; the wide pull-down holds it within 1 mV of VSS
+* with sense at IREF, which is at least 0.49 V
+xkick_up kick pbias VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1
+xkick_dn kick sense VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
+* the kick currents follow the mirror gate, 40 elements drawn from VM and 120 fed into IREF; three times
+* as much into IREF as out of VM also charges 10 pF at the pin, so VM and plevel hold during the kick
+* and the threshold stays below the running level. Each sink sits under a short switch, which leaves
+* a few nA at ff, 125 C (the kit's nmos at VGS = 0 leaks tens of nA/um there, so no sink is switched at its gate)
+xpull_sw VM kick pull_d VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpull pull_d VMG VSS VSS sg13_lv_nmos w=5u l=1u ng=1
+xpush_sw push_g kick push_d VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpush_n push_d VMG VSS VSS sg13_lv_nmos w=15u l=1u ng=1
+xpush_dio push_g push_g VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1
+xpush IREF push_g VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1
 
 * IREF level
 * two pmos diodes less the shifter's VSG put IREF near VDD - VSGp, which follows the pmos diodes that set

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from beige import optable
+from beige import crossings, optable
 from tests.test_dacs import BIAS_CODES, RUN_FOLDER, current_errors, ibias_nominal, reference_points, vds_gaps, worst_point
 
 SHIFTS = (-0.1, 0.0, 0.1)
@@ -33,22 +33,39 @@ def judgement_row(corner, points):
             f"{cell(wide_gap, 1e3, 1)} | {cell(wide_error, 100, 2)} |")
 
 
+def kick_row(corner, points):
+    largest = {name: max(point[name] for point in points) for name in ("kick_v", "pull_a", "push_a")}
+    sense = max((point["sense_a"] / point["ref_a"] - 1 for point in points), key=abs)
+    return (f"| {corner['name']} | {1e3 * largest['kick_v']:.3f} | {1e9 * largest['pull_a']:.3f} | "
+            f"{1e9 * largest['push_a']:.3f} | {100 * sense:+.3f} |")
+
+
+def table_corners():
+    """The table's corners and crossings, then the crossings of make crossings that it does not hold already."""
+    found = [(corner, optable.die_arguments(corner["name"])) for corner in optable.corners()]
+    names = {corner["name"] for corner, _ in found}
+    for name, process, vdd, temp, passives in crossings.CROSSINGS:
+        if name not in names:
+            overrides = {"process": process, "vdd": vdd, "temp": temp, "res": passives, "cap": passives}
+            found.append((dict(overrides, name=name), ("tt", overrides)))
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tests.bias_dac_table")
     parser.add_argument("--netlist", default=str(Path(__file__).resolve().parents[1] / "netlist"),
                         help="folder of the block netlists")
     parser.add_argument("--corners", help="some corners or crossings, with commas between them, in place of all")
     args = parser.parse_args(argv)
-    corners = optable.corners()
+    corners = table_corners()
     if args.corners:
         wanted = args.corners.split(",")
-        corners = [corner for corner in corners if corner["name"] in wanted]
+        corners = [(corner, arguments) for corner, arguments in corners if corner["name"] in wanted]
         if len(corners) != len(wanted):
             raise SystemExit(f"unknown corner among {args.corners}")
 
     results = []
-    for corner in corners:
-        name, overrides = optable.die_arguments(corner["name"])
+    for corner, (name, overrides) in corners:
         points = reference_points(name, overrides, list(BIAS_CODES), SHIFTS, RUN_FOLDER / "table" / corner["name"],
                                   args.netlist)
         results.append((corner, points))
@@ -66,7 +83,11 @@ def main(argv=None):
     print("| --- | --- | --- | --- | --- |")
     for corner, points in results:
         print(judgement_row(corner, points))
-    if any(corner["name"] == "tt" for corner in corners):
+    print("\n| Condition | kick (mV) | Drawn from VM (nA) | Fed into IREF (nA) | Sense sink against a reference element (%) |")
+    print("| --- | ---: | ---: | ---: | ---: |")
+    for corner, points in results:
+        print(kick_row(corner, points))
+    if any(corner["name"] == "tt" for corner, _ in corners):
         current, level = typical
         print(f"\ntt, code 8, IBIAS at {level:.3f} V: {current * 1e6:.3f} uA, "
               f"{100 * (current / ibias_nominal(8) - 1):+.2f}% from {ibias_nominal(8) * 1e6:.3f} uA")

@@ -20,6 +20,8 @@ BIAS_CODES = range(16)
 # elements of each output leg; the reference takes IREF in 140 elements
 LEG_ELEMENTS = {"bf": 104, "b0": 8, "b1": 16, "b2": 32, "b3": 64, "of": 40, "o0": 2, "o1": 4, "o2": 8, "o3": 16}
 REFERENCE_ELEMENTS = 140
+# of the 140, the gate diode holds 8 and the start-up sense sink 1
+REFERENCE_MIRROR_ELEMENTS = 131
 VDS_LIMIT = 0.010
 CURRENT_LIMIT = 0.01
 
@@ -162,8 +164,14 @@ def worst_point(points, measure):
     return max(rows, key=lambda row: abs(row[2]))
 
 
+# the start-up kick in operation: its node, the current that it draws from VM and feeds into IREF, and the
+# reference element under its sense node, which must carry what an element of the reference mirror does
+KICK_NAMES = ["kick_v", "pull_a", "push_a", "sense_a", "ref_a"]
+
+
 def point_names():
-    return ["ref_vds", "ref_vgs", "iref_v", "iref_a", "ibias"] + [f"{leg}_{kind}" for leg in LEG_ELEMENTS for kind in ("vds", "ids")]
+    return (["ref_vds", "ref_vgs", "iref_v", "iref_a", "ibias"] + [f"{leg}_{kind}" for leg in LEG_ELEMENTS for kind in ("vds", "ids")]
+            + KICK_NAMES)
 
 
 def read_points(stdout, count):
@@ -237,7 +245,12 @@ def reference_points(corner, overrides, codes, shifts, folder, source=ROOT / "ne
         steps += [f"alter vibias dc = {vbp + shift}", f"alter viofs dc = {iofs + shift}", "op",
                   f"let ref_vds_{index} = @n.xdac.xmir_ref.nsg13_lv_nmos[vds]",
                   f"let ref_vgs_{index} = @n.xdac.xmir_ref.nsg13_lv_nmos[vgs]",
-                  f"let iref_v_{index} = v(iref)", f"let iref_a_{index} = i(vpin)", f"let ibias_{index} = -i(vibias)"]
+                  f"let iref_v_{index} = v(iref)", f"let iref_a_{index} = i(vpin)", f"let ibias_{index} = -i(vibias)",
+                  f"let kick_v_{index} = v(xdac.kick)",
+                  f"let pull_a_{index} = abs(@n.xdac.xpull_sw.nsg13_lv_nmos[ids])",
+                  f"let push_a_{index} = abs(@n.xdac.xpush.nsg13_lv_pmos[ids])",
+                  f"let sense_a_{index} = abs(@n.xdac.xmir_sense.nsg13_lv_nmos[ids])",
+                  f"let ref_a_{index} = abs(@n.xdac.xmir_ref.nsg13_lv_nmos[ids]) / {REFERENCE_MIRROR_ELEMENTS}"]
         for leg in LEG_ELEMENTS:
             steps += [f"let {leg}_vds_{index} = @n.xdac.xmir_{leg}.nsg13_lv_nmos[vds]",
                       f"let {leg}_ids_{index} = @n.xdac.xmir_{leg}.nsg13_lv_nmos[ids]"]
@@ -480,6 +493,24 @@ def test_reference_mirror_is_not_in_triode(reference_case):
     name, points = reference_case
     for point in points:
         assert 0.1 <= point["ref_vds"] <= 0.25, f"{name}, code {point['code']}: reference VDS {point['ref_vds']:.3f} V"
+
+
+# 20 nA is 0.04% of IREF
+KICK_LEAK_LIMIT = 20e-9
+
+
+def test_start_up_kick_is_off_in_operation(reference_case):
+    name, points = reference_case
+    for point in points:
+        assert point["kick_v"] < 5e-3, f"{name}, code {point['code']}: kick at {1e3 * point['kick_v']:.2f} mV"
+        leak = point["pull_a"] + point["push_a"]
+        assert leak < KICK_LEAK_LIMIT, f"{name}, code {point['code']}: kick currents {1e9 * leak:.2f} nA"
+
+
+def test_sense_sink_carries_one_reference_element(reference_case):
+    name, points = reference_case
+    for point in points:
+        assert point["sense_a"] == pytest.approx(point["ref_a"], rel=0.01), f"{name}, code {point['code']}"
 
 
 # offset dac
