@@ -341,6 +341,9 @@ def loop_margins(freq, loop_gain):
     unity_hz = _cross(frequency[index - 1], frequency[index], level[index - 1], level[index], 0.0)
     unity_phase = _at(frequency, phase, unity_hz)
     phase_margin_deg = 180 + unity_phase
+    # the phase at DC can pass the sign check above while a pair of low poles turns an inverted loop back
+    if phase_margin_deg > 180:
+        raise MeasureError(f"phase margin {phase_margin_deg:.1f} deg is above 180 deg, so the loop sign is inverted")
 
     # phase crossover
     if unity_phase > -180:

@@ -262,6 +262,14 @@ def test_margins_failures():
         loop_margins(SWEEP, np.abs(100 / (1 + 1j * SWEEP / 1e6)))
 
 
+def test_inverted_loop_that_passes_the_sign_check_fails():
+    # two poles a decade under the sweep bring the phase of an inverted loop to 11 deg at its first point
+    frequency = np.logspace(1, 10, 181)
+    loop_gain = -1e4 / ((1 + 1j * frequency / 1.0) ** 2 * (1 + 1j * frequency / 1e6))
+    with pytest.raises(MeasureError, match="above 180 deg"):
+        loop_margins(frequency, loop_gain)
+
+
 def test_double_injection_recovers_loaded_loop():
     frequency = np.logspace(3, 10, 71)
     s = 2j * np.pi * frequency

@@ -167,85 +167,204 @@ def test_bias_stab_with_the_loop_sign_inverted_fails(tmp_path):
         post.bias_stab(tmp_path)
 
 
+def test_bias_stab_inverted_loop_behind_two_low_poles_fails(tmp_path):
+    # at 10 Hz the two 1 Hz poles have turned the inverted loop's phase back to 11 deg; its margin reads 181 deg
+    all_bias_loops(tmp_path)
+    bias_loop(tmp_path, "mirror10", 15, -1e4, (1.0, 1.0, 1e6))
+    with pytest.raises(measure.MeasureError, match="above 180 deg"):
+        post.bias_stab(tmp_path)
+
+
+def test_bias_stab_without_a_phase_crossover_fails(tmp_path):
+    # one pole: the phase stops at -90 deg, so the gain margin would be read at the sweep's end
+    all_bias_loops(tmp_path)
+    bias_loop(tmp_path, "ideal", 0, 100.0, (1e6,))
+    with pytest.raises(measure.MeasureError, match="never reaches -180 deg"):
+        post.bias_stab(tmp_path)
+
+
 # start-up and reference step
 
 STEP = 8e-6
-
-
-def startup_file(folder, time, current, pin=50e-6, vbp=0.7, iref=0.58):
-    columns = []
-    for value in (-current, pin, vbp, iref):
-        columns += [time, value * np.ones_like(time)]
-    np.savetxt(folder / "startup.dat", np.column_stack(columns))
+# each start's record length and the end of its ramp, as the startup deck writes them
+SPANS = {"nominal": (11e-6, 1e-6), "late": (8.5e-6, 5e-6), "ideal": (5e-6, 1e-6), "hot": (5e-6, 1e-6),
+         "hot_ideal": (5e-6, 1e-6)}
+FILES = {start: name for start, name, _ in post.STARTS}
 
 
 def settling(time, start, final, tau):
     return np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
 
 
-TIME = np.linspace(0, 11e-6, 11001)
+def write_start(folder, start, time, current, pin=0.0, vbp=0.7, iref=0.58):
+    columns = []
+    for value in (-current, pin, vbp, iref):
+        columns += [time, value * np.ones_like(time)]
+    np.savetxt(folder / FILES[start], np.column_stack(columns))
 
 
-def test_startup_settle_counts_from_the_ramp_end(tmp_path, capsys):
-    current = settling(TIME, 1e-6, 5e-3, 0.2e-6) + settling(TIME, STEP, 0.1e-3, 0.1e-6)
-    vbp = 0.7 - settling(TIME, STEP, 2e-3, 0.1e-6)
-    iref = np.clip(0.1 + 0.16e6 * (TIME - 1e-6), 0.1, 0.58)
-    startup_file(tmp_path, TIME, current, pin=50e-6, vbp=vbp, iref=iref)
+def start_signals(start, tau=0.2e-6, idd=5e-3):
+    end, arrival = SPANS[start]
+    time = np.linspace(0, end, int(round(end / 1e-9)) + 1)
+    current = settling(time, arrival, idd, tau)
+    vbp = 0.7 * np.ones_like(time)
+    iref = 0.58 * np.ones_like(time)
+    if end > STEP:
+        current = current + settling(time, STEP, 0.1e-3, 0.1e-6)
+        vbp = vbp - settling(time, STEP, 1.5e-3, 0.1e-6)
+        iref = iref - settling(time, STEP, 2e-3, 0.1e-6)
+    return time, current, vbp, iref
+
+
+def startup_files(folder, taus=None, **changes):
+    """All five starts, each settling from its ramp end with its own time constant; changes[start] edits one."""
+    taus = taus or {}
+    for start in SPANS:
+        time, current, vbp, iref = start_signals(start, taus.get(start, 0.2e-6))
+        if start in changes:
+            current, vbp, iref = changes[start](time, current, vbp, iref)
+        write_start(folder, start, time, current, vbp=vbp, iref=iref)
+
+
+def test_startup_settle_counts_from_each_ramp_end(tmp_path, capsys):
+    startup_files(tmp_path, {"late": 0.3e-6})
     post.startup(tmp_path)
     printed = printed_figures(capsys)
-    assert printed["settle_us"] == pytest.approx(0.2 * np.log(50), rel=0.01)
-    assert printed["iref_settle_us"] == pytest.approx((0.98 * 0.58 - 0.1) / 0.16, rel=0.01)
+    assert printed["settle_nominal_us"] == pytest.approx(0.2 * np.log(50), rel=0.01)
+    assert printed["settle_late_us"] == pytest.approx(0.3 * np.log(50), rel=0.01)
+    assert printed["settle_us"] == pytest.approx(0.3 * np.log(50), rel=0.01)
     assert printed["vbp_settle_us"] == pytest.approx(0.0, abs=1e-6)
-    # the pin current counts, as it did with the reference fed from VDD
-    assert printed["idd_ma"] == pytest.approx(5.05, rel=1e-3)
-    assert printed["vbp_step_mv"] == pytest.approx(-2.0, rel=1e-3)
+    assert printed["idd_ma"] == pytest.approx(5.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_startup_settle_is_the_worst_start_in_either_order(tmp_path, capsys, order):
+    taus = dict(zip(list(SPANS)[::order], (0.1e-6, 0.15e-6, 0.2e-6, 0.25e-6, 0.4e-6)))
+    startup_files(tmp_path, taus)
+    post.startup(tmp_path)
+    printed = printed_figures(capsys)
+    slowest = max(taus, key=taus.get)
+    assert printed["settle_us"] == pytest.approx(0.4 * np.log(50), rel=0.01)
+    assert printed[f"settle_{slowest}_us"] == printed["settle_us"]
+    assert sorted(printed[f"settle_{start}_us"] for start in SPANS)[-2] == pytest.approx(0.25 * np.log(50), rel=0.01)
+
+
+def test_startup_counts_the_pin_current_in_the_supply(tmp_path, capsys):
+    startup_files(tmp_path)
+    time, current, vbp, iref = start_signals("nominal")
+    write_start(tmp_path, "nominal", time, current, pin=50e-6, vbp=vbp, iref=iref)
+    post.startup(tmp_path)
+    assert printed_figures(capsys)["idd_ma"] == pytest.approx(5.05, rel=1e-3)
+
+
+def test_startup_reads_the_step_and_its_settling(tmp_path, capsys):
+    startup_files(tmp_path)
+    post.startup(tmp_path)
+    printed = printed_figures(capsys)
+    assert printed["vbp_step_mv"] == pytest.approx(-1.5, rel=1e-3)
+    assert printed["iref_step_mv"] == pytest.approx(-2.0, rel=1e-3)
+    assert printed["idd_step_ma"] == pytest.approx(0.1, rel=1e-3)
     assert printed["step_settle_us"] == pytest.approx(0.1 * np.log(10), rel=0.02)
     assert printed["vbp_ripple_mv"] == pytest.approx(0.0, abs=1e-3)
 
 
 def test_startup_reads_vbp_and_iref_settling_each_from_its_own_column(tmp_path, capsys):
-    current = settling(TIME, 1e-6, 5e-3, 0.2e-6)
-    vbp = settling(TIME, 1e-6, 0.7, 0.3e-6)
-    iref = np.clip(0.1 + 0.16e6 * (TIME - 1e-6), 0.1, 0.58)
-    startup_file(tmp_path, TIME, current, vbp=vbp, iref=iref)
+    def slow(time, current, vbp, iref):
+        return (current, vbp - 0.7 * np.exp(-np.clip(time - 1e-6, 0, None) / 0.3e-6) * (time >= 1e-6),
+                np.clip(0.1 + 0.16e6 * (time - 1e-6), 0.1, 0.58) - settling(time, STEP, 2e-3, 0.1e-6))
+
+    startup_files(tmp_path, nominal=slow)
     post.startup(tmp_path)
     printed = printed_figures(capsys)
     assert printed["vbp_settle_us"] == pytest.approx(0.3 * np.log(50), rel=0.01)
-    assert printed["iref_settle_us"] == pytest.approx((0.98 * 0.58 - 0.1) / 0.16, rel=0.01)
+    assert printed["iref_settle_us"] == pytest.approx((0.98 * 0.578 - 0.1) / 0.16, rel=0.01)
 
 
-def test_startup_garbled_file_fails(tmp_path):
-    startup_file(tmp_path, TIME, settling(TIME, 1e-6, 5e-3, 0.2e-6))
-    text = (tmp_path / "startup.dat").read_text().splitlines()
-    text[500] = "0.5e-6 nan garbage"
-    (tmp_path / "startup.dat").write_text("\n".join(text) + "\n")
-    with pytest.raises(measure.MeasureError):
+@pytest.mark.parametrize("start, reference", post.AGREEING)
+@pytest.mark.parametrize("name", ["current", "vbp", "iref"])
+def test_startup_fails_when_two_starts_end_apart(tmp_path, capsys, start, reference, name):
+    def scaled(time, current, vbp, iref):
+        signals = {"current": current, "vbp": vbp, "iref": iref}
+        signals[name] = signals[name] * 1.03
+        return signals["current"], signals["vbp"], signals["iref"]
+
+    startup_files(tmp_path, **{start: scaled})
+    with pytest.raises(measure.MeasureError, match=f"the {start} start ends 3.00% from the {reference} start in {name}"):
         post.startup(tmp_path)
+
+
+def test_startup_passes_starts_within_two_percent(tmp_path, capsys):
+    startup_files(tmp_path, late=lambda time, current, vbp, iref: (current * 1.015, vbp * 0.985, iref * 1.015))
+    post.startup(tmp_path)
+    assert printed_figures(capsys)["late_apart_pct"] == pytest.approx(1.5, rel=1e-3)
 
 
 def test_startup_limit_cycle_after_the_step_shows_and_fails(tmp_path, capsys):
-    current = settling(TIME, 1e-6, 5e-3, 0.2e-6)
-    vbp = 0.7 + np.where(TIME < STEP, 0.0, 20e-3 * np.sin(2 * np.pi * 1.6e6 * (TIME - STEP)))
-    iref = 0.58 + np.where(TIME < STEP, 0.0, 0.3 * np.sin(2 * np.pi * 1.6e6 * (TIME - STEP)))
-    startup_file(tmp_path, TIME, current, vbp=vbp, iref=iref)
-    with pytest.raises(measure.MeasureError):
+    def cycling(time, current, vbp, iref):
+        return current, vbp, iref + np.where(time < 1.2e-6, 0.0, 5e-3 * np.sin(2 * np.pi * 1.6e6 * time))
+
+    startup_files(tmp_path, nominal=cycling)
+    with pytest.raises(measure.MeasureError, match="IREF ripples"):
         post.startup(tmp_path)
-    printed = printed_figures(capsys)
-    assert printed["vbp_ripple_mv"] == pytest.approx(40.0, rel=0.01)
-    assert printed["iref_ripple_mv"] == pytest.approx(600.0, rel=0.01)
+    assert printed_figures(capsys)["iref_ripple_mv"] == pytest.approx(10.0, rel=0.01)
+
+
+def test_startup_ripple_under_a_tenth_of_the_step_passes(tmp_path, capsys):
+    startup_files(tmp_path, nominal=lambda time, current, vbp, iref: (
+        current, vbp + 0.05e-3 * np.sin(2 * np.pi * 1.6e6 * time), iref))
+    post.startup(tmp_path)
+    assert printed_figures(capsys)["vbp_ripple_mv"] == pytest.approx(0.1, rel=0.01)
+
+
+# the fall of VBP and the rise of the supply current at the step; each case misses one or has its sign turned
+@pytest.mark.parametrize("vbp_fall, current_step", [(0.0, 0.1e-3), (-1.5e-3, 0.1e-3), (1.5e-3, -0.1e-3),
+                                                    (1.5e-3, 0.0)])
+def test_startup_missing_or_inverted_step_fails(tmp_path, vbp_fall, current_step):
+    def stepped(time, current, vbp, iref):
+        return (settling(time, 1e-6, 5e-3, 0.2e-6) + settling(time, STEP, current_step, 0.1e-6),
+                0.7 - settling(time, STEP, vbp_fall, 0.1e-6), iref)
+
+    startup_files(tmp_path, nominal=stepped)
+    with pytest.raises(measure.MeasureError, match="at the reference step"):
+        post.startup(tmp_path)
+
+
+def test_startup_step_settling_into_the_ripple_window_fails(tmp_path):
+    startup_files(tmp_path, nominal=lambda time, current, vbp, iref: (
+        current, 0.7 - settling(time, STEP, 1.5e-3, 1.5e-6), iref))
+    with pytest.raises(measure.MeasureError, match="inside the ripple window"):
+        post.startup(tmp_path)
 
 
 def test_startup_that_never_settles_fails(tmp_path):
-    current = 5e-3 * (1 + 0.2 * np.sin(2 * np.pi * 3e6 * TIME))
-    startup_file(tmp_path, TIME, current)
+    startup_files(tmp_path, hot=lambda time, current, vbp, iref: (
+        5e-3 * (1 + 0.2 * np.sin(2 * np.pi * 3e6 * time)), vbp, iref))
+    with pytest.raises(measure.MeasureError):
+        post.startup(tmp_path)
+
+
+@pytest.mark.parametrize("start", list(SPANS))
+def test_startup_missing_start_fails(tmp_path, start):
+    startup_files(tmp_path)
+    (tmp_path / FILES[start]).unlink()
+    with pytest.raises(measure.MeasureError, match="was not written"):
+        post.startup(tmp_path)
+
+
+def test_startup_garbled_file_fails(tmp_path):
+    startup_files(tmp_path)
+    text = (tmp_path / "startup_late.dat").read_text().splitlines()
+    text[500] = "0.5e-6 nan garbage"
+    (tmp_path / "startup_late.dat").write_text("\n".join(text) + "\n")
     with pytest.raises(measure.MeasureError):
         post.startup(tmp_path)
 
 
 def test_startup_record_without_its_step_fails(tmp_path):
-    time = np.linspace(0, 8e-6, 8001)
-    startup_file(tmp_path, time, settling(time, 1e-6, 5e-3, 0.2e-6))
-    with pytest.raises(measure.MeasureError):
+    startup_files(tmp_path)
+    time, current, vbp, iref = start_signals("late")
+    write_start(tmp_path, "nominal", time, current, vbp=vbp, iref=iref)
+    with pytest.raises(measure.MeasureError, match="too short"):
         post.startup(tmp_path)
 
 
