@@ -11,7 +11,7 @@ CORNERS := tt ss_cold ss_hot ff_cold sf_hot
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup typ corners trim op gmid optable mismatch thd-frequency test unit signoff layout extract layout-plot model datasheet clean
+.PHONY: all setup typ corners crossings trim op gmid optable mismatch thd-frequency test unit signoff layout extract layout-plot model datasheet clean
 
 all: typ
 
@@ -31,6 +31,12 @@ corners: setup extract
 	@for corner in $(CORNERS); do for bench in ac thd noise stab bias_stab startup; do \
 		signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
 	signoff sim $(CONFIG) offset --corner tt
+
+# the crossings that the corners do not reach, run once outside CI: start-up and the reference loop
+crossings: setup extract
+	$(PYTHON) -m beige.crossings build/crossings.toml
+	signoff sim build/crossings.toml startup bias_stab -j 2 \
+		--corner $$($(PYTHON) -m beige.crossings build/crossings.toml --names)
 
 trim: setup
 	$(PYTHON) -m beige.bench trim --corner $(CORNER)
