@@ -1,3 +1,6 @@
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -366,6 +369,69 @@ def test_startup_record_without_its_step_fails(tmp_path):
     write_start(tmp_path, "nominal", time, current, vbp=vbp, iref=iref)
     with pytest.raises(measure.MeasureError, match="too short"):
         post.startup(tmp_path)
+
+
+# this revision's own records at tt (tests/cases/startup_tt/README.md), and the same records doctored
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_real_startup_records_pass(capsys):
+    post.startup(CASES / "startup_tt")
+    printed = printed_figures(capsys)
+    # the full records read 0.825 us, 5.2855 mA and -1.4424 mV
+    assert printed["settle_us"] == pytest.approx(0.825, abs=0.01)
+    assert printed["settle_us"] == printed["settle_hot_ideal_us"]
+    assert printed["idd_ma"] == pytest.approx(5.2855, abs=1e-3)
+    assert printed["vbp_step_mv"] == pytest.approx(-1.4424, abs=0.01)
+
+
+def doctored(folder, change):
+    """The real nominal start with change applied to its time, supply current, VBP and IREF."""
+    for record in (CASES / "startup_tt").glob("*.dat"):
+        shutil.copy(record, folder / record.name)
+    data = np.loadtxt(folder / "startup.dat")
+    time, pin = data[:, 0], data[:, 3]
+    current, vbp, iref = change(time, -data[:, 1] + pin, data[:, 5].copy(), data[:, 7].copy())
+    data[:, 1], data[:, 5], data[:, 7] = pin - current, vbp, iref
+    np.savetxt(folder / "startup.dat", data)
+
+
+def test_real_record_held_in_a_wrong_state_fails(tmp_path):
+    def held(time, current, vbp, iref):
+        late = time >= 1.2e-6
+        return np.where(late, 0.6 * current, current), np.where(late, vbp + 0.08, vbp), np.where(late, 0.25, iref)
+
+    doctored(tmp_path, held)
+    with pytest.raises(measure.MeasureError, match="the late start ends"):
+        post.startup(tmp_path)
+
+
+def test_real_record_with_a_limit_cycle_fails(tmp_path, capsys):
+    def cycling(time, current, vbp, iref):
+        return current, vbp, iref + np.where(time < 1.2e-6, 0.0, 5e-3 * np.sin(2 * np.pi * 1.6e6 * time))
+
+    doctored(tmp_path, cycling)
+    with pytest.raises(measure.MeasureError, match="IREF ripples"):
+        post.startup(tmp_path)
+    assert printed_figures(capsys)["iref_ripple_mv"] == pytest.approx(10.0, rel=0.05)
+
+
+def test_real_record_whose_step_never_reaches_vbp_fails(tmp_path):
+    def missing(time, current, vbp, iref):
+        return current, np.where(time > STEP, np.interp(STEP, time, vbp), vbp), iref
+
+    doctored(tmp_path, missing)
+    with pytest.raises(measure.MeasureError, match="VBP moves"):
+        post.startup(tmp_path)
+
+
+def test_real_bias_stab_records_pass(capsys):
+    post.bias_stab(CASES / "bias_stab_tt")
+    printed = printed_figures(capsys)
+    # the full records read 76.051 deg and 16.398 dB
+    assert printed["pm_deg"] == pytest.approx(76.051, abs=0.2)
+    assert printed["gm_db"] == pytest.approx(16.398, abs=0.1)
 
 
 def test_main_reports_failure_with_a_nonzero_exit(tmp_path):
