@@ -46,8 +46,9 @@ xcomp IREF VM cap_cmim w=81.6u l=81.6u
 * while IREF sits far below its level the shifter is off, and only the diode's 2.9 uA charges xcomp (0.26 V/us).
 * The kick then draws charge through xcomp from the diode side and feeds IREF, and it stops once the
 * shifter conducts again. It is off in operation, so the loop and its margins do not see it.
-* two of the shifter's four fingers at its density: in operation they could carry 1.45 uA, four times the
-* element below, so sense falls only once IREF is 1.4 n*Ut (35 to 60 mV) below its level
+* two of the shifter's four fingers at its density: in operation they could carry half its current (0.7 to
+* 1.5 uA, as xstart takes part of the diode's at ff), two to four times the element below, so sense falls
+* only once IREF is about 30 to 40 mV below its level
 xsense sense plevel IREF IREF sg13_lv_pmos w=28u l=1u ng=2
 * one element of the reference, with its cascode and switch, so the reference still takes IREF in 140 elements
 xcas_sense sense vcas sense_s VSS sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1

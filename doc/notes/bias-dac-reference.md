@@ -1,6 +1,6 @@
 # Bias DAC reference at the legs' VDS
 
-Every leg of bias_dac is a switch, a cascode with its gate at vcas and a stack of mirror elements (0.36 uA each, 50 uA in 140). A leg copies the reference exactly only when its mirror elements sit at the same VDS as the reference's. Even at L = 4 um an element's current moves by about 0.3% for every 10 mV of VDS, as the previous DAC showed at ff, 125 C, 1.14 V (112 mV, 3.3%, table below). The reference is therefore built like a leg. IREF flows through a cascode at vcas, a switch that is always on and 132 elements, and an eight-element diode sets the common mirror gate (VM, tied to VMG at the top level). The diode is fed from IREF through a wide PMOS level shifter, so the mirror gate is not the reference cascode's drain.
+Every leg of bias_dac is a switch, a cascode with its gate at vcas and a stack of mirror elements (0.36 uA each, 50 uA in 140). A leg copies the reference exactly only when its mirror elements sit at the same VDS as the reference's. Even at L = 4 um an element's current moves by about 0.3% for every 10 mV of VDS, as the previous DAC showed at ff, 125 C, 1.14 V (112 mV, 3.3%, table below). The reference is therefore built like a leg. IREF flows through a cascode at vcas, a switch that is always on and 131 elements, and an eight-element diode sets the common mirror gate (VM, tied to VMG at the top level). The diode is fed from IREF through a wide PMOS level shifter, so the mirror gate is not the reference cascode's drain.
 
 ## Design
 
@@ -10,7 +10,8 @@ That pull is what the level shifter serves. At ff_cold the previous reference ca
 
 | Device | Size | Role |
 | --- | --- | --- |
-| xcas_ref, xsw_ref, xmir_ref | 132 cascode, switch and mirror elements | reference leg, drain at IREF |
+| xcas_ref, xsw_ref, xmir_ref | 131 cascode, switch and mirror elements | reference leg, drain at IREF |
+| xsense and the kick | one element with its cascode and switch, and the start-up kick | charges xcomp after power-up (design note "Bias reference start-up") |
 | xdio_ref | 2 elements, diode | mirror gate VM |
 | xcas_dio, xsw_dio, xmir_dio | 6 cascode, switch and mirror elements, drain at VM | rest of the diode, at the legs' VDS |
 | xls | PMOS 56u/1u in 4 fingers, well at IREF | level shifter from IREF down to VM |

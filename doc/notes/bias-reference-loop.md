@@ -1,6 +1,6 @@
 # Bias DAC reference loop
 
-The reference of bias_dac is a local loop. IREF drives the level shifter xls, whose drain current sets the mirror gate through the eight-element diode, and the mirror gate sets the current that the reference mirror xmir_ref (132 elements) draws from IREF through its switch and the cascode xcas_ref. The diode is two plain elements (xdio_ref) and six elements under their own cascode and switch (xcas_dio, xsw_dio, xmir_dio) with their drain at the mirror gate. The loop has two low poles, one at the mirror gate, which carries the gates of every leg (several pF) on the diode's 2.9 uA, and one at IREF, whose only conductance is the shifter's, the cascode's and the source's. Without compensation it has a negative margin at every corner (figures below).
+The reference of bias_dac is a local loop. IREF drives the level shifter xls, whose drain current sets the mirror gate through the eight-element diode, and the mirror gate sets the current that the reference mirror xmir_ref (131 elements) draws from IREF through its switch and the cascode xcas_ref. The diode is two plain elements (xdio_ref) and six elements under their own cascode and switch (xcas_dio, xsw_dio, xmir_dio) with their drain at the mirror gate. The loop has two low poles, one at the mirror gate, which carries the gates of every leg (several pF) on the diode's 2.9 uA, and one at IREF, whose only conductance is the shifter's, the cascode's and the source's. Without compensation it has a negative margin at every corner (figures below).
 
 A 10 pF cap_cmim (xcomp, 81.6 by 81.6 um) from IREF to the mirror gate compensates it. It acts as a Miller capacitor across the reference mirror, from its gate to its cascoded drain, so the pole at IREF moves up and the one at the mirror gate moves down. The capacitor carries no DC current.
 
@@ -10,8 +10,8 @@ The mirror gate is brought out of bias_dac as two ports, in the way that csf_cor
 
 | Port | Node | Devices |
 | --- | --- | --- |
-| VM | diode side | drain of xls, source of xstart, xdio_ref (drain and gate), drain of xcas_dio, gate of xmir_dio, bottom plate of xcomp |
-| VMG | mirror gates | xmir_ref, xmir_lvl, xmir_vcas and the mirror elements of every leg |
+| VM | diode side | drain of xls, source of xstart, xdio_ref (drain and gate), drain of xcas_dio, gate of xmir_dio, bottom plate of xcomp, drain of the kick's switch xpull_sw |
+| VMG | mirror gates | xmir_ref, xmir_lvl, xmir_vcas, the mirror elements of every leg, and the kick's sense element and sinks (xmir_sense, xpull, xpush_n) |
 
 The capacitor sits on the diode side. Opening VM from VMG then breaks every path around the loop, the capacitor's included, and the double injection reads the whole return ratio.
 
@@ -50,7 +50,7 @@ Without xcomp the worst margin at the five corners is -59.5 to -30.8 deg (`signo
 
 ## Results
 
-bias_stab and startup at the five corners of the configuration come from `signoff sim signoff/beige_driver.toml bias_stab startup --corner tt,ss_cold,ss_hot,ff_cold,sf_hot -j 2` (43 s). The crossings come from one run of a scratch configuration under build/ that includes signoff/beige_driver.toml and adds each crossing as a corner, `signoff sim build/crossings.toml bias_stab startup --corner ss_cold_high,ss_cold_high_bcs,ff_hot,fs_cold,fs_hot -j 2` (41 s). ss, -40 C, 1.32 V was run with both capacitor corners, because bcs gives the smallest xcomp.
+bias_stab at the five corners of the configuration and at the crossings comes from one run of `signoff sim build/crossings.toml bias_stab` over the fourteen conditions (-j 2, 50 s), where build/crossings.toml is the configuration that `make crossings` writes (beige/crossings.py): it includes signoff/beige_driver.toml and adds each crossing as a corner. ss, -40 C, 1.32 V is run with both capacitor corners, because bcs gives the smallest xcomp. The figures are those of the circuit with the start-up kick (design note "Bias reference start-up", section The reference loop, which also gives the figures before it).
 
 | Condition | Process | VDD (V) | Temp (C) | Passives |
 | --- | --- | ---: | ---: | --- |
@@ -59,29 +59,39 @@ bias_stab and startup at the five corners of the configuration come from `signof
 | ff_hot | ff | 1.14 | 125 | bcs |
 | fs_cold | fs | 1.14 | -40 | wcs |
 | fs_hot | fs | 1.14 | 125 | wcs |
+| ff_hot_high | ff | 1.32 | 125 | wcs |
+| ff_hot_high_bcs | ff | 1.32 | 125 | bcs |
+| fs_hot_high | fs | 1.32 | 125 | wcs |
+| fs_hot_high_bcs | fs | 1.32 | 125 | bcs |
 
 | Condition | Phase margin (deg) | Worst case | Gain margin (dB) | Worst case | IREF (V) |
 | --- | ---: | --- | ---: | --- | ---: |
-| tt | 74.47 | mirror10, code 15 | 16.13 | ideal, code 0 | 0.583 |
-| ss_cold | 76.22 | ideal, code 0 | 16.14 | ideal, code 0 | 0.505 |
-| ss_hot | 76.20 | mirror10, code 0 | 16.48 | ideal, code 15 | 0.491 |
-| ff_cold | 74.06 | ideal, code 0 | 15.71 | ideal, code 0 | 0.740 |
-| sf_hot | 76.77 | ideal, code 0 | 16.41 | ideal, code 0 | 0.561 |
-| ss_cold_high | 74.21 | ideal, code 0 | 15.74 | ideal, code 0 | 0.658 |
-| ss_cold_high_bcs | 67.93 | mirror10, code 15 | 15.79 | ideal, code 0 | 0.658 |
-| ff_hot | 75.07 | mirror10, code 15 | 17.05 | ideal, code 0 | 0.578 |
-| fs_cold | 75.74 | ideal, code 0 | 16.13 | ideal, code 0 | 0.512 |
-| fs_hot | 77.91 | ideal, code 0 | 16.86 | ideal, code 0 | 0.509 |
+| tt | 76.05 | ideal, code 0 | 16.40 | ideal, code 0 | 0.583 |
+| ss_cold | 76.82 | ideal, code 0 | 16.41 | ideal, code 0 | 0.505 |
+| ss_hot | 77.79 | ideal, code 0 | 16.74 | ideal, code 15 | 0.491 |
+| ff_cold | 74.58 | ideal, code 0 | 15.99 | ideal, code 0 | 0.740 |
+| sf_hot | 77.21 | ideal, code 0 | 16.68 | ideal, code 0 | 0.561 |
+| ss_cold_high | 74.66 | ideal, code 0 | 16.02 | ideal, code 0 | 0.658 |
+| ss_cold_high_bcs | 74.71 | mirror10, code 15 | 16.08 | ideal, code 0 | 0.658 |
+| ff_hot | 78.68 | ideal, code 0 | 17.32 | ideal, code 0 | 0.578 |
+| fs_cold | 76.18 | ideal, code 0 | 16.40 | ideal, code 0 | 0.512 |
+| fs_hot | 78.32 | ideal, code 0 | 17.12 | ideal, code 0 | 0.509 |
+| ff_hot_high | 77.39 | ideal, code 0 | 17.04 | ideal, code 0 | 0.729 |
+| ff_hot_high_bcs | 77.71 | ideal, code 0 | 17.09 | ideal, code 0 | 0.729 |
+| fs_hot_high | 77.12 | ideal, code 0 | 16.83 | ideal, code 0 | 0.669 |
+| fs_hot_high_bcs | 77.46 | ideal, code 0 | 16.89 | ideal, code 0 | 0.669 |
 
-The unity crossing lies at 8.1 to 14.3 MHz with the ideal source and falls to 1.8 to 3.4 MHz with 10 pF at the pin.
+The post fails on a margin above 180 deg and on a case whose phase does not reach -180 deg within the sweep. The unity crossing lies at 8.1 to 14.3 MHz with the ideal source and falls to 1.8 to 3.4 MHz with 10 pF at the pin.
 
 ## Start-up and reference step
 
-The startup deck ramps VDD and the reference mirror's supply and reference current together in 1 us at bias code 0, and steps the reference by 1 uA at 8 us. settle_us and idd_ma keep their meaning, because the supply current includes the current into the IREF pin, as it did when an ideal source fed the pin from VDD. Both are read before the step, as are iref_settle_us and vbp_settle_us, the time after the ramp until IREF and VBP stay within 2% of their level. After the step, VBP must come within a tenth of its step of its final value. The peak-to-peak ripple of VBP and IREF over the last 1 us is printed first, so that a limit cycle shows even when nothing settles.
+The startup deck ramps VDD and the reference mirror's supply and reference current together in 1 us at bias code 0, and steps the reference by 1 uA at 8 us. It also starts with the reference 4 us late, from an ideal source, and at 1.32 V and 125 C from both sources, and a start-up kick charges xcomp after power-up. Both, with the post's checks and the figures at every corner and crossing, are in the design note "Bias reference start-up". settle_us and idd_ma keep their meaning, because the supply current includes the current into the IREF pin, as it did when an ideal source fed the pin from VDD.
 
-While vcas is still low, xls is fully on and the mirror gate overshoots. Once the cascodes conduct, the reference mirror draws more than the source gives and pulls IREF down, to 0.28 to 0.48 V. From there IREF climbs as fast as the diode's 2.9 uA charges the 10 pF, and settles within 2% at most 1.30 us after the ramp. With the 2-element diode and 5 pF, IREF fell to 0.09 to 0.20 V and climbed at 0.7 uA into 5 pF, so it settled 2.0 to 3.9 us after the ramp, with the reference cascode in triode meanwhile. VBP is within 2% when the ramp ends, and 0.01 us later at ss_hot with 10 pF at the pin.
+### Before the start-up kick
 
-The table gives the deck with 3 pF at the pin from the two runs above, and the same deck with 10 pF at the pin. The startup deck now holds 10 pF, the largest that the pin allows, because the start-up row must see the slowest source (`signoff sim signoff/beige_driver.toml startup --corner ff_cold` then gave settle_us 1.3266 us and iref_settle_us 1.2736 us, 12 s). The 10 pF figures come from the generated decks of those runs rerun in ngspice with cout = 10p on the reference mirror and read by `build/venv/bin/python -m beige.post startup` (about 10 s a run).
+While vcas is still low, xls is fully on and the mirror gate overshoots. Once the cascodes conduct, the reference mirror draws more than the source gives and pulls IREF down, to 0.28 to 0.48 V at the conditions below. From there IREF climbs as fast as the diode's 2.9 uA charges the 10 pF, and settles within 2% at most 1.30 us after the ramp. With the 2-element diode and 5 pF, IREF fell to 0.09 to 0.20 V and climbed at 0.7 uA into 5 pF, so it settled 2.0 to 3.9 us after the ramp, with the reference cascode in triode meanwhile. VBP is within 2% when the ramp ends, and 0.01 us later at ss_hot with 10 pF at the pin. At ff, 125 C, 1.32 V, which these conditions did not hold, the climb took 2.02 us (design review, "Review of the compensated bias reference and the model fitted in the clocked load", G1).
+
+The table gives the deck of that revision (one start, a step, no kick) with 3 pF at the pin from `signoff sim signoff/beige_driver.toml bias_stab startup` at the five corners and the five crossings of that revision (43 s and 41 s), and the same deck with 10 pF at the pin. The 10 pF figures come from the generated decks of those runs rerun in ngspice with cout = 10p on the reference mirror and read by the post of that revision (about 10 s a run). `signoff sim signoff/beige_driver.toml startup --corner ff_cold` with 10 pF in the deck gave settle_us 1.3266 us and iref_settle_us 1.2736 us (12 s).
 
 | Condition | settle_us | idd_ma | iref_settle_us | vbp_settle_us | vbp_step_mv | step_settle_us | settle_us, 10 pF | iref_settle_us, 10 pF | step_settle_us, 10 pF |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
