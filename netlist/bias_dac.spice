@@ -43,7 +43,7 @@ xstart IREF IREF VM VSS sg13_lv_nmos w=2u l=20u ng=4
 xcomp IREF VM cap_cmim w=81.6u l=81.6u
 
 * start-up kick
-* while IREF sits far below its level the shifter is off, and only the diode's 2.9 uA charges xcomp (0.26 V/us).
+* while IREF sits far below its level the shifter is off, and only the diode's 2.9 uA charges xcomp (about 0.26 V/us).
 * The kick then draws charge through xcomp from the diode side and feeds IREF, and it stops once the
 * shifter conducts again. It is off in operation, so the loop and its margins do not see it.
 * two of the shifter's four fingers at its density: in operation they could carry half its current (0.7 to
@@ -58,7 +58,7 @@ xmir_sense sense_d VMG VSS VSS sg13_lv_nmos w={element_w} l={element_l} ng=1
 * with sense at IREF, which is at least 0.49 V
 xkick_up kick pbias VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1
 xkick_dn kick sense VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
-* the kick currents follow the mirror gate, 40 elements drawn from VM and 120 fed into IREF; three times
+* the kick currents follow the mirror gate, the W/L of 40 elements from VM and of 120 into IREF; three times
 * as much into IREF as out of VM also charges 10 pF at the pin, so VM and plevel hold during the kick
 * and the threshold stays below the running level. Each sink sits under a short switch, which leaves
 * a few nA at ff, 125 C (the kit's nmos at VGS = 0 leaks tens of nA/um there, so no sink is switched at its gate)

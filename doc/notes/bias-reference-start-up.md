@@ -6,7 +6,7 @@ The reference loop of bias_dac (design note "Bias DAC reference loop") holds IRE
 
 While the supply ramps, plevel (VDD less two PMOS diodes) stays near VSS, so the shifter xls is fully on and IREF sits a few millivolts above VM. vcas is still low, so the reference cascode carries nothing, the source current flows through xls into the eight-element diode, and VM overshoots (0.44 V at ff, 125 C, 1.32 V, against 0.25 V in operation). Once the cascodes conduct, the reference mirror at this gate draws more than the source gives and pulls IREF down to 0.24 V, and VM falls to its level.
 
-IREF must then climb to its level while VM stays where it is, so xcomp must gain up to 0.48 V. The shifter is off during the climb, and the only current that charges xcomp is the diode's own 2.9 uA, which leaves the VM side of the capacitor while the source feeds the IREF side. That is 0.29 V/us. At ff, 125 C, 1.32 V with wcs passives the supply current came within 2% only 2.02 us after the ramp, and 2.12 us with an ideal source and 10 pF to ground at the pin (bcs passives), over the 2 us of the start-up row. During the climb the reference mirror also gets less than the source gives, so the supply current sits about 4% low (5.92 against 6.15 mA at 1.4 us, ff, 125 C, 1.32 V).
+IREF must then climb to its level while VM stays where it is, so xcomp must gain up to 0.48 V. The shifter is off during the climb, and the only current that charges xcomp is the diode's own 2.9 uA, which leaves the VM side of the capacitor while the source feeds the IREF side. That is 0.29 V/us, and IREF climbed at about 0.25 V/us. At ff, 125 C, 1.32 V with wcs passives the supply current came within 2% only 2.02 us after the ramp, and 2.12 us with an ideal source and 10 pF to ground at the pin (bcs passives), over the 2 us of the start-up row. During the climb the reference mirror also gets less than the source gives, so the supply current sits about 4% low (5.92 against 6.15 mA at 1.4 us, ff, 125 C, 1.32 V).
 
 ## The kick
 
