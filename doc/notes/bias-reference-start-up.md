@@ -72,6 +72,8 @@ The five corners come from `signoff sim signoff/beige_driver.toml startup --corn
 
 Before the kick the same conditions read 2.023 us (ff_hot_high), 1.798 us (ff_hot_high_bcs), 1.738 us (fs_hot_high) and 1.511 us (fs_hot_high_bcs) from the mirror, and 2.124 us from the ideal source with 10 pF to ground at ff_hot_high_bcs. idd_ma moves by at most 0.001 mA (tt 5.2855 against 5.2851, ff_hot_high 6.1463 against 6.1453 mA). Over the fourteen conditions every start ends within 0.68% of its pair (the ideal source gives 50 uA where the mirror gives about 50.4 uA), the step moves VBP by -1.24 to -1.73 mV and settles within a tenth of that in 0.28 to 0.53 us, and the ripple of VBP and IREF over the last 1 us is at most 0.0008 and 0.0063 mV.
 
+Four mismatch samples at ff_cold (`signoff sim signoff/beige_driver.toml startup --corner ff_cold --samples 4 -j 2`, 2 min 18 s) read settle_us 0.454 to 0.670 us, and their starts end within 0.86% of each other.
+
 With 100 us supply and reference ramps (ff, -40 C, 1.32 V and ff, 125 C, 1.32 V, scratch decks) the kick never fires and the supply current ends at the operating point of the 1 us ramp to 0.1 uA. With 0 and 3 pF at the pin in place of 10 pF (ff_cold, ff_hot_high, tt, ss_cold, scratch decks of the nominal start) the start settles in at most 0.51 us, and the ripple of IREF after the step is at most 0.0028 mV.
 
 ## The reference loop
@@ -123,4 +125,4 @@ The review's ideal source with 10 pF at the pin is reproduced only with the capa
 
 ## Not run
 
-Mismatch samples of the start-up, the kick on an extracted bias_dac and supply ramps other than 1 us and 100 us were not run.
+Mismatch samples at corners other than ff_cold, the kick on an extracted bias_dac and supply ramps other than 1 us and 100 us were not run.
