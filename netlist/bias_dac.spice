@@ -54,7 +54,7 @@ xsense sense plevel IREF IREF sg13_lv_pmos w=28u l=1u ng=2
 xcas_sense sense vcas sense_s VSS sg13_lv_nmos w={cascode_w} l={cascode_l} ng=1
 xsw_sense sense_s VDD sense_d VSS sg13_lv_nmos w={switch_w} l={switch_l} ng=1
 xmir_sense sense_d VMG VSS VSS sg13_lv_nmos w={element_w} l={element_l} ng=1
-* an eighth of the vcas diode pulls kick up with 0.26 uA; the wide pull-down holds it within 1 mV of VSS
+* an eighth of the vcas diode pulls kick up with about 0.4 uA; the wide pull-down holds it within 1 mV of VSS
 * with sense at IREF, which is at least 0.49 V
 xkick_up kick pbias VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1
 xkick_dn kick sense VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1

@@ -14,7 +14,7 @@ IREF must then climb to its level while VM stays where it is, so xcomp must gain
 | --- | --- | --- | --- |
 | xsense | PMOS 28u/1u, 2 fingers | source and well IREF, gate plevel, drain sense | two of the shifter's four fingers, at its current density |
 | xcas_sense, xsw_sense, xmir_sense | 1 element with its cascode and switch | sense to VSS, gate VMG | one element of the reference, at the reference's VDS |
-| xkick_up | PMOS 2u/0.5u | VDD to kick, gate pbias | an eighth of the vcas diode, 0.26 uA |
+| xkick_up | PMOS 2u/0.5u | VDD to kick, gate pbias | an eighth of the vcas diode, 0.37 to 0.43 uA in operation |
 | xkick_dn | NMOS 4u/0.5u | kick to VSS, gate sense | holds kick within 1 mV of VSS with sense at IREF |
 | xpull_sw, xpull | NMOS 0.5u/0.13u over NMOS 5u/1u | VM to VSS, gates kick and VMG | the W/L of 40 elements, drawn from VM |
 | xpush_sw, xpush_n | NMOS 0.5u/0.13u over NMOS 15u/1u | push_g to VSS, gates kick and VMG | the W/L of 120 elements |
