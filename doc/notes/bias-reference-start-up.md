@@ -4,7 +4,7 @@ The reference loop of bias_dac (design note "Bias DAC reference loop") holds IRE
 
 ## The slow climb
 
-While the supply ramps, plevel (VDD less two PMOS diodes) stays near VSS, so the shifter xls is fully on and IREF sits a few millivolts above VM. vcas is still low, so the reference cascode carries nothing, the source current flows through xls into the eight-element diode, and VM overshoots (0.44 V at ff, 125 C, 1.32 V, against 0.25 V in operation). Once the cascodes conduct, the reference mirror at this gate draws more than the source gives and pulls IREF down to 0.24 V, and VM falls to its level.
+While the supply ramps, plevel (VDD less two PMOS diodes) stays near VSS, so the shifter xls is fully on and IREF sits about 15 mV above VM. vcas is still low, so the reference cascode carries nothing, the source current flows through xls into the eight-element diode, and VM overshoots (0.44 V at ff, 125 C, 1.32 V, against 0.25 V in operation). Once the cascodes conduct, the reference mirror at this gate draws more than the source gives and pulls IREF down to 0.24 V, and VM falls to its level.
 
 IREF must then climb to its level while VM stays where it is, so xcomp must gain up to 0.48 V. The shifter is off during the climb, and the only current that charges xcomp is the diode's own 2.9 uA, which leaves the VM side of the capacitor while the source feeds the IREF side. That is 0.29 V/us, and IREF climbed at about 0.25 V/us. At ff, 125 C, 1.32 V with wcs passives the supply current came within 2% only 2.02 us after the ramp, and 2.12 us with an ideal source and 10 pF to ground at the pin (bcs passives), over the 2 us of the start-up row. During the climb the reference mirror also gets less than the source gives, so the supply current sits about 4% low (5.92 against 6.15 mA at 1.4 us, ff, 125 C, 1.32 V).
 
@@ -24,7 +24,7 @@ xsense compares IREF with plevel, as the shifter does. In operation the shifter 
 
 With kick high, xpull draws current from VM, which reaches it from IREF through xcomp, and xpush feeds three times that current into IREF. At ff, 125 C, 1.32 V the kick is on for 0.28 us in all, in bursts between 0.87 and 1.30 us after the start of the ramp. It draws 14.9 uA on average (22 uA at most) and feeds 52 uA (80 uA at most), and moves 4.2 pC through xcomp. The supply current peaks at 10.2 mA. At ss, -40 C it is on for 0.085 us.
 
-Both kick currents follow the mirror gate, so they scale with the reference over process and temperature and fall as VM falls. The push is three times the pull because the 50 uA source must charge the 10 pF at the pin as well as xcomp. Without it VM falls during the kick, and because plevel hangs from a mirror element at VMG, plevel rises and the threshold rises with it. Each sink sits under a short switch at its drain. The kit's NMOS at VGS = 0 leaks tens of nA per um at ff, 125 C (1u/0.5u, VDS = 1 V: 40 nA), so no sink is switched at its gate.
+Both kick currents follow the mirror gate, so they scale with the reference over process and temperature and fall as VM falls. The push is three times the pull because the 50 uA source must charge the 10 pF at the pin as well as xcomp. Without it VM falls during the kick, and because plevel hangs from mirror elements at VMG, plevel rises and the threshold rises with it. Each sink sits under a short switch at its drain. The kit's NMOS at VGS = 0 leaks tens of nA per um at ff, 125 C (1u/0.5u, VDS = 1 V: 40 nA), so no sink is switched at its gate.
 
 ## Off in operation
 
@@ -121,7 +121,7 @@ An uncascoded sense element, its drain near IREF, carried 0.43 uA against 0.359 
 
 ngspice restores the corner's temperature at each reset, and a vector that held the hot temperature was lost once the next run's plot was current, so the last start ran at 27 C. The temperature and supply are now kept in shell variables and set after each reset. Current sources take no td, so the late reference carries its delay in every PWL point.
 
-The review's ideal source with 10 pF at the pin is reproduced only with the capacitor to ground (2.124 us at ff_hot_high_bcs). With the capacitor to the reference supply, which ramps with VDD, the same start read 1.795 us, so the deck uses ground.
+The ideal source with 10 pF at the pin of the design review ("Review of the compensated bias reference and the model fitted in the clocked load", G1) is reproduced only with the capacitor to ground (2.124 us at ff_hot_high_bcs). With the capacitor to the reference supply, which ramps with VDD, the same start read 1.795 us, so the deck uses ground.
 
 ## Not run
 
