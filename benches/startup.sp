@@ -6,6 +6,7 @@ beige-driver start-up, supply ramped in 1 us at bias code 0 with the switches st
 .param reference_delay=0 mirror_on=1
 * the supply's high end and the hot end, where the reference loop starts slowest, at the corner's own process
 .param vdd_high=1.32 temp_hot=125
+* the control section reads them as source values, because it cannot read a .param
 vhigh high 0 {vdd_high}
 vhot hot 0 {temp_hot}
 
