@@ -109,7 +109,7 @@ tests/test_post.py holds the posts' tests (53 tests, 15 s). The real records are
 
 ## Fault
 
-tests/faults/start_up_kick.patch puts the gate of xkick_up on VDD, so the kick never fires. With it the start-up row reads 2.10 us at ff_cold and 2.05 us at sf_hot (the ideal source at 1.32 V and 125 C), against 2 us, and 1.95 us at tt. The margin is the parent circuit's, so the fault stays caught only as long as the climb without the kick stays that slow (`signoff run build/fault_check.toml --only faults -j 1`, 7 min 24 s, a scratch configuration with the limits, sf_hot, the startup bench and this fault alone). tests/faults/bias_loop_compensation.patch was made again from the new netlist, and every patch in tests/faults applies (`git apply --check`).
+tests/faults/start_up_kick.patch puts the gate of xkick_up on VDD, so the kick never fires. With it settle_us reads 2.10 us at ff_cold and 2.05 us at sf_hot (the ideal source at 1.32 V and 125 C) and 1.95 us at tt. The locked start-up row (2 us) would catch it by a few percent only, so the fault is aimed at the project's own row startup_whole_range, which holds every start of the deck to 1.5 us at every corner and misses by 0.45 us at tt (`signoff run build/fault_check.toml --only faults -j 1`, 7 min 24 s, a scratch configuration with the limits, sf_hot, the startup bench and this fault alone). tests/faults/bias_loop_compensation.patch was made again from the new netlist, and every patch in tests/faults applies (`git apply --check`).
 
 ## Failures met
 
