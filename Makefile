@@ -5,6 +5,8 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SAMPLES ?= 200
 JOBS ?= 4
+# pytest-xdist workers of make unit; the trim tests each run one ngspice
+TEST_JOBS ?= 6
 BENCHES := ac thd noise offset stab bias_stab startup
 CORNERS := tt ss_cold ss_hot ff_cold sf_hot
 
@@ -71,7 +73,7 @@ shares: setup
 
 # the trim tests run on the extracted core, as the sign-off benches do
 unit: setup extract
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests -n $(TEST_JOBS) --dist loadgroup
 
 # both configurations run whole, and the drawn core is built from source first
 signoff: setup extract

@@ -1,4 +1,5 @@
 import math
+import os
 from pathlib import Path
 
 import pytest
@@ -7,7 +8,8 @@ from beige import bench, spicerun
 from beige.spicerun import figures, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
-RUN_FOLDER = ROOT / "build" / "dacs"
+# one run folder a pytest-xdist worker, because the decks keep their names from test to test
+RUN_FOLDER = ROOT / "build" / "dacs" / os.environ.get("PYTEST_XDIST_WORKER", "main")
 BIAS_DAC = ROOT / "netlist" / "bias_dac.spice"
 LOAD = ROOT / "benches" / "load.spice"
 OFFSET_DAC = ROOT / "netlist" / "offset_dac.spice"

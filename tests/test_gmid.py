@@ -7,6 +7,9 @@ import pytest
 
 from beige import gmid
 
+# the tables are written to one folder, so these tests share a pytest-xdist worker
+pytestmark = pytest.mark.xdist_group("gmid")
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"

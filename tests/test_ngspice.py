@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-RUN_FOLDER = ROOT / "build" / "ngspice_test"
+# one run folder a pytest-xdist worker, because the decks keep their names from test to test
+RUN_FOLDER = ROOT / "build" / "ngspice_test" / os.environ.get("PYTEST_XDIST_WORKER", "main")
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 MODELS = KIT / "models" / "cornerMOSlv.lib"
 OSDI = [str(KIT / "osdi" / name) for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]

@@ -5,6 +5,9 @@ import pytest
 
 from beige import bench, optable
 
+# the operating-point runs are written to one folder, so these tests share a pytest-xdist worker
+pytestmark = pytest.mark.xdist_group("optable")
+
 
 def test_crossings_follow_the_sign_off_corners():
     rows = {corner["name"]: corner for corner in optable.corners()}
