@@ -98,12 +98,14 @@ build/merged/csf_core.spice: build/extracted/csf_core.spice beige/merge.py | $(V
 layout-plot: build/gds/csf_core.gds
 	$(PYTHON) layout/plot.py
 
-# one model bench a corner, on the extracted core; each writes model_record.json and model_card.spice
+# one model bench a corner, on the extracted core; each writes model_record.json and model_card.spice, and
+# runs its clocked runs in WORKERS processes of its own, so JOBS times WORKERS + 1 processes run at most
+WORKERS ?= 2
 model: setup extract build/model/beige_driver.osdi
-	@printf '%s\n' $(CORNERS) | xargs -P $(JOBS) -I{} sh -c \
+	@printf '%s\n' $(CORNERS) | MODEL_WORKERS=$(WORKERS) xargs -P $(JOBS) -I{} sh -c \
 		'$(PYTHON) -m beige.bench model --extracted --corner {} --folder build/model/{} > build/model/{}.log 2>&1 \
 		&& echo "model {}: done" || { echo "model {}: failed, see build/model/{}.log"; exit 1; }'
-	@grep -H "thd_error_db\|model_thd_dbc\|transistor_thd_dbc" build/model/*.log
+	@grep -H "thd_error_db\|code_error_db\|model_thd_dbc\|transistor_thd_dbc\|model_bench_wall_s" build/model/*.log
 
 build/model/beige_driver.osdi: model/beige_driver.va
 	mkdir -p build/model

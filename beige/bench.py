@@ -5,6 +5,7 @@ import subprocess
 import sys
 import tomllib
 from pathlib import Path
+from time import monotonic, process_time
 
 import numpy as np
 
@@ -210,6 +211,7 @@ class Die:
         self.corner_name = corner
         self.load = source / "load.spice" if (source / "load.spice").exists() else ROOT / "benches/load.spice"
         top = held_loops_top(source / "beige_driver.spice", self.folder) if held else source / "beige_driver.spice"
+        self.header, self.netlist_path, self.top = Path(header), Path(netlist), Path(top)
         self.session.load(die_deck(header, netlist, top, self.load, probes=probes))
         self.netlist = netlist_kind(Path(netlist).read_text())
         self.bias_code = 8
@@ -508,14 +510,18 @@ FIT_TONE = 10e6
 FIT_PERIODS = 2
 FIT_POINTS = 256
 FIT_STEP = 0.2e-9
-# clocked records of the output stage's fit: the thd bench's own tone and two where the step is large, so
-# that no tone of the datasheet draws a larger step than the fit has seen
-OUTPUT_FIT_BINS = (25, 91, 127)
+# clocked records of the output stage's fit, 64 samples each: odd bins of 64, so that no tone of a 256-sample
+# record that the model is judged at is fitted, and up to 484 MHz, whose step is within 0.2% of the largest
+# that a tone of the datasheet draws
+OUTPUT_FIT_BINS = (7, 23, 31)
+OUTPUT_FIT_SAMPLES = 64
 OUTPUT_FIT_STEP = 2.5e-12
 # the model's currents move with its terms, so each step of the closed-loop fit goes only part of the way to
 # its solution, and the step whose worst bin is nearest the transistors is kept
 OUTPUT_LOOP_STEPS = 6
 OUTPUT_LOOP_RELAXATION = 0.3
+# a worker's run and the same run in the bench's own session must agree this closely
+WORKER_AGREEMENT_DB = 0.01
 MODEL_DUT = "ndut vdd 0 inp inn outp outn iref b3 b2 b1 b0 o4 o3 o2 o1 o0 beige_model"
 # the model's own ideal pin voltages, vocm + e, beside the loaded ones
 MODEL_IDEAL = ("ndut#ep", "ndut#en")
@@ -572,12 +578,12 @@ def output_impedance(die):
     return freq, impedance
 
 
-def clocked_record(die, tone_bin, ideal=None):
-    """Each pin's current and voltage over a clocked thd run on tone_bin and the run's sample instants, with
-    the nodes in ideal as the unloaded voltages; the thd bench's tone is back in place afterwards."""
-    session = die.session
-    set_tone(session, die.amplitude, tone_bin / (SAMPLES * CLOCK))
-    stop = SETTLE + (SAMPLES + 1) * CLOCK
+def clocked_record(session, amplitude, lead, tone_bin, samples=SAMPLES, ideal=None):
+    """Each pin's current and voltage over a clocked run of `samples` periods with the tone on tone_bin of them,
+    and the run's sample instants, with the nodes in ideal as the unloaded voltages; the thd bench's tone is back
+    in place afterwards."""
+    set_tone(session, amplitude, tone_bin / (samples * CLOCK))
+    stop = SETTLE + (samples + 1) * CLOCK
     grid = np.arange(0, stop, OUTPUT_FIT_STEP)
     names = ["v(outp)", "v(outn)", "v(xsp.gate)", "i(vsensep)", "i(vsensen)", *(f"v({node})" for node in ideal or ())]
     session.command("save " + " ".join(names))
@@ -585,11 +591,14 @@ def clocked_record(die, tone_bin, ideal=None):
     time = np.real(session.vector("time"))
     traces = {name: np.interp(grid, time, np.real(session.vector(name))) for name in names}
     session.command("delete all")
-    set_tone(session, die.amplitude, TONE)
+    set_tone(session, amplitude, TONE)
 
     output = traces["v(outp)"] - traces["v(outn)"]
-    _, instants = measure.sample_before_fall(grid, output, grid, traces["v(xsp.gate)"], die.lead)
-    record = {"tone_bin": tone_bin, "step": OUTPUT_FIT_STEP, "instants": instants[instants >= SETTLE][:SAMPLES],
+    _, instants = measure.sample_before_fall(grid, output, grid, traces["v(xsp.gate)"], lead)
+    instants = instants[instants >= SETTLE][:samples]
+    if instants.size != samples:
+        raise measure.MeasureError(f"{instants.size} samples after settling, expected {samples}")
+    record = {"tone_bin": tone_bin, "step": OUTPUT_FIT_STEP, "instants": instants,
               "current": np.array([traces["i(vsensep)"], traces["i(vsensen)"]]),
               "loaded": np.array([traces["v(outp)"], traces["v(outn)"]])}
     if ideal:
@@ -597,58 +606,107 @@ def clocked_record(die, tone_bin, ideal=None):
     return record
 
 
-def output_targets(die):
-    """The transistors' clocked runs that the output stage's nonlinear terms are fitted to: the current bound
-    imax and the loaded harmonics at each fit bin."""
-    records = [clocked_record(die, tone_bin) for tone_bin in OUTPUT_FIT_BINS]
-    np.savez(die.folder / "output_records.npz",
-             **{f"{key}_{record['tone_bin']}": record[key] for record in records
-                for key in ("instants", "current", "loaded")})
-    targets = {record["tone_bin"]: beige_model.loaded_harmonics(record) for record in records}
-    return beige_model.current_bound(records), targets
-
-
 def load_model(die, card):
     """The model in the die's place, in the same session: same sources, switches, clock, load and probes."""
-    header = os.environ.get("SIGNOFF_HEADER") or die.folder / "header.spice"
-    die.session.load(die_deck(header, None, card, die.load, MODEL_DUT, "beige-driver model", probes=True))
+    die.session.load(die_deck(die.header, None, card, die.load, MODEL_DUT, "beige-driver model", probes=True))
     die.move(*die.corner_conditions)
 
 
-def output_loop(die, record, targets):
-    """The nonlinear terms of the output stage, fitted with the model in the bench's clocked load."""
-    die.session.command(f"osdi {compile_model(die.folder)}")
+def worker_job(die, kind, bias_code, tone_bin, samples, card=None, osdi=None):
+    """A clocked run of the die at its corner and offset code, held at bias_code: the transistors, or the model
+    of card."""
+    temp, vdd = die.corner_conditions
+    return {"kind": kind, "header": die.header, "netlist": die.netlist_path, "top": die.top, "load": die.load,
+            "vdd": vdd, "temp": temp, "bias_code": bias_code, "offset_code": die.offset_code, "tone_bin": tone_bin,
+            "samples": samples, "amplitude": die.amplitude, "lead": die.lead, "card": card, "osdi": osdi}
+
+
+def judged_codes(bias):
+    return sorted({0, bias, beige_model.CODES - 1})
+
+
+def submit_transistor_runs(die, pool):
+    """The transistors' runs, longest first: THD on the thd bench's tone at both ends of the code range and at
+    the trimmed code, then the output stage's fit records at each anchor code."""
+    bias = die.bias_code
+    judged = {code: pool.submit(f"transistors_code{code}_thd", worker_job(die, "thd", code, TONE_BIN, SAMPLES))
+              for code in judged_codes(bias)}
+    fits = {(code, tone_bin): pool.submit(f"transistors_code{code}_bin{tone_bin}",
+                                          worker_job(die, "record", code, tone_bin, OUTPUT_FIT_SAMPLES))
+            for code in beige_model.anchor_codes(bias) for tone_bin in OUTPUT_FIT_BINS}
+    return judged, fits
+
+
+def output_targets(fits, anchors):
+    """The current bound imax over every fit record, and the transistors' loaded harmonics at each fit bin of
+    each anchor code."""
+    records = {key: future.result() for key, future in fits.items()}
+    targets = {code: {tone_bin: beige_model.loaded_harmonics(records[code, tone_bin]) for tone_bin in OUTPUT_FIT_BINS}
+               for code in anchors}
+    return beige_model.current_bound(list(records.values())), targets
+
+
+ANCHOR_NAMES = ("low", "middle", "high")
+
+
+def set_nonlinear(record, anchor, terms):
+    suffix = "" if anchor == "middle" else f"_{anchor}"
+    record.update({f"{key}{suffix}": terms[key] for key in beige_model.NONLINEAR_KEYS})
+
+
+def output_loop(die, record, targets, pool, osdi):
+    """The nonlinear terms of the output stage at each anchor code, fitted with the model in the bench's clocked
+    load. The anchors are fitted side by side: a run at an anchor code takes that anchor's terms alone."""
     card = die.folder / "model_card.spice"
-    best = None
+    anchors = dict(zip(ANCHOR_NAMES, record["anchor_codes"]))
+    best = {}
+    active = set(ANCHOR_NAMES)
     for step in range(OUTPUT_LOOP_STEPS + 1):
         card.write_text(beige_model.model_card(record))
-        load_model(die, card)
-        # a step whose terms stall the model's run ends the search; the best step so far is kept and must run
-        try:
-            records = [clocked_record(die, tone_bin, MODEL_IDEAL) for tone_bin in OUTPUT_FIT_BINS]
-        except (SpiceError, measure.MeasureError) as error:
-            print(f"output_loop_step{step}: stopped, {str(error).splitlines()[0]}")
+        runs = {(anchor, tone_bin): pool.submit(f"model_step{step}_code{anchors[anchor]}_bin{tone_bin}",
+                                                worker_job(die, "record", anchors[anchor], tone_bin,
+                                                           OUTPUT_FIT_SAMPLES, card, osdi))
+                for anchor in ANCHOR_NAMES if anchor in active for tone_bin in OUTPUT_FIT_BINS}
+        fitted = {}
+        for anchor in [name for name in ANCHOR_NAMES if name in active]:
+            code = anchors[anchor]
+            # a step whose terms stall the model's run ends that anchor's search; its best step so far is kept
+            try:
+                records = [runs[anchor, tone_bin].result() for tone_bin in OUTPUT_FIT_BINS]
+            except (SpiceError, measure.MeasureError) as error:
+                print(f"output_loop_code{code}_step{step}: stopped, {str(error).splitlines()[0]}")
+                active.discard(anchor)
+                continue
+            stage = {**beige_model.anchor_terms(record, anchor), "imax": record["imax"]}
+            fit = beige_model.fit_output_loop(records, targets[code], stage)
+            errors = {tone_bin: figures["model_thd_dbc"] - figures["transistor_thd_dbc"]
+                      for tone_bin, figures in fit["bins"].items()}
+            worst = max(abs(error) for error in errors.values())
+            print(f"output_loop_code{code}_step{step}_worst_db = {worst:.3f}")
+            for tone_bin, error in errors.items():
+                print(f"output_loop_code{code}_step{step}_bin{tone_bin}_error_db = {error:.3f}")
+            if anchor not in best or worst < best[anchor][0]:
+                best[anchor] = (worst, {key: stage[key] for key in beige_model.NONLINEAR_KEYS}, fit["bins"], step)
+            fitted[anchor] = {key: stage[key] + OUTPUT_LOOP_RELAXATION * (fit[key] - stage[key])
+                              for key in beige_model.NONLINEAR_KEYS}
+        for anchor in ANCHOR_NAMES:
+            if anchor not in best:
+                raise measure.MeasureError(f"the model's first run at code {anchors[anchor]} stalled")
+            set_nonlinear(record, anchor, fitted[anchor] if anchor in fitted and anchor in active else best[anchor][1])
+        if not active:
             break
-        fit = beige_model.fit_output_loop(records, targets, record)
-        worst = max(abs(figures["model_thd_dbc"] - figures["transistor_thd_dbc"]) for figures in fit["bins"].values())
-        print(f"output_loop_step{step}_worst_db = {worst:.3f}")
-        for tone_bin, figures in fit["bins"].items():
-            print(f"output_loop_step{step}_bin{tone_bin}_error_db = "
-                  f"{figures['model_thd_dbc'] - figures['transistor_thd_dbc']:.3f}")
-        if best is None or worst < best[0]:
-            best = (worst, {key: record[key] for key in beige_model.NONLINEAR_KEYS}, fit["bins"])
-        for key in beige_model.NONLINEAR_KEYS:
-            record[key] += OUTPUT_LOOP_RELAXATION * (fit[key] - record[key])
-    record.update(best[1])
+    for anchor in ANCHOR_NAMES:
+        set_nonlinear(record, anchor, best[anchor][1])
+        code = anchors[anchor]
+        print(f"output_loop_code{code}_kept_step = {best[anchor][3]}")
+        for tone_bin, figures in best[anchor][2].items():
+            print(f"output_fit_code{code}_bin{tone_bin}_model_thd_dbc = {figures['model_thd_dbc']:.3f}")
+            print(f"output_fit_code{code}_bin{tone_bin}_transistor_thd_dbc = {figures['transistor_thd_dbc']:.3f}")
     card.write_text(beige_model.model_card(record))
     beige_model.write_record(die.folder / "model_record.json", record)
-    for tone_bin, figures in best[2].items():
-        print(f"output_fit_bin{tone_bin}_model_thd_dbc = {figures['model_thd_dbc']:.3f}")
-        print(f"output_fit_bin{tone_bin}_transistor_thd_dbc = {figures['transistor_thd_dbc']:.3f}")
     for key in beige_model.NONLINEAR_KEYS:
         print(f"model_{key} = {record[key]:.5g}")
-    load_model(die, card)
-    return record, card
+    return card
 
 
 def large_signal_record(die):
@@ -672,6 +730,16 @@ def large_signal_record(die):
     return np.interp(instants, time, output), amplitude
 
 
+def code_fit(die, code):
+    """c2, c3 and the output stage's linear terms at one bias code, and the fits they come from."""
+    die.set_bias(code)
+    samples, amplitude = large_signal_record(die)
+    polynomial = beige_model.fit_polynomial(samples, amplitude, 1)
+    linear = beige_model.fit_output_impedance(*output_impedance(die))
+    terms = {"c2": polynomial["c2"], "c3": polynomial["c3"], **{key: linear[key] for key in beige_model.LINEAR_KEYS}}
+    return terms, polynomial, linear
+
+
 def fit_die(die):
     """Parameter set of the model at the die's corner, from its codes as trimmed."""
     bias, offset = die.bias_code, die.offset_code
@@ -689,13 +757,9 @@ def fit_die(die):
     record["idd"] = -point["i(vdd)"]
     # the mirror's supply carries the ideal reference and the pin current
     record["riref"] = point["v(iref)"] / (-point["i(vddref)"] - IREF)
-    samples, amplitude = large_signal_record(die)
-    polynomial = beige_model.fit_polynomial(samples, amplitude, 1)
-    linear = beige_model.fit_output_impedance(*output_impedance(die))
-    record.update(c2=polynomial["c2"], c3=polynomial["c3"], offset0=steps["offset0"],
-                  offset_step=steps["offset_step"], gain=table["gain"], f0=table["f0"], q=table["q"],
-                  **{key: linear[key] for key in beige_model.LINEAR_KEYS},
-                  **{key: 0.0 for key in beige_model.NONLINEAR_KEYS})
+    terms, polynomial, linear = code_fit(die, bias)
+    record.update(terms, offset0=steps["offset0"], offset_step=steps["offset_step"], gain=table["gain"],
+                  f0=table["f0"], q=table["q"], **{key: 0.0 for key in beige_model.NONLINEAR_KEYS})
     details = {"pair_fit_error": max(table["fit_error"]), "offset_fit_residual_mv": steps["residual"] * 1e3,
                "large_signal_gain_ratio": polynomial["a1"] / table["gain"][bias],
                "polynomial_quadrature": polynomial["quadrature"],
@@ -703,10 +767,38 @@ def fit_die(die):
     return record, details
 
 
+def fit_anchors(die, record):
+    """Each code's supply current, and c2, c3 and the output stage's linear terms at the anchor codes; the
+    nonlinear terms of every anchor start at zero."""
+    bias = record["bias_code"]
+    ibias = []
+    for code in range(beige_model.CODES):
+        die.set_bias(code)
+        die.session.command("op")
+        ibias.append(-float(np.real(die.session.vector("i(vdd)")[0])))
+    anchors = beige_model.anchor_codes(bias)
+    fitted = {bias: {key: record[key] for key in ("c2", "c3", *beige_model.LINEAR_KEYS)}}
+    for anchor, code in zip(ANCHOR_NAMES, anchors):
+        if code not in fitted:
+            fitted[code], _, linear = code_fit(die, code)
+            print(f"output_impedance_code{code}_fit_error = {linear['fit_error']:.5f}")
+        suffix = "" if anchor == "middle" else f"_{anchor}"
+        record.update({f"{key}{suffix}": value for key, value in fitted[code].items()})
+        set_nonlinear(record, anchor, {key: 0.0 for key in beige_model.NONLINEAR_KEYS})
+    die.set_bias(bias)
+    record["anchor_codes"], record["ibias"] = anchors, ibias
+    for code in anchors:
+        terms = fitted[code]
+        print(f"model_code{code}_ibias_ma = {ibias[code] * 1e3:.4f}")
+        print(f"model_code{code}_c3 = {terms['c3']:.5f}")
+        print(f"model_code{code}_rout_ohm = {terms['rout']:.4f}")
+        print(f"model_code{code}_rrec_ohm = {terms['rrec']:.4f}")
+        print(f"model_code{code}_trec_ps = {terms['trec'] * 1e12:.2f}")
+
+
 def fitted_model(die):
     """The die trimmed and its transistor runs fitted without a clocked run, the fit's figures printed; the
     output stage's nonlinear terms are still zero, and output_loop sets them in the model bench."""
-    die.prepare()
     record, details = fit_die(die)
 
     bias = record["bias_code"]
@@ -728,38 +820,92 @@ def fitted_model(die):
 
 
 def bench_model_fit(die):
+    die.prepare()
     fitted_model(die)
 
 
-def bench_model(die):
-    record = fitted_model(die)
-    record["imax"], targets = output_targets(die)
-    print(f"model_imax_ma = {record['imax'] * 1e3:.4f}")
-    bias = record["bias_code"]
-    die.session.command("ac dec 40 1e6 20e9")
-    freq = np.real(die.session.vector("frequency"))
-    transistor_bw, _ = measure.bandwidth(freq, die.session.vector("v(outp)") - die.session.vector("v(outn)"))
-    unloaded_bw, _ = measure.bandwidth(freq, beige_model.pair_response(freq, record["gain"][bias],
-                                                                       record["f0"][bias], record["q"][bias]))
+def print_comparison(label, model, transistors):
+    print(f"model_{label}thd_dbc = {model['thd_dbc']:.3f}")
+    print(f"transistor_{label}thd_dbc = {transistors['thd_dbc']:.3f}")
+    return model["thd_dbc"] - transistors["thd_dbc"]
 
-    transistors = thd_run(die.session, die.vdd, die.lead, follower_nodes(die))
-    output_loop(die, record, targets)
-    model = thd_run(die.session, die.vdd, die.lead)
+
+def bench_model(die):
+    from beige import workers
+
+    start = monotonic()
+    die.prepare()
+    bias = die.bias_code
+    count = workers.default_workers()
+    print(f"model_workers = {count}")
+    pool = workers.Pool(die.folder / "workers", count)
+    try:
+        judged, fits = submit_transistor_runs(die, pool)
+        record = fitted_model(die)
+        fit_anchors(die, record)
+        die.session.command("ac dec 40 1e6 20e9")
+        freq = np.real(die.session.vector("frequency"))
+        transistor_bw, _ = measure.bandwidth(freq, die.session.vector("v(outp)") - die.session.vector("v(outn)"))
+        unloaded_bw, _ = measure.bandwidth(freq, beige_model.pair_response(freq, record["gain"][bias],
+                                                                           record["f0"][bias], record["q"][bias]))
+
+        record["imax"], targets = output_targets(fits, record["anchor_codes"])
+        print(f"model_imax_ma = {record['imax'] * 1e3:.4f}")
+        for index, tone_bin in enumerate(OUTPUT_FIT_BINS, 1):
+            print(f"output_fit_tone{index}_mhz = {tone_bin / (OUTPUT_FIT_SAMPLES * CLOCK) / 1e6:.4f}")
+        print(f"fit tones: bins {', '.join(map(str, OUTPUT_FIT_BINS))} of {OUTPUT_FIT_SAMPLES}-sample records, "
+              f"judged on bin {TONE_BIN} of {SAMPLES}")
+        osdi = compile_model(die.folder)
+        card = output_loop(die, record, targets, pool, osdi)
+        models = {code: pool.submit(f"model_code{code}_thd", worker_job(die, "thd", code, TONE_BIN, SAMPLES, card, osdi))
+                  for code in judged_codes(bias)}
+        model = {code: future.result() for code, future in models.items()}
+        transistors = {code: future.result() for code, future in judged.items()}
+    finally:
+        pool.close()
+
     # the model's own response into the bench's load
+    die.session.command(f"osdi {osdi}")
+    load_model(die, card)
     die.session.command("ac dec 40 1e6 20e9")
     freq = np.real(die.session.vector("frequency"))
     model_bw, _ = measure.bandwidth(freq, die.session.vector("v(outp)") - die.session.vector("v(outn)"))
     print(f"model_unloaded_bw_ghz = {unloaded_bw / 1e9:.4f}")
-    error = abs(model["thd_dbc"] - transistors["thd_dbc"])
     print(f"model_bw_ghz = {model_bw / 1e9:.4f}")
     print(f"transistor_bw_ghz = {transistor_bw / 1e9:.4f}")
-    print(f"model_power_mw = {model['power_mw']:.4f}")
-    print(f"transistor_power_mw = {transistors['power_mw']:.4f}")
-    print(f"model_thd_dbc = {model['thd_dbc']:.3f}")
-    print(f"transistor_thd_dbc = {transistors['thd_dbc']:.3f}")
-    print(f"model_sinad_db = {model['sinad_db']:.3f}")
-    print(f"transistor_sinad_db = {transistors['sinad_db']:.3f}")
+    print(f"model_power_mw = {model[bias]['power_mw']:.4f}")
+    print(f"transistor_power_mw = {transistors[bias]['power_mw']:.4f}")
+    code_errors = [abs(print_comparison(f"code{code}_", model[code], transistors[code])) for code in (0, 15)]
+    for code, error in zip((0, 15), code_errors):
+        print(f"code{code}_error_db = {error:.3f}")
+    print(f"code_error_db = {measure.worst(code_errors, 'max')[1]:.3f}")
+    error = abs(print_comparison("", model[bias], transistors[bias]))
+    print(f"model_sinad_db = {model[bias]['sinad_db']:.3f}")
+    print(f"transistor_sinad_db = {transistors[bias]['sinad_db']:.3f}")
     print(f"thd_error_db = {error:.3f}")
+    print(f"worker_cpu_s = {sum(pool.seconds.values()):.1f}")
+    print(f"main_cpu_s = {process_time():.1f}")
+    print(f"model_bench_wall_s = {monotonic() - start:.1f}")
+
+
+def bench_worker_check(die):
+    """The thd bench's run in this session after the trim and in a worker held at the trimmed codes, which must
+    give the same THD."""
+    from beige import workers
+
+    die.prepare()
+    here = thd_run(die.session, die.vdd, die.lead)
+    pool = workers.Pool(die.folder / "workers", 1)
+    try:
+        worker = pool.submit("transistors_thd", worker_job(die, "thd", die.bias_code, TONE_BIN, SAMPLES)).result()
+    finally:
+        pool.close()
+    difference = worker["thd_dbc"] - here["thd_dbc"]
+    print(f"session_thd_dbc = {here['thd_dbc']:.4f}")
+    print(f"worker_thd_dbc = {worker['thd_dbc']:.4f}")
+    print(f"worker_difference_db = {difference:.4f}")
+    if abs(difference) > WORKER_AGREEMENT_DB:
+        raise measure.MeasureError(f"the worker's THD is {difference:.4f} dB from this session's")
 
 
 def bench_thd_nodes(die):
@@ -775,7 +921,8 @@ def bench_thd_nodes(die):
 
 BENCHES = {"ratio": bench_ratio, "ratios": bench_ratios, "steps": bench_steps, "ac": bench_ac, "thd": bench_thd,
            "noise": bench_noise, "offset": bench_offset, "op": bench_op, "model_fit": bench_model_fit,
-           "model": bench_model, "thd_nodes": bench_thd_nodes}
+           "model": bench_model, "thd_nodes": bench_thd_nodes,
+           "worker_check": bench_worker_check}
 
 
 def main(argv=None):
@@ -826,7 +973,7 @@ def main(argv=None):
         if not 0 < args.amplitude <= VCMI:
             raise SystemExit(f"--amplitude {args.amplitude} V must be positive and at most the input common mode")
         die = Die(args.corner, folder, args.netlist, overrides, args.held, args.extracted,
-                  probes=args.bench in ("model_fit", "model"))
+                  probes=args.bench in ("model_fit", "model", "worker_check"))
         die.codes = args.codes
         die.lead = args.lead
         die.tone_bin = args.tone_bin

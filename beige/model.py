@@ -12,6 +12,9 @@ The model is
     b = imax tanh(i / imax)
 with i the current drawn out of each output pin, e that pin's own signal, w its linear recovery node and w1 to
 w3 its nonlinear ones, and each function here finds one part of it from a record of the transistors.
+
+c2, c3 and the output stage's terms follow the bias code: each is fitted at three anchor codes and taken
+linearly in the code's bias current between them.
 """
 
 import json
@@ -48,12 +51,17 @@ CURRENT_MARGIN = 1.5
 # the closed-loop fit pulls each coefficient toward zero by this much, in units of its largest column; at 0.1
 # the search wandered between steps at tt, and at 0.3 it closes on the transistors within the six steps
 RIDGE = 0.3
-SCALAR_KEYS = ("vocm", "idd", "riref", "c2", "c3", *OUTPUT_KEYS, "offset0", "offset_step")
-SAMPLES = 256
+# terms fitted at the anchor codes; the record keeps the middle anchor's under their own names and the others
+# with the anchor's name appended
+FOLLOWING_KEYS = ("c2", "c3", *LINEAR_KEYS, *NONLINEAR_KEYS)
+ANCHORS = ("low", "high")
+ANCHOR_KEYS = tuple(f"{key}_{anchor}" for anchor in ANCHORS for key in FOLLOWING_KEYS)
+SCALAR_KEYS = ("vocm", "idd", "riref", "c2", "c3", *OUTPUT_KEYS, "offset0", "offset_step", *ANCHOR_KEYS)
+SHORTEST_RECORD = 32
 HARMONICS = (2, 3, 5)
 # a harmonic is fitted in error relative to itself, but never to less than this much of the fundamental
 HARMONIC_FLOOR_DB = -90.0
-RECORD_KEYS = ("corner", "bias_code", "offset_code", *SCALAR_KEYS, "gain", "f0", "q")
+RECORD_KEYS = ("corner", "bias_code", "offset_code", "anchor_codes", *SCALAR_KEYS, "gain", "f0", "q", "ibias")
 
 
 def _finite(array, name):
@@ -203,14 +211,23 @@ def sampled_harmonics(samples, tone_bin, phase, orders):
     return np.array([spectrum[order * tone_bin % samples.size] * np.exp(-1j * order * phase) for order in orders])
 
 
+def _record_length(record, instants):
+    """The sample count of a clocked record: a power of two with the tone on an odd bin below half of it."""
+    size = instants.size
+    if size < SHORTEST_RECORD or size & (size - 1):
+        raise MeasureError(f"{size} sample instants, expected a power of two of at least {SHORTEST_RECORD}")
+    tone_bin = record["tone_bin"]
+    if not (isinstance(tone_bin, (int, np.integer)) and tone_bin % 2 == 1 and 0 < tone_bin < size // 2):
+        raise MeasureError(f"tone bin {tone_bin!r} must be odd and inside 1..{size // 2 - 1}")
+    return size
+
+
 def _clocked(record):
     """The arrays of one clocked record, checked."""
     missing = [key for key in ("tone_bin", "step", "current", "unloaded", "loaded", "instants") if key not in record]
     if missing:
         raise MeasureError(f"clocked record lacks {', '.join(missing)}")
     tone_bin = record["tone_bin"]
-    if not (isinstance(tone_bin, (int, np.integer)) and tone_bin % 2 == 1 and 0 < tone_bin < SAMPLES // 2):
-        raise MeasureError(f"tone bin {tone_bin!r} must be odd and inside 1..{SAMPLES // 2 - 1}")
     if not record["step"] > 0:
         raise MeasureError(f"time step {record['step']} must be positive")
     arrays = {}
@@ -223,8 +240,7 @@ def _clocked(record):
         raise MeasureError("current, unloaded and loaded traces differ in length")
     instants = _finite(np.asarray(record["instants"], dtype=float), "instants")
     length = arrays["current"].shape[1]
-    if instants.size != SAMPLES:
-        raise MeasureError(f"{instants.size} sample instants, expected {SAMPLES}")
+    _record_length(record, instants)
     if np.any(np.diff(instants) <= 0) or instants[0] < 0 or instants[-1] > (length - 1) * record["step"]:
         raise MeasureError("sample instants do not rise inside the record")
     return tone_bin, float(record["step"]), arrays, instants
@@ -280,8 +296,9 @@ def loaded_harmonics(record):
         raise MeasureError(f"loaded must hold one trace for each pin, got shape {loaded.shape}")
     instants = _finite(np.asarray(record["instants"], dtype=float), "instants")
     time = record["step"] * np.arange(loaded.shape[1])
-    if instants.size != SAMPLES or np.any(np.diff(instants) <= 0) or instants[-1] > time[-1]:
-        raise MeasureError(f"{instants.size} sample instants that do not rise inside the record, expected {SAMPLES}")
+    _record_length(record, instants)
+    if np.any(np.diff(instants) <= 0) or instants[-1] > time[-1]:
+        raise MeasureError("sample instants do not rise inside the record")
     samples = np.interp(instants, time, loaded[0] - loaded[1])
     phase = float(np.angle(np.fft.fft(samples)[record["tone_bin"]]))
     return sampled_harmonics(samples, record["tone_bin"], phase, (1, *HARMONICS))
@@ -347,15 +364,64 @@ def fit_offset_steps(offsets):
     return {"offset0": float(offset0), "offset_step": float(step), "residual": residual}
 
 
+# the bias code
+
+def anchor_codes(bias_code):
+    """Codes at which the following terms are fitted: both ends of the range and the trimmed code, or the
+    range's middle code for a die trimmed to an end."""
+    if not (isinstance(bias_code, (int, np.integer)) and 0 <= bias_code < CODES):
+        raise MeasureError(f"bias code {bias_code!r} is outside 0..{CODES - 1}")
+    middle = int(bias_code) if 0 < bias_code < CODES - 1 else CODES // 2
+    return [0, middle, CODES - 1]
+
+
+def bias_position(ibias, anchors, code):
+    """Where the bias current of a code lies between the anchors' currents: -1 at the low anchor, 0 at the
+    middle one and +1 at the high one, linear in current on each side."""
+    ibias = _finite(np.asarray(ibias, dtype=float), "bias currents")
+    if ibias.size != CODES:
+        raise MeasureError(f"{ibias.size} bias currents, expected {CODES}")
+    if len(anchors) != 3 or not all(isinstance(anchor, (int, np.integer)) and 0 <= anchor < CODES
+                                    for anchor in anchors):
+        raise MeasureError(f"anchor codes {anchors!r} must be three codes inside 0..{CODES - 1}")
+    low, middle, high = (float(ibias[anchor]) for anchor in anchors)
+    if not low < middle < high:
+        raise MeasureError(f"bias currents {low:.4g}, {middle:.4g}, {high:.4g} A at the anchors do not rise")
+    current = float(ibias[code])
+    return (current - middle) / ((middle - low) if current <= middle else (high - middle))
+
+
+def follow(position, low, middle, high):
+    """A term at a bias position, from its values at the three anchors."""
+    return middle + position * ((middle - low) if position < 0 else (high - middle))
+
+
+def anchor_terms(record, anchor):
+    """The following terms of one anchor, "low", "middle" or "high"."""
+    suffix = "" if anchor == "middle" else f"_{anchor}"
+    missing = [key for key in FOLLOWING_KEYS if f"{key}{suffix}" not in record]
+    if missing:
+        raise MeasureError(f"model record lacks {', '.join(f'{key}{suffix}' for key in missing)}")
+    return {key: record[f"{key}{suffix}"] for key in FOLLOWING_KEYS}
+
+
+def code_terms(record, code):
+    """The following terms at one bias code, as the compiled model takes them."""
+    position = bias_position(record["ibias"], record["anchor_codes"], code)
+    low, middle, high = (anchor_terms(record, anchor) for anchor in ("low", "middle", "high"))
+    return {key: follow(position, low[key], middle[key], high[key]) for key in FOLLOWING_KEYS}
+
+
 # the parameter set of one corner
 
 def write_record(path, record):
     missing = [key for key in RECORD_KEYS if key not in record]
     if missing:
         raise MeasureError(f"model record lacks {', '.join(missing)}")
-    for key in ("gain", "f0", "q"):
+    for key in ("gain", "f0", "q", "ibias"):
         if len(record[key]) != CODES:
             raise MeasureError(f"model record holds {len(record[key])} values of {key}, expected {CODES}")
+    bias_position(record["ibias"], record["anchor_codes"], record["bias_code"])
     Path(path).write_text(json.dumps({key: record[key] for key in RECORD_KEYS}, indent=1) + "\n")
 
 
@@ -372,14 +438,23 @@ def read_record(path):
     missing = [key for key in RECORD_KEYS if key not in record]
     if missing:
         raise MeasureError(f"model record {path} lacks {', '.join(missing)}")
-    for key in ("gain", "f0", "q"):
+    for key in ("gain", "f0", "q", "ibias"):
         values = record[key]
         if not isinstance(values, list) or len(values) != CODES:
             raise MeasureError(f"model record {path}: {key} must list {CODES} values")
+        if not all(isinstance(value, (int, float)) for value in values):
+            raise MeasureError(f"model record {path}: {key} holds a value that is not a number")
         _finite(np.asarray(values, dtype=float), key)
     for key in SCALAR_KEYS:
         if not isinstance(record[key], (int, float)) or not math.isfinite(record[key]):
             raise MeasureError(f"model record {path}: {key} is not a number")
+    anchors = record["anchor_codes"]
+    if not isinstance(anchors, list) or not all(isinstance(anchor, int) for anchor in anchors):
+        raise MeasureError(f"model record {path}: anchor_codes must list three codes")
+    bias_position(record["ibias"], anchors, 0)
+    for anchor in ("low", "middle", "high"):
+        if not anchor_terms(record, anchor)["trec"] > 0:
+            raise MeasureError(f"model record {path}: the {anchor} anchor's trec is not positive")
     return record
 
 
@@ -389,9 +464,12 @@ def model_card(record, name="beige_model"):
               f"c2={record['c2']:.6g}", f"c3={record['c3']:.6g}",
               *[f"{key}={record[key]:.6g}" for key in OUTPUT_KEYS],
               *[f"trec_{node}={time:.6g}" for node, time in enumerate(NODE_TIMES, 1)],
-              f"offset0={record['offset0']:.6g}", f"offset_step={record['offset_step']:.6g}"]
+              f"offset0={record['offset0']:.6g}", f"offset_step={record['offset_step']:.6g}",
+              *[f"{key}={record[key]:.6g}" for key in ANCHOR_KEYS]]
+    for anchor, code in zip(("low", "middle", "high"), record["anchor_codes"]):
+        values.append(f"ibias_{anchor}={record['ibias'][code]:.8g}")
     for code in range(CODES):
         values += [f"gain{code}={record['gain'][code]:.6g}", f"f0_{code}={record['f0'][code]:.6g}",
-                   f"q{code}={record['q'][code]:.6g}"]
+                   f"q{code}={record['q'][code]:.6g}", f"ibias{code}={record['ibias'][code]:.8g}"]
     lines = [f".model {name} beige_driver_va"] + [f"+ {value}" for value in values]
     return "\n".join(lines) + "\n"

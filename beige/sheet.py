@@ -97,19 +97,26 @@ MODEL_PARAMETERS = (("gain0 to gain15", "V/V",
                      "small-signal response with the samplers held off, one fit for each bias code"),
                     ("f0_0 to f0_15", "Hz", "the same fits"),
                     ("q0 to q15", "", "the same fits"),
-                    ("c2", "1/V", "10 MHz tone record of OUT"),
-                    ("c3", "1/V^2", "10 MHz tone record of OUT"),
+                    ("c2", "1/V", "10 MHz tone record of OUT at the middle anchor code"),
+                    ("c3", "1/V^2", "10 MHz tone record of OUT at the middle anchor code"),
                     ("rout", "ohm", "impedance of each output pin from 10 MHz to 1 GHz, samplers off"),
                     ("rrec", "ohm", "the same impedance"),
                     ("trec", "s", "the same impedance"),
-                    ("imax", "A", "1.5 times the largest current out of a pin in the transistors' clocked thd runs "
-                                  "at 97.66, 355.5 and 496.1 MHz"),
+                    ("imax", "A", "1.5 times the largest current out of a pin in the transistors' clocked runs "
+                                  "at 109.4, 359.4 and 484.4 MHz at the three anchor codes"),
                     ("r2_1, r2_2, r2_3", "V/A^2", "closed-loop fit of the model in the bench's clocked load to "
-                                                  "the harmonics of the same transistor runs"),
+                                                  "the harmonics of the same transistor runs at the middle anchor "
+                                                  "code"),
                     ("r3_1, r3_2, r3_3", "V/A^3", "the same fit"),
                     ("rv_1, rv_2, rv_3", "ohm/V", "the same fit"),
                     ("rvv_1, rvv_2, rvv_3", "ohm/V^2", "the same fit"),
                     ("trec_1, trec_2, trec_3", "s", "fixed at 100 ps, 300 ps and 1 ns"),
+                    (", ".join(f"{key}_low" for key in beige_model.FOLLOWING_KEYS), "as above",
+                     "the same fits at bias code 0, the low anchor"),
+                    (", ".join(f"{key}_high" for key in beige_model.FOLLOWING_KEYS), "as above",
+                     "the same fits at bias code 15, the high anchor"),
+                    ("ibias0 to ibias15", "A", "supply current at each bias code, operating point"),
+                    ("ibias_low, ibias_middle, ibias_high", "A", "the same currents at the three anchor codes"),
                     ("offset0", "V", "input-referred offset at the 32 offset codes"),
                     ("offset_step", "V", "input-referred offset at the 32 offset codes"),
                     ("vocm", "V", "operating point"),
@@ -122,7 +129,11 @@ def usage_section():
              "The module beige_driver_va has the pins of the transistor top in the same order. Each output is the "
              "ideal value e behind a drop of rout i + w + w1 + w2 + w3, where i is the current out of the pin, "
              "the recovery node w follows rrec i with the time constant trec, and each node wk follows r2_k b^2 + "
-             "r3_k b^3 + rv_k e b + rvv_k e^2 b with the time constant trec_k, for b = imax tanh(i / imax).", ""]
+             "r3_k b^3 + rv_k e b + rvv_k e^2 b with the time constant trec_k, for b = imax tanh(i / imax).", "",
+             "c2, c3 and the output stage's terms follow the bias code. Each is fitted at three anchor codes (code 0, "
+             "the trimmed code and code 15, or code 8 for a die trimmed to an end) and taken linearly in the "
+             "code's supply current between the two anchors on either side of it. The parameters without a "
+             "suffix belong to the middle anchor.", ""]
     lines += ["| Pin | Model |", "|---|---|"]
     lines += [f"| {pins} | {role} |" for pins, role in MODEL_PINS]
     lines += ["", "The model bench (`python3 -m beige.bench model`) trims the die and sets every parameter from "

@@ -135,10 +135,90 @@ NONLINEAR = {"r2_1": -9e4, "r3_1": -1.4e7, "rv_1": -40.0, "rvv_1": -200.0, "r2_2
 ZERO = {key: 0.0 for key in NONLINEAR}
 
 
+# supply current of each code, linear in the DAC's 13 + code units as the bias DAC has it
+IBIAS = [0.74e-3 + 0.345e-3 * (13 + code) for code in range(16)]
+# the anchors' terms: at code 0 every following term is twice its middle value, at code 15 half of it
+LOW = {"c2": 0.002, "c3": -0.04, **{key: 2 * value for key, value in LINEAR.items()},
+       **{key: 2 * value for key, value in NONLINEAR.items()}}
+HIGH = {"c2": 0.0005, "c3": -0.01, **{key: 0.5 * value for key, value in LINEAR.items()},
+        **{key: 0.5 * value for key, value in NONLINEAR.items()}}
+
+
 def sample_record():
-    return {"corner": "tt", "bias_code": 8, "offset_code": 16, "vocm": 0.31, "idd": 6.2e-3, "riref": 9e3,
-            "c2": 0.001, "c3": -0.02, **LINEAR, "imax": IMAX, **NONLINEAR, "offset0": 4e-3, "offset_step": -0.3e-3,
-            "gain": [GAIN] * 16, "f0": [F0] * 16, "q": [Q] * 16}
+    return {"corner": "tt", "bias_code": 8, "offset_code": 16, "anchor_codes": [0, 8, 15], "vocm": 0.31,
+            "idd": 6.2e-3, "riref": 9e3, "c2": 0.001, "c3": -0.02, **LINEAR, "imax": IMAX, **NONLINEAR,
+            "offset0": 4e-3, "offset_step": -0.3e-3, **{f"{key}_low": value for key, value in LOW.items()},
+            **{f"{key}_high": value for key, value in HIGH.items()}, "gain": [GAIN] * 16, "f0": [F0] * 16,
+            "q": [Q] * 16, "ibias": list(IBIAS)}
+
+
+# the bias code
+
+@pytest.mark.parametrize("bias, anchors", [(8, [0, 8, 15]), (11, [0, 11, 15]), (0, [0, 8, 15]), (15, [0, 8, 15])])
+def test_anchor_codes_hold_both_ends_and_the_trimmed_code(bias, anchors):
+    assert model.anchor_codes(bias) == anchors
+
+
+@pytest.mark.parametrize("bias", [-1, 16, 8.0, None])
+def test_an_anchor_outside_the_codes_fails(bias):
+    with pytest.raises(MeasureError):
+        model.anchor_codes(bias)
+
+
+def test_bias_position_is_linear_in_current_on_each_side():
+    anchors = [0, 8, 15]
+    assert model.bias_position(IBIAS, anchors, 0) == pytest.approx(-1.0, abs=1e-12)
+    assert model.bias_position(IBIAS, anchors, 8) == 0.0
+    assert model.bias_position(IBIAS, anchors, 15) == pytest.approx(1.0, abs=1e-12)
+    # code 4 sits 4 of 8 unit steps below the middle, code 12 4 of 7 above it
+    assert model.bias_position(IBIAS, anchors, 4) == pytest.approx(-0.5, rel=1e-9)
+    assert model.bias_position(IBIAS, anchors, 12) == pytest.approx(4 / 7, rel=1e-9)
+    # a current off the unit line moves the position with it
+    uneven = list(IBIAS)
+    uneven[4] = IBIAS[0] + 0.25 * (IBIAS[8] - IBIAS[0])
+    assert model.bias_position(uneven, anchors, 4) == pytest.approx(-0.75, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "falling", "anchors"])
+def test_bad_bias_currents_fail(case):
+    ibias, anchors = list(IBIAS), [0, 8, 15]
+    if case == "short":
+        ibias = ibias[:15]
+    elif case == "nan":
+        ibias[3] = float("nan")
+    elif case == "falling":
+        ibias = ibias[::-1]
+    else:
+        anchors = [0, 15]
+    with pytest.raises(MeasureError):
+        model.bias_position(ibias, anchors, 4)
+
+
+@pytest.mark.parametrize("low, middle, high", [(2.0, 1.0, 0.5), (0.5, 1.0, 2.0), (-3.0, 1.0, 1.0)])
+def test_follow_meets_every_anchor_and_splits_each_side(low, middle, high):
+    assert model.follow(-1.0, low, middle, high) == pytest.approx(low)
+    assert model.follow(0.0, low, middle, high) == middle
+    assert model.follow(1.0, low, middle, high) == pytest.approx(high)
+    assert model.follow(-0.5, low, middle, high) == pytest.approx(0.5 * (low + middle))
+    assert model.follow(0.25, low, middle, high) == pytest.approx(middle + 0.25 * (high - middle))
+
+
+def test_code_terms_take_each_anchor_and_the_middle_between():
+    record = sample_record()
+    assert model.code_terms(record, 0) == pytest.approx(LOW)
+    assert model.code_terms(record, 15) == pytest.approx(HIGH)
+    middle = model.code_terms(record, 8)
+    assert middle["r3_1"] == NONLINEAR["r3_1"] and middle["c3"] == -0.02
+    # code 4 is halfway to code 0, where every term is twice the middle's
+    assert model.code_terms(record, 4)["r3_2"] == pytest.approx(1.5 * NONLINEAR["r3_2"], rel=1e-9)
+    assert model.code_terms(record, 4)["trec"] == pytest.approx(1.5 * LINEAR["trec"], rel=1e-9)
+
+
+def test_code_terms_of_a_record_without_an_anchor_fail():
+    record = sample_record()
+    del record["r3_2_high"]
+    with pytest.raises(MeasureError):
+        model.code_terms(record, 12)
 
 
 # output stage
@@ -200,9 +280,9 @@ TEST_RUNS = ((5, 0.06), (25, 0.09), (45, 0.115), (65, 0.14), (91, 0.1), (127, 0.
 ODD = [key for key in NONLINEAR if key.startswith(("r3_", "rvv_"))]
 
 
-def clocked_record(tone_bin, terms, amplitude=0.115, common=0.31):
-    time = STEP * np.arange(int(8 * PERIOD / STEP) + int(256 * PERIOD / STEP) + 1)
-    frequency = tone_bin / (256 * PERIOD)
+def clocked_record(tone_bin, terms, amplitude=0.115, common=0.31, samples=256):
+    time = STEP * np.arange(int(8 * PERIOD / STEP) + int(samples * PERIOD / STEP) + 1)
+    frequency = tone_bin / (samples * PERIOD)
 
     def signal(instant):
         wave = np.sin(2 * np.pi * frequency * instant)
@@ -219,7 +299,7 @@ def clocked_record(tone_bin, terms, amplitude=0.115, common=0.31):
     for side in (0, 1):
         columns = model.output_columns(current[side], unloaded[side] - common, STEP, terms["trec"], IMAX)
         drop[side] = sum(value * columns[key] for key, value in terms.items() if key != "trec")
-    instants = 8 * PERIOD + PERIOD / 2 - 20e-12 + PERIOD * np.arange(256)
+    instants = 8 * PERIOD + PERIOD / 2 - 20e-12 + PERIOD * np.arange(samples)
     return {"tone_bin": tone_bin, "step": STEP, "instants": instants, "current": current,
             "unloaded": unloaded, "loaded": unloaded - drop}
 
@@ -261,6 +341,27 @@ def test_one_step_from_zero_comes_near_the_odd_terms(model_records):
     fit = model.fit_output_loop(model_records, targets_of(NONLINEAR), stage(ZERO), ridge=0.0)
     for key in ODD:
         assert fit[key] == pytest.approx(NONLINEAR[key], rel=0.25), key
+
+
+def test_short_records_on_their_own_bins_fit_as_the_long_ones():
+    # bins 7, 23 and 31 of 64 are the tones of 109, 359 and 484 MHz that the bench fits at
+    short = [clocked_record(tone_bin, {**LINEAR, **NONLINEAR}, amplitude, samples=64)
+             for tone_bin, amplitude in ((7, 0.09), (23, 0.1), (31, 0.13))]
+    targets = {record["tone_bin"]: model.loaded_harmonics(record) for record in short}
+    fit = model.fit_output_loop(short, targets, stage(NONLINEAR), ridge=0.0)
+    for key in ODD:
+        assert fit[key] == pytest.approx(NONLINEAR[key], rel=1e-6), key
+
+
+@pytest.mark.parametrize("samples, tone_bin", [(48, 7), (16, 7), (64, 32), (64, 33)])
+def test_a_record_of_another_length_or_bin_fails(samples, tone_bin):
+    record = clocked_record(7, {**LINEAR, **NONLINEAR}, samples=64)
+    record["instants"] = record["instants"][:samples]
+    record["tone_bin"] = tone_bin
+    with pytest.raises(MeasureError):
+        model.loaded_harmonics(record)
+    with pytest.raises(MeasureError):
+        model.clocked_terms(record, LINEAR["trec"], IMAX)
 
 
 @pytest.mark.parametrize("key, factor", [("r3_1", 2.0), ("r3_2", -1.0), ("rvv_1", -1.0), ("rvv_3", 2.0)])
@@ -331,7 +432,8 @@ def test_record_round_trip(tmp_path):
     assert model.read_record(path) == sample_record()
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled", "key", "short", "text", "nan"])
+@pytest.mark.parametrize("damage", ["missing", "garbled", "key", "short", "text", "nan", "anchor", "anchors",
+                                    "ibias", "trec"])
 def test_a_missing_or_garbled_record_fails(tmp_path, damage):
     path = tmp_path / "model_record.json"
     record = sample_record()
@@ -344,6 +446,14 @@ def test_a_missing_or_garbled_record_fails(tmp_path, damage):
             record["f0"] = record["f0"][:15]
         elif damage == "text":
             record["offset_step"] = "small"
+        elif damage == "anchor":
+            del record["rvv_3_low"]
+        elif damage == "anchors":
+            record["anchor_codes"] = [0, 15, 8]
+        elif damage == "ibias":
+            record["ibias"][15] = "high"
+        elif damage == "trec":
+            record["trec_high"] = -1e-10
         else:
             record["q"][3] = float("nan")
         path.write_text(json.dumps(record))
@@ -399,30 +509,35 @@ def test_compiled_model_follows_the_pair_of_its_code(tmp_path):
     assert printed(output, "ph(h)")[0] == pytest.approx(np.angle(expected), abs=1e-4)
 
 
-def test_compiled_model_applies_offset_code_and_polynomial(tmp_path):
+@pytest.mark.parametrize("code, c2, c3", [(8, 0.001, -0.02), (0, 0.002, -0.04), (4, 0.0015, -0.03), (15, 0.0005, -0.01)])
+def test_compiled_model_applies_offset_code_and_polynomial(tmp_path, code, c2, c3):
     record = sample_record()
-    record["offset_code"] = 10
+    record["offset_code"], record["bias_code"] = 10, code
     output = run_model(tmp_path, record, "dc vip 0.1 0.1 0.1\nlet y = v(outp) - v(outn)\nprint y\n"
                                          "let common = (v(outp) + v(outn)) / 2\nprint common\nprint i(vdd)")
     x = 0.1 + 4e-3 - 0.3e-3 * 10
-    assert printed(output, "y")[0] == pytest.approx(GAIN * (x + 0.001 * x ** 2 - 0.02 * x ** 3), rel=1e-6)
+    assert printed(output, "y")[0] == pytest.approx(GAIN * (x + c2 * x ** 2 + c3 * x ** 3), rel=1e-6)
     assert printed(output, "common")[0] == pytest.approx(0.31, rel=1e-9)
     assert printed(output, "i(vdd)")[0] == pytest.approx(-(6.2e-3 + 50e-6), rel=1e-4)
 
 
-@pytest.mark.parametrize("current", [1e-3, -2e-3])
-def test_compiled_model_drops_its_output_stage_under_load(tmp_path, current):
+@pytest.mark.parametrize("current, code", [(1e-3, 8), (-2e-3, 8), (1e-3, 0), (-2e-3, 4), (1e-3, 12), (1e-3, 15)])
+def test_compiled_model_drops_its_output_stage_under_load(tmp_path, current, code):
     record = sample_record()
-    record["offset0"], record["offset_step"], record["c2"], record["c3"] = 0.0, 0.0, 0.0, 0.0
+    record["bias_code"] = code
+    record["offset0"], record["offset_step"] = 0.0, 0.0
+    for suffix in ("", "_low", "_high"):
+        record[f"c2{suffix}"], record[f"c3{suffix}"] = 0.0, 0.0
     output = run_model(tmp_path, record, "dc vip 0.05 0.05 0.05\nprint v(outp) v(outn)",
                        load=f"iload outp 0 dc {current}")
     # at DC every recovery node has settled
+    terms = model.code_terms(record, code)
     level = 0.5 * GAIN * 0.05
     bounded = IMAX * math.tanh(current / IMAX)
-    drop = (LINEAR["rout"] + LINEAR["rrec"]) * current
+    drop = (terms["rout"] + terms["rrec"]) * current
     for node in (1, 2, 3):
-        drop += (NONLINEAR[f"r2_{node}"] * bounded ** 2 + NONLINEAR[f"r3_{node}"] * bounded ** 3
-                 + NONLINEAR[f"rv_{node}"] * level * bounded + NONLINEAR[f"rvv_{node}"] * level ** 2 * bounded)
+        drop += (terms[f"r2_{node}"] * bounded ** 2 + terms[f"r3_{node}"] * bounded ** 3
+                 + terms[f"rv_{node}"] * level * bounded + terms[f"rvv_{node}"] * level ** 2 * bounded)
     assert printed(output, "v(outp)")[0] == pytest.approx(0.31 + level - drop, abs=2e-5)
     assert printed(output, "v(outn)")[0] == pytest.approx(0.31 - level, abs=2e-5)
 
