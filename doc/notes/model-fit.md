@@ -53,6 +53,8 @@ The commands are `build/venv/bin/python -m beige.bench thd_nodes --extracted --c
 
 ## Output stage fitted in the clocked load
 
+This section describes the fit at the trimmed code alone on bins 25, 91 and 127 of the 256-sample record, with its figures. The fit now runs at three bias codes on tones that no judged figure uses, and its figures are in the design note "The behavioural model over the bias code".
+
 Each pin's drop is a resistance, a linear recovery node and three nonlinear recovery nodes:
 
     drop = rout i + w + w1 + w2 + w3
