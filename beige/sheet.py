@@ -12,7 +12,8 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "sf_hot")
 MODEL_FIGURES = ("bias_code", "offset_code", "model_thd_dbc", "transistor_thd_dbc", "thd_error_db",
                  "model_bw_ghz", "transistor_bw_ghz", "model_f0_ghz", "model_q", "model_c2", "model_c3",
                  "offset_lsb_mv", "pair_fit_error", "large_signal_gain_ratio", "model_power_mw",
-                 "transistor_power_mw")
+                 "transistor_power_mw", "model_code0_thd_dbc", "transistor_code0_thd_dbc", "model_code15_thd_dbc",
+                 "transistor_code15_thd_dbc", "code_error_db")
 
 
 def shown(path):
@@ -71,6 +72,11 @@ def model_section(folder):
               ("THD, model (dBc)", lambda row: f"{row['model_thd_dbc']:.2f}"),
               ("THD, extracted transistors (dBc)", lambda row: f"{row['transistor_thd_dbc']:.2f}"),
               ("thd_error_db (dB)", lambda row: f"{row['thd_error_db']:.2f}"),
+              ("THD at codes 0 and 15, model (dBc)",
+               lambda row: f"{row['model_code0_thd_dbc']:.2f}, {row['model_code15_thd_dbc']:.2f}"),
+              ("THD at codes 0 and 15, extracted transistors (dBc)",
+               lambda row: f"{row['transistor_code0_thd_dbc']:.2f}, {row['transistor_code15_thd_dbc']:.2f}"),
+              ("code_error_db (dB)", lambda row: f"{row['code_error_db']:.2f}"),
               ("bandwidth, model (GHz)", lambda row: f"{row['model_bw_ghz']:.3f}"),
               ("bandwidth, extracted transistors (GHz)", lambda row: f"{row['transistor_bw_ghz']:.3f}"),
               ("f0 (GHz), q", lambda row: f"{row['model_f0_ghz']:.3f}, {row['model_q']:.3f}"),

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 import pytest
 
-from beige import bench, spicerun
+from beige import bench, spicerun, sweep
 
 
 def run_bench(tmp_path, *arguments):
@@ -174,3 +174,27 @@ def test_tone_options_refuse_what_the_record_cannot_take(tmp_path, arguments):
     assert code != 0
     assert "--tone-bin" in stderr or "--amplitude" in stderr
     assert "thd_dbc" not in stdout
+
+
+# the model bench's tones and codes
+
+@pytest.mark.parametrize("bias, codes", [(8, [0, 8, 15]), (11, [0, 11, 15]), (0, [0, 15]), (15, [0, 15])])
+def test_the_model_is_judged_at_both_ends_and_the_trimmed_code(bias, codes):
+    assert bench.judged_codes(bias) == codes
+
+
+def test_no_judged_tone_is_fitted():
+    fitted = {tone_bin * bench.SAMPLES // bench.OUTPUT_FIT_SAMPLES for tone_bin in bench.OUTPUT_FIT_BINS}
+    assert fitted == {28, 92, 124}
+    assert not fitted & {*sweep.BINS, bench.TONE_BIN}
+    for tone_bin in bench.OUTPUT_FIT_BINS:
+        assert tone_bin % 2 == 1 and tone_bin < bench.OUTPUT_FIT_SAMPLES // 2
+
+
+def test_the_fit_sees_nearly_the_largest_step_of_the_datasheet():
+    def step(frequency):
+        return abs(np.sin(np.pi * frequency * bench.CLOCK))
+
+    largest = max(step(sweep.frequency(tone_bin)) for tone_bin in sweep.BINS)
+    fitted = max(step(tone_bin / (bench.OUTPUT_FIT_SAMPLES * bench.CLOCK)) for tone_bin in bench.OUTPUT_FIT_BINS)
+    assert largest - 0.002 < fitted <= largest
