@@ -11,20 +11,24 @@ CASES = "tests/cases"
 
 
 def test_code_tables_list_every_code():
+    # the case is the record of make model at tt
     text = sheet.codes_section(f"{CASES}/model_record.json")
-    assert "| 15 | -2.270 | 4.000 | 0.520 |" in text
+    assert "| 15 | -1.918 | 3.204 | 0.729 | 3.300 |" in text
     # code 0 is offset0, and each code adds the negative step
-    assert "| 0 to 7 | +12.20 +11.41 " in text
-    assert "| 24 to 31 |" in text and "-12.29 |" in text
+    assert "| 0 to 7 | +11.41 +10.68 " in text
+    assert "| 24 to 31 |" in text and "-11.41 |" in text
 
 
 def test_model_table_keeps_the_corners_apart(tmp_path):
     folder = tmp_path / "logs"
     shutil.copytree(f"{CASES}/model_logs", folder)
-    (folder / "ss_cold.log").write_text((folder / "ss_cold.log").read_text().replace("-68.0", "-58.6"))
+    log = folder / "ss_cold.log"
+    log.write_text(log.read_text().replace("transistor_thd_dbc = -63.011", "transistor_thd_dbc = -58.6"))
     text = sheet.model_section(folder)
     row = next(line for line in text.splitlines() if line.startswith("| THD, extracted"))
-    assert row == "| THD, extracted transistors (dBc) | -68.00 | -58.60 | -68.00 | -68.00 | -68.00 |"
+    assert row == "| THD, extracted transistors (dBc) | -69.34 | -58.60 | -59.33 | -74.25 | -61.76 |"
+    row = next(line for line in text.splitlines() if line.startswith("| code_error_db"))
+    assert row == "| code_error_db (dB) | 1.04 | 2.14 | 0.71 | 1.01 | 2.85 |"
 
 
 def test_a_missing_corner_log_fails(tmp_path):
