@@ -4,6 +4,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from time import monotonic, process_time
 
@@ -654,54 +655,60 @@ def set_nonlinear(record, anchor, terms):
     record.update({f"{key}{suffix}": terms[key] for key in beige_model.NONLINEAR_KEYS})
 
 
+def anchor_search(die, record, anchor, targets, pool, osdi):
+    """One anchor's closed-loop search, run beside the others: the printed lines and its best step as (worst
+    bin in dB, nonlinear terms, figures of each bin, step)."""
+    own = dict(record)
+    code = record["anchor_codes"][ANCHOR_NAMES.index(anchor)]
+    lines, best = [], None
+    for step in range(OUTPUT_LOOP_STEPS + 1):
+        # each step has a card of its own, so that no worker reads a card that the next step rewrites
+        card = die.folder / "cards" / f"code{code}_step{step}.spice"
+        card.write_text(beige_model.model_card(own))
+        runs = [pool.submit(f"model_step{step}_code{code}_bin{tone_bin}",
+                            worker_job(die, "record", code, tone_bin, OUTPUT_FIT_SAMPLES, card, osdi))
+                for tone_bin in OUTPUT_FIT_BINS]
+        # a step whose terms stall the model's run ends the search; the best step so far is kept
+        try:
+            records = [run.result() for run in runs]
+        except (SpiceError, measure.MeasureError) as error:
+            lines.append(f"output_loop_code{code}_step{step}: stopped, {str(error).splitlines()[0]}")
+            break
+        stage = {**beige_model.anchor_terms(own, anchor), "imax": own["imax"]}
+        fit = beige_model.fit_output_loop(records, targets, stage)
+        errors = {tone_bin: figures["model_thd_dbc"] - figures["transistor_thd_dbc"]
+                  for tone_bin, figures in fit["bins"].items()}
+        worst = max(abs(error) for error in errors.values())
+        lines.append(f"output_loop_code{code}_step{step}_worst_db = {worst:.3f}")
+        lines += [f"output_loop_code{code}_step{step}_bin{tone_bin}_error_db = {error:.3f}"
+                  for tone_bin, error in errors.items()]
+        if best is None or worst < best[0]:
+            best = (worst, {key: stage[key] for key in beige_model.NONLINEAR_KEYS}, fit["bins"], step)
+        set_nonlinear(own, anchor, {key: stage[key] + OUTPUT_LOOP_RELAXATION * (fit[key] - stage[key])
+                                    for key in beige_model.NONLINEAR_KEYS})
+    if best is None:
+        raise measure.MeasureError(f"the model's first run at code {code} stalled")
+    return lines, best
+
+
 def output_loop(die, record, targets, pool, osdi):
     """The nonlinear terms of the output stage at each anchor code, fitted with the model in the bench's clocked
-    load. The anchors are fitted side by side: a run at an anchor code takes that anchor's terms alone."""
-    card = die.folder / "model_card.spice"
-    anchors = dict(zip(ANCHOR_NAMES, record["anchor_codes"]))
-    best = {}
-    active = set(ANCHOR_NAMES)
-    for step in range(OUTPUT_LOOP_STEPS + 1):
-        card.write_text(beige_model.model_card(record))
-        runs = {(anchor, tone_bin): pool.submit(f"model_step{step}_code{anchors[anchor]}_bin{tone_bin}",
-                                                worker_job(die, "record", anchors[anchor], tone_bin,
-                                                           OUTPUT_FIT_SAMPLES, card, osdi))
-                for anchor in ANCHOR_NAMES if anchor in active for tone_bin in OUTPUT_FIT_BINS}
-        fitted = {}
-        for anchor in [name for name in ANCHOR_NAMES if name in active]:
-            code = anchors[anchor]
-            # a step whose terms stall the model's run ends that anchor's search; its best step so far is kept
-            try:
-                records = [runs[anchor, tone_bin].result() for tone_bin in OUTPUT_FIT_BINS]
-            except (SpiceError, measure.MeasureError) as error:
-                print(f"output_loop_code{code}_step{step}: stopped, {str(error).splitlines()[0]}")
-                active.discard(anchor)
-                continue
-            stage = {**beige_model.anchor_terms(record, anchor), "imax": record["imax"]}
-            fit = beige_model.fit_output_loop(records, targets[code], stage)
-            errors = {tone_bin: figures["model_thd_dbc"] - figures["transistor_thd_dbc"]
-                      for tone_bin, figures in fit["bins"].items()}
-            worst = max(abs(error) for error in errors.values())
-            print(f"output_loop_code{code}_step{step}_worst_db = {worst:.3f}")
-            for tone_bin, error in errors.items():
-                print(f"output_loop_code{code}_step{step}_bin{tone_bin}_error_db = {error:.3f}")
-            if anchor not in best or worst < best[anchor][0]:
-                best[anchor] = (worst, {key: stage[key] for key in beige_model.NONLINEAR_KEYS}, fit["bins"], step)
-            fitted[anchor] = {key: stage[key] + OUTPUT_LOOP_RELAXATION * (fit[key] - stage[key])
-                              for key in beige_model.NONLINEAR_KEYS}
-        for anchor in ANCHOR_NAMES:
-            if anchor not in best:
-                raise measure.MeasureError(f"the model's first run at code {anchors[anchor]} stalled")
-            set_nonlinear(record, anchor, fitted[anchor] if anchor in fitted and anchor in active else best[anchor][1])
-        if not active:
-            break
-    for anchor in ANCHOR_NAMES:
-        set_nonlinear(record, anchor, best[anchor][1])
-        code = anchors[anchor]
-        print(f"output_loop_code{code}_kept_step = {best[anchor][3]}")
-        for tone_bin, figures in best[anchor][2].items():
+    load. A run at an anchor code takes that anchor's terms alone, so the three searches run side by side and
+    none waits for another's step."""
+    (die.folder / "cards").mkdir(exist_ok=True)
+    with ThreadPoolExecutor(len(ANCHOR_NAMES)) as searches:
+        futures = {anchor: searches.submit(anchor_search, die, record, anchor, targets[code], pool, osdi)
+                   for anchor, code in zip(ANCHOR_NAMES, record["anchor_codes"])}
+        results = {anchor: future.result() for anchor, future in futures.items()}
+    for anchor, code in zip(ANCHOR_NAMES, record["anchor_codes"]):
+        lines, (_, terms, bins, step) = results[anchor]
+        print("\n".join(lines))
+        set_nonlinear(record, anchor, terms)
+        print(f"output_loop_code{code}_kept_step = {step}")
+        for tone_bin, figures in bins.items():
             print(f"output_fit_code{code}_bin{tone_bin}_model_thd_dbc = {figures['model_thd_dbc']:.3f}")
             print(f"output_fit_code{code}_bin{tone_bin}_transistor_thd_dbc = {figures['transistor_thd_dbc']:.3f}")
+    card = die.folder / "model_card.spice"
     card.write_text(beige_model.model_card(record))
     beige_model.write_record(die.folder / "model_record.json", record)
     for key in beige_model.NONLINEAR_KEYS:
@@ -824,13 +831,14 @@ def bench_model_fit(die):
     fitted_model(die)
 
 
-def print_comparison(label, model, transistors):
+def compared_thd(label, model, transistors):
     print(f"model_{label}thd_dbc = {model['thd_dbc']:.3f}")
     print(f"transistor_{label}thd_dbc = {transistors['thd_dbc']:.3f}")
     return model["thd_dbc"] - transistors["thd_dbc"]
 
 
 def bench_model(die):
+    # beige.workers imports this module, so it is imported here and not at the top
     from beige import workers
 
     start = monotonic()
@@ -875,11 +883,11 @@ def bench_model(die):
     print(f"transistor_bw_ghz = {transistor_bw / 1e9:.4f}")
     print(f"model_power_mw = {model[bias]['power_mw']:.4f}")
     print(f"transistor_power_mw = {transistors[bias]['power_mw']:.4f}")
-    code_errors = [abs(print_comparison(f"code{code}_", model[code], transistors[code])) for code in (0, 15)]
+    code_errors = [abs(compared_thd(f"code{code}_", model[code], transistors[code])) for code in (0, 15)]
     for code, error in zip((0, 15), code_errors):
         print(f"code{code}_error_db = {error:.3f}")
     print(f"code_error_db = {measure.worst(code_errors, 'max')[1]:.3f}")
-    error = abs(print_comparison("", model[bias], transistors[bias]))
+    error = abs(compared_thd("", model[bias], transistors[bias]))
     print(f"model_sinad_db = {model[bias]['sinad_db']:.3f}")
     print(f"transistor_sinad_db = {transistors[bias]['sinad_db']:.3f}")
     print(f"thd_error_db = {error:.3f}")
