@@ -19,27 +19,39 @@ Each anchor is fitted as before (six relaxed steps of 30% with a ridge of 0.3, t
 
 ## Parallel workers
 
-The model bench trims the die in its own ngspice session and then hands every clocked run to worker processes, each with one ngspice session of its own, one thread, its own run folder under workers/ and the codes that the bench trimmed held from the start. The bench's session meanwhile fits the block runs (pole pairs, offset, polynomials and impedances at the anchors). The runs are:
+The model bench trims the die in its own ngspice session and then hands every clocked run to worker processes, each with one ngspice session of its own, one thread, its own run folder under workers/ and the codes that the bench trimmed held from the start. The bench's session meanwhile fits the block runs (pole pairs, offset, polynomials and impedances at the anchors). The three anchors' searches run side by side, each waiting only for its own three runs of a step, so no step waits for the slowest run of another anchor. The runs, with their time on one core each in the sign-off run at tt below (four processes busy on eight cores):
 
-| Runs | Count | Each, one core (tt) |
+| Runs | Count | Each |
 | --- | ---: | ---: |
-| transistors, 256 samples on bin 25, at codes 0, trimmed and 15 | 3 | 141 s |
-| transistors, 64-sample fit records at three tones and three anchors | 9 | 45 s |
-| model, 64-sample fit records, seven steps of the search | 63 | 6 to 9 s |
-| model, 256 samples on bin 25, at codes 0, trimmed and 15 | 3 | about 20 s |
+| transistors, 256 samples on bin 25, at codes 0, trimmed and 15 | 3 | 157 to 168 s |
+| transistors, 64-sample fit records at three tones and three anchors | 9 | 57 to 68 s |
+| model, 64-sample fit records, seven steps of the search | 63 | 6 to 14 s |
+| model, 256 samples on bin 25, at codes 0, trimmed and 15 | 3 | 27 to 31 s |
 
-The longest runs are queued first. MODEL_WORKERS sets the number of workers (one a core up to 8 if unset). A worker that exits with an error or leaves no result fails the bench, and one that runs longer than 20 minutes is stopped and fails it too. The bench prints its wall time (model_bench_wall_s), the workers' summed time (worker_cpu_s) and its own processor time (main_cpu_s).
+The longest runs are queued first. MODEL_WORKERS sets the number of workers (one a core up to 8 if unset), and `make model` passes its WORKERS (2 if unset). A worker that exits with an error or leaves no result fails the bench, and one that runs longer than 20 minutes is stopped and fails it too. The bench prints its wall time (model_bench_wall_s), the workers' summed time (worker_cpu_s) and its own processor time (main_cpu_s).
 
 A worker loads the same header and netlist as the bench's session and holds the trimmed codes without trimming. `build/venv/bin/python -m beige.bench worker_check --extracted --corner tt` runs the thd bench's record in the bench's session after the trim and again in a worker: both read -69.3358 dBc (difference 0.0000 dB, 5 min 36 s), so a worker's transistor run is the run of the bench's own session.
 
-## Results at tt
+The figures below for the model bench's time come from runs with three workers, because the design runs shared the machine with other work and were held to four ngspice processes. `MODEL_WORKERS=3 signoff sim signoff/beige_driver.toml model --corner tt` took 9 min 54 s (model_bench_wall_s 588 s, worker_cpu_s 1683 s, main_cpu_s 101 s, 29 min 47 s of user time), against 17 min 41 s on one core for the bench before these changes (`build/venv/bin/python -m beige.bench model --extracted --corner tt`). The bench now costs about 1790 s of processor time at tt, against about 1060 s before, because it fits and judges three codes. With eight workers its wall time is estimated at 4.8 min, from the run times of that sign-off run queued as the bench queues them (a scratch schedule, which gives 10.4 min for three workers against the 9.8 min measured). The bench has not been run with eight workers. `signoff sim signoff/beige_driver.toml model_fit --corner tt`, which the planted offset fault runs, has no clocked run and still takes 36 s.
 
-`build/venv/bin/python -m beige.bench model --extracted --corner tt` with MODEL_WORKERS=2 (the same circuit and trim as sign-off at tt, bias code 8, offset code 15):
+## Results at 97.66 MHz
 
-| Code | Transistors (dBc) | Model (dBc) | Model less transistors (dB) | Kept step, its worst fit tone (dB) |
-| ---: | ---: | ---: | ---: | --- |
-| 0 | -64.956 | -63.916 | +1.04 | 1, 1.50 |
-| 8 (trimmed) | -69.336 | -68.110 | +1.23 | 5, 0.70 |
-| 15 | -72.485 | -72.512 | -0.03 | 4, 1.52 |
+`make model JOBS=1 WORKERS=3` (49 min 24 s, the five corners one after another, each at its trimmed codes; each corner's log in build/model) gives the model's THD less the transistors' in the same bench, all out of sample:
 
-The model now follows the code: it moves by 8.6 dB from code 0 to 15 where the transistors move by 7.5 dB, and by 0.06 dB before. thd_error_db (the locked model_thd row) is 1.23 dB, out of sample, against 0.44 dB in sample with the earlier fit on bins 25, 91 and 127 (the same command before this change, 17 min 41 s on one core). code_error_db, the worse of codes 0 and 15, is 1.04 dB against the model_code row's 2 dB. The run took 12 min 32 s of wall time with two workers beside another simulation, 1401 s in the workers and 75 s in the bench's own session.
+| Corner | Trimmed code | Transistors, trimmed (dBc) | Error, trimmed (dB) | Transistors, code 0 and 15 (dBc) | Error, code 0 and 15 (dB) | Kept step at codes 0, trimmed, 15 | Wall time |
+| --- | ---: | ---: | ---: | --- | --- | --- | ---: |
+| tt | 8 | -69.34 | +1.23 | -64.96, -72.49 | +1.04, -0.03 | 1, 5, 4 | 607 s |
+| ss_cold | 10 | -63.01 | +3.59 | -55.65, -65.37 | +0.64, +2.14 | 2, 0, 6 | 551 s |
+| ss_hot | 10 | -59.33 | -1.17 | -59.27, -60.30 | -0.71, +0.57 | 3, 0, 0 | 543 s |
+| ff_cold | 6 | -74.25 | +1.74 | -65.81, -72.17 | +1.01, +0.39 | 6, 6, 2 | 634 s |
+| sf_hot | 7 | -61.76 | +0.05 | -62.11, -64.06 | -0.13, +2.85 | 4, 6, 6 | 624 s |
+
+A positive error is a model more pessimistic than the transistors. At tt the model_thd row (3 dB) keeps 1.78 dB to spare and the model_code row (2 dB) 0.96 dB. `MODEL_WORKERS=3 signoff sim signoff/beige_driver.toml model --corner tt` gives the same figures (model_thd 1.225 dB, model_code 1.041 dB), but for code 15, which reads 0.002 dB there against 0.027 dB. That run's searches ran side by side and each card held only its own anchor's terms, so the two runs differ only in the rounding of middle + (high - middle) at code 15, and the figure at code 15 moves by that much through the search's seven steps. The model now follows the code at tt: it moves by 8.6 dB from code 0 to 15 where the transistors move by 7.5 dB, and by 0.06 dB before. At ss_hot, as a design run of the code dependence away from tt, both ends stay within 0.72 dB.
+
+The earlier fit, with bin 25 among its records, gave 0.55, 2.62, 0.68, 1.21 and 0.06 dB at the trimmed codes of the five corners. Those figures were in sample, and the ones above are not. The model_corners target (1 dB at every corner) is met only at sf_hot, and model_code's 2 dB is missed at ss_cold (2.14 dB at code 15) and sf_hot (2.85 dB at code 15).
+
+## Searches that do not close
+
+At tt every anchor's search closes within six steps (worst fit tone 0.70 to 1.52 dB at its kept step). At the slow corners some do not: at ss_cold the trimmed code's search never beat its start with the nonlinear terms at zero (worst tone 4.47 dB at step 0, 10.2 dB after the first step, 6.0 dB at the sixth), and at ss_hot neither code 10 nor code 15 beat its start. The first relaxed step holds the model's currents of the run before and overshoots, and the five steps left do not bring the search back, as with the earlier fit at ss_cold and ff_cold (design note "Behavioural model against the extracted transistors", section "Results at 97.66 MHz"). The largest miss is the trimmed code at ss_cold, where the model keeps no nonlinear term and is 3.6 dB pessimistic at bin 25. A search that follows the change of the model's currents with its terms, or more steps at the slow corners (each step costs nine model runs of 6 to 14 s), is the next step. Neither was run.
+
+The impedance fit at code 0 at tt stops on the shortest recovery time of its grid (10 ps, rout 95.7 ohm and rrec -53.8 ohm, fit error 0.41 against 0.27 at code 8): the pin's impedance there rises with frequency up to 1 GHz, which rout + rrec / (1 + s trec) follows only with a negative rrec. The model at code 0 still comes within 1.04 dB of the transistors at bin 25.
