@@ -7,7 +7,7 @@ The polynomial (c2, c3) and every term of the output stage (rout, rrec, trec and
     p = (I - I_middle) / (I_middle - I_low)     for I <= I_middle
     p = (I - I_middle) / (I_high - I_middle)    for I > I_middle
 
-and each term is middle + p (middle - low) below the middle anchor and middle + p (high - middle) above it, so a run at an anchor code takes that anchor's terms exactly. The gain and the pole pair keep their table of all 16 codes. At tt the supply current is 5.235, 8.023 and 10.381 mA at codes 0, 8 and 15 and rises by 0.34 to 0.36 mA a code, as the bias DAC's 13 + code units predict, so the interpolation is nearly linear in the code at tt and follows the DAC's own steps where they are uneven.
+and each term is middle + p (middle - low) below the middle anchor and middle + p (high - middle) above it, so a run at an anchor code takes that anchor's terms exactly. The gain and the pole pair keep their table of all 16 codes. At tt the supply current is 5.235, 8.023 and 10.381 mA at codes 0, 8 and 15 and rises by 0.33 to 0.36 mA a code, as the bias DAC's 13 + code units predict, so the interpolation is nearly linear in the code at tt and follows the DAC's own steps where they are uneven.
 
 A power law of the followers in the bias current was not used. At tt the 10 MHz cubic moves against the transistors' THD at 97.66 MHz: c3 is -0.0146, -0.0164 and -0.0187 1/V^2 at codes 0, 8 and 15, while the transistors read -64.96, -69.34 and -72.49 dBc. The code acts through the followers' recovery from the track-start step, and the closed-loop fit describes that recovery by terms that change sign between codes (r3_2 is +4.2e6, -1.06e6 and -4.5e5 V/A^3 at codes 0, 8 and 15, rv_1 84, 5.6 and -67 ohm/V), which no single power of the current can carry.
 
@@ -32,7 +32,7 @@ The longest runs are queued first. MODEL_WORKERS sets the number of workers (one
 
 A worker loads the same header and netlist as the bench's session and holds the trimmed codes without trimming. `build/venv/bin/python -m beige.bench worker_check --extracted --corner tt` runs the thd bench's record in the bench's session after the trim and again in a worker: both read -69.3358 dBc (difference 0.0000 dB, 5 min 36 s), so a worker's transistor run is the run of the bench's own session.
 
-The figures below for the model bench's time come from runs with three workers, because the design runs shared the machine with other work and were held to four ngspice processes. `MODEL_WORKERS=3 signoff sim signoff/beige_driver.toml model --corner tt` took 9 min 54 s (model_bench_wall_s 588 s, worker_cpu_s 1683 s, main_cpu_s 101 s, 29 min 47 s of user time), against 17 min 41 s on one core for the bench before these changes (`build/venv/bin/python -m beige.bench model --extracted --corner tt`). The bench now costs about 1790 s of processor time at tt, against about 1060 s before, because it fits and judges three codes. With eight workers its wall time is estimated at 4.8 min, from the run times of that sign-off run queued as the bench queues them (a scratch schedule, which gives 10.4 min for three workers against the 9.8 min measured). The bench has not been run with eight workers. `signoff sim signoff/beige_driver.toml model_fit --corner tt`, which the planted offset fault runs, has no clocked run and still takes 36 s.
+The figures below for the model bench's time come from runs with three workers, because the design runs shared the machine with other work and were held to four ngspice processes. `MODEL_WORKERS=3 signoff sim signoff/beige_driver.toml model --corner tt` took 9 min 54 s (model_bench_wall_s 588 s, worker_cpu_s 1683 s, main_cpu_s 101 s, 29 min 47 s of user time), against 17 min 41 s on one core for the bench before these changes (`build/venv/bin/python -m beige.bench model --extracted --corner tt`). The bench now costs about 1790 s of processor time at tt, against about 1050 s before, because it fits and judges three codes. With eight workers its wall time is estimated at 4.8 min, from the run times of that sign-off run queued as the bench queues them (a scratch schedule, which gives 10.4 min for three workers against the 9.8 min measured). The bench has not been run with eight workers. `signoff sim signoff/beige_driver.toml model_fit --corner tt`, which the planted offset fault runs, has no clocked run and still takes 36 s.
 
 ## Results at 97.66 MHz
 
@@ -62,7 +62,7 @@ The model's sweeps of each corner's record come from `build/venv/bin/python -m b
 | ff_cold | +1.02 | +1.73 | -1.46 | -4.53 | -6.79 | -2.32 |
 | sf_hot | +0.63 | +0.05 | -0.90 | -1.27 | -3.61 | -2.30 |
 
-At tt the model stays within 2 dB of the transistors over the whole band, so the model_frequency target is met there. It is missed at 355.5 MHz at every other corner, at 175.8 and 496.1 MHz at ss_hot and at 496.1 MHz at ff_cold and sf_hot, where the model is optimistic by 2.3 to 6.8 dB. The earlier fit, with 355.5 and 496.1 MHz among its records, missed at the same corners by 2.3 to 5.0 dB above 250 MHz (design note "Behavioural model against the extracted transistors", section "Over frequency").
+At tt the model stays within 2 dB of the transistors over the whole band, so the model_frequency target is met there. Of the row's points, it is missed at 355.5 MHz at every other corner, at 175.8 and 496.1 MHz at ss_hot and at 496.1 MHz at ff_cold and sf_hot, where the model is optimistic by 2.3 to 6.8 dB. The earlier fit, with 355.5 and 496.1 MHz among its records, missed at the same corners by 2.3 to 5.0 dB above 250 MHz (design note "Behavioural model against the extracted transistors", section "Over frequency").
 
 ## Searches that do not close
 
