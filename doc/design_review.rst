@@ -435,6 +435,56 @@ Review of the offset fix, the bias DAC reference and the model's output stage
      - ``tests/test_datasheet.py::test_signoff_run_outside_the_project_is_refused``; the datasheet regenerated from the CI run named in its text.
      - yes
 
+Review of the compensated bias reference and the model fitted in the clocked load
+---------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Ran
+   * - G1
+     - At ff, 125 C, 1.32 V the start-up row failed inside the specified range (2.02 us from the PMOS mirror with wcs passives, 2.12 us from an ideal source with 10 pF at the pin and bcs passives). After the cascodes conduct, IREF climbs back only at the gate diode's 2.9 uA into the 10 pF compensation.
+     - serious
+     - A start-up kick in bias_dac (design note "Bias reference start-up"): a copy of two shifter fingers against one reference element senses IREF 30 to 40 mV below its level, and then a sink of 40 elements' current draws charge from the diode side of the compensation while three times that current is fed into IREF. In operation the kick node sits within 1 mV of VSS and leaks at most 1.3 nA from the mirror gate and 7.3 nA into IREF (ff, 125 C, 1.32 V). The reference mirror has 131 elements, so IREF is still taken over 140. The threshold lies 5 to 8% below the running level, nearer than the review's "far below", because a wider sense device would load the shifter's gate and slow the end of the climb.
+     - The startup deck starts five times at every corner in every sign-off run (nominal, reference 4 us late, ideal source with 10 pF, and both sources at 1.32 V and 125 C), so ff_cold holds ff, 125 C, 1.32 V with bcs passives. The project's row startup_whole_range holds the worst start to 1.5 us. ``make crossings`` runs startup and bias_stab at the nine crossings the corners do not reach (fs and ff at 125 C and 1.32 V with both passive corners among them): settle_us at most 0.825 us over fourteen conditions, reference loop at least 74.58 deg and 15.99 dB, at or above the parent's margins. Planted fault ``tests/faults/start_up_kick.patch`` (kick held off, 1.95 us at tt), caught by startup_whole_range.
+     - yes
+   * - G2
+     - The startup post judged settling against its own record's end, so a held wrong state, a limit cycle on IREF and a step that never reached VBP passed.
+     - moderate
+     - The post compares the starts in pairs (late and ideal against nominal, ideal against mirror at 1.32 V and 125 C) and fails when supply current, IREF or VBP end more than 2% apart. It fails on a reference step that is missing or has the wrong sign (VBP must fall by at least 0.4 mV and the supply current rise by at least 1%), on a step that has not settled before the last 1 us, and on ripple of VBP or IREF over that 1 us above a tenth of the step.
+     - ``tests/test_post.py``: this revision's tt records (tests/cases/startup_tt) pass, and the held state, the limit cycle and the missing step made from them fail. The startup bench at every corner in every sign-off run.
+     - yes
+   * - G3
+     - The model's distortion ignored the bias code: at tt the transistors read -64.96, -69.34 and -72.49 dBc at codes 0, 8 and 15, and the model -68.87, -68.91 and -68.93 dBc.
+     - moderate
+     - c2, c3 and every term of the output stage are fitted at codes 0, the trimmed code and 15 and interpolated linearly in each code's supply current, read at the operating point of every code (design note "The behavioural model over the bias code"). A power law of the followers was tried on the fitted terms and not kept, because the terms change sign between codes. At tt the model moves by 8.6 dB from code 0 to 15, the transistors by 7.5 dB.
+     - The project's row model_code (model.code_error_db, the worse of codes 0 and 15, at most 2 dB at tt) in every sign-off run. ``make model`` at the five corners: within 2 dB at tt (1.04 and 0.03 dB) and ss_hot (0.71 and 0.57 dB), 2.14 dB off at ss_cold and 2.85 dB at sf_hot (code 15), which stand in the model_corners open item.
+     - yes
+   * - G4
+     - The model row was in sample: 97.66 MHz was one of the output stage's fit bins.
+     - moderate
+     - The output stage is fitted on 64-sample clocked records at 109.4, 359.4 and 484.4 MHz, which are even bins of the 256-sample record, so no tone at which the model is judged (bins 5, 25, 45, 65, 91 and 127) is fitted. The bench prints the fit tones, and only its output_fit and output_loop lines are in sample. model_thd reads 1.23 dB out of sample at tt, against 0.44 dB in sample before.
+     - model_thd in every sign-off run; tests of the fit tones in ``tests/test_model.py``; ``make model`` and the model sweeps at five corners against ``make thd-frequency``. model_corners and model_frequency stay open with this revision's figures.
+     - yes
+   * - G5
+     - The model bench held CI's critical path with one core busy for about 17 minutes.
+     - moderate
+     - Every clocked run of the model bench runs in a worker process of its own (one ngspice thread, its own run folder, the trimmed codes held), and the three codes' searches run side by side. A worker's transistor run reads the main session's THD to 0.0000 dB (``python -m beige.bench worker_check --extracted --corner tt``). The unit tests run on six pytest-xdist workers (51 s against 3 min 23 s on one).
+     - Timed CI on a clean clone (``.ci/run`` with an empty HOME, commit 6696789): 10 min 41 s on 8 cores, the buffer's spec check 445 s, the model bench 357 s of wall time with 2447 s in its workers, faults 118 s, pytest 43 s. ``tests/test_workers.py`` holds a failing, silent and overrunning worker to a failed bench.
+     - yes
+   * - G6
+     - The bias_stab post took the loop's sign from the phase at 10 Hz alone, so an inverted loop with poles at 1 Hz, 1 Hz and 1 MHz read 181 deg and passed.
+     - minor
+     - The shared margin code rejects a phase margin above 180 deg for every loop, and the bias_stab post rejects a reference loop whose phase does not reach -180 deg within its sweep.
+     - Inverted-loop cases in ``tests/test_post.py`` and ``tests/test_measure.py``; this revision's tt records (tests/cases/bias_stab_tt) pass. The core stab bench still passes at tt (87.66 deg, 14.94 dB).
+     - yes
+
 Review of the modes beyond the specification
 --------------------------------------------
 

@@ -46,9 +46,9 @@ IREF-|             bias_dac               |<-- BIAS3..0
 
 ## Results
 
-The reference manual, with pins, trim tables, every row at every corner, the model and its curves, is doc/datasheet.md. Its curves, trim tables, model section and layout picture were redrawn for this revision by `make model JOBS=5` (17 min 55 s) and `make datasheet JOBS=7` (6 min 16 s) with the build/signoff of the CI run named below, with the transistor THD over frequency from `make thd-frequency` drawn beside the model's curves.
+The reference manual, with pins, trim tables, every row at every corner, the model and its curves, is doc/datasheet.md. Its curves, trim tables, model section and layout picture were redrawn for this revision by `make model JOBS=2 WORKERS=4` (24 min 48 s) and `make datasheet JOBS=7` (7 min 40 s) with the build/signoff of the CI run named below, with the transistor THD over frequency from `make thd-frequency` drawn beside the model's curves.
 
-The figures below come from `signoff run signoff/beige_driver.toml`, the run inside `make test`, in `.ci/run` on a clean clone of commit 366fcb4 with an empty HOME (the sign-off tables of the datasheet were generated from that run's build/signoff, copied into the work tree), at the corners tt, ss_cold, ss_hot, ff_cold and the project's sf_hot. The circuit and the model of that commit are the ones described here; later commits change documents only. csf_core is simulated as drawn, extracted by Magic (capacitance only) and with the parallel fingers of each device merged with m (build/merged/csf_core.spice), and replica_bias, bias_dac and offset_dac as schematics with their estimated wire loads. Each die is trimmed at 27 C and 1.2 V in its own session, with the samplers held open during the bias search, and then moved to the corner. IREF comes from a PMOS mirror with 3 pF at the pin (10 pF in the startup deck), not from an ideal source.
+The figures below come from `signoff run signoff/beige_driver.toml`, the run inside `make test`, in `.ci/run` on a clean clone of commit 6696789 with an empty HOME (the sign-off tables of the datasheet were generated from that run's build/signoff, copied into the work tree), at the corners tt, ss_cold, ss_hot, ff_cold and the project's sf_hot. The circuit and the model of that commit are the ones described here; later commits change documents only. csf_core is simulated as drawn, extracted by Magic (capacitance only) and with the parallel fingers of each device merged with m (build/merged/csf_core.spice), and replica_bias, bias_dac and offset_dac as schematics with their estimated wire loads. Each die is trimmed at 27 C and 1.2 V in its own session, with the samplers held open during the bias search, and then moved to the corner. IREF comes from a PMOS mirror with 3 pF at the pin, not from an ideal source. The startup deck starts five times at every corner: from the mirror with 10 pF at the pin, with the reference 4 us late, from an ideal source with 10 pF, and from both sources again at 1.32 V and 125 C.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -60,16 +60,18 @@ The figures below come from `signoff run signoff/beige_driver.toml`, the run ins
 | thd | at most -56 dBc | -59.34 dBc | ss_hot | extracted core | met |
 | thd_stretch | at most -62 dBc | -59.34 dBc | ss_hot and sf_hot miss it | extracted core | missed (stretch, gates nothing) |
 | noise (.noise estimate, across the capacitors) | at most 150 uVrms | 94.1 uVrms | sf_hot | extracted core | met |
-| offset, 30 mismatch samples, -40/27/125 C | at most 2 mV | 0.769 mV | tt, sample 10 | extracted core, one draw a device | met |
+| offset, 30 mismatch samples, -40/27/125 C | at most 2 mV | 1.08 mV | tt, sample 23 | extracted core, one draw a device | met |
 | power (with the current into IREF) | at most 15 mW | 9.69 mW | tt | extracted core | met |
-| model_thd: model THD against the transistors (model figure) | at most 3 dB | 0.436 dB | tt | model with its output stage against extracted core | met |
+| model_thd: model THD against the transistors (model figure, out of sample) | at most 3 dB | 0.565 dB | tt | model with its output stage against extracted core | met |
+| model_code: the same at bias codes 0 and 15 (project row) | at most 2 dB | 0.774 dB | tt | model with its output stage against extracted core | met |
 | model_offset_lsb: offset trim step of the model (model figure) | 0.68 to 0.90 mV | 0.736 mV | tt | model fitted to extracted core | met |
 | switch_bw | at least 3 GHz | 4.94 GHz | ss_cold | extracted core | met |
 | loop_phase_margin | at least 45 deg | 86.3 deg | ff_cold | extracted core | met |
 | loop_gain_margin | at least 10 dB | 12.76 dB | ff_cold | extracted core | met |
-| bias_loop_phase_margin: bias DAC reference loop | at least 45 deg | 74.1 deg | ff_cold | extracted core, bias_dac schematic | met |
-| bias_loop_gain_margin | at least 10 dB | 15.71 dB | ff_cold | extracted core, bias_dac schematic | met |
-| startup | at most 2 us | 1.33 us | ff_cold | extracted core | met |
+| bias_loop_phase_margin: bias DAC reference loop | at least 45 deg | 74.6 deg | ff_cold | extracted core, bias_dac schematic | met |
+| bias_loop_gain_margin | at least 10 dB | 15.99 dB | ff_cold | extracted core, bias_dac schematic | met |
+| startup, worst of five starts | at most 2 us | 0.825 us | tt (ideal source at 1.32 V, 125 C) | extracted core | met |
+| startup_whole_range (project row) | at most 1.5 us | 0.825 us | tt | extracted core | met |
 | startup_current | at least 2 mA | 4.59 mA | ss_cold | extracted core | met |
 
 | Corner | Bias code | THD (dBc) | THD at X (dBc) | Held-sample THD (dBc) | Bandwidth (GHz) | Noise (uVrms) | Power (mW) |
@@ -80,9 +82,9 @@ The figures below come from `signoff run signoff/beige_driver.toml`, the run ins
 | ff_cold | 6 | -74.25 | -82.53 | -76.84 | 2.20 | 64.1 | 10.39 |
 | sf_hot | 7 | -61.76 | -69.87 | -57.96 | 1.58 | 94.1 | 9.25 |
 
-The held-sample THD is a recorded figure. At ss_cold the plain NMOS switch, not the buffer, limits the held value. The sign-off verdict is SIGNOFF PASS for the buffer (spec 17 of 17, all three planted faults caught) and for the core. The stretch THD row is missed at ss_hot and sf_hot and is listed in signoff/pending. The whole of .ci/run took 21 min 37 s on 8 cores, with the buffer's spec check 1103 s, its faults 31 s and pytest 128 s (560 passed); `make setup typ` ran on another clean clone during its first 5 minutes. The model bench, whose output stage is fitted in the clocked load, took about 17 min of the spec check on its own, and each thd corner about 3 min. `make model` in the project's own work tree gave 0.552 dB for model_thd at tt against 0.436 dB in CI, because Magic's coupling capacitances differ in the fourth digit between trees (design note "Extraction that follows the tree's path") and the closed-loop fit carries the difference through its steps.
+The held-sample THD is a recorded figure. At ss_cold the plain NMOS switch, not the buffer, limits the held value. The sign-off verdict is SIGNOFF PASS for the buffer (spec 19 of 19, all four planted faults caught) and for the core. The stretch THD row is missed at ss_hot and sf_hot and is listed in signoff/pending. The whole of .ci/run took 10 min 41 s on 8 cores, with the buffer's spec check 445 s, its faults 118 s and pytest 43 s on six workers (664 passed). The model bench took 357 s of the spec check, its clocked runs in worker processes that used 2447 s of processor time between them, and each thd corner about 3 min. The THD, bandwidth, noise and power figures read as on the previous revision to the last digit, because the start-up kick is off in operation. The offset samples differ from the previous revision's (worst 1.08 mV against 0.769 mV), because ngspice draws other mismatch for a netlist that holds other kit devices, and the kick adds twelve.
 
-The planted circuit faults of the buffer's configuration are caught: the fixed bias leg's mirror written with 14 elements in place of 104, by the start-up current row; the offset DAC's reference diode drawn one unit wide in place of two, which doubles the trim step, by the model's offset-step row; and the bias DAC's reference loop without its compensation capacitor, by the reference loop's phase margin row.
+The planted circuit faults of the buffer's configuration are caught: the fixed bias leg's mirror written with 14 elements in place of 104, by the start-up current row; the offset DAC's reference diode drawn one unit wide in place of two, which doubles the trim step, by the model's offset-step row; the bias DAC's reference loop without its compensation capacitor, by the reference loop's phase margin row; and the bias DAC's start-up kick held off, by the project's start-up row of 1.5 us (1.95 us at tt without the kick).
 
 The analog configuration of the core, `signoff run signoff/csf_core.toml` in the same CI run, passes DRC with no error, LVS with a match, and its own row, the bandwidth of the whole buffer with the extracted core and bias code 8 held. Its planted fault, M9 of the positive half drawn with two extra fingers, is caught by LVS.
 
@@ -90,7 +92,7 @@ The analog configuration of the core, `signoff run signoff/csf_core.toml` in the
 
 The core is 97.8 um by 140.1 um over every shape (`python3 layout/csf_core.py`, and the title of the picture, which `make layout-plot` draws from the same GDS). The M1 and M2 pairs are common-centroid (M1 over four rows), M4, M9 and M14 of each half are interdigitated in one row, M12 and M5B share two rows, and each half is the mirror image of the other. The PMOS rows form two n-well bands, each with its own ring, for the latch-up spacing rule. The picture above is the core of this revision: `make layout-plot` redrew it from a fresh `make layout` and gave the committed file byte for byte.
 
-Runs outside CI, each recorded in its design note and in doc/design_review.rst. "This revision" is the circuit as it stands. "Previous" is the same core with the bias DAC before its reference loop was compensated (two-element gate diode, no capacitor) and an ideal IREF source; those runs were not repeated on this revision, whose core and DC levels are unchanged. "Intermediate" is the same core with M2 at L = 0.25 um, M5A at 450 um, 25% more core current and an earlier bias DAC, which met the stretch row at the five corners but failed the model row (design note "THD of -62 dBc at the slow corners").
+Runs outside CI, each recorded in its design note and in doc/design_review.rst. "This revision" is the circuit as it stands. "Landed" is this revision without the bias DAC's start-up kick, the circuit of the previous landing, whose sign-off THD, bandwidth, noise and power figures read as this revision's to the last digit. "Previous" is the same core with the bias DAC before its reference loop was compensated (two-element gate diode, no capacitor) and an ideal IREF source; those runs were not repeated on this revision, whose core and DC levels are unchanged. "Intermediate" is the same core with M2 at L = 0.25 um, M5A at 450 um, 25% more core current and an earlier bias DAC, which met the stretch row at the five corners but failed the model row (design note "THD of -62 dBc at the slow corners").
 
 | Run | Circuit | Result |
 | --- | --- | --- |
@@ -98,24 +100,24 @@ Runs outside CI, each recorded in its design note and in doc/design_review.rst. 
 | `make mismatch SAMPLES=200` (merged extracted part) | previous | after the 27 C trim 0.307, 0.220 and 0.479 mV at -40, 27 and 125 C, none of 200 over 2 mV, worst 1.337 mV (sample 193, 125 C); untrimmed 2.61 mV; 3 min 54 s at four jobs |
 | `make shares` (offset share of each device, schematic, 30 samples a group) | previous and final | on the previous circuit the drift after trim came from M1, M5B, M3 and M12 at L = 0.13 um and from M2; on the final circuit the groups add up to 2.53 mV untrimmed and 0.27 and 0.37 mV after trim at -40 and 125 C (design note "Offset shares") |
 | `make optable` (0.6 Vppd swing, trimmed code windows) | previous | M9 20.5 mV at sf_hot (code 10, trough), M4 -7.8 mV and M8 12.9 mV at ff, 125 C, 1.14 V (code 3), M4 11.1 mV at fs, 125 C; every other device above 0 mV |
-| `make thd-frequency` (23 min 14 s at three jobs) | this revision | THD at 19.5, 97.7, 175.8, 253.9, 355.5 and 496.1 MHz: tt -68.22, -69.33, -65.17, -57.01, -49.23, -43.55; ss_cold -63.22, -63.01, -58.70, -54.09, -50.70, -52.40; ss_hot -63.62, -59.33, -55.51, -53.52, -52.63, -53.48; ff_cold -72.23, -74.25, -68.01, -57.73, -48.92, -43.80; sf_hot -63.97, -61.76, -58.88, -57.05, -53.32, -46.47 dBc. -56 dBc is crossed near 267, 222, 166, 274 and 282 MHz (the intermediate circuit crossed near 423 MHz at tt) |
+| `make thd-frequency` (23 min 14 s at three jobs) | landed | THD at 19.5, 97.7, 175.8, 253.9, 355.5 and 496.1 MHz: tt -68.22, -69.33, -65.17, -57.01, -49.23, -43.55; ss_cold -63.22, -63.01, -58.70, -54.09, -50.70, -52.40; ss_hot -63.62, -59.33, -55.51, -53.52, -52.63, -53.48; ff_cold -72.23, -74.25, -68.01, -57.73, -48.92, -43.80; sf_hot -63.97, -61.76, -58.88, -57.05, -53.32, -46.47 dBc. -56 dBc is crossed near 267, 222, 166, 274 and 282 MHz (the intermediate circuit crossed near 423 MHz at tt) |
 | Crossings, extracted core, trimmed (`python3 -m beige.bench thd --extracted` with --process, --passives, --temp, --vdd) | previous | THD -69.09 and -61.89 dBc for ss with bcs passives at -40 C and 125 C (code 10), -69.90 and -63.08 dBc for fs at -40 C and 125 C (code 9), -65.52 dBc for ff at 125 C and 1.14 V (code 6), -70.22 dBc for ff at -40 C and 1.32 V with wcs passives (code 6) |
 | Largest input with every core device saturated at the five corners (`python3 -m beige.optable --amplitude A --corners tt,ss_cold,ss_hot,ff_cold,sf_hot`) | previous | 0.68 Vppd (0.17 V a side), set by M9 at the sf_hot trough, code 10: 4.7 mV left, -3.2 mV at 0.18 V |
 | Transistor THD at 0.68 Vppd, extracted core (`python3 -m beige.bench thd --extracted --amplitude 0.17`) | previous | -59.40, -56.69 and -59.11 dBc at ss_cold, ss_hot and sf_hot |
 | Sample instant 10 ps earlier at ss_cold, extracted core (`--lead 30e-12`) | previous | -62.94 to -61.87 dBc, 1.07 dB against 0.5 dB allowed |
 | Mismatch spread of the slow die (`signoff sim signoff/beige_driver.toml offset --corner ss_cold --samples 30`), then thd at the lowest code | intermediate | codes 10 and 11 (sigma 0.45 codes); at code 10 -67.54 and -61.84 dBc at ss_cold and ss_hot |
-| Model against the transistors at 97.66 MHz (`make model JOBS=5`, 17 min 55 s, extracted core, trimmed) | this revision | THD error 0.55, 2.62, 0.68, 1.21 and 0.06 dB at tt, ss_cold, ss_hot, ff_cold and sf_hot (model figures, 97.66 MHz is one of the output stage's fit bins), against 1 dB (design note "Behavioural model against the extracted transistors") |
-| Model against the transistors over frequency (`make datasheet JOBS=7`, 6 min 16 s, against the records of `make thd-frequency`) | this revision | model less transistors within 1 dB at tt from 19.5 to 496.1 MHz; 2.3 to 5.0 dB optimistic above 250 MHz at ss_cold, ss_hot and ff_cold and at 355.5 MHz at sf_hot, 2.6 dB pessimistic at ss_cold at 97.66 MHz (design note "Behavioural model against the extracted transistors") |
+| Model against the transistors at 97.66 MHz (`make model JOBS=2 WORKERS=4`, 24 min 48 s, extracted core, trimmed, output stage fitted at 109.4, 359.4 and 484.4 MHz) | this revision | model less transistors at the trimmed code +1.27, +3.59, -1.17, +1.76 and +0.01 dB at tt, ss_cold, ss_hot, ff_cold and sf_hot, out of sample, against 1 dB; at codes 0 and 15 -0.03 and -0.00 dB at tt, -0.80 and +0.57 at ss_hot, +0.62 and +2.13 at ss_cold, +2.74 and +0.37 at ff_cold, -3.04 and +2.87 at sf_hot. The same commit read 0.565 and 0.774 dB at tt in CI, because the closed-loop fit carries the fifth digit of Magic's capacitances, which differs between trees, through its steps (design note "The behavioural model over the bias code") |
+| Model against the transistors over frequency (`make datasheet JOBS=7`, 7 min 40 s, against the records of `make thd-frequency`) | this revision, transistor records landed | model less transistors within 1.5 dB at tt from 19.5 to 496.1 MHz; 2.9 to 7.0 dB optimistic above 175 MHz at ss_hot and ff_cold, 4.4 dB at 355.5 MHz at ss_cold, 3.6 and 2.2 dB at 355.5 and 496.1 MHz at sf_hot, 3.6 dB pessimistic at ss_cold at 97.66 MHz, every point out of sample (design note "The behavioural model over the bias code") |
 | ac, stab and startup at the crossings, extracted core | previous | bandwidth at least 1.59 GHz, peaking at most 0.47 dB, loop margins at least 80.2 deg and 12.3 dB, start-up at most 0.52 us and at least 4.58 mA (table in doc/design_review.rst) |
-| Bias DAC reference (`python3 -m tests.bias_dac_table`, 44 s) | previous and this revision | previous: leg VDS within 7.8 mV of the reference and leg current within 0.79% of its share at every corner, crossing and code (design note "Bias DAC reference at the legs' VDS"); this revision: IBIAS, IOFS, mirror gate and reference VDS within 1 mV of the previous levels, IREF 1 mV lower to 3 mV higher, the largest leg-current error moved by at most 0.07 points (design note "Bias DAC reference loop") |
+| Bias DAC reference (`python3 -m tests.bias_dac_table`, 44 s, 1 min 43 s with the kick) | previous, landed and this revision | previous: leg VDS within 7.8 mV of the reference and leg current within 0.79% of its share at every corner, crossing and code (design note "Bias DAC reference at the legs' VDS"); this revision: IBIAS, IOFS, mirror gate and reference VDS within 1 mV of the previous levels, IREF 1 mV lower to 3 mV higher, the largest leg-current error moved by at most 0.07 points (design note "Bias DAC reference loop"); with the kick, IBIAS, IOFS, IREF, the mirror gate and the reference VDS print as landed, the leg-current error moves by at most 0.01 points, and the kick leaks at most 1.3 nA from the mirror gate and 7.3 nA into IREF (ff, 125 C, 1.32 V; design note "Bias reference start-up") |
 | Track-start mechanism at ss_hot, 175.8 MHz, codes 10 and 15 (`python3 -m beige.bench thd_nodes --extracted --corner ss_hot --tone-bin 45`, with `--source-ohm 1e-3`, a 40 ohm switch netlist, `--held`) | previous | THD at OUT, X and IN: as landed -55.46, -74.11, -76.00; source at 1 mOhm -55.66, -73.77, -133.59; switch as 40 ohm -66.38, -70.40, -87.63; loops held -62.42, -64.52, -82.05 dBc (design note "THD of -62 dBc at the slow corners") |
-| bias_stab and startup at the crossings ss at -40 C and 1.32 V (wcs and bcs), ff at 125 C and 1.14 V, fs at -40 C and 125 C (a scratch configuration adding them as corners) | this revision | reference loop at least 67.9 deg and 15.7 dB; IREF within 2% at most 1.24 us after the ramp with 3 pF or 10 pF at the pin, supply current at most 1.24 us (design note "Bias DAC reference loop") |
+| `make crossings` (3 min 46 s at two jobs): startup and bias_stab at ss at -40 C and 1.32 V (wcs and bcs), ff at 125 C and 1.14 V, fs at -40 C and 125 C, and ff and fs at 125 C and 1.32 V with both passive corners | this revision | settle_us, the worst of the five starts, at most 0.825 us over these nine and the five corners (0.770 us at fs, 125 C, 1.32 V, bcs, from the ideal source), where the landed circuit read 2.02 us (ff, 125 C, 1.32 V, wcs) and 2.12 us (ideal source, bcs); reference loop at least 74.58 deg and 15.99 dB, each margin at or above the landed circuit's (design note "Bias reference start-up") |
 
 Every item that is not met is in signoff/pending with its best figure.
 
 ## Use
 
-The project needs ngspice 45, Magic, netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), Python 3 with its venv module, GNU make, and `signoff`, the project's sign-off command. `make setup` makes a virtual environment in build/venv and installs numpy, matplotlib, pytest and gdstk there, and every target runs that interpreter. A run is signed off only when the last line that `signoff run` prints reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice 45, Magic, netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), Python 3 with its venv module, GNU make, and `signoff`, the project's sign-off command. `make setup` makes a virtual environment in build/venv and installs numpy, matplotlib, pytest, pytest-xdist, gdstk and pillow there, and every target runs that interpreter. A run is signed off only when the last line that `signoff run` prints reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Two commands do everything on a fresh machine:
 
@@ -132,6 +134,7 @@ Other targets:
 | `make extract` | extracts it with Magic to build/extracted/csf_core.spice and merges its parallel fingers with m into build/merged/csf_core.spice, the netlist that the sign-off benches and `--extracted` simulate |
 | `make layout-plot` | writes doc/figures/csf_core_layout.png |
 | `make corners` | every bench at every corner and the 30-sample offset run |
+| `make crossings` | startup and bias_stab at the nine crossings that the corners do not reach, from a configuration that beige/crossings.py writes to build/crossings.toml (3 min 46 s at two jobs) |
 | `make trim CORNER=ss_cold` | the tester trim of one die at 27 C and 1.2 V, printing both codes and any "trim:" line, and failing when it prints one |
 | `make op CORNER=tt` | operating point after the trim |
 | `make optable` | doc/operating_point.md: each device's smallest VDS - Vdsat at the DC point and at the peak and trough of the 0.6 Vppd swing, every corner and crossing, over the bias codes within 3 of each process's trimmed code |
@@ -139,8 +142,8 @@ Other targets:
 | `make mismatch SAMPLES=200` | the offset bench on fixed-seed mismatch samples at tt, on the schematic and then on the merged extracted core, with the sigma and the count over 2 mV at each temperature (the extracted part took 3 min 54 s at four jobs in the previous revision, and it was not rerun in this one) |
 | `make shares` | each device's share of the untrimmed offset and of the drift after the 27 C trim, schematic at tt (build/shares/shares.md) |
 | `make gmid` | gm/ID tables, doc/gmid.md |
-| `make model` | the model bench at every corner on the extracted core: parameter sets in build/model/CORNER/, and the model's THD error against the transistors' at 97.66 MHz printed for each corner (17 min 55 s at five jobs, most of it the output stage's closed-loop fit) |
-| `make datasheet` | after `make model` and a sign-off run, the model's THD sweeps, the extracted AC curves and the closed and held loop runs, the figures in doc/figures and the generated tables of doc/datasheet.md, with the transistor points of doc/records/thd_frequency.json (8 min 4 s at seven jobs) |
+| `make model` | the model bench at every corner on the extracted core, JOBS corners at once, each bench's clocked runs on WORKERS worker processes (2 unless set): parameter sets in build/model/CORNER/, and the model's THD error against the transistors' at 97.66 MHz at the trimmed code and at codes 0 and 15 printed for each corner (24 min 48 s at two jobs and four workers) |
+| `make datasheet` | after `make model` and a sign-off run, the model's THD sweeps, the extracted AC curves and the closed and held loop runs, the figures in doc/figures and the generated tables of doc/datasheet.md, with the transistor points of doc/records/thd_frequency.json (7 min 40 s at seven jobs) |
 
 
 ## Files

@@ -69,3 +69,17 @@ At tt the model stays within 2 dB of the transistors over the whole band, so the
 At tt every anchor's search closes within six steps (worst fit tone 0.70 to 1.52 dB at its kept step). At the slow corners some do not: at ss_cold the trimmed code's search never beat its start with the nonlinear terms at zero (worst tone 4.47 dB at step 0, 10.2 dB after the first step, 6.0 dB at the sixth), and at ss_hot neither code 10 nor code 15 beat its start. The first relaxed step holds the model's currents of the run before and overshoots, and the five steps left do not bring the search back, as with the earlier fit at ss_cold and ff_cold (design note "Behavioural model against the extracted transistors", section "Results at 97.66 MHz"). The largest miss is the trimmed code at ss_cold, where the model keeps no nonlinear term and is 3.6 dB pessimistic at bin 25. A search that follows the change of the model's currents with its terms, or more steps at the slow corners (each step costs nine model runs of 6 to 14 s), is the next step. Neither was run.
 
 The impedance fit at code 0 at tt stops on the shortest recovery time of its grid (10 ps, rout 95.7 ohm and rrec -53.8 ohm, fit error 0.41 against 0.27 at code 8): the pin's impedance there rises with frequency up to 1 GHz, which rout + rrec / (1 + s trec) follows only with a negative rrec. The model at code 0 still comes within 1.04 dB of the transistors at bin 25.
+
+## This revision and the spread between trees
+
+The figures above were made on the circuit without the bias DAC's start-up kick. On this revision, with the kick, `make model JOBS=2 WORKERS=4` (24 min 48 s, 470 to 587 s a corner with four workers) and `make datasheet JOBS=7` (7 min 40 s) gave the following, model less transistors in dB:
+
+| Corner | Trimmed code | Code 0 | Code 15 | 175.8 MHz | 355.5 MHz | 496.1 MHz |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| tt | +1.27 | -0.03 | -0.00 | -1.42 | -0.24 | -0.60 |
+| ss_cold | +3.59 | +0.62 | +2.13 | +1.76 | -4.43 | -1.90 |
+| ss_hot | -1.17 | -0.80 | +0.57 | -2.91 | -4.93 | -3.70 |
+| ff_cold | +1.76 | +2.74 | +0.37 | -1.03 | -7.02 | -1.02 |
+| sf_hot | +0.01 | -3.04 | +2.87 | -0.76 | -3.58 | -2.24 |
+
+The CI run of the same commit on a clean clone (`.ci/run`, 6696789) read model_thd 0.565 dB and model_code 0.774 dB at tt, where the work tree read 1.273 and 0.027 dB. The two trees' merged extracted cores differ only in the fifth digit of a few coupling capacitances (Cw20, Cw21, Cw33 and Cw34, for example 1.17435 against 1.17446 fF), and the transistors' THD agrees within 0.03 dB between the two (-69.344 against -69.336 dBc at code 8, -72.510 against -72.485 dBc at code 15), which also holds the difference between the sign-off header and the bench's own. The closed-loop search carries that difference through its steps: at code 0 its first step reached a worst tone of 1.51 dB in the work tree and 2.22 dB in CI, and the searches then took different paths. The rows keep their margin in both trees (model_thd at most 1.27 dB against 3 dB, model_code at most 1.04 dB against 2 dB over the tt runs recorded in this note), but a figure of the model at tt is known only to about 0.7 dB until the search is made to converge. The search's lack of convergence also sets the misses at ss_cold, ff_cold and sf_hot at codes 0 and 15.
