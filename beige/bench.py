@@ -647,12 +647,11 @@ def output_targets(fits, anchors):
     return beige_model.current_bound(list(records.values())), targets
 
 
-ANCHOR_NAMES = ("low", "middle", "high")
+ANCHOR_NAMES = beige_model.ANCHOR_NAMES
 
 
 def set_nonlinear(record, anchor, terms):
-    suffix = "" if anchor == "middle" else f"_{anchor}"
-    record.update({f"{key}{suffix}": terms[key] for key in beige_model.NONLINEAR_KEYS})
+    record.update({beige_model.anchor_key(key, anchor): terms[key] for key in beige_model.NONLINEAR_KEYS})
 
 
 def anchor_search(die, record, anchor, targets, pool, osdi):
@@ -789,8 +788,7 @@ def fit_anchors(die, record):
         if code not in fitted:
             fitted[code], _, linear = code_fit(die, code)
             print(f"output_impedance_code{code}_fit_error = {linear['fit_error']:.5f}")
-        suffix = "" if anchor == "middle" else f"_{anchor}"
-        record.update({f"{key}{suffix}": value for key, value in fitted[code].items()})
+        record.update({beige_model.anchor_key(key, anchor): value for key, value in fitted[code].items()})
         set_nonlinear(record, anchor, {key: 0.0 for key in beige_model.NONLINEAR_KEYS})
     die.set_bias(bias)
     record["anchor_codes"], record["ibias"] = anchors, ibias

@@ -54,6 +54,7 @@ RIDGE = 0.3
 # terms fitted at the anchor codes; the record keeps the middle anchor's under their own names and the others
 # with the anchor's name appended
 FOLLOWING_KEYS = ("c2", "c3", *LINEAR_KEYS, *NONLINEAR_KEYS)
+ANCHOR_NAMES = ("low", "middle", "high")
 ANCHORS = ("low", "high")
 ANCHOR_KEYS = tuple(f"{key}_{anchor}" for anchor in ANCHORS for key in FOLLOWING_KEYS)
 SCALAR_KEYS = ("vocm", "idd", "riref", "c2", "c3", *OUTPUT_KEYS, "offset0", "offset_step", *ANCHOR_KEYS)
@@ -396,19 +397,23 @@ def follow(position, low, middle, high):
     return middle + position * ((middle - low) if position < 0 else (high - middle))
 
 
+def anchor_key(key, anchor):
+    """The name of a following term of one anchor in the record."""
+    return key if anchor == "middle" else f"{key}_{anchor}"
+
+
 def anchor_terms(record, anchor):
     """The following terms of one anchor, "low", "middle" or "high"."""
-    suffix = "" if anchor == "middle" else f"_{anchor}"
-    missing = [key for key in FOLLOWING_KEYS if f"{key}{suffix}" not in record]
+    missing = [anchor_key(key, anchor) for key in FOLLOWING_KEYS if anchor_key(key, anchor) not in record]
     if missing:
-        raise MeasureError(f"model record lacks {', '.join(f'{key}{suffix}' for key in missing)}")
-    return {key: record[f"{key}{suffix}"] for key in FOLLOWING_KEYS}
+        raise MeasureError(f"model record lacks {', '.join(missing)}")
+    return {key: record[anchor_key(key, anchor)] for key in FOLLOWING_KEYS}
 
 
 def code_terms(record, code):
     """The following terms at one bias code, as the compiled model takes them."""
     position = bias_position(record["ibias"], record["anchor_codes"], code)
-    low, middle, high = (anchor_terms(record, anchor) for anchor in ("low", "middle", "high"))
+    low, middle, high = (anchor_terms(record, anchor) for anchor in ANCHOR_NAMES)
     return {key: follow(position, low[key], middle[key], high[key]) for key in FOLLOWING_KEYS}
 
 
@@ -452,7 +457,7 @@ def read_record(path):
     if not isinstance(anchors, list) or not all(isinstance(anchor, int) for anchor in anchors):
         raise MeasureError(f"model record {path}: anchor_codes must list three codes")
     bias_position(record["ibias"], anchors, 0)
-    for anchor in ("low", "middle", "high"):
+    for anchor in ANCHOR_NAMES:
         if not anchor_terms(record, anchor)["trec"] > 0:
             raise MeasureError(f"model record {path}: the {anchor} anchor's trec is not positive")
     return record
@@ -466,7 +471,7 @@ def model_card(record, name="beige_model"):
               *[f"trec_{node}={time:.6g}" for node, time in enumerate(NODE_TIMES, 1)],
               f"offset0={record['offset0']:.6g}", f"offset_step={record['offset_step']:.6g}",
               *[f"{key}={record[key]:.6g}" for key in ANCHOR_KEYS]]
-    for anchor, code in zip(("low", "middle", "high"), record["anchor_codes"]):
+    for anchor, code in zip(ANCHOR_NAMES, record["anchor_codes"]):
         values.append(f"ibias_{anchor}={record['ibias'][code]:.8g}")
     for code in range(CODES):
         values += [f"gain{code}={record['gain'][code]:.6g}", f"f0_{code}={record['f0'][code]:.6g}",
