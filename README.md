@@ -82,7 +82,7 @@ The figures below come from `signoff run signoff/beige_driver.toml`, the run ins
 | ff_cold | 6 | -74.25 | -82.53 | -76.84 | 2.20 | 64.1 | 10.39 |
 | sf_hot | 7 | -61.76 | -69.87 | -57.96 | 1.58 | 94.1 | 9.25 |
 
-The held-sample THD is a recorded figure. At ss_cold the plain NMOS switch, not the buffer, limits the held value. The sign-off verdict is SIGNOFF PASS for the buffer (spec 19 of 19, all four planted faults caught) and for the core. The stretch THD row is missed at ss_hot and sf_hot and is listed in signoff/pending. The whole of .ci/run took 10 min 41 s on 8 cores, with the buffer's spec check 445 s, its faults 118 s and pytest 43 s on six workers (664 passed). The model bench took 357 s of the spec check, its clocked runs in worker processes that used 2447 s of processor time between them, and each thd corner about 3 min. The THD, bandwidth, noise and power figures read as the previous landing's to the last digit, because the start-up kick is off in operation. The offset samples differ from the previous landing's (worst 1.08 mV against 0.769 mV), because ngspice draws other mismatch for a netlist that holds other kit devices, and the kick adds twelve.
+The held-sample THD is a recorded figure. At ss_cold the plain NMOS switch, not the buffer, limits the held value. The sign-off verdict is SIGNOFF PASS for the buffer (spec 19 of 19, all four planted faults caught) and for the core. The stretch THD row is missed at ss_hot and sf_hot and is listed in signoff/pending. The whole of .ci/run took 10 min 41 s on 8 cores, with the buffer's spec check 445 s, its faults 118 s and pytest 43 s on six workers (664 passed). The model bench took 357 s of the spec check, its clocked runs in worker processes whose run times add up to 2447 s (worker_cpu_s, which sums each worker's wall time), and each thd corner about 3 min. The THD, bandwidth, noise and power figures read as the previous landing's to the last digit, because the start-up kick is off in operation. The offset samples differ from the previous landing's (worst 1.08 mV against 0.769 mV), because ngspice draws other mismatch for a netlist that holds other kit devices, and the kick adds twelve.
 
 The planted circuit faults of the buffer's configuration are caught: the fixed bias leg's mirror written with 14 elements in place of 104, by the start-up current row; the offset DAC's reference diode drawn one unit wide in place of two, which doubles the trim step, by the model's offset-step row; the bias DAC's reference loop without its compensation capacitor, by the reference loop's phase margin row; and the bias DAC's start-up kick held off, by the project's start-up row of 1.5 us (1.95 us at tt without the kick).
 

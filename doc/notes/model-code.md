@@ -28,7 +28,7 @@ The model bench trims the die in its own ngspice session and then hands every cl
 | model, 64-sample fit records, seven steps of the search | 63 | 6 to 14 s |
 | model, 256 samples on bin 25, at codes 0, trimmed and 15 | 3 | 27 to 31 s |
 
-The longest runs are queued first. MODEL_WORKERS sets the number of workers (one a core up to 8 if unset), and `make model` passes its WORKERS (2 if unset). A worker that exits with an error or leaves no result fails the bench, and one that runs longer than 20 minutes is stopped and fails it too. The bench prints its wall time (model_bench_wall_s), the workers' summed time (worker_cpu_s) and its own processor time (main_cpu_s).
+The longest runs are queued first. MODEL_WORKERS sets the number of workers (one a core up to 8 if unset), and `make model` passes its WORKERS (2 if unset). A worker that exits with an error or leaves no result fails the bench, and one that runs longer than 20 minutes is stopped and fails it too. The bench prints its wall time (model_bench_wall_s), the workers' summed wall time (worker_cpu_s, which reads as processor time only while every worker has a core of its own) and its own processor time (main_cpu_s).
 
 A worker loads the same header and netlist as the bench's session and holds the trimmed codes without trimming. `build/venv/bin/python -m beige.bench worker_check --extracted --corner tt` runs the thd bench's record in the bench's session after the trim and again in a worker: both read -69.3358 dBc (difference 0.0000 dB, 5 min 36 s), so a worker's transistor run is the run of the bench's own session.
 
