@@ -149,7 +149,7 @@ Every item below is in signoff/pending, printed by each sign-off run.
 | Item | State |
 |---|---|
 | thd_stretch | stretch goal of -62 dBc; on the extracted core (sign-off run of this revision on a clean clone) ss_hot reads -59.34 dBc and sf_hot -61.76 at their trimmed codes (ss_cold -63.02, tt -69.34, ff_cold -74.25), and ss at 125 C with bcs passives -61.89 (previous revision's bias DAC); a faster M2 with 25% more current reached -62.03 at ss_hot, but its static cubic rose and the model then missed the transistors by 4.1 dB at tt against the 3 dB row, so it was not kept; the attempts are in the design note on THD at the slow corners |
-| thd_frequency | THD under -56 dBc up to 496 MHz is not reached: on the extracted core (make thd-frequency) the circuit of this revision crosses -56 dBc near 267 MHz at tt, 222 at ss_cold, 166 at ss_hot, 274 at ff_cold and 282 at sf_hot and reads -43.55 to -53.48 dBc at 496 MHz, lower than the previous circuit (about 350 MHz at tt, 310 at ss_cold), because its wider followers carry the landed current; the intermediate circuit with M2 at L = 0.25 um and 25% more current crossed near 423 MHz at tt but failed the model row |
+| thd_frequency | THD under -56 dBc up to 496 MHz is not reached: on the extracted core (make thd-frequency) the landed circuit, this revision without the start-up kick, whose THD at the five corners reads as this revision's, crosses -56 dBc near 267 MHz at tt, 222 at ss_cold, 166 at ss_hot, 274 at ff_cold and 282 at sf_hot and reads -43.55 to -53.48 dBc at 496 MHz, lower than the previous circuit (about 350 MHz at tt, 310 at ss_cold), because its wider followers carry the landed current; the intermediate circuit with M2 at L = 0.25 um and 25% more current crossed near 423 MHz at tt but failed the model row |
 | sample_instant | thd on the extracted core at ss_cold moved by 1.07 dB (-62.94 to -61.87 dBc, codes as trimmed, previous revision's bias DAC, not rerun) when the sample was taken 10 ps earlier, against 0.5 dB allowed; OUT is still recovering from the sampler's charge step at the end of the track phase |
 | model_corners | the model with its output stage fitted at bias codes 0, the trimmed code and 15 on 64-sample clocked records at 109.4, 359.4 and 484.4 MHz, so that 97.66 MHz is out of sample (make model JOBS=2 WORKERS=4 on the extracted core, this revision), misses the transistors at 97.66 MHz at the trimmed code by +1.27 dB at tt, +3.59 at ss_cold, -1.17 at ss_hot and +1.76 at ff_cold against 1 dB (+0.01 at sf_hot); at codes 0 and 15 it is within 2 dB at tt (-0.03, -0.00) and ss_hot (-0.80, +0.57) but off by +2.13 at ss_cold (code 15), +2.74 at ff_cold (code 0) and -3.04 and +2.87 at sf_hot; the closed-loop search of the output stage does not close at the slow corners (at ss_cold the trimmed code keeps its start with no nonlinear terms), and its result moves with the fifth digit of the extracted capacitances (model_thd at tt 0.565 dB in the CI run of 6696789, 1.273 dB in the work tree on the same commit); the attempts are in the design notes on the behavioural model and on the model over the bias code |
 | model_frequency | the model is not within 2 dB of the extracted transistors over frequency at every corner, every point out of sample: model less transistors at 19.5, 97.66, 175.8, 253.9, 355.5 and 496.1 MHz is -0.80, +1.26, -1.42, -1.24, -0.24 and -0.60 dB at tt (met), -0.73, +3.59, +1.76, -1.77, -4.43 and -1.90 at ss_cold, +0.08, -1.17, -2.91, -4.15, -4.93 and -3.70 at ss_hot, +1.01, +1.77, -1.03, -4.06, -7.02 and -1.02 at ff_cold, +0.60, +0.01, -0.76, -1.08, -3.58 and -2.24 at sf_hot (make datasheet JOBS=7 on the records of make model JOBS=2 WORKERS=4, this revision, against the records of make thd-frequency on the landed circuit, whose THD at the five corners reads as this revision's); where the closed-loop fit of the output stage does not close the model is optimistic above 250 MHz; the attempts are in the design note on the model over the bias code |
