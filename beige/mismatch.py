@@ -7,7 +7,7 @@ import tomllib
 from pathlib import Path
 
 from beige import measure, spicerun
-from beige.bench import CONFIGURATIONS
+from beige.die import CONFIGURATIONS
 
 BENCH = "offset"
 ROW = "offset"

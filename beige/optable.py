@@ -9,12 +9,14 @@ from pathlib import Path
 
 import numpy as np
 
-from beige import bench, measure, spicerun
+from beige import measure, spicerun
+from beige.die import AMPLITUDE, CONFIGURATIONS, ROOT, VCMI, Die
 from beige.ngspice import SpiceError
+from beige.trim import TRIM_TEMP, TRIM_VDD, trim
 
 HALF = "xp"
-SCHEMATIC = bench.ROOT / "netlist" / "csf_core.spice"
-RUN_FOLDER = bench.ROOT / "build" / "optable"
+SCHEMATIC = ROOT / "netlist" / "csf_core.spice"
+RUN_FOLDER = ROOT / "build" / "optable"
 RECORD = "points.json"
 
 # mismatch spreads the dies of one process over about three codes either way of the nominal die's code
@@ -55,7 +57,7 @@ class TableError(RuntimeError):
 
 def corners():
     found = []
-    for path in bench.CONFIGURATIONS:
+    for path in CONFIGURATIONS:
         for corner in tomllib.loads(path.read_text()).get("corner", []):
             found.append(corner)
     if not found:
@@ -90,7 +92,7 @@ def code_window(trimmed, spread=CODE_SPREAD):
 
 
 # tone amplitude on each input; --amplitude moves it for the search of the largest input
-swing_amplitude = bench.AMPLITUDE
+swing_amplitude = AMPLITUDE
 
 
 def source_levels(point):
@@ -103,7 +105,7 @@ def source_levels(point):
 
 def input_levels(point):
     levels = source_levels(point)
-    return {"inp": bench.VCMI + levels["vip"], "inn": bench.VCMI + levels["vin"]}
+    return {"inp": VCMI + levels["vip"], "inn": VCMI + levels["vin"]}
 
 
 def margin(device):
@@ -261,13 +263,13 @@ def read_devices(session, paths):
 
 def measure_row(name, folder, extracted):
     corner, overrides = die_arguments(name)
-    die = bench.Die(corner, folder, overrides=overrides, extracted=extracted)
+    die = Die(corner, folder, overrides=overrides, extracted=extracted)
     cells = Path(folder) / "cells.spice"
     paths = device_paths(die.netlist, cells.read_text(), SCHEMATIC.read_text())
     nodes = node_vectors(die.netlist)
 
-    if bench.trim(die):
-        raise TableError(f"row {name}: the trim at {bench.TRIM_TEMP} C and {bench.TRIM_VDD} V missed its tolerance, "
+    if trim(die):
+        raise TableError(f"row {name}: the trim at {TRIM_TEMP} C and {TRIM_VDD} V missed its tolerance, "
                          "so the row has no trimmed code")
     trimmed, offset = die.bias_code, die.offset_code
 
@@ -353,12 +355,12 @@ def table(command, settings, results, kind):
         f"The tables give the operating point of the positive half of csf_core on the {4 * swing_amplitude:.2g} Vppd input swing, simulated "
         f"with {netlist}, at corners of the sign-off configuration and at crossings that sign-off does not hold. "
         f"Each row is the nominal die of its process and passives, without mismatch. It is trimmed at "
-        f"{bench.TRIM_TEMP} C and {bench.TRIM_VDD} V in its own ngspice session, as the tester trims, and then moved to "
+        f"{TRIM_TEMP} C and {TRIM_VDD} V in its own ngspice session, as the tester trims, and then moved to "
         f"the row's supply and temperature. The offset code stays as trimmed. The bias code is held at the trimmed "
         f"code and at every code within {CODE_SPREAD} of it (clipped to {CODE_RANGE[0]} to {CODE_RANGE[1]}), because "
         f"mismatch spreads the dies of one process over about {CODE_SPREAD} codes either way.",
         "",
-        f"Each code is solved at three quasi-static points: both inputs at {bench.VCMI} V (DC), INP at {peak['inp']:.2f} V "
+        f"Each code is solved at three quasi-static points: both inputs at {VCMI} V (DC), INP at {peak['inp']:.2f} V "
         f"and INN at {peak['inn']:.2f} V (the positive half's OUT peak), and the reverse (its OUT trough). G moves with "
         f"the point. Vdsat is the model's own saturation voltage, and the margin is |VDS| minus Vdsat. M9, M4 and M8 "
         f"need at least {MIRROR_LIMIT * 1e3:.0f} mV and every other device at least {DEVICE_LIMIT * 1e3:.0f} mV, "
@@ -436,12 +438,12 @@ def main(argv=None):
     parser.add_argument("--output", help="file to write, in place of standard output")
     parser.add_argument("--extracted", action="store_true",
                         help="csf_core as extracted, fingers merged (build/merged), in place of its schematic")
-    parser.add_argument("--amplitude", type=float, default=bench.AMPLITUDE,
+    parser.add_argument("--amplitude", type=float, default=AMPLITUDE,
                         help="input amplitude on each side in volts, 0.15 for the 0.6 Vppd swing")
     parser.add_argument("--measure", metavar="CORNER", help=argparse.SUPPRESS)
     parser.add_argument("--folder", help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
-    if not 0 < args.amplitude < bench.VCMI:
+    if not 0 < args.amplitude < VCMI:
         parser.error(f"--amplitude {args.amplitude} must lie between 0 and the input common mode")
     global swing_amplitude
     swing_amplitude = args.amplitude

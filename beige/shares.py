@@ -8,7 +8,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from beige import bench, measure, spicerun
+from beige import measure, spicerun
+from beige.die import BLOCKS, KIT, ROOT, Die, corner_settings, simulator_options
 from beige.ngspice import SpiceError
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -26,7 +27,7 @@ SAMPLES = 30
 # the kit's dL sigma for sg13_lv, drawn once a device whatever its area or fingers
 LENGTH_STEP_NM = 2.0
 NOMINAL = "nominal"
-RUN_FOLDER = bench.ROOT / "build" / "shares"
+RUN_FOLDER = ROOT / "build" / "shares"
 RECORD = "record.json"
 # the summed shares and the run with every device on may differ by this many sampling errors, where a
 # variance over n samples carries sqrt(2 / (n - 1)) of its value
@@ -113,7 +114,7 @@ def half_label(instance):
 def read_blocks(folder):
     folder = Path(folder)
     texts = {}
-    for block in bench.BLOCKS:
+    for block in BLOCKS:
         path = folder / f"{block}.spice"
         if not path.is_file():
             raise SharesError(f"{path} is missing")
@@ -269,15 +270,15 @@ def write_netlist(source, folder, group, nanometres=None):
     for block, text in texts.items():
         (folder / f"{block}.spice").write_text(text)
     cells = folder.parent / "cells.spice"
-    cells.write_text("".join(texts[block] + "\n" for block in bench.BLOCKS))
+    cells.write_text("".join(texts[block] + "\n" for block in BLOCKS))
     return folder, cells
 
 
 def write_header(folder, seed):
     """Mismatch libraries and seed selected as the sign-off command selects them, or the plain libraries for no
     seed."""
-    corner = bench.corner_settings(CORNER)
-    models = bench.KIT / "libs.tech/ngspice/models"
+    corner = corner_settings(CORNER)
+    models = KIT / "libs.tech/ngspice/models"
     process, res, cap = corner["process"], corner.get("res", "typ"), corner.get("cap", "typ")
     hbt = corner.get("hbt", "typ")
     drawn = "" if seed is None else "_mismatch"
@@ -290,7 +291,7 @@ def write_header(folder, seed):
         f".lib {models / 'cornerHBT.lib'} hbt_{hbt}{drawn}",
         f".lib {models / 'cornerDIO.lib'} dio_{process}",
         f".include {models / 'sg13g2_bondpad.lib'}",
-        f".option {'' if seed is None else f'seed={seed} '}{bench.simulator_options()}",
+        f".option {'' if seed is None else f'seed={seed} '}{simulator_options()}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
         ""])
@@ -302,7 +303,7 @@ def write_header(folder, seed):
 # one sample, in its own process
 
 def measure_sample(group, seed, folder, netlist):
-    die = bench.Die(CORNER, folder, netlist)
+    die = Die(CORNER, folder, netlist)
     die.set_bias(BIAS_CODE)
     offsets = {}
     for temperature in TEMPERATURES:
@@ -532,7 +533,7 @@ def folder_name(group):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="python3 -m beige.shares")
-    parser.add_argument("--netlist", default=str(bench.ROOT / "netlist"), help="folder of the block netlists")
+    parser.add_argument("--netlist", default=str(ROOT / "netlist"), help="folder of the block netlists")
     parser.add_argument("--folder", default=str(RUN_FOLDER), help="run folder")
     parser.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples a group")
     parser.add_argument("--jobs", type=int, default=2, help="simulations at once")

@@ -5,12 +5,13 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from beige import bench, spicerun
+from beige import spicerun
+from beige.die import CLOCK, ROOT, SAMPLES
 
 BINS = (5, 25, 45, 65, 91, 127)
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "sf_hot")
 LIMIT_DBC = -56.0
-RUN_FOLDER = bench.ROOT / "build" / "thd_frequency"
+RUN_FOLDER = ROOT / "build" / "thd_frequency"
 
 
 class SweepError(RuntimeError):
@@ -18,7 +19,7 @@ class SweepError(RuntimeError):
 
 
 def frequency(tone_bin):
-    return tone_bin / (bench.SAMPLES * bench.CLOCK)
+    return tone_bin / (SAMPLES * CLOCK)
 
 
 def crossing(points, limit=LIMIT_DBC):
@@ -49,7 +50,7 @@ def run_one(corner, tone_bin, folder, extracted=True):
     folder.mkdir(parents=True, exist_ok=True)
     command = [sys.executable, "-m", "beige.bench", "thd", "--corner", corner, "--tone-bin", str(tone_bin),
                "--folder", str(folder)] + (["--extracted"] if extracted else [])
-    result = subprocess.run(command, capture_output=True, text=True, cwd=bench.ROOT)
+    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     (folder / "bench.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SweepError(f"thd at {corner}, bin {tone_bin} failed:\n{result.stderr.strip()}")

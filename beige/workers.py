@@ -8,8 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-from beige import bench, measure
+from beige import measure
+from beige.die import CLOCK, MODEL_DUT, MODEL_IDEAL, OSDI, ROOT, SAMPLES, die_deck, set_code, set_supply
 from beige.ngspice import Session, SpiceError
+from beige.sampling import clocked_record, set_tone, thd_run
 
 # a worker that has not finished in this time fails the bench; the longest run, a 256-sample transistor
 # record at a slow corner, takes under 4 minutes on one core
@@ -57,18 +59,17 @@ def read_job(path):
 def open_session(job, folder):
     """The loaded deck of a job at its corner and codes: the transistors, or the model when the job names a card."""
     if job["card"]:
-        session = Session(osdi=[*bench.OSDI, job["osdi"]])
-        deck = bench.die_deck(job["header"], None, job["card"], job["load"], bench.MODEL_DUT, "beige-driver model",
-                              probes=True)
+        session = Session(osdi=[*OSDI, job["osdi"]])
+        deck = die_deck(job["header"], None, job["card"], job["load"], MODEL_DUT, "beige-driver model", probes=True)
     else:
-        session = Session(osdi=bench.OSDI)
-        deck = bench.die_deck(job["header"], job["netlist"], job["top"], job["load"], probes=True)
+        session = Session(osdi=OSDI)
+        deck = die_deck(job["header"], job["netlist"], job["top"], job["load"], probes=True)
     session.log_to(folder / "ngspice.log")
     session.load(deck)
     session.set_temp(job["temp"])
-    bench.set_supply(session, job["vdd"])
-    bench.set_code(session, job["vdd"], "vb", 4, job["bias_code"])
-    bench.set_code(session, job["vdd"], "vo", 5, job["offset_code"])
+    set_supply(session, job["vdd"])
+    set_code(session, job["vdd"], "vb", 4, job["bias_code"])
+    set_code(session, job["vdd"], "vo", 5, job["offset_code"])
     return session
 
 
@@ -79,15 +80,15 @@ def run_job(path):
     start = time.monotonic()
     session = open_session(job, folder)
     if job["kind"] == "record":
-        ideal = bench.MODEL_IDEAL if job["card"] else None
-        record = bench.clocked_record(session, job["amplitude"], job["lead"], job["tone_bin"], job["samples"], ideal)
+        ideal = MODEL_IDEAL if job["card"] else None
+        record = clocked_record(session, job["amplitude"], job["lead"], job["tone_bin"], job["samples"], ideal)
         np.savez(folder / "record.npz", **{key: record[key] for key in RECORD_ARRAYS if key in record})
         result = {"tone_bin": record["tone_bin"], "step": record["step"]}
     else:
-        if job["samples"] != bench.SAMPLES:
-            raise SpiceError(f"a thd job takes {bench.SAMPLES} samples, not {job['samples']}")
-        bench.set_tone(session, job["amplitude"], job["tone_bin"] / (bench.SAMPLES * bench.CLOCK))
-        figures = bench.thd_run(session, job["vdd"], job["lead"], tone_bin=job["tone_bin"])
+        if job["samples"] != SAMPLES:
+            raise SpiceError(f"a thd job takes {SAMPLES} samples, not {job['samples']}")
+        set_tone(session, job["amplitude"], job["tone_bin"] / (SAMPLES * CLOCK))
+        figures = thd_run(session, job["vdd"], job["lead"], tone_bin=job["tone_bin"])
         result = {key: float(figures[key]) for key in ("thd_dbc", "sinad_db", "power_mw")}
     result["seconds"] = time.monotonic() - start
     # written last, so that a result file means a finished run
@@ -108,6 +109,15 @@ def main(argv=None):
 
 
 # the pool in the bench's own process
+
+def worker_job(die, kind, bias_code, tone_bin, samples, card=None, osdi=None):
+    """A clocked run of the die at its corner and offset code, held at bias_code: the transistors, or the model
+    of card."""
+    temp, vdd = die.corner_conditions
+    return {"kind": kind, "header": die.header, "netlist": die.netlist_path, "top": die.top, "load": die.load,
+            "vdd": vdd, "temp": temp, "bias_code": bias_code, "offset_code": die.offset_code, "tone_bin": tone_bin,
+            "samples": samples, "amplitude": die.amplitude, "lead": die.lead, "card": card, "osdi": osdi}
+
 
 def read_result(folder, kind):
     """What a finished worker left in its folder; a missing or short result fails."""
@@ -162,7 +172,7 @@ class Pool:
         command = [*self.command, str(folder / "job.json")]
         with open(folder / "worker.log", "w") as log:
             try:
-                result = subprocess.run(command, cwd=bench.ROOT, stdout=log, stderr=subprocess.STDOUT,
+                result = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
                                         stdin=subprocess.DEVNULL, timeout=self.timeout)
             except subprocess.TimeoutExpired:
                 raise SpiceError(f"worker {name} did not finish within {self.timeout} s") from None

@@ -4,7 +4,10 @@ import sys
 import numpy as np
 import pytest
 
-from beige import bench, spicerun, sweep
+from beige import spicerun, sweep
+from beige.die import CLOCK, SAMPLES, TONE_BIN, netlist_kind
+from beige.modelbench import OUTPUT_FIT_BINS, OUTPUT_FIT_SAMPLES, judged_codes
+from beige.trim import RATIO_TARGETS, trim_bias
 
 
 def run_bench(tmp_path, *arguments):
@@ -45,7 +48,7 @@ RISING = [0.976 + 0.0166 * (1 - np.exp(-code / 7.0)) for code in range(16)]
 @pytest.mark.parametrize("code", [0, 1, 7, 8, 14, 15])
 def test_bias_search_finds_the_code_of_its_ratio(code):
     die = RatioDie(RISING)
-    found, ratio, miss = bench.trim_bias(die, RISING[code], 0.0004)
+    found, ratio, miss = trim_bias(die, RISING[code], 0.0004)
     assert (found, ratio, miss) == (code, RISING[code], False)
     assert die.code == code
 
@@ -55,7 +58,7 @@ def test_bias_search_takes_the_nearer_neighbour(low):
     # a quarter of the step from one code, from above and from below
     step = RISING[low + 1] - RISING[low]
     for target, expected in ((RISING[low] + 0.25 * step, low), (RISING[low + 1] - 0.25 * step, low + 1)):
-        found, _, miss = bench.trim_bias(RatioDie(RISING), target, 0.0004)
+        found, _, miss = trim_bias(RatioDie(RISING), target, 0.0004)
         assert (found, miss) == (expected, False)
 
 
@@ -63,34 +66,34 @@ def test_a_wide_low_step_is_no_miss():
     # half of the step from code 0 to 1 is above the tolerance, and still the nearest code
     target = 0.5 * (RISING[0] + RISING[1])
     assert RISING[1] - target > 0.0004
-    found, _, miss = bench.trim_bias(RatioDie(RISING), target, 0.0004)
+    found, _, miss = trim_bias(RatioDie(RISING), target, 0.0004)
     assert found in (0, 1) and not miss
 
 
 @pytest.mark.parametrize("target, code", [(RISING[15] + 0.001, 15), (RISING[0] - 0.001, 0)])
 def test_bias_search_out_of_range_is_a_miss(target, code):
-    found, ratio, miss = bench.trim_bias(RatioDie(RISING), target, 0.0004)
+    found, ratio, miss = trim_bias(RatioDie(RISING), target, 0.0004)
     assert (found, ratio, miss) == (code, RISING[code], True)
 
 
 @pytest.mark.parametrize("target, code", [(RISING[15] + 0.0003, 15), (RISING[0] - 0.0003, 0)])
 def test_a_rail_inside_the_tolerance_is_no_miss(target, code):
-    assert bench.trim_bias(RatioDie(RISING), target, 0.0004)[::2] == (code, False)
+    assert trim_bias(RatioDie(RISING), target, 0.0004)[::2] == (code, False)
 
 
 def test_a_falling_ratio_is_a_miss():
     falling = RISING[::-1]
-    found, _, miss = bench.trim_bias(RatioDie(falling), falling[5], 0.0004)
+    found, _, miss = trim_bias(RatioDie(falling), falling[5], 0.0004)
     assert found == 15 and miss
 
 
 def test_netlist_kind():
     schematic = ".subckt csf_loop VDD VSS IN OUT\n.ends csf_loop\n.SUBCKT csf_core VDD VSS\n.ends csf_core\n"
     extracted = "* csf_core, extracted\n.subckt csf_core VDD VSS INP\nX1 a b c d sg13_lv_nmos\n.ends csf_core\n"
-    assert bench.netlist_kind(schematic) == "schematic"
-    assert bench.netlist_kind(extracted) == "extracted"
+    assert netlist_kind(schematic) == "schematic"
+    assert netlist_kind(extracted) == "extracted"
     with pytest.raises(SystemExit, match="no csf_core"):
-        bench.netlist_kind(".subckt csf_loop A\n.ends csf_loop\n")
+        netlist_kind(".subckt csf_loop A\n.ends csf_loop\n")
 
 
 # out of reach above: every ratio is below, so the search rails at 15; out of reach below it stops at 0
@@ -122,7 +125,7 @@ def test_trim_reaches_the_typical_codes(tmp_path, netlist):
     code, stdout, stderr = run_bench(tmp_path, "trim", *options, "--corner", "tt")
     assert code == 0, stderr
     values = spicerun.figures(stdout, ["bias_code", "offset_code", "trim_residual_mv", "gain_ratio_target"])
-    assert values["gain_ratio_target"] == bench.RATIO_TARGETS[netlist][0]
+    assert values["gain_ratio_target"] == RATIO_TARGETS[netlist][0]
     assert values["bias_code"] == 8
     assert values["offset_code"] in (15, 16)
     assert abs(values["trim_residual_mv"]) < 0.45
@@ -180,21 +183,21 @@ def test_tone_options_refuse_what_the_record_cannot_take(tmp_path, arguments):
 
 @pytest.mark.parametrize("bias, codes", [(8, [0, 8, 15]), (11, [0, 11, 15]), (0, [0, 15]), (15, [0, 15])])
 def test_the_model_is_judged_at_both_ends_and_the_trimmed_code(bias, codes):
-    assert bench.judged_codes(bias) == codes
+    assert judged_codes(bias) == codes
 
 
 def test_no_judged_tone_is_fitted():
-    fitted = {tone_bin * bench.SAMPLES // bench.OUTPUT_FIT_SAMPLES for tone_bin in bench.OUTPUT_FIT_BINS}
+    fitted = {tone_bin * SAMPLES // OUTPUT_FIT_SAMPLES for tone_bin in OUTPUT_FIT_BINS}
     assert fitted == {28, 92, 124}
-    assert not fitted & {*sweep.BINS, bench.TONE_BIN}
-    for tone_bin in bench.OUTPUT_FIT_BINS:
-        assert tone_bin % 2 == 1 and tone_bin < bench.OUTPUT_FIT_SAMPLES // 2
+    assert not fitted & {*sweep.BINS, TONE_BIN}
+    for tone_bin in OUTPUT_FIT_BINS:
+        assert tone_bin % 2 == 1 and tone_bin < OUTPUT_FIT_SAMPLES // 2
 
 
 def test_the_fit_sees_nearly_the_largest_step_of_the_datasheet():
     def step(frequency):
-        return abs(np.sin(np.pi * frequency * bench.CLOCK))
+        return abs(np.sin(np.pi * frequency * CLOCK))
 
     largest = max(step(sweep.frequency(tone_bin)) for tone_bin in sweep.BINS)
-    fitted = max(step(tone_bin / (bench.OUTPUT_FIT_SAMPLES * bench.CLOCK)) for tone_bin in bench.OUTPUT_FIT_BINS)
+    fitted = max(step(tone_bin / (OUTPUT_FIT_SAMPLES * CLOCK)) for tone_bin in OUTPUT_FIT_BINS)
     assert largest - 0.002 < fitted <= largest

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from beige import bench, spicerun
+from beige import spicerun
+from beige.die import VCMI, corner_settings, simulator_options, standalone_header
 from beige.spicerun import figures, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -183,7 +184,7 @@ def read_points(stdout, count):
 
 
 def condition_vdd(corner, overrides):
-    return float(dict(bench.corner_settings(corner), **(overrides or {}))["vdd"])
+    return float(dict(corner_settings(corner), **(overrides or {}))["vdd"])
 
 
 def run_condition(body, folder, corner, overrides=None, source=ROOT / "netlist", top=False):
@@ -191,10 +192,10 @@ def run_condition(body, folder, corner, overrides=None, source=ROOT / "netlist",
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spicerun.write_spiceinit(folder)
-    header, cells, _, _ = bench.standalone_header(corner, folder, Path(source), overrides)
+    header, cells, _, _ = standalone_header(corner, folder, Path(source), overrides)
     includes = [header, cells, LOAD] + ([Path(source) / "beige_driver.spice"] if top else [])
     lines = ["* bias dac reference"] + [f".include {Path(path).resolve()}" for path in includes]
-    lines += [f".option {bench.simulator_options()}", body.rstrip(), ".end"]
+    lines += [f".option {simulator_options()}", body.rstrip(), ".end"]
     deck = folder / "deck.sp"
     deck.write_text("\n".join(lines) + "\n")
     return spicerun.execute(deck, folder)
@@ -222,8 +223,8 @@ vo3 o3 0 {vdd}
 vo2 o2 0 {vdd}
 vo1 o1 0 {vdd}
 vo0 o0 0 {vdd}
-vinp inp 0 {bench.VCMI}
-vinn inn 0 {bench.VCMI}
+vinp inp 0 {VCMI}
+vinn inn 0 {VCMI}
 xdut vdd 0 inp inn outp outn iref b3 b2 b1 b0 o4 o3 o2 o1 o0 beige_driver
 .control
 {steps}

@@ -3,7 +3,8 @@ import math
 
 import pytest
 
-from beige import bench, optable
+from beige import optable
+from beige.die import corner_settings
 
 # the operating-point runs are written to one folder, so these tests share a pytest-xdist worker
 pytestmark = pytest.mark.xdist_group("optable")
@@ -25,14 +26,14 @@ def test_crossing_runs_on_its_corner_with_overrides():
     corner, overrides = optable.die_arguments("ff_hot")
     assert corner == "ff_cold"
     assert overrides == {"process": "ff", "vdd": 1.14, "temp": 125}
-    assert bench.corner_settings(corner)["cap"] == "bcs"
+    assert corner_settings(corner)["cap"] == "bcs"
 
 
 def test_slow_crossings_take_best_case_passives():
     rows = {corner["name"]: corner for corner in optable.corners()}
     for name, temp in (("ss_bcs_cold", -40), ("ss_bcs_hot", 125)):
         corner, overrides = optable.die_arguments(name)
-        assert bench.corner_settings(corner)["cap"] == "wcs"
+        assert corner_settings(corner)["cap"] == "wcs"
         assert overrides == {"process": "ss", "vdd": 1.14, "temp": temp, "res": "bcs", "cap": "bcs"}
         assert (rows[name]["res"], rows[name]["cap"]) == ("bcs", "bcs")
     assert (rows["fs_hot"]["res"], rows["fs_hot"]["cap"]) == ("wcs", "wcs")

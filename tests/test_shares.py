@@ -4,7 +4,8 @@ import re
 
 import pytest
 
-from beige import bench, shares
+from beige import shares
+from beige.die import ROOT, netlist_kind, simulator_options
 
 CORE = """* half circuit
 .subckt csf_loop VDD VSS IN OUT
@@ -120,7 +121,7 @@ def test_an_unclosed_subcircuit_fails():
 
 
 def test_the_project_netlist_splits_into_its_groups(tmp_path):
-    source = bench.ROOT / "netlist"
+    source = ROOT / "netlist"
     texts = shares.read_blocks(source)
     names = shares.groups(texts)
     for half in "PN":
@@ -133,7 +134,7 @@ def test_the_project_netlist_splits_into_its_groups(tmp_path):
     assert [key for key, keeps in found.items() if keeps] == [("csf_loop_n", "xm14")]
     assert (netlist / "beige_driver.spice").read_text() == (source / "beige_driver.spice").read_text()
     # the benches still see a schematic core
-    assert bench.netlist_kind(cells.read_text()) == "schematic"
+    assert netlist_kind(cells.read_text()) == "schematic"
 
     netlist, cells = shares.write_netlist(source, tmp_path / "dac" / "netlist", "offset_dac")
     kept = [key for key, keeps in transistors({"cells": cells.read_text()}).items() if keeps]
@@ -149,7 +150,7 @@ def test_the_header_selects_the_mismatch_libraries(tmp_path):
                              ("cornerRES", "res_typ_mismatch"), ("cornerCAP", "cap_typ_mismatch"),
                              ("cornerHBT", "hbt_typ_mismatch")):
         assert re.search(rf"^\.lib \S+/{library}\.lib {section}$", text, re.MULTILINE)
-    assert re.search(rf"^\.option seed=7 {re.escape(bench.simulator_options())}$", text, re.MULTILINE)
+    assert re.search(rf"^\.option seed=7 {re.escape(simulator_options())}$", text, re.MULTILINE)
     assert (vdd, temp) == (1.2, 27.0)
 
 
