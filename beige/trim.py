@@ -5,7 +5,7 @@ TRIM_VDD = 1.2
 # 1 GHz over 10 MHz gain of the typical die at bias code 8 with the samplers in hold, and about half a
 # code step there, measured on each netlist that is simulated
 # (python3 -m beige.bench ratios --corner tt, with and without --extracted)
-RATIO_TARGETS = {"extracted": (0.98585, 0.0014), "schematic": (1.00056, 0.0008)}
+RATIO_TARGETS = {"extracted": (0.99113, 0.0011), "schematic": (1.00293, 0.0006)}
 OFFSET_TOLERANCE_MV = 0.45
 
 

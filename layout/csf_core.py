@@ -9,11 +9,11 @@ OUTPUT = Path("build/gds/csf_core.gds")
 # device, type, finger width (um), l (um), fingers, drain, gate, source, bulk
 DEVICES = [
     ("M1", "pmos", 5.0, 0.20, 160, "VSS", "IN", "X", "X"),
-    ("M5A", "pmos", 5.0, 0.30, 60, "X", "VBP1", "VDD", "VDD"),
+    ("M5A", "pmos", 5.0, 0.30, 72, "X", "VBP1", "VDD", "VDD"),
     ("M5B", "pmos", 5.0, 0.30, 40, "X", "N12", "VDD", "VDD"),
     ("M12", "pmos", 5.0, 0.30, 40, "N12", "N12", "VDD", "VDD"),
     ("M14", "nmos", 5.0, 0.13, 18, "N12", "GM", "VSS", "VSS"),
-    ("M2", "nmos", 5.0, 0.30, 120, "D2", "X", "OUT", "VSS"),
+    ("M2", "nmos", 5.0, 0.25, 120, "D2", "X", "OUT", "VSS"),
     ("M3", "pmos", 5.0, 0.30, 100, "D2", "VBP", "VDD", "VDD"),
     ("M7", "pmos", 5.0, 0.13, 30, "G", "VCASP", "D2", "VDD"),
     ("M8", "nmos", 5.0, 0.13, 36, "G", "VBNC", "S4", "VSS"),

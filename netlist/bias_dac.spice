@@ -1,6 +1,6 @@
 .subckt bias_dac VDD VSS IREF BIAS3 BIAS2 BIAS1 BIAS0 IBIAS IOFS VM VMG
 
-* one element carries 50 uA / 140 = 0.36 uA, a bias unit is 8 elements and an offset unit is 2
+* one element carries 50 uA / 140 = 0.36 uA, a bias unit is 10 elements and an offset unit is 2
 * l=4u for matching
 .param element_w=0.5u element_l=4u
 * 2u/4u a cascode element, in place of 1u/1u: weak inversion keeps the offset legs' cascodes saturated with
@@ -108,34 +108,35 @@ xinv3p bias3_n BIAS3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xbuf3n bias3_on bias3_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xbuf3p bias3_on bias3_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
-* bias output, 13 fixed units plus 1, 2, 4 and 8, so code 8 gives 168 elements
-* 168 elements at code 8 leave slow dies that mismatch trims low 2 dB inside the THD limit at ss_cold,
-* and 13 fixed units let ss trim near code 13 and ff near code 4, with room for mismatch on both sides
+* bias output, 13 fixed units plus 1, 2, 4 and 8, so code 8 gives 210 elements (75 uA)
+* units of 10 elements in place of 8 give the core a quarter more current at every code, which the
+* output stage spends on its recovery from the sampler's charge step
+* 13 fixed units let ss trim near code 11 and ff near code 5, with room for mismatch on both sides
 * a switched leg steers its current to VDD when off, so no leg node is left floating
-* 13 units of 8 elements
-xcas_bf IBIAS vcas bf_s VSS sg13_lv_nmos w={104*cascode_w} l={cascode_l} ng=104
-xsw_bf bf_s VDD bf_d VSS sg13_lv_nmos w={104*switch_w} l={switch_l} ng=104
-xmir_bf bf_d VMG VSS VSS sg13_lv_nmos w={104*element_w} l={element_l} ng=104
-* 1 unit of 8 elements
-xsw_b0 IBIAS bias0_on b0_c VSS sg13_lv_nmos w={8*switch_w} l={switch_l} ng=8
-xdump_b0 VDD bias0_n b0_c VSS sg13_lv_nmos w={8*switch_w} l={switch_l} ng=8
-xcas_b0 b0_c vcas b0_d VSS sg13_lv_nmos w={8*cascode_w} l={cascode_l} ng=8
-xmir_b0 b0_d VMG VSS VSS sg13_lv_nmos w={8*element_w} l={element_l} ng=8
-* 2 units of 8 elements
-xsw_b1 IBIAS bias1_on b1_c VSS sg13_lv_nmos w={16*switch_w} l={switch_l} ng=16
-xdump_b1 VDD bias1_n b1_c VSS sg13_lv_nmos w={16*switch_w} l={switch_l} ng=16
-xcas_b1 b1_c vcas b1_d VSS sg13_lv_nmos w={16*cascode_w} l={cascode_l} ng=16
-xmir_b1 b1_d VMG VSS VSS sg13_lv_nmos w={16*element_w} l={element_l} ng=16
-* 4 units of 8 elements
-xsw_b2 IBIAS bias2_on b2_c VSS sg13_lv_nmos w={32*switch_w} l={switch_l} ng=32
-xdump_b2 VDD bias2_n b2_c VSS sg13_lv_nmos w={32*switch_w} l={switch_l} ng=32
-xcas_b2 b2_c vcas b2_d VSS sg13_lv_nmos w={32*cascode_w} l={cascode_l} ng=32
-xmir_b2 b2_d VMG VSS VSS sg13_lv_nmos w={32*element_w} l={element_l} ng=32
-* 8 units of 8 elements
-xsw_b3 IBIAS bias3_on b3_c VSS sg13_lv_nmos w={64*switch_w} l={switch_l} ng=64
-xdump_b3 VDD bias3_n b3_c VSS sg13_lv_nmos w={64*switch_w} l={switch_l} ng=64
-xcas_b3 b3_c vcas b3_d VSS sg13_lv_nmos w={64*cascode_w} l={cascode_l} ng=64
-xmir_b3 b3_d VMG VSS VSS sg13_lv_nmos w={64*element_w} l={element_l} ng=64
+* 13 units of 10 elements
+xcas_bf IBIAS vcas bf_s VSS sg13_lv_nmos w={130*cascode_w} l={cascode_l} ng=130
+xsw_bf bf_s VDD bf_d VSS sg13_lv_nmos w={130*switch_w} l={switch_l} ng=130
+xmir_bf bf_d VMG VSS VSS sg13_lv_nmos w={130*element_w} l={element_l} ng=130
+* 1 unit of 10 elements
+xsw_b0 IBIAS bias0_on b0_c VSS sg13_lv_nmos w={10*switch_w} l={switch_l} ng=10
+xdump_b0 VDD bias0_n b0_c VSS sg13_lv_nmos w={10*switch_w} l={switch_l} ng=10
+xcas_b0 b0_c vcas b0_d VSS sg13_lv_nmos w={10*cascode_w} l={cascode_l} ng=10
+xmir_b0 b0_d VMG VSS VSS sg13_lv_nmos w={10*element_w} l={element_l} ng=10
+* 2 units of 10 elements
+xsw_b1 IBIAS bias1_on b1_c VSS sg13_lv_nmos w={20*switch_w} l={switch_l} ng=20
+xdump_b1 VDD bias1_n b1_c VSS sg13_lv_nmos w={20*switch_w} l={switch_l} ng=20
+xcas_b1 b1_c vcas b1_d VSS sg13_lv_nmos w={20*cascode_w} l={cascode_l} ng=20
+xmir_b1 b1_d VMG VSS VSS sg13_lv_nmos w={20*element_w} l={element_l} ng=20
+* 4 units of 10 elements
+xsw_b2 IBIAS bias2_on b2_c VSS sg13_lv_nmos w={40*switch_w} l={switch_l} ng=40
+xdump_b2 VDD bias2_n b2_c VSS sg13_lv_nmos w={40*switch_w} l={switch_l} ng=40
+xcas_b2 b2_c vcas b2_d VSS sg13_lv_nmos w={40*cascode_w} l={cascode_l} ng=40
+xmir_b2 b2_d VMG VSS VSS sg13_lv_nmos w={40*element_w} l={element_l} ng=40
+* 8 units of 10 elements
+xsw_b3 IBIAS bias3_on b3_c VSS sg13_lv_nmos w={80*switch_w} l={switch_l} ng=80
+xdump_b3 VDD bias3_n b3_c VSS sg13_lv_nmos w={80*switch_w} l={switch_l} ng=80
+xcas_b3 b3_c vcas b3_d VSS sg13_lv_nmos w={80*cascode_w} l={cascode_l} ng=80
+xmir_b3 b3_d VMG VSS VSS sg13_lv_nmos w={80*element_w} l={element_l} ng=80
 
 * offset output, same legs at 2 elements a unit
 * 20 units of 2 elements

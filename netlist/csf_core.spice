@@ -4,18 +4,19 @@
 * input follower, well at its own source. 800 um keeps VSG1 low enough for M5 at the X peak at ss_cold,
 * and L=0.2 cuts the kit's dL draw, whose VT part the 27 C trim cannot follow over temperature
 xm1 VSS IN X X sg13_lv_pmos w=800u l=0.2u ng=160
-* fixed part, 15:1 in fingers to the VBP1 diode, gm/ID 11.5 keeps 0.3 V above Vdsat at tt
-xm5a X VBP1 VDD VDD sg13_lv_pmos w=300u l=0.3u ng=60
+* fixed part, 12:1 in fingers to the VBP1 diode, so it keeps its current while the bias units grew by a
+* quarter, and 1.2 times wider for a lower Vdsat at the X peak at ss_cold
+xm5a X VBP1 VDD VDD sg13_lv_pmos w=360u l=0.3u ng=72
 * loop part, 1:1 with M12 so M12 and M14 noise reaches X unscaled; L=0.3 for the offset drift after trim
 xm5b X N12 VDD VDD sg13_lv_pmos w=200u l=0.3u ng=40
 xm12 N12 N12 VDD VDD sg13_lv_pmos w=200u l=0.3u ng=40
 * negative-loop tap, 1:1 with M4 (I14 = I7)
 xm14 N12 GM VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18
 
-* second follower, gm/ID 20: a low VGS2 lifts OUT's trough clear of M9's Vdsat. L=0.3 for fT enough to
-* recover from the sampler's charge step (L=0.5 lost 12 dB at ss_cold); L=0.25 gained 1 dB at ss_hot
-* but its DIBL raised the static cubic, and the model then missed the transistors by 4.6 dB at tt
-xm2 D2 X OUT VSS sg13_lv_nmos w=600u l=0.3u ng=120
+* second follower, gm/ID 20: a low VGS2 lifts OUT's trough clear of M9's Vdsat. L=0.25 and a quarter more
+* current for the fT that recovers from the sampler's charge step within the track phase (L=0.5 lost
+* 12 dB at ss_cold)
+xm2 D2 X OUT VSS sg13_lv_nmos w=600u l=0.25u ng=120
 * D2 source, 100:4 in fingers to the VBP diode; L=0.3, because at 0.13 its dL draw set a tenth of the
 * offset drift after trim
 xm3 D2 VBP VDD VDD sg13_lv_pmos w=500u l=0.3u ng=100

@@ -7,8 +7,9 @@ xmpb VBP VBP VDD VDD sg13_lv_pmos w=20u l=0.3u ng=4
 xmpm NB VBP VDD VDD sg13_lv_pmos w=20u l=0.3u ng=4
 xmnb NB NB VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 
-* M5A reference diode, same 5 um fingers as M5A
-xmp1 VBP1 VBP1 VDD VDD sg13_lv_pmos w=20u l=0.3u ng=4
+* M5A reference diode, same 5 um fingers as M5A, six of them so M5A's current stays as before the
+* bias units grew by a quarter
+xmp1 VBP1 VBP1 VDD VDD sg13_lv_pmos w=30u l=0.3u ng=6
 xmn1 VBP1 NB VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 
 * M7 gate from a narrow diode: D2 sits where M3 and M7 keep at least 0.1 V above Vdsat at every corner,

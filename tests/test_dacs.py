@@ -21,7 +21,7 @@ OFFSET_CODES = range(32)
 BIAS_CODES = range(16)
 
 # elements of each output leg; the reference takes IREF in 140 elements
-LEG_ELEMENTS = {"bf": 104, "b0": 8, "b1": 16, "b2": 32, "b3": 64, "of": 40, "o0": 2, "o1": 4, "o2": 8, "o3": 16}
+LEG_ELEMENTS = {"bf": 130, "b0": 10, "b1": 20, "b2": 40, "b3": 80, "of": 40, "o0": 2, "o1": 4, "o2": 8, "o3": 16}
 REFERENCE_ELEMENTS = 140
 # of the 140, the gate diode holds 8 and the start-up sense sink 1
 REFERENCE_MIRROR_ELEMENTS = 131
