@@ -30,7 +30,7 @@ CURRENT_LIMIT = 0.01
 
 
 def ibias_nominal(code):
-    return IREF * 8 * (13 + code) / 140
+    return IREF * 10 * (13 + code) / 140
 
 
 def iofs_nominal(code):
@@ -380,10 +380,10 @@ def test_delivering_legs_refuses_a_code_that_is_not_one(code):
 
 
 def test_ideal_leg_current_is_a_share_of_iref():
-    assert ideal_leg_current("bf") == pytest.approx(37.142857e-6, rel=1e-6)
-    assert ideal_leg_current("b3") == pytest.approx(22.857143e-6, rel=1e-6)
+    assert ideal_leg_current("bf") == pytest.approx(46.428571e-6, rel=1e-6)
+    assert ideal_leg_current("b3") == pytest.approx(28.571429e-6, rel=1e-6)
     assert ideal_leg_current("o0") == pytest.approx(0.714286e-6, rel=1e-6)
-    assert sum(ideal_leg_current(leg) for leg in ("bf", "b0", "b1", "b2", "b3")) == pytest.approx(IREF * 224 / 140)
+    assert sum(ideal_leg_current(leg) for leg in ("bf", "b0", "b1", "b2", "b3")) == pytest.approx(IREF * 280 / 140)
 
 
 def test_vds_gaps_known_point():
