@@ -69,10 +69,12 @@ def plot_model(data):
     axes.plot([], [], linestyle="none", marker="D", markerfacecolor="none", color="0.2",
               label="transistors, sign-off thd")
     left, right = AMPLITUDES_VPPD[0] - 0.04, MAX_INPUT_VPPD + 0.04
-    axes.axvspan(FIT_VPPD, right, color="0.9", zorder=0)
     axes.axvline(FIT_VPPD, color="0.5", linestyle="--", linewidth=0.8)
-    axes.text(FIT_VPPD - 0.01, 0.97, f"cubic fitted at {FIT_VPPD:g} Vppd, extrapolated to the right", fontsize=8,
-              transform=axes.get_xaxis_transform(), va="top", ha="right")
+    note = f"cubic fitted at {FIT_VPPD:g} Vppd"
+    if MAX_INPUT_VPPD > FIT_VPPD + 1e-9:
+        axes.axvspan(FIT_VPPD, right, color="0.9", zorder=0)
+        note += ", extrapolated to the right"
+    axes.text(FIT_VPPD - 0.01, 0.97, note, fontsize=8, transform=axes.get_xaxis_transform(), va="top", ha="right")
     axes.set_xlim(left, right)
     axes.set_xlabel("input amplitude (Vppd)")
     axes.set_ylabel("THD, harmonics 2 to 5 (dBc)")

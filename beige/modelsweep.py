@@ -19,8 +19,8 @@ from beige.tables import markdown_table
 FIT_VPPD = 4 * AMPLITUDE
 # largest input with every core device saturated at every corner, from the schematic runs of
 # python -m beige.optable --amplitude
-MAX_INPUT_VPPD = 0.68
-AMPLITUDES_VPPD = tuple(round(0.1 * step, 2) for step in range(1, 7)) + (MAX_INPUT_VPPD,)
+MAX_INPUT_VPPD = 0.6
+AMPLITUDES_VPPD = tuple(sorted({round(0.1 * step, 2) for step in range(1, 7)} | {MAX_INPUT_VPPD}))
 FREQUENCY_RANGE = (10e6, 500e6)
 FREQUENCY_POINTS = 12
 HARMONICS = range(2, 6)
@@ -269,6 +269,15 @@ def collect_model(results, corners, command, transistor, signoff):
 
 # model section of the tables file
 
+def extrapolation_sentence():
+    beyond = [vppd for vppd in AMPLITUDES_VPPD if vppd > FIT_VPPD + 1e-9]
+    if not beyond:
+        return f"The cubic was fitted at {FIT_VPPD:g} Vppd, so no row is an extrapolation."
+    rows = ", ".join(f"{vppd:g}" for vppd in beyond)
+    return (f"The cubic was fitted at {FIT_VPPD:g} Vppd, so the rows above it ({rows} Vppd), marked (e), are an "
+            "extrapolation of the polynomial.")
+
+
 def model_section(data):
     absent = [key for key in ("transistor", "signoff_thd") if key not in data]
     if absent:
@@ -299,10 +308,9 @@ def model_section(data):
     lines += ["", f"Over amplitude, the tone is on bin {TONE_BIN} "
               f"({bin_frequency(TONE_BIN) / 1e6:.5g} MHz). The sweep ends at {MAX_INPUT_VPPD:g} Vppd, the "
               "largest input at which every core device stays saturated at every corner (schematic, "
-              "`python3 -m beige.optable --amplitude A --corners tt,ss_cold,ss_hot,ff_cold,sf_hot`). The cubic was "
-              f"fitted at {FIT_VPPD:g} Vppd, so the {MAX_INPUT_VPPD:g} Vppd row, marked (e), is an extrapolation of "
-              f"the polynomial. The diamonds and the last row are the transistors at {FIT_VPPD:g} Vppd, the thd row "
-              f"of the sign-off run (`{signoff['command']}`, {signoff['values']}).", ""]
+              "`python3 -m beige.optable --amplitude A --corners tt,ss_cold,ss_hot,ff_cold,sf_hot`). "
+              f"{extrapolation_sentence()} The diamonds and the last row are the transistors at {FIT_VPPD:g} Vppd, "
+              f"the thd row of the sign-off run (`{signoff['command']}`, {signoff['values']}).", ""]
     rows = []
     for index, vppd in enumerate(AMPLITUDES_VPPD):
         mark = " (e)" if vppd > FIT_VPPD + 1e-9 else ""

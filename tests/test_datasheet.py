@@ -227,7 +227,7 @@ def test_signoff_run_outside_the_project_is_refused(tmp_path, capsys):
 def test_amplitudes_end_at_the_largest_input_and_hold_the_fit_point():
     amplitudes = modelsweep.AMPLITUDES_VPPD
     assert amplitudes[0] == pytest.approx(0.1)
-    assert amplitudes[-1] == pytest.approx(0.68)
+    assert amplitudes[-1] == pytest.approx(0.6)
     assert max(amplitudes) == amplitudes[-1]
     assert any(math.isclose(vppd, modelsweep.FIT_VPPD) for vppd in amplitudes)
     assert list(amplitudes) == sorted(set(amplitudes))
@@ -449,10 +449,18 @@ def model_run(transistor_offset):
                             "points": {"tt": -69.2, "sf_hot": -61.7}}}
 
 
+def test_model_section_marks_amplitudes_above_the_fit_point(monkeypatch):
+    monkeypatch.setattr(modelsweep, "AMPLITUDES_VPPD", (0.1, 0.3, 0.6, 0.68))
+    text = "\n".join(modelsweep.model_section(model_run(3.0)))
+    assert "| 0.68 (e) |" in text and "| 0.6 | -70.00 | -65.00 |" in text
+    assert "the rows above it (0.68 Vppd), marked (e), are an extrapolation" in text
+
+
 def test_model_section_names_its_runs_and_flags_the_far_points():
     text = "\n".join(modelsweep.model_section(model_run(3.0)))
     assert "`python3 -m beige.sweep --jobs 4`" in text and "`signoff run signoff/beige_driver.toml`" in text
-    assert "| 0.68 (e) |" in text and "| 0.6, transistors | -69.20 | -61.70 |" in text
+    assert "| 0.6 | -70.00 | -65.00 |" in text and "| 0.6, transistors | -69.20 | -61.70 |" in text
+    assert "(e)" not in text and "so no row is an extrapolation" in text
     assert "| sf_hot | 253.91 | -65.65 | -62.65 | -3.00 |" in text
     assert "At tt the model differs" in text and "At sf_hot the model differs" in text
     assert "rout (ohm)" in text or "rout" not in modelsweep.OUTPUT_KEYS
