@@ -381,14 +381,14 @@ Review of the bias trim, the bias DAC and the merged core
    * - E1
      - M9 leaves saturation at the output trough at sf_hot on the 0.6 Vppd swing.
      - moderate
-     - A wider M2 lowers VGS2 and lifts OUT, and was paired with the wider M1 that the slow corners needed, so the trough margin at sf_hot is 20.5 mV at the highest code of the sf window (code 10) against 0.5 mV before, still under 30 mV. Three attempts are recorded in the design note "THD of -62 dBc at the slow corners": M2 at 900 um (M9 kept above Vdsat in the transient, but ss_cold fell to -60.49 dBc), M2 at L = 0.2 um (lower fT is not the limit there, OUT fell and sf_hot read -61.22 dBc), and a mirror 4/3 wider (M9 unchanged, G lower). Listed in signoff/pending as output_trough_sf_hot. THD at sf_hot is -61.72 dBc on the extracted core.
-     - ``make optable`` (doc/operating_point.md): trough, peak and DC points at every corner and crossing over each process's trimmed code window; thd at sf_hot.
+     - Not mended. The faster output stage (M2 at L = 0.25 um and a quarter more current) raises VGS2, so M9 keeps 0.8 mV at the sf_hot trough at code 10, the top of the sf window (20.5 mV with the previous stage), and the largest input with every device saturated is 0.6 Vppd (-3.2 mV at 0.62 Vppd). Attempts: M2 at 900 um, M2 at L = 0.2 um and a mirror 4/3 wider on the previous stage (design note "THD of -62 dBc at the slow corners"), and on this stage M2 at 720 um (9.8 mV, but the ss dies then trim a code lower and ss_hot reads -61.65 dBc) and the mirror 4/3 wider with the VBNC replica cut to match (9.6 mV, M4 -10.2 mV at ff, 125 C, 1.14 V), each drawn, extracted and run (design note "The faster output stage"). Listed in signoff/pending as output_trough_sf_hot. THD at sf_hot is -62.99 dBc on the extracted core at 97.66 MHz, inside the stretch row.
+     - ``make optable`` (doc/operating_point.md): trough, peak and DC points at every corner and crossing over each process's trimmed code window; ``python3 -m beige.optable --amplitude A --corners tt,ss_cold,ss_hot,ff_cold,sf_hot`` for the largest input; thd at sf_hot.
      - yes
    * - E2
      - M4 leaves saturation on the signal at ff, 125 C, 1.14 V.
      - moderate
-     - Not mended. The slack that M4 and M8 share is VGS4 - Vdsat4 - Vdsat8, about 5 mV at ff, 125 C, 1.14 V at code 3 (M4 -7.8 mV, M8 12.9 mV), so no split of it gives both 30 mV. Three attempts: VBNC higher (replica at 1.4 times its current: M4 +27 mV and M8 -27 mV at sf_hot, THD unchanged), the mirror 4/3 wider with VBNC higher (G lower, no gain), and 25% more core current (G higher by the density, M4 +1.4 mV at sf_hot). Listed in signoff/pending as mirror_slack_hot with the figures of doc/operating_point.md.
-     - ``make optable``; thd at ff, 125 C, 1.14 V: -67.49 dBc (crossing table).
+     - Not mended. The slack that M4 and M8 share is VGS4 - Vdsat4 - Vdsat8, about 13 mV at ff, 125 C, 1.14 V at code 2 with the faster output stage (M4 -6.9 mV, M8 20.1 mV; fs, 125 C, code 6: M4 12.3 mV), so no split of it gives both 30 mV. Attempts on the previous stage: VBNC higher, the mirror 4/3 wider with VBNC higher, and 25% more core current. On this stage the mirror 4/3 wider gave M4 -10.2 mV and M8 10.3 mV, and M2 at 720 um M4 -5.9 mV and M8 21.8 mV (design note "The faster output stage"). Listed in signoff/pending as mirror_slack_hot with the figures of doc/operating_point.md.
+     - ``make optable``; thd at ff, 125 C, 1.14 V: -67.18 dBc on the extracted core (design note "The faster output stage").
      - yes
    * - E3
      - The bias DAC's reference cascode is in triode, so the reference mirror sits at a lower VDS than the legs.
@@ -425,9 +425,9 @@ Review of the offset fix, the bias DAC reference and the model's output stage
    * - F3
      - The faster output stage (M2 at L = 0.25 um, 25% more current) was set aside because the model missed the transistors by 4.1 dB.
      - moderate
-     - Not mended in this revision. The model with the step-fitted stage is in place, so the faster stage can now be taken back and the model refitted to it. thd_stretch, thd_frequency and sample_instant stay listed in signoff/pending with the landed circuit's figures.
-     - thd_stretch in every sign-off run; ``make thd-frequency`` (run on this revision's circuit).
-     - yes, on the landed circuit
+     - Taken back: M2 at L = 0.25 um, bias units of 10 elements in place of 8 so the core runs a quarter more current at every code, and M5A 360 um at 12:1 to a six-finger VBP1 diode so the first follower keeps its current (design note "The faster output stage"). Power at tt is 11.43 mW. The model, fitted to the clocked records at three codes, is 1.31 dB from the transistors at tt at the trimmed code and 0.80 dB at codes 0 and 15 (design run ``signoff sim signoff/beige_driver.toml model --corner tt``). On the extracted core at 97.66 MHz the stage reads -72.00, -67.93, -62.74, -75.10 and -62.99 dBc at tt, ss_cold, ss_hot, ff_cold and sf_hot, and -65.04 dBc at worst over six crossings. At 355.5 MHz it reads -54.92 dBc at sf_hot, where two more candidates were drawn and run, so thd_frequency stays listed; sample_instant stays listed at 0.73 dB.
+     - thd_stretch in every sign-off run; ``make thd-frequency``; ``make model``; the thd bench at the six crossings with ``--process``, ``--passives``, ``--temp`` and ``--vdd``.
+     - yes
    * - F4
      - Documents quoted runs that did not make their figures, named a CI run by an absolute folder, and gave a wrong layout size.
      - minor

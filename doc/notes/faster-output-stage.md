@@ -54,4 +54,4 @@ At 355.5 MHz (bin 91), codes as trimmed (`... thd --extracted --corner C --codes
 
 The wider M2 gains 0.8 dB at sf_hot, where M9's trough limits, but its wider bandwidth trims the ss dies one code lower (10), and ss_hot then misses the stretch row. The wider mirror lowers G with VGS9, so M9 gains no margin, and its larger gate slows the loop. Neither was kept, so thd_frequency stays listed in signoff/pending with the kept stage's figures.
 
-With the sample taken 10 ps earlier (`--lead 30e-12`, codes as trimmed), the kept stage moves from -67.93 to -67.20 dBc at ss_cold (0.73 dB) and from -62.74 to -62.03 dBc at ss_hot (0.71 dB), against 0.5 dB allowed and 1.07 dB for the landed core at ss_cold. OUT is closer to settled at the end of the track phase, but not close enough, so sample_instant stays listed.
+With the sample taken 10 ps earlier (`--lead 30e-12`, codes as trimmed), the kept stage moves from -67.93 to -67.20 dBc at ss_cold (0.73 dB) and from -62.74 to -62.03 dBc at ss_hot (0.71 dB), against 0.5 dB allowed and 1.07 dB for the landed core at ss_cold. The two other candidates move as much at ss_hot, at their own trimmed codes: the wider M2 from -61.65 to -60.98 dBc (0.67 dB) and the wider mirror from -62.62 to -61.90 dBc (0.72 dB). OUT is closer to settled at the end of the track phase, but none of the three is close enough, so sample_instant stays listed.
