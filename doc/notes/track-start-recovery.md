@@ -194,7 +194,7 @@ The recovery is a large-signal, underdamped response of the closed loops, in whi
 - M9's trough does not limit sf_hot at 355 MHz. A wider M9 is not needed for THD, though its quasi-static margin (23 mV) stays under the 30 mV that the mirror devices are checked against.
 - The schematic is not a sound stand-in at 355 MHz at the cold corners. Any output-stage change must be judged on the extracted core, with the sample instant moved as well.
 
-The core current here was raised with the bias code, which also moves the trim's gain ratio. A circuit that carries the current at the trimmed code (the whole core scaled in width, ratios held) was not run, and neither were the power, the M5A headroom at the X peak at ss_cold, the loop margins and the model rows that such a circuit must keep.
+The core current here was raised with the bias code, which also moves the trim's gain ratio. A circuit that carries the current at the trimmed code (the whole core scaled in width, ratios held) was not run, and neither were the power, the M5A headroom at the X peak at ss_cold, the loop margins and the model rows that such a circuit must keep. The stage that followed from these runs, with a quarter more current at every bias code and M2 at L = 0.25 um, was judged on the extracted core and is described in design note "The faster output stage".
 
 ## Failures met
 
