@@ -92,26 +92,22 @@ The analog configuration of the core, `signoff run signoff/csf_core.toml` in the
 
 The core is 97.8 um by 140.1 um over every shape (`python3 layout/csf_core.py`, and the title of the picture, which `make layout-plot` draws from the same GDS). The M1 and M2 pairs are common-centroid (M1 over four rows), M4, M9 and M14 of each half are interdigitated in one row, M12 and M5B share two rows, and each half is the mirror image of the other. The PMOS rows form two n-well bands, each with its own ring, for the latch-up spacing rule. The picture above is the core of this revision: `make layout-plot` redrew it from a fresh `make layout` and gave the committed file byte for byte.
 
-Runs outside CI, each recorded in its design note and in doc/design_review.rst. "This revision" is the circuit as it stands. "Landed" is this revision without the bias DAC's start-up kick, the circuit of the previous landing, whose sign-off THD, bandwidth, noise and power figures read as this revision's to the last digit. "Previous" is the same core with the bias DAC before its reference loop was compensated (two-element gate diode, no capacitor) and an ideal IREF source; those runs were not repeated on this revision, whose core and DC levels are unchanged. "Intermediate" is the same core with M2 at L = 0.25 um, M5A at 450 um, 25% more core current and an earlier bias DAC, which met the stretch row at the five corners but failed the model row (design note "THD of -62 dBc at the slow corners").
+Runs outside CI, each recorded in its design note and in doc/design_review.rst. "This revision" is the circuit as it stands, with the faster output stage (design note "The faster output stage"). "Landed" is the previous landing's circuit, with M2 at L = 0.3 um and bias units of 8 elements. "Previous" is an earlier circuit, named in the row's design note, whose runs were not repeated.
 
 | Run | Circuit | Result |
 | --- | --- | --- |
-| `make mismatch SAMPLES=200` (schematic part) | previous | untrimmed sigma 2.71 mV; after the 27 C trim 0.309, 0.201 and 0.433 mV at -40, 27 and 125 C, none of 200 over 2 mV, worst 1.375 mV |
-| `make mismatch SAMPLES=200` (merged extracted part) | previous | after the 27 C trim 0.307, 0.220 and 0.479 mV at -40, 27 and 125 C, none of 200 over 2 mV, worst 1.337 mV (sample 193, 125 C); untrimmed 2.61 mV; 3 min 54 s at four jobs |
-| `make shares` (offset share of each device, schematic, 30 samples a group) | previous and final | on the previous circuit the drift after trim came from M1, M5B, M3 and M12 at L = 0.13 um and from M2; on the final circuit the groups add up to 2.53 mV untrimmed and 0.27 and 0.37 mV after trim at -40 and 125 C (design note "Offset shares") |
-| `make optable` (0.6 Vppd swing, trimmed code windows) | previous | M9 20.5 mV at sf_hot (code 10, trough), M4 -7.8 mV and M8 12.9 mV at ff, 125 C, 1.14 V (code 3), M4 11.1 mV at fs, 125 C; every other device above 0 mV |
-| `make thd-frequency` (23 min 14 s at three jobs) | landed | THD at 19.5, 97.7, 175.8, 253.9, 355.5 and 496.1 MHz: tt -68.22, -69.33, -65.17, -57.01, -49.23, -43.55; ss_cold -63.22, -63.01, -58.70, -54.09, -50.70, -52.40; ss_hot -63.62, -59.33, -55.51, -53.52, -52.63, -53.48; ff_cold -72.23, -74.25, -68.01, -57.73, -48.92, -43.80; sf_hot -63.97, -61.76, -58.88, -57.05, -53.32, -46.47 dBc. -56 dBc is crossed near 267, 222, 166, 274 and 282 MHz (the intermediate circuit crossed near 423 MHz at tt) |
-| Crossings, extracted core, trimmed (`python3 -m beige.bench thd --extracted` with --process, --passives, --temp, --vdd) | previous | THD -69.09 and -61.89 dBc for ss with bcs passives at -40 C and 125 C (code 10), -69.90 and -63.08 dBc for fs at -40 C and 125 C (code 9), -65.52 dBc for ff at 125 C and 1.14 V (code 6), -70.22 dBc for ff at -40 C and 1.32 V with wcs passives (code 6) |
-| Largest input with every core device saturated at the five corners (`python3 -m beige.optable --amplitude A --corners tt,ss_cold,ss_hot,ff_cold,sf_hot`) | previous | 0.68 Vppd (0.17 V a side), set by M9 at the sf_hot trough, code 10: 4.7 mV left, -3.2 mV at 0.18 V |
-| Transistor THD at 0.68 Vppd, extracted core (`python3 -m beige.bench thd --extracted --amplitude 0.17`) | previous | -59.40, -56.69 and -59.11 dBc at ss_cold, ss_hot and sf_hot |
-| Sample instant 10 ps earlier at ss_cold, extracted core (`--lead 30e-12`) | previous | -62.94 to -61.87 dBc, 1.07 dB against 0.5 dB allowed |
-| Mismatch spread of the slow die (`signoff sim signoff/beige_driver.toml offset --corner ss_cold --samples 30`), then thd at the lowest code | intermediate | codes 10 and 11 (sigma 0.45 codes); at code 10 -67.54 and -61.84 dBc at ss_cold and ss_hot |
-| Model against the transistors at 97.66 MHz (`make model JOBS=2 WORKERS=4`, 24 min 48 s, extracted core, trimmed, output stage fitted at 109.4, 359.4 and 484.4 MHz) | this revision | model less transistors at the trimmed code +1.27, +3.59, -1.17, +1.76 and +0.01 dB at tt, ss_cold, ss_hot, ff_cold and sf_hot, out of sample, against 1 dB; at codes 0 and 15 -0.03 and -0.00 dB at tt, -0.80 and +0.57 at ss_hot, +0.62 and +2.13 at ss_cold, +2.74 and +0.37 at ff_cold, -3.04 and +2.87 at sf_hot. The same commit read 0.565 and 0.774 dB at tt in CI, because the closed-loop fit carries the fifth digit of Magic's capacitances, which differs between trees, through its steps (design note "The behavioural model over the bias code") |
-| Model against the transistors over frequency (`make datasheet JOBS=7`, 7 min 40 s, against the records of `make thd-frequency`) | this revision, transistor records landed | model less transistors within 1.5 dB at tt from 19.5 to 496.1 MHz; 2.9 to 7.0 dB optimistic above 175 MHz at ss_hot and ff_cold, 4.4 dB at 355.5 MHz at ss_cold, 3.6 and 2.2 dB at 355.5 and 496.1 MHz at sf_hot, 3.6 dB pessimistic at ss_cold at 97.66 MHz, every point out of sample (design note "The behavioural model over the bias code") |
-| ac, stab and startup at the crossings, extracted core | previous | bandwidth at least 1.59 GHz, peaking at most 0.47 dB, loop margins at least 80.2 deg and 12.3 dB, start-up at most 0.52 us and at least 4.58 mA (table in doc/design_review.rst) |
-| Bias DAC reference (`python3 -m tests.bias_dac_table`, 44 s, 1 min 43 s with the kick) | previous, landed and this revision | previous: leg VDS within 7.8 mV of the reference and leg current within 0.79% of its share at every corner, crossing and code (design note "Bias DAC reference at the legs' VDS"); this revision: IBIAS, IOFS, mirror gate and reference VDS within 1 mV of the previous levels, IREF 1 mV lower to 3 mV higher, the largest leg-current error moved by at most 0.07 points (design note "Bias DAC reference loop"); with the kick, IBIAS, IOFS, IREF, the mirror gate and the reference VDS print as landed, the leg-current error moves by at most 0.01 points, and the kick leaks at most 1.3 nA from the mirror gate and 7.3 nA into IREF (ff, 125 C, 1.32 V; design note "Bias reference start-up") |
-| Track-start mechanism at ss_hot, 175.8 MHz, codes 10 and 15 (`python3 -m beige.bench thd_nodes --extracted --corner ss_hot --tone-bin 45`, with `--source-ohm 1e-3`, a 40 ohm switch netlist, `--held`) | previous | THD at OUT, X and IN: as landed -55.46, -74.11, -76.00; source at 1 mOhm -55.66, -73.77, -133.59; switch as 40 ohm -66.38, -70.40, -87.63; loops held -62.42, -64.52, -82.05 dBc (design note "THD of -62 dBc at the slow corners") |
-| `make crossings` (3 min 46 s at two jobs): startup and bias_stab at ss at -40 C and 1.32 V (wcs and bcs), ff at 125 C and 1.14 V, fs at -40 C and 125 C, and ff and fs at 125 C and 1.32 V with both passive corners | this revision | settle_us, the worst of the five starts, at most 0.825 us over these nine and the five corners (0.770 us at fs, 125 C, 1.32 V, bcs, from the ideal source), where the landed circuit read 2.02 us (ff, 125 C, 1.32 V, wcs) and 2.12 us (ideal source, bcs); reference loop at least 74.58 deg and 15.99 dB, each margin at or above the landed circuit's (design note "Bias reference start-up") |
+| `make mismatch SAMPLES=200 JOBS=3` (14 min 53 s, both parts) | this revision | schematic: untrimmed sigma 2.76 mV; after the 27 C trim 0.327, 0.202 and 0.499 mV at -40, 27 and 125 C, none of 200 over 2 mV, worst 1.589 mV (sample 196, 125 C). Merged extracted core: untrimmed 2.93 mV; after the trim 0.352, 0.192 and 0.489 mV, none over 2 mV, worst 1.203 mV (sample 47, 125 C) |
+| `make optable JOBS=3` (0.6 Vppd swing, trimmed code windows, 35 s) | this revision | M9 0.8 mV at sf_hot (code 10, trough), M4 -6.9 mV and M8 20.1 mV at ff, 125 C, 1.14 V (code 2), M4 12.3 mV at fs, 125 C (code 6); every other device above 0 mV |
+| Largest input with every core device saturated at the five corners (`python3 -m beige.optable --amplitude A --corners tt,ss_cold,ss_hot,ff_cold,sf_hot`) | this revision | 0.6 Vppd (0.15 V a side), set by M9 at the sf_hot trough, code 10: 0.8 mV left, -3.2 mV at 0.155 V |
+| `make thd-frequency JOBS=4` (24 min 11 s) | this revision | THD at 19.5, 97.7, 175.8, 253.9, 355.5 and 496.1 MHz: tt -67.25, -72.00, -75.14, -67.31, -58.77, -52.16; ss_cold -62.39, -67.93, -69.71, -60.17, -56.34, -55.64; ss_hot -61.71, -62.74, -61.86, -60.10, -61.09, -59.91; ff_cold -70.56, -75.10, -71.12, -63.09, -60.98, -56.59; sf_hot -61.84, -62.99, -63.10, -61.54, -54.91, -47.52 dBc. -56 dBc is crossed near 414 MHz at tt, 424 at ss_cold and 339 at sf_hot, and not below 496 MHz at ss_hot and ff_cold (the landed circuit crossed near 267, 222, 166, 274 and 282 MHz) |
+| Crossings, extracted core, trimmed (`python3 -m beige.bench thd --extracted` with --process, --passives, --temp, --vdd) | this revision | THD -68.88 and -65.04 dBc for ss with bcs passives at -40 C and 125 C, -70.70 and -65.48 dBc for fs at -40 C and 125 C, -67.18 dBc for ff at 125 C and 1.14 V, -78.57 dBc for ff at -40 C and 1.32 V with wcs passives |
+| Sample instant 10 ps earlier (`--lead 30e-12`), extracted core, codes as trimmed | this revision | -67.93 to -67.20 dBc at ss_cold (0.73 dB) and -62.74 to -62.03 dBc at ss_hot (0.71 dB), against 0.5 dB allowed |
+| Candidates near Nyquist, each drawn, extracted and trimmed to its own target | this revision and two candidates | sf_hot at 355.5 MHz: -54.92 dBc as kept, -55.75 with M2 at 720 um (ss_hot then -61.65 dBc at 97.66 MHz), -53.46 with the mirror 4/3 wider (design note "The faster output stage") |
+| Track-start recovery at the five corners, 355.5 and 175.8 MHz (`python3 -m beige.bench thd_nodes`, 41 runs, with a probe of the step) | landed | the recovery overshoots by 3 to 5% near 300 ps, so the sample sees its second lobe; the whole core's current is the only change that helps both at the sample and over the last 100 ps of the track phase, and M9's trough does not set THD at sf_hot at 355 MHz (design note "Recovery from the track-start step") |
+| `make model JOBS=2 WORKERS=3` (25 min 37 s, extracted core, trimmed, output stage fitted at 109.4, 359.4 and 484.4 MHz) | this revision | model less transistors at 97.66 MHz at the trimmed code +1.31, +1.50, +2.55, +2.73 and +1.98 dB at tt, ss_cold, ss_hot, ff_cold and sf_hot, out of sample, against 1 dB; at codes 0 and 15 -0.47 and +0.80 dB at tt, -4.69 and +1.04 at ss_cold, -4.21 and +3.11 at ss_hot, -1.07 and +0.40 at ff_cold, -1.05 and +1.48 at sf_hot |
+| `make crossings` (3 min 57 s at two jobs): startup and bias_stab at ss at -40 C and 1.32 V (wcs and bcs), ff at 125 C and 1.14 V, fs at -40 C and 125 C, and ff and fs at 125 C and 1.32 V with both passive corners | this revision | settle_us, the worst of the five starts, at most 0.856 us (fs, 125 C, 1.32 V, bcs, from the ideal source); 0.826 us at ff, 125 C, 1.32 V, bcs; reference loop at least 70.25 deg and 17.01 dB |
+| `make shares` (offset share of each device, schematic, 30 samples a group) | previous | the drift after trim came from M1, M5B, M3 and M12 at L = 0.13 um and from M2 before those devices were lengthened (design note "Offset shares") |
+| Bias DAC reference (`python3 -m tests.bias_dac_table`) | landed | leg VDS within 7.8 mV of the reference and leg current within 0.79% of its share at every corner, crossing and code, and the kick leaks at most 1.3 nA from the mirror gate and 7.3 nA into IREF (ff, 125 C, 1.32 V; design notes "Bias DAC reference at the legs' VDS" and "Bias reference start-up") |
 
 Every item that is not met is in signoff/pending with its best figure.
 
@@ -134,15 +130,15 @@ Other targets:
 | `make extract` | extracts it with Magic to build/extracted/csf_core.spice and merges its parallel fingers with m into build/merged/csf_core.spice, the netlist that the sign-off benches and `--extracted` simulate |
 | `make layout-plot` | writes doc/figures/csf_core_layout.png |
 | `make corners` | every bench at every corner and the 30-sample offset run |
-| `make crossings` | startup and bias_stab at the nine crossings that the corners do not reach, from a configuration that beige/crossings.py writes to build/crossings.toml (3 min 46 s at two jobs) |
+| `make crossings` | startup and bias_stab at the nine crossings that the corners do not reach, from a configuration that beige/crossings.py writes to build/crossings.toml (3 min 57 s at two jobs) |
 | `make trim CORNER=ss_cold` | the tester trim of one die at 27 C and 1.2 V, printing both codes and any "trim:" line, and failing when it prints one |
 | `make op CORNER=tt` | operating point after the trim |
 | `make optable` | doc/operating_point.md: each device's smallest VDS - Vdsat at the DC point and at the peak and trough of the 0.6 Vppd swing, every corner and crossing, over the bias codes within 3 of each process's trimmed code |
-| `make thd-frequency` | transistor THD at bins 5, 25, 45, 65, 91 and 127 at every corner on the extracted core, and the frequency where it crosses -56 dBc (build/thd_frequency/summary.md); the records are kept in doc/records/thd_frequency.json, which the file names as its generator's output (23 min 14 s at three jobs in this revision) |
-| `make mismatch SAMPLES=200` | the offset bench on fixed-seed mismatch samples at tt, on the schematic and then on the merged extracted core, with the sigma and the count over 2 mV at each temperature (the extracted part took 3 min 54 s at four jobs in the previous revision, and it was not rerun in this one) |
+| `make thd-frequency` | transistor THD at bins 5, 25, 45, 65, 91 and 127 at every corner on the extracted core, and the frequency where it crosses -56 dBc (build/thd_frequency/summary.md); the records are kept in doc/records/thd_frequency.json, which the file names as its generator's output (24 min 11 s at four jobs in this revision) |
+| `make mismatch SAMPLES=200` | the offset bench on fixed-seed mismatch samples at tt, on the schematic and then on the merged extracted core, with the sigma and the count over 2 mV at each temperature (14 min 53 s for both parts at three jobs in this revision) |
 | `make shares` | each device's share of the untrimmed offset and of the drift after the 27 C trim, schematic at tt (build/shares/shares.md) |
 | `make gmid` | gm/ID tables, doc/gmid.md |
-| `make model` | the model bench at every corner on the extracted core, JOBS corners at once, each bench's clocked runs on WORKERS worker processes (2 unless set): parameter sets in build/model/CORNER/, and the model's THD error against the transistors' at 97.66 MHz at the trimmed code and at codes 0 and 15 printed for each corner (24 min 48 s at two jobs and four workers) |
+| `make model` | the model bench at every corner on the extracted core, JOBS corners at once, each bench's clocked runs on WORKERS worker processes (2 unless set): parameter sets in build/model/CORNER/, and the model's THD error against the transistors' at 97.66 MHz at the trimmed code and at codes 0 and 15 printed for each corner (25 min 37 s at two jobs and three workers) |
 | `make datasheet` | after `make model` and a sign-off run, the model's THD sweeps, the extracted AC curves and the closed and held loop runs, the figures in doc/figures and the generated tables of doc/datasheet.md, with the transistor points of doc/records/thd_frequency.json (7 min 40 s at seven jobs) |
 
 
