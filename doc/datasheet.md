@@ -11,7 +11,7 @@ The buffer drives the ADC's sampling network directly: an NMOS sampling switch a
 | VDD | supply | 1.14 to 1.32 V | core supply |
 | VSS | ground | 0 V | ground and substrate |
 | INP, INN | input | 0.25 V common mode | signal, each from a 50 ohm source |
-| OUTP, OUTN | output | about 0.35 V common mode at tt | to the sampling switches |
+| OUTP, OUTN | output | about 0.34 V common mode at tt | to the sampling switches |
 | IREF | input | 50 uA into the pin | reference current |
 | BIAS3 to BIAS0 | input | CMOS, VDD or VSS | bias trim code, binary, BIAS3 is the MSB |
 | OFST4 to OFST0 | input | CMOS, VDD or VSS | offset trim code, binary, OFST4 is the MSB |
@@ -29,32 +29,32 @@ The buffer drives the ADC's sampling network directly: an NMOS sampling switch a
 | Load, each output | NMOS switch and 1 pF | | | |
 | Sample clock | | 1 | | GS/s |
 
-The sign-off corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V, 125 C), ff_cold (1.32 V, -40 C) and sf_hot (1.14 V, 125 C). The slow and sf corners use worst-case resistors and capacitors, the fast corner best-case ones. The input common mode stays at 0.25 V over the supply range. Above 0.6 Vppd the figures come from the model's cubic, which was fitted at 0.6 Vppd.
+The sign-off corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V, 125 C), ff_cold (1.32 V, -40 C) and sf_hot (1.14 V, 125 C). The slow and sf corners use worst-case resistors and capacitors, the fast corner best-case ones. The input common mode stays at 0.25 V over the supply range. 0.6 Vppd is also the largest input at which every core device stays saturated at every corner: M9 keeps 0.8 mV above Vdsat at the OUT trough at sf_hot, code 10, and leaves saturation at 0.62 Vppd (`python3 -m beige.optable --amplitude A`). Above 0.6 Vppd M9 leaves saturation on the OUT troughs at sf_hot and no THD is specified there.
 
 ## Start-up
 
-The buffer needs no enable. Once VDD and the reference current have ramped, the supply current settles within 2% of its operating point in at most 0.83 us at every corner and at the crossings of `make crossings`, from a PMOS mirror or an ideal source with 10 pF at IREF, and with the reference arriving 4 us after VDD. A start-up kick in the bias DAC drives IREF while it sits more than about 30 to 40 mV below its running level after power-up and is off in operation, where it leaks at most 7.3 nA into IREF (ff, 125 C, 1.32 V).
+The buffer needs no enable. Once VDD and the reference current have ramped, the supply current settles within 2% of its operating point in at most 0.86 us at every corner and at the crossings of `make crossings`, from a PMOS mirror or an ideal source with 10 pF at IREF, and with the reference arriving 4 us after VDD. A start-up kick in the bias DAC drives IREF while it sits more than about 30 to 40 mV below its running level after power-up and is off in operation, where it leaks at most 7.3 nA into IREF (ff, 125 C, 1.32 V).
 
 ## Trim
 
 The trim is done once per die at 27 C and 1.2 V, as a tester does it, and the codes are then held for life.
 
-1. The bias code is chosen from the gain at 1 GHz relative to the gain at 10 MHz, measured with the sampling switches held open, as a tester holds the sampler in hold. The ratio then reads the buffer's own speed and not the 1 pF capacitors, whose 10% corner would move it further than the whole code range. A binary search finds the highest code whose ratio stays at or below the target, and the nearer of that code and the next one is kept. The target is the ratio of the typical die at code 8 on the netlist that is simulated: 0.98861 for the drawn and extracted core and 0.99518 for the schematic, each with a tolerance of about half a code step (0.0004 and 0.0002). A die whose ratio stays below the target at every code takes code 15, a fast one code 0, and the trim prints a line starting "trim:" when it stops at a rail outside the tolerance.
+1. The bias code is chosen from the gain at 1 GHz relative to the gain at 10 MHz, measured with the sampling switches held open, as a tester holds the sampler in hold. The ratio then reads the buffer's own speed and not the 1 pF capacitors, whose 10% corner would move it further than the whole code range. A binary search finds the highest code whose ratio stays at or below the target, and the nearer of that code and the next one is kept. The target is the ratio of the typical die at code 8 on the netlist that is simulated: 0.99113 for the drawn and extracted core and 1.00293 for the schematic, each with a tolerance of about half a code step (0.0011 and 0.0006). A die whose ratio stays below the target at every code takes code 15, a fast one code 0, and the trim prints a line starting "trim:" when it stops at a rail outside the tolerance.
 2. The offset code is then chosen, with the switches on again, from the input-referred offset, measured as the output at zero input divided by the 10 MHz gain. A binary search over the 32 codes finds the sign change, and the code with the smaller residual is kept. The trim is flagged when the residual stays above 0.45 mV at a rail.
 
-The process corners trim as below at 27 C and 1.2 V (extracted core, `python3 -m beige.bench trim --extracted --corner tt --process P`, and `--passives` for the capacitor corner).
+The process corners trim as below at 27 C and 1.2 V (extracted core, `python3 -m beige.bench trim --extracted --corner tt --process P`, and `--passives` for the capacitor corner; the ratios at codes 0 and 15 from `python3 -m beige.bench ratios --extracted --corner tt --process P`).
 
 | Process | Passives | Bias code | Ratio | Ratio at code 0 | Ratio at code 15 |
 | --- | --- | ---: | ---: | ---: | ---: |
-| tt | typ | 8 | 0.98861 | 0.97703 | 0.99261 |
-| ss | typ | 13 | 0.98865 | 0.96974 | 0.98980 |
-| ss | bcs | 13 | 0.98864 | | |
-| ss | wcs | 13 | 0.98867 | | |
-| ff | typ | 4 | 0.98837 | 0.98260 | 0.99478 |
-| sf | typ | 7 | 0.98865 | 0.97875 | 0.99325 |
-| fs | typ | 9 | 0.98828 | 0.97474 | 0.99177 |
+| tt | typ | 8 | 0.99113 | 0.95723 | 1.00140 |
+| ss | typ | 11 | 0.99162 | 0.94844 | 0.99718 |
+| ss | bcs | 11 | 0.99160 | | |
+| ss | wcs | 11 | 0.99164 | | |
+| ff | typ | 6 | 0.99198 | 0.96606 | 1.00520 |
+| sf | typ | 7 | 0.99100 | 0.96173 | 1.00272 |
+| fs | typ | 9 | 0.99110 | 0.95245 | 0.99996 |
 
-Mismatch moves the code too. Sixty mismatch samples of an ss die trim to codes 11 to 15 (sigma 0.95 codes, `signoff sim signoff/beige_driver.toml offset --corner ss_cold --samples 60`), and held at code 11 the extracted core still reads -59.28 dBc at ss_cold.
+Mismatch moves the code too. On an earlier circuit, with bias units of 8 elements, sixty mismatch samples of an ss die trimmed to codes 11 to 15 (sigma 0.95 codes, `signoff sim signoff/beige_driver.toml offset --corner ss_cold --samples 60`); that run was not repeated on this circuit, whose ss die trims to code 11 with four codes above it.
 
 `make trim CORNER=C` runs the procedure on one die and prints both codes. The tables below give the model's gain and pole pair for every bias code and the offset for every offset code, at tt.
 
@@ -63,36 +63,36 @@ Mismatch moves the code too. Sixty mismatch samples of an ss die trim to codes 1
 
 | Bias code | Gain (dB) | f0 (GHz) | q | Model -3 dB bandwidth (GHz) |
 |---|---|---|---|---|
-| 0 | -1.817 | 2.461 | 0.639 | 2.200 |
-| 1 | -1.826 | 2.535 | 0.648 | 2.305 |
-| 2 | -1.834 | 2.603 | 0.656 | 2.402 |
-| 3 | -1.842 | 2.667 | 0.664 | 2.494 |
-| 4 | -1.850 | 2.726 | 0.671 | 2.580 |
-| 5 | -1.857 | 2.782 | 0.678 | 2.662 |
-| 6 | -1.864 | 2.834 | 0.684 | 2.739 |
-| 7 | -1.871 | 2.884 | 0.690 | 2.813 |
-| 8 | -1.878 | 2.930 | 0.696 | 2.884 |
-| 9 | -1.885 | 2.975 | 0.701 | 2.951 |
-| 10 | -1.891 | 3.017 | 0.707 | 3.015 |
-| 11 | -1.897 | 3.058 | 0.712 | 3.076 |
-| 12 | -1.903 | 3.097 | 0.716 | 3.135 |
-| 13 | -1.908 | 3.134 | 0.721 | 3.192 |
-| 14 | -1.913 | 3.169 | 0.725 | 3.247 |
-| 15 | -1.918 | 3.204 | 0.729 | 3.300 |
+| 0 | -1.859 | 2.697 | 0.644 | 2.434 |
+| 1 | -1.868 | 2.769 | 0.653 | 2.539 |
+| 2 | -1.878 | 2.835 | 0.661 | 2.638 |
+| 3 | -1.887 | 2.896 | 0.669 | 2.730 |
+| 4 | -1.896 | 2.954 | 0.676 | 2.818 |
+| 5 | -1.904 | 3.007 | 0.683 | 2.901 |
+| 6 | -1.912 | 3.058 | 0.689 | 2.979 |
+| 7 | -1.920 | 3.105 | 0.696 | 3.053 |
+| 8 | -1.927 | 3.151 | 0.701 | 3.124 |
+| 9 | -1.934 | 3.194 | 0.707 | 3.192 |
+| 10 | -1.940 | 3.235 | 0.712 | 3.257 |
+| 11 | -1.946 | 3.274 | 0.717 | 3.319 |
+| 12 | -1.951 | 3.312 | 0.722 | 3.378 |
+| 13 | -1.956 | 3.348 | 0.726 | 3.435 |
+| 14 | -1.961 | 3.383 | 0.730 | 3.490 |
+| 15 | -1.965 | 3.416 | 0.734 | 3.543 |
 
 | Offset codes | Input-referred offset at each code (mV) |
 |---|---|
-| 0 to 7 | +11.41 +10.68 +9.94 +9.20 +8.47 +7.73 +6.99 +6.26 |
-| 8 to 15 | +5.52 +4.79 +4.05 +3.31 +2.58 +1.84 +1.10 +0.37 |
-| 16 to 23 | -0.37 -1.10 -1.84 -2.58 -3.31 -4.05 -4.79 -5.52 |
-| 24 to 31 | -6.26 -6.99 -7.73 -8.47 -9.20 -9.94 -10.68 -11.41 |
+| 0 to 7 | +10.70 +10.01 +9.32 +8.63 +7.94 +7.25 +6.56 +5.87 |
+| 8 to 15 | +5.18 +4.49 +3.80 +3.11 +2.42 +1.73 +1.04 +0.35 |
+| 16 to 23 | -0.35 -1.04 -1.73 -2.42 -3.11 -3.80 -4.49 -5.18 |
+| 24 to 31 | -5.87 -6.56 -7.25 -7.94 -8.63 -9.32 -10.01 -10.70 |
 
-The typical die trims to bias code 8 and offset code 15.
+The typical die trims to bias code 8 and offset code 16.
 <!-- end: codes -->
 
 ## Performance
 
-Each figure below was made by `signoff run signoff/beige_driver.toml` or `signoff run signoff/csf_core.toml` at the corners listed, after the trim, in the CI run (`.ci/run` on a clean clone) of commit 6696789, whose build/signoff folder was copied into the work tree's build/signoff and the tables generated from it. The model_thd figure compares the behavioural model with the extracted transistors in the same bench at the trimmed code, model_code does the same at bias codes 0 and 15, and model_offset_lsb is the model's fitted offset step. startup_whole_range and model_code are rows of the project's own, tighter than or beside the specification's. csf_core is simulated as drawn, extracted by Magic (capacitance only) and with the parallel fingers of each device merged with m, and replica_bias, bias_dac and offset_dac as schematics with their estimated wire loads. The sign-off tool labels every figure of the buffer's configuration "schematic" in its own table because that configuration mixes the two, so the Netlist column here says which one each bench used. Noise is an estimate from .noise, because ngspice devices are noiseless in transient.
+Each figure below was made by `signoff run signoff/beige_driver.toml` or `signoff run signoff/csf_core.toml` at the corners listed, after the trim, in the CI run (`.ci/run` on a clean clone) of commit 87a8242, whose build/signoff folder was copied into the work tree's build/signoff and the tables generated from it. The model_thd figure compares the behavioural model with the extracted transistors in the same bench at the trimmed code, model_code does the same at bias codes 0 and 15, and model_offset_lsb is the model's fitted offset step. startup_whole_range and model_code are rows of the project's own, tighter than or beside the specification's. csf_core is simulated as drawn, extracted by Magic (capacitance only) and with the parallel fingers of each device merged with m, and replica_bias, bias_dac and offset_dac as schematics with their estimated wire loads. The sign-off tool labels every figure of the buffer's configuration "schematic" in its own table because that configuration mixes the two, so the Netlist column here says which one each bench used. Noise is an estimate from .noise, because ngspice devices are noiseless in transient.
 
 THD is taken at OUT, sampled 20 ps before each switch gate starts to fall, with the instants put on the clock's periodic grid. The THD of the voltage held on the capacitor is printed beside it as a record and is much worse at ss_cold, because the plain NMOS switch of the sampling network has only tens of millivolts of overdrive at the output peak there. At that corner the switch, not the buffer, limits the held sample.
 
@@ -108,27 +108,27 @@ From build/signoff/beige_driver/spec/values.csv.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | sf_hot | Netlist |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | --- |
-| function_tt | at least 56 | dB | 69.344 |  |  |  |  | schematic |
-| function | at least 56 | dB | 69.344 | 63.019 | 59.335 | 74.252 | 61.756 | schematic |
-| bandwidth | at least 1 | GHz | 1.9385 | 2.1307 | 1.635 | 2.2037 | 1.5786 | schematic |
-| bandwidth_stretch | at least 1.5 | GHz | 1.9385 | 2.1307 | 1.635 | 2.2037 | 1.5786 | schematic |
-| peaking | at most 1 | dB | 0.0001 | 0.0001 | 0.0002 | 0.4522 | 0.0002 | schematic |
-| thd | at most -56 | dBc | -69.344 | -63.019 | -59.335 | -74.253 | -61.756 | schematic |
-| thd_stretch | at most -62 | dBc | -69.344 | -63.019 | -59.335 | -74.253 | -61.756 | schematic |
-| noise | at most 150 | uVrms | 76.239 | 65.739 | 93.339 | 64.063 | 94.055 | schematic |
-| offset | at most 2 | mV | 1.0799 (sample 23, worst of 30) |  |  |  |  | schematic |
-| power | at most 15 | mW | 9.6909 |  |  |  |  | schematic |
-| model_thd | at most 3 | dB | 0.565 |  |  |  |  | schematic |
-| switch_bw | at least 3 | GHz |  | 4.9429 |  |  |  | schematic |
-| loop_phase_margin | at least 45 | deg | 87.655 | 96.144 | 89.047 | 86.283 | 88.471 | schematic |
-| loop_gain_margin | at least 10 | dB | 14.939 | 18.335 | 17.678 | 12.757 | 15.485 | schematic |
-| bias_loop_phase_margin | at least 45 | deg | 76.051 | 76.823 | 77.787 | 74.577 | 77.207 | schematic |
-| bias_loop_gain_margin | at least 10 | dB | 16.398 | 16.406 | 16.739 | 15.991 | 16.676 | schematic |
-| startup | at most 2 | us | 0.825 | 0.7276 | 0.7276 | 0.5922 | 0.6707 | schematic |
-| startup_current | at least 2 | mA | 5.2855 | 4.5912 | 5.1865 | 5.6513 | 5.5885 | schematic |
-| model_offset_lsb | 0.68 to 0.9 | mV | 0.7363 |  |  |  |  | schematic |
-| startup_whole_range | at most 1.5 | us | 0.825 | 0.7276 | 0.7276 | 0.5922 | 0.6707 | schematic |
-| model_code | at most 2 | dB | 0.774 |  |  |  |  | schematic |
+| function_tt | at least 56 | dB | 72.001 |  |  |  |  | schematic |
+| function | at least 56 | dB | 72.001 | 67.93 | 62.741 | 75.105 | 62.99 | schematic |
+| bandwidth | at least 1 | GHz | 2.2414 | 2.4804 | 1.937 | 2.5372 | 1.8389 | schematic |
+| bandwidth_stretch | at least 1.5 | GHz | 2.2414 | 2.4804 | 1.937 | 2.5372 | 1.8389 | schematic |
+| peaking | at most 1 | dB | 0.0001 | 0.0001 | 0.0002 | 0.3107 | 0.0002 | schematic |
+| thd | at most -56 | dBc | -72.001 | -67.932 | -62.741 | -75.106 | -62.99 | schematic |
+| thd_stretch | at most -62 | dBc | -72.001 | -67.932 | -62.741 | -75.106 | -62.99 | schematic |
+| noise | at most 150 | uVrms | 73.168 | 63.189 | 88.19 | 62.02 | 88.941 | schematic |
+| offset | at most 2 | mV | 0.9517 (sample 8, worst of 30) |  |  |  |  | schematic |
+| power | at most 15 | mW | 11.4256 |  |  |  |  | schematic |
+| model_thd | at most 3 | dB | 1.213 |  |  |  |  | schematic |
+| switch_bw | at least 3 | GHz |  | 5.4177 |  |  |  | schematic |
+| loop_phase_margin | at least 45 | deg | 89.828 | 97.314 | 91.515 | 87.792 | 90.756 | schematic |
+| loop_gain_margin | at least 10 | dB | 16.648 | 20.167 | 21.031 | 13.791 | 17.406 | schematic |
+| bias_loop_phase_margin | at least 45 | deg | 78.197 | 78.935 | 79.145 | 76.847 | 79.25 | schematic |
+| bias_loop_gain_margin | at least 10 | dB | 17.388 | 17.4 | 17.734 | 16.983 | 17.66 | schematic |
+| startup | at most 2 | us | 0.7593 | 0.7984 | 0.7984 | 0.5376 | 0.7002 | schematic |
+| startup_current | at least 2 | mA | 6.2218 | 5.4483 | 6.1083 | 6.6155 | 6.566 | schematic |
+| model_offset_lsb | 0.68 to 0.9 | mV | 0.6906 |  |  |  |  | schematic |
+| startup_whole_range | at most 1.5 | us | 0.7593 | 0.7984 | 0.7984 | 0.5376 | 0.7002 | schematic |
+| model_code | at most 2 | dB | 0.783 |  |  |  |  | schematic |
 
 #### csf_core
 
@@ -136,7 +136,7 @@ From build/signoff/csf_core/spec/values.csv.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | sf_hot | Netlist |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | --- |
-| core_bandwidth | at least 1 | GHz | 1.938463 | 2.023393 |  | 2.335219 |  | layout |
+| core_bandwidth | at least 1 | GHz | 2.240308 | 2.311498 |  | 2.680673 |  | layout |
 <!-- end: results -->
 
 ### Rows not met
@@ -148,14 +148,13 @@ Every item below is in signoff/pending, printed by each sign-off run.
 
 | Item | State |
 |---|---|
-| thd_stretch | stretch goal of -62 dBc; on the extracted core (sign-off run of this revision on a clean clone) ss_hot reads -59.34 dBc and sf_hot -61.76 at their trimmed codes (ss_cold -63.02, tt -69.34, ff_cold -74.25), and ss at 125 C with bcs passives -61.89 (previous revision's bias DAC); a faster M2 with 25% more current reached -62.03 at ss_hot, but its static cubic rose and the model then missed the transistors by 4.1 dB at tt against the 3 dB row, so it was not kept; the attempts are in the design note on THD at the slow corners |
-| thd_frequency | THD under -56 dBc up to 496 MHz is not reached: on the extracted core (make thd-frequency) the landed circuit, this revision without the start-up kick, whose THD at the five corners reads as this revision's, crosses -56 dBc near 267 MHz at tt, 222 at ss_cold, 166 at ss_hot, 274 at ff_cold and 282 at sf_hot and reads -43.55 to -53.48 dBc at 496 MHz, lower than the previous circuit (about 350 MHz at tt, 310 at ss_cold), because its wider followers carry the landed current; the intermediate circuit with M2 at L = 0.25 um and 25% more current crossed near 423 MHz at tt but failed the model row |
-| sample_instant | thd on the extracted core at ss_cold moved by 1.07 dB (-62.94 to -61.87 dBc, codes as trimmed, previous revision's bias DAC, not rerun) when the sample was taken 10 ps earlier, against 0.5 dB allowed; OUT is still recovering from the sampler's charge step at the end of the track phase |
-| model_corners | the model with its output stage fitted at bias codes 0, the trimmed code and 15 on 64-sample clocked records at 109.4, 359.4 and 484.4 MHz, so that 97.66 MHz is out of sample (make model JOBS=2 WORKERS=4 on the extracted core, this revision), misses the transistors at 97.66 MHz at the trimmed code by +1.27 dB at tt, +3.59 at ss_cold, -1.17 at ss_hot and +1.76 at ff_cold against 1 dB (+0.01 at sf_hot); at codes 0 and 15 it is within 2 dB at tt (-0.03, -0.00) and ss_hot (-0.80, +0.57) but off by +2.13 at ss_cold (code 15), +2.74 at ff_cold (code 0) and -3.04 and +2.87 at sf_hot; the closed-loop search of the output stage does not close at the slow corners (at ss_cold the trimmed code keeps its start with no nonlinear terms), and its result moves with the fifth digit of the extracted capacitances (model_thd at tt 0.565 dB in the CI run of 6696789, 1.273 dB in the work tree on the same commit); the attempts are in the design notes on the behavioural model and on the model over the bias code |
-| model_frequency | the model is not within 2 dB of the extracted transistors over frequency at every corner, every point out of sample: model less transistors at 19.5, 97.66, 175.8, 253.9, 355.5 and 496.1 MHz is -0.80, +1.26, -1.42, -1.24, -0.24 and -0.60 dB at tt (met), -0.73, +3.59, +1.76, -1.77, -4.43 and -1.90 at ss_cold, +0.08, -1.17, -2.91, -4.15, -4.93 and -3.70 at ss_hot, +1.01, +1.77, -1.03, -4.06, -7.02 and -1.02 at ff_cold, +0.60, +0.01, -0.76, -1.08, -3.58 and -2.24 at sf_hot (make datasheet JOBS=7 on the records of make model JOBS=2 WORKERS=4, this revision, against the records of make thd-frequency on the landed circuit, whose THD at the five corners reads as this revision's); where the closed-loop fit of the output stage does not close the model is optimistic above 250 MHz; the attempts are in the design note on the model over the bias code |
-| mirror_slack_hot | M4 and M8 share a slack G - Vdsat4 - Vdsat8 that is too small hot on fast NMOS: on the 0.6 Vppd swing M4 keeps -7.8 mV and M8 12.9 mV at ff, 125 C, 1.14 V, code 3, and M4 11.1 mV at fs, 125 C, code 6, against 30 mV (make optable, schematic); three attempts (VBNC higher, a wider mirror, more core current) are in the design review, E2 |
-| output_trough_sf_hot | M9 keeps 20.5 mV above Vdsat at the OUT trough at sf_hot, code 10, on the 0.6 Vppd swing, against 30 mV (make optable, schematic); three attempts (M2 wider, M2 shorter, a wider mirror) are in the design review, E1 |
-| crossing_ff_hot | ff at 125 C and 1.14 V with bcs passives, trimmed to code 6, reads THD -65.52 dBc on the extracted core, worse than ff_cold (-74.01 dBc) though inside the thd row by 9.5 dB; it is not a corner of the configuration, which keeps its five |
+| thd_frequency | THD under -56 dBc up to 496 MHz is not reached at every corner: on the extracted core at the trimmed codes (make thd-frequency, this revision) the faster output stage reads -58.77, -56.34, -61.09, -60.98 and -54.91 dBc at 355.5 MHz and -52.16, -55.64, -59.91, -56.59 and -47.52 dBc at 496.1 MHz at tt, ss_cold, ss_hot, ff_cold and sf_hot, and crosses -56 dBc near 414 MHz at tt, 424 at ss_cold and 339 at sf_hot (above 496 MHz at ss_hot and ff_cold); sf_hot misses at 355.5 MHz by 1.1 dB; three attempts (this stage, M2 at 720 um, the mirror 4/3 wider) are in the design note on the faster output stage |
+| sample_instant | thd on the extracted core moves by 0.73 dB at ss_cold (-67.93 to -67.20 dBc) and 0.71 dB at ss_hot (-62.74 to -62.03 dBc) when the sample is taken 10 ps earlier, codes as trimmed, against 0.5 dB allowed; the recovery from the sampler's charge step rings and is not settled at the end of the track phase; three attempts (this stage, M2 at 720 um: 0.67 dB, the mirror 4/3 wider: 0.72 dB, at ss_hot) are in the design note on the faster output stage |
+| model_corners | the model with its output stage fitted at bias codes 0, the trimmed code and 15 on 64-sample clocked records at 109.4, 359.4 and 484.4 MHz, so that 97.66 MHz is out of sample (make model JOBS=2 WORKERS=3 on the extracted core, this revision), reads more THD than the transistors at 97.66 MHz at the trimmed code by 1.31 dB at tt, 1.50 at ss_cold, 2.55 at ss_hot, 2.73 at ff_cold and 1.98 at sf_hot against 1 dB; at codes 0 and 15 it is within 2 dB at tt (-0.47, +0.80), ff_cold (-1.07, +0.40) and sf_hot (-1.05, +1.48) but off by -4.69 at ss_cold (code 0) and by -4.21 and +3.11 at ss_hot; the closed-loop search of the output stage does not close at the slow corners, and its result moves with the fifth digit of the extracted capacitances; the attempts are in the design notes on the behavioural model and on the model over the bias code |
+| model_frequency | the model is not within 2 dB of the extracted transistors over frequency at every corner, every point out of sample: model less transistors at 19.5, 97.66, 175.8, 253.9, 355.5 and 496.1 MHz is -0.70, +1.31, +3.97, -0.08, +1.16 and -1.64 dB at tt, -0.90, +1.50, +2.72, -6.42, -1.98 and +2.93 at ss_cold, -0.06, +2.55, +2.96, +1.71, +2.93 and +1.89 at ss_hot, -0.04, +2.72, +3.75, +2.53, +4.00 and +6.09 at ff_cold, -0.16, +1.98, +2.40, +2.09, +0.00 and -2.59 at sf_hot (python -m beige.datasheet compare on the sweeps of make datasheet JOBS=7 and the records of make model JOBS=2 WORKERS=3 and make thd-frequency JOBS=4, this revision); with the faster output stage the model is pessimistic at most points above 97 MHz; the attempts are in the design note on the model over the bias code |
+| mirror_slack_hot | M4 and M8 share a slack G - Vdsat4 - Vdsat8 that is too small hot on fast NMOS: on the 0.6 Vppd swing M4 keeps -6.9 mV and M8 20.1 mV at ff, 125 C, 1.14 V, code 2, and M4 12.3 mV at fs, 125 C, code 6, against 30 mV (make optable, schematic, this revision); the attempts are in the design review, E2 |
+| output_trough_sf_hot | M9 keeps 0.8 mV above Vdsat at the OUT trough at sf_hot, code 10, on the 0.6 Vppd swing, against 30 mV (make optable, schematic, this revision), because the faster M2 needs a larger VGS2; at 355.5 MHz the trough does not set THD at sf_hot (design note on the recovery from the track-start step); the attempts are in the design review, E1 |
+| crossing_ff_hot | ff at 125 C and 1.14 V with bcs passives, trimmed at 27 C, reads THD -67.18 dBc on the extracted core, worse than ff_cold (-75.10 dBc) though inside the stretch row by 5.2 dB; it is not a corner of the configuration, which keeps its five |
 | power_down | not built yet: PD pin, bias and replica pull-downs, the VBNC string opened at both ends, supply current with PD high and wake-up rows (beige-driver architecture, section Power-down) |
 | offset_calibration | not built yet: comparator, chopper, half-weight offset unit, SAR logic with its Icarus benches and OpenROAD flow, calibration bench (beige-driver architecture, section Offset calibration) |
 | whole_macro_drawn | not built yet: replica_bias, bias_dac, offset_dac, comparator and chopper drawn as leaves, and the macro's LEF abstract (beige-driver architecture, section Whole macro drawn) |
@@ -173,84 +172,83 @@ Made by `build/venv/bin/python -m beige.datasheet all --jobs 7`.
 
 | Corner | Record | Bias code | Offset code | c2 (1/V) | c3 (1/V^2) | rout (ohm) | thd_run, 0.6 Vppd, bin 25 (dBc) |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| tt | build/model/tt/model_record.json | 8 | 15 | -2.99e-05 | -0.0164 | 26.8 | -68.07 |
-| ss_cold | build/model/ss_cold/model_record.json | 10 | 15 | -5.84e-05 | -0.0266 | 23 | -59.42 |
-| ss_hot | build/model/ss_hot/model_record.json | 10 | 15 | -6.57e-05 | -0.0276 | 31.1 | -60.50 |
-| ff_cold | build/model/ff_cold/model_record.json | 6 | 15 | -1.55e-05 | -0.0116 | 24.1 | -72.48 |
-| sf_hot | build/model/sf_hot/model_record.json | 7 | 15 | -4.94e-05 | -0.0275 | 34 | -61.74 |
+| tt | build/model/tt/model_record.json | 8 | 16 | 3.48e-05 | -0.0193 | 22.5 | -70.69 |
+| ss_cold | build/model/ss_cold/model_record.json | 11 | 16 | 7.68e-05 | -0.0322 | 19.1 | -66.43 |
+| ss_hot | build/model/ss_hot/model_record.json | 11 | 16 | 8.81e-05 | -0.0348 | 25 | -60.19 |
+| ff_cold | build/model/ff_cold/model_record.json | 6 | 15 | -1.72e-05 | -0.0136 | 20.5 | -72.38 |
+| sf_hot | build/model/sf_hot/model_record.json | 7 | 16 | 6.33e-05 | -0.0361 | 27.8 | -61.01 |
 
-Over amplitude, the tone is on bin 25 (97.656 MHz). The sweep ends at 0.68 Vppd, the largest input at which every core device stays saturated at every corner (schematic, `python3 -m beige.optable --amplitude A --corners tt,ss_cold,ss_hot,ff_cold,sf_hot`). The cubic was fitted at 0.6 Vppd, so the 0.68 Vppd row, marked (e), is an extrapolation of the polynomial. The diamonds and the last row are the transistors at 0.6 Vppd, the thd row of the sign-off run (`signoff run signoff/beige_driver.toml`, build/signoff/beige_driver/spec/values.csv).
+Over amplitude, the tone is on bin 25 (97.656 MHz). The sweep ends at 0.6 Vppd, the largest input at which every core device stays saturated at every corner (schematic, `python3 -m beige.optable --amplitude A --corners tt,ss_cold,ss_hot,ff_cold,sf_hot`). The cubic was fitted at 0.6 Vppd, so no row is an extrapolation. The diamonds and the last row are the transistors at 0.6 Vppd, the thd row of the sign-off run (`signoff run signoff/beige_driver.toml`, build/signoff/beige_driver/spec/values.csv).
 
 ![THD over amplitude](figures/thd_amplitude.png)
 
 | Input (Vppd) | tt (dBc) | ss_cold (dBc) | ss_hot (dBc) | ff_cold (dBc) | sf_hot (dBc) |
 | ---: | ---: | ---: | ---: | ---: | ---: |
-| 0.1 | -98.22 | -92.27 | -93.16 | -101.27 | -91.17 |
-| 0.2 | -85.05 | -77.86 | -79.59 | -90.76 | -80.16 |
-| 0.3 | -79.86 | -72.01 | -72.86 | -84.42 | -73.77 |
-| 0.4 | -75.27 | -67.11 | -67.83 | -79.43 | -68.82 |
-| 0.5 | -71.50 | -62.99 | -63.82 | -75.73 | -64.94 |
-| 0.6 | -68.07 | -59.42 | -60.50 | -72.48 | -61.74 |
-| 0.68 (e) | -65.79 | -56.86 | -58.17 | -70.25 | -59.54 |
+| 0.1 | -105.87 | -92.05 | -91.58 | -100.48 | -91.21 |
+| 0.2 | -90.60 | -88.63 | -79.02 | -91.69 | -79.74 |
+| 0.3 | -82.23 | -80.83 | -72.31 | -85.11 | -73.18 |
+| 0.4 | -77.90 | -74.67 | -67.38 | -80.05 | -68.20 |
+| 0.5 | -73.87 | -69.88 | -63.45 | -75.87 | -64.24 |
+| 0.6 | -70.69 | -66.43 | -60.19 | -72.38 | -61.01 |
 | 0.6, transistors | -69.34 | -63.02 | -59.34 | -74.25 | -61.76 |
 
-Over frequency, the input is 0.6 Vppd. Every tone is on an odd bin k of the record (k times 1e9/256 Hz), so no harmonic from 2 to 5 folds onto the tone or DC. The row of bin 25 agrees with thd_run within 0.01 dB at every corner. The squares are the merged extracted core at bins 5, 25, 45, 65, 91, 127, made by `python3 -m beige.sweep --jobs 3 --folder build/thd_frequency --record doc/records/thd_frequency.json` (doc/records/thd_frequency.json).
+Over frequency, the input is 0.6 Vppd. Every tone is on an odd bin k of the record (k times 1e9/256 Hz), so no harmonic from 2 to 5 folds onto the tone or DC. The row of bin 25 agrees with thd_run within 0.01 dB at every corner. The squares are the merged extracted core at bins 5, 25, 45, 65, 91, 127, made by `python3 -m beige.sweep --jobs 4 --folder build/thd_frequency --record doc/records/thd_frequency.json` (doc/records/thd_frequency.json).
 
 ![THD over frequency](figures/thd_frequency.png)
 
-At ss_cold the model differs from the transistors by more than 2 dB at 97.66 and 355.47 MHz, so the transistor points are the figures to use there. At ss_hot the model differs from the transistors by more than 2 dB at 175.78, 253.91, 355.47 and 496.09 MHz, so the transistor points are the figures to use there. At ff_cold the model differs from the transistors by more than 2 dB at 253.91 and 355.47 MHz, so the transistor points are the figures to use there. At sf_hot the model differs from the transistors by more than 2 dB at 355.47 and 496.09 MHz, so the transistor points are the figures to use there.
+At tt the model differs from the transistors by more than 2 dB at 175.78 MHz, so the transistor points are the figures to use there. At ss_cold the model differs from the transistors by more than 2 dB at 175.78, 253.91 and 496.09 MHz, so the transistor points are the figures to use there. At ss_hot the model differs from the transistors by more than 2 dB at 97.66, 175.78 and 355.47 MHz, so the transistor points are the figures to use there. At ff_cold the model differs from the transistors by more than 2 dB at 97.66, 175.78, 253.91, 355.47 and 496.09 MHz, so the transistor points are the figures to use there. At sf_hot the model differs from the transistors by more than 2 dB at 175.78, 253.91 and 496.09 MHz, so the transistor points are the figures to use there.
 
 The model is read at the transistors' own bin, and the difference is the model's figure less the transistors'.
 
 | Corner | Frequency (MHz) | Model THD (dBc) | Transistor THD (dBc) | Difference (dB) |
 | --- | ---: | ---: | ---: | ---: |
-| tt | 19.53 | -69.02 | -68.22 | -0.80 |
-| tt | 97.66 | -68.07 | -69.33 | +1.26 |
-| tt | 175.78 | -66.59 | -65.17 | -1.42 |
-| tt | 253.91 | -58.25 | -57.01 | -1.24 |
-| tt | 355.47 | -49.46 | -49.23 | -0.24 |
-| tt | 496.09 | -44.14 | -43.55 | -0.60 |
-| ss_cold | 19.53 | -63.95 | -63.22 | -0.73 |
-| ss_cold | 97.66 | -59.42 | -63.01 | +3.59 |
-| ss_cold | 175.78 | -56.94 | -58.70 | +1.76 |
-| ss_cold | 253.91 | -55.86 | -54.09 | -1.77 |
-| ss_cold | 355.47 | -55.13 | -50.70 | -4.43 |
-| ss_cold | 496.09 | -54.30 | -52.40 | -1.90 |
-| ss_hot | 19.53 | -63.54 | -63.62 | +0.08 |
-| ss_hot | 97.66 | -60.50 | -59.33 | -1.17 |
-| ss_hot | 175.78 | -58.41 | -55.51 | -2.91 |
-| ss_hot | 253.91 | -57.67 | -53.52 | -4.15 |
-| ss_hot | 355.47 | -57.56 | -52.63 | -4.93 |
-| ss_hot | 496.09 | -57.18 | -53.48 | -3.70 |
-| ff_cold | 19.53 | -71.22 | -72.23 | +1.01 |
-| ff_cold | 97.66 | -72.48 | -74.25 | +1.77 |
-| ff_cold | 175.78 | -69.03 | -68.01 | -1.03 |
-| ff_cold | 253.91 | -61.79 | -57.73 | -4.06 |
-| ff_cold | 355.47 | -55.94 | -48.92 | -7.02 |
-| ff_cold | 496.09 | -44.82 | -43.80 | -1.02 |
-| sf_hot | 19.53 | -63.37 | -63.97 | +0.60 |
-| sf_hot | 97.66 | -61.74 | -61.76 | +0.01 |
-| sf_hot | 175.78 | -59.64 | -58.88 | -0.76 |
-| sf_hot | 253.91 | -58.13 | -57.05 | -1.08 |
-| sf_hot | 355.47 | -56.91 | -53.32 | -3.58 |
-| sf_hot | 496.09 | -48.70 | -46.47 | -2.24 |
+| tt | 19.53 | -67.95 | -67.25 | -0.70 |
+| tt | 97.66 | -70.69 | -72.00 | +1.31 |
+| tt | 175.78 | -71.17 | -75.14 | +3.97 |
+| tt | 253.91 | -67.40 | -67.31 | -0.08 |
+| tt | 355.47 | -57.60 | -58.77 | +1.16 |
+| tt | 496.09 | -53.80 | -52.16 | -1.64 |
+| ss_cold | 19.53 | -63.29 | -62.39 | -0.90 |
+| ss_cold | 97.66 | -66.43 | -67.93 | +1.50 |
+| ss_cold | 175.78 | -66.99 | -69.71 | +2.72 |
+| ss_cold | 253.91 | -66.59 | -60.17 | -6.42 |
+| ss_cold | 355.47 | -58.32 | -56.34 | -1.98 |
+| ss_cold | 496.09 | -52.71 | -55.64 | +2.93 |
+| ss_hot | 19.53 | -61.77 | -61.71 | -0.06 |
+| ss_hot | 97.66 | -60.19 | -62.74 | +2.55 |
+| ss_hot | 175.78 | -58.90 | -61.86 | +2.96 |
+| ss_hot | 253.91 | -58.39 | -60.10 | +1.71 |
+| ss_hot | 355.47 | -58.16 | -61.09 | +2.93 |
+| ss_hot | 496.09 | -58.02 | -59.91 | +1.89 |
+| ff_cold | 19.53 | -70.60 | -70.56 | -0.04 |
+| ff_cold | 97.66 | -72.38 | -75.10 | +2.72 |
+| ff_cold | 175.78 | -67.38 | -71.12 | +3.75 |
+| ff_cold | 253.91 | -60.56 | -63.09 | +2.53 |
+| ff_cold | 355.47 | -56.98 | -60.98 | +4.00 |
+| ff_cold | 496.09 | -50.50 | -56.59 | +6.09 |
+| sf_hot | 19.53 | -62.00 | -61.84 | -0.16 |
+| sf_hot | 97.66 | -61.01 | -62.99 | +1.98 |
+| sf_hot | 175.78 | -60.71 | -63.10 | +2.40 |
+| sf_hot | 253.91 | -59.46 | -61.54 | +2.09 |
+| sf_hot | 355.47 | -54.91 | -54.91 | +0.00 |
+| sf_hot | 496.09 | -50.11 | -47.52 | -2.59 |
 
 The whole sweep of the model, made by `build/venv/bin/python -m beige.datasheet all --jobs 7`:
 
 | Bin | Frequency (MHz) | tt (dBc) | ss_cold (dBc) | ss_hot (dBc) | ff_cold (dBc) | sf_hot (dBc) |
 | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| 3 | 11.72 | -69.60 | -64.02 | -63.61 | -71.05 | -63.37 |
-| 5 | 19.53 | -69.02 | -63.95 | -63.54 | -71.22 | -63.37 |
-| 7 | 27.34 | -68.51 | -63.73 | -63.23 | -71.32 | -63.28 |
-| 9 | 35.16 | -68.06 | -62.94 | -62.96 | -71.12 | -63.18 |
-| 11 | 42.97 | -67.76 | -62.38 | -62.69 | -71.30 | -63.05 |
-| 17 | 66.41 | -67.61 | -60.98 | -61.74 | -72.10 | -62.52 |
-| 25 | 97.66 | -68.07 | -59.42 | -60.50 | -72.48 | -61.74 |
-| 33 | 128.91 | -68.55 | -58.20 | -59.46 | -71.82 | -60.90 |
-| 45 | 175.78 | -66.59 | -56.94 | -58.41 | -69.03 | -59.64 |
-| 65 | 253.91 | -58.25 | -55.86 | -57.67 | -61.79 | -58.13 |
-| 91 | 355.47 | -49.46 | -55.13 | -57.56 | -55.94 | -56.91 |
-| 127 | 496.09 | -44.14 | -54.30 | -57.18 | -44.82 | -48.70 |
+| 3 | 11.72 | -67.81 | -62.97 | -61.82 | -70.62 | -62.14 |
+| 5 | 19.53 | -67.95 | -63.29 | -61.77 | -70.60 | -62.00 |
+| 7 | 27.34 | -68.15 | -63.82 | -61.77 | -70.65 | -61.83 |
+| 9 | 35.16 | -68.48 | -64.12 | -61.56 | -70.87 | -61.64 |
+| 11 | 42.97 | -68.68 | -64.57 | -61.38 | -71.18 | -61.50 |
+| 17 | 66.41 | -69.63 | -65.17 | -60.87 | -72.46 | -61.22 |
+| 25 | 97.66 | -70.69 | -66.43 | -60.19 | -72.38 | -61.01 |
+| 33 | 128.91 | -71.34 | -67.08 | -59.58 | -70.50 | -60.89 |
+| 45 | 175.78 | -71.17 | -66.99 | -58.90 | -67.38 | -60.71 |
+| 65 | 253.91 | -67.40 | -66.59 | -58.39 | -60.56 | -59.46 |
+| 91 | 355.47 | -57.60 | -58.32 | -58.16 | -56.98 | -54.91 |
+| 127 | 496.09 | -53.80 | -52.71 | -58.02 | -50.50 | -50.11 |
 
 ### Frequency response of the extracted core
 
@@ -262,11 +260,11 @@ Made by `build/venv/bin/python -m beige.datasheet all --jobs 7`.
 
 | Corner | Bias code | Offset code | Gain at 10 MHz (dB) | -3 dB bandwidth (GHz) | Peaking (dB) |
 | --- | ---: | ---: | ---: | ---: | ---: |
-| tt | 8 | 15 | -1.88 | 1.938 | 0.0001 |
-| ss_cold | 10 | 15 | -1.75 | 2.131 | 0.0001 |
-| ss_hot | 10 | 15 | -2.16 | 1.635 | 0.0002 |
-| ff_cold | 6 | 15 | -1.63 | 2.204 | 0.4521 |
-| sf_hot | 7 | 15 | -2.15 | 1.579 | 0.0002 |
+| tt | 8 | 16 | -1.93 | 2.241 | 0.0001 |
+| ss_cold | 11 | 16 | -1.79 | 2.480 | 0.0001 |
+| ss_hot | 11 | 16 | -2.20 | 1.937 | 0.0002 |
+| ff_cold | 6 | 16 | -1.67 | 2.537 | 0.3107 |
+| sf_hot | 7 | 15 | -2.20 | 1.839 | 0.0002 |
 
 ### Current loops closed and held
 
@@ -291,9 +289,9 @@ Made by `build/venv/bin/python -m beige.datasheet all --jobs 7`, which runs thes
 
 | Corner | Bias code | Offset code | Bandwidth closed (GHz) | Bandwidth held (GHz) | THD closed (dBc) | THD held (dBc) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| tt | 8 | 16 | 2.221 | 1.490 | -69.25 | -66.14 |
-| ss_hot | 11 | 16 | 1.938 | 1.245 | -61.33 | -59.25 |
-| sf_hot | 7 | 16 | 1.823 | 1.162 | -62.84 | -62.22 |
+| tt | 8 | 16 | 2.561 | 1.695 | -72.90 | -66.01 |
+| ss_hot | 11 | 16 | 2.246 | 1.438 | -65.37 | -58.58 |
+| sf_hot | 7 | 16 | 2.128 | 1.348 | -64.90 | -60.65 |
 <!-- end: curves -->
 
 ## Behavioural model
@@ -329,28 +327,28 @@ The parameters of one corner come from the model bench (`python3 -m beige.bench 
 
 The same bench then puts the model in the die's place, with the same sources, switches, clock and capacitors, and prints the THD of both at the trimmed code, and thd_error_db, their difference, and the same at codes 0 and 15, and code_error_db, the worse of those two. The sign-off row model_thd holds thd_error_db to 3 dB at tt, and the project's row model_code holds code_error_db to 2 dB. The fit tones are even bins of the 256-sample record (28, 92 and 124), so no tone at which the model is judged (bins 5, 25, 45, 65, 91 and 127) is fitted, and only the bench's output_fit and output_loop lines are in sample. The clocked runs go to worker processes, one ngspice session each, and the three anchors' searches run side by side. `make model` runs the bench at every corner on the extracted core and writes each parameter set to build/model/CORNER/. model_fit, the short bench that the sign-off offset-step row reads, fits everything above but the clocked terms.
 
-At tt the model follows the transistors within 1.5 dB from 19.5 to 496.1 MHz, and within 0.03 dB at codes 0 and 15 (`make model JOBS=2 WORKERS=4`, 24 min 48 s, every point out of sample). At ss_cold it is 3.6 dB pessimistic at 97.66 MHz and 4.4 dB optimistic at 355.5 MHz, at ss_hot optimistic by 2.9 to 4.9 dB from 175.8 MHz up, at ff_cold optimistic by 4.1 and 7.0 dB at 253.9 and 355.5 MHz, and at sf_hot within 2 dB but for 355.5 and 496.1 MHz (table below). Away from tt the code dependence is looser: at codes 0 and 15 the model is within 0.8 dB at ss_hot, and off by up to 2.1 dB at ss_cold, 2.7 dB at ff_cold and 3.0 dB at sf_hot. The closed-loop fit of the output stage does not settle at the slow corners, and its result moves with the fifth digit of the extracted capacitances: model_thd read 0.565 dB at tt in the CI run and 1.273 dB in the work tree on the same commit. Where the model parts from the transistors by more than 2 dB, the transistor points of the THD curves are the figures to use.
+At tt the model follows the transistors within 1.7 dB from 19.5 to 496.1 MHz but for 175.8 MHz, where it is 4.0 dB pessimistic, and within 0.8 dB at codes 0 and 15 (`make model JOBS=2 WORKERS=3`, 25 min 37 s, every point out of sample). With the faster output stage the model reads more THD than the transistors at most points above 97 MHz: at the trimmed code by 1.5 to 2.7 dB at 97.66 MHz at the other corners and by up to 6.1 dB at ff_cold at 496.1 MHz, while at ss_cold it is 6.4 dB optimistic at 253.9 MHz (table below). Away from tt the code dependence is looser: at codes 0 and 15 the model is within 1.5 dB at ff_cold and sf_hot, and off by up to 4.7 dB at ss_cold (code 0) and 4.2 dB at ss_hot. The closed-loop fit of the output stage does not settle at the slow corners, and its result moves with the fifth digit of the extracted capacitances: model_thd read 1.213 dB at tt in the CI run and 1.309 dB in the work tree on the same circuit. Where the model parts from the transistors by more than 2 dB, the transistor points of the THD curves are the figures to use.
 
 <!-- generated: model -->
 *Generated by `make datasheet` (beige/sheet.py) from the logs of `make model` in build/model.*
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | sf_hot |
 |---|---|---|---|---|---|
-| bias and offset codes | 8, 15 | 10, 15 | 10, 15 | 6, 15 | 7, 15 |
-| THD, model (dBc) | -68.06 | -59.42 | -60.50 | -72.48 | -61.74 |
-| THD, extracted transistors (dBc) | -69.34 | -63.01 | -59.33 | -74.25 | -61.76 |
-| thd_error_db (dB) | 1.27 | 3.59 | 1.17 | 1.76 | 0.01 |
-| THD at codes 0 and 15, model (dBc) | -64.98, -72.49 | -55.03, -63.24 | -60.07, -59.73 | -63.07, -71.80 | -65.14, -61.19 |
-| THD at codes 0 and 15, extracted transistors (dBc) | -64.96, -72.48 | -55.65, -65.37 | -59.27, -60.30 | -65.81, -72.17 | -62.10, -64.06 |
-| code_error_db (dB) | 0.03 | 2.13 | 0.80 | 2.74 | 3.04 |
-| bandwidth, model (GHz) | 2.265 | 2.375 | 1.815 | 2.715 | 1.793 |
-| bandwidth, extracted transistors (GHz) | 1.938 | 2.131 | 1.635 | 2.204 | 1.579 |
-| f0 (GHz), q | 2.930, 0.696 | 3.196, 0.698 | 2.693, 0.656 | 3.143, 0.736 | 2.591, 0.668 |
-| c2, c3 (1/V, 1/V^2) | -0.0000, -0.0164 | -0.0001, -0.0266 | -0.0001, -0.0276 | -0.0000, -0.0117 | -0.0001, -0.0275 |
-| offset step (mV) | 0.736 | 0.689 | 0.892 | 0.614 | 0.840 |
-| largest pair fit error | 0.026 | 0.016 | 0.053 | 0.014 | 0.050 |
-| 10 MHz gain over AC gain | 1.0001 | 1.0002 | 1.0002 | 1.0001 | 1.0002 |
-| power, model and transistors (mW) | 9.69, 9.69 | 8.84, 8.83 | 9.73, 9.73 | 10.39, 10.39 | 9.25, 9.25 |
+| bias and offset codes | 8, 16 | 11, 16 | 11, 16 | 6, 15 | 7, 16 |
+| THD, model (dBc) | -70.69 | -66.43 | -60.19 | -72.37 | -61.01 |
+| THD, extracted transistors (dBc) | -72.00 | -67.93 | -62.74 | -75.10 | -62.99 |
+| thd_error_db (dB) | 1.31 | 1.50 | 2.55 | 2.73 | 1.98 |
+| THD at codes 0 and 15, model (dBc) | -65.93, -68.49 | -63.89, -63.68 | -63.43, -59.63 | -71.15, -66.22 | -61.91, -61.60 |
+| THD at codes 0 and 15, extracted transistors (dBc) | -65.46, -69.29 | -59.20, -64.72 | -59.22, -62.74 | -70.08, -66.62 | -60.85, -63.08 |
+| code_error_db (dB) | 0.80 | 4.69 | 4.21 | 1.07 | 1.48 |
+| bandwidth, model (GHz) | 2.498 | 2.662 | 2.082 | 2.950 | 2.025 |
+| bandwidth, extracted transistors (GHz) | 2.241 | 2.480 | 1.937 | 2.537 | 1.839 |
+| f0 (GHz), q | 3.151, 0.701 | 3.437, 0.708 | 2.970, 0.664 | 3.345, 0.742 | 2.831, 0.673 |
+| c2, c3 (1/V, 1/V^2) | 0.0000, -0.0193 | 0.0001, -0.0322 | 0.0001, -0.0348 | -0.0000, -0.0136 | 0.0001, -0.0361 |
+| offset step (mV) | 0.691 | 0.654 | 0.842 | 0.578 | 0.785 |
+| largest pair fit error | 0.015 | 0.009 | 0.027 | 0.008 | 0.026 |
+| 10 MHz gain over AC gain | 1.0001 | 1.0002 | 1.0002 | 1.0000 | 1.0002 |
+| power, model and transistors (mW) | 11.42, 11.43 | 10.89, 10.89 | 11.84, 11.84 | 12.19, 12.20 | 10.85, 10.87 |
 
 ### Using the model
 
@@ -426,11 +424,11 @@ The buffer follows the topology of Leonardo and Goes, "An Energy-Efficient Wideb
 |---|---|---|
 | Process | 130 nm CMOS, 1.2 V | IHP SG13G2 sg13_lv, 1.2 V |
 | Input tone (MHz) | 109 | 97.65625 |
-| Bandwidth at 1 pF (GHz) | 2.2 | 1.94 |
-| THD (dBc) | -69.0 (HD2 and HD3) | -69.3 (harmonics 2 to 5) |
-| SNDR (dB) | 60 (transient noise) | 65.0 (SINAD 69.3 with 76 uVrms .noise) |
-| Power (mW) | 6.60 | 9.69 |
-| FOM-W (fJ) | 1.83 (recomputed 1.84) | 1.72 |
+| Bandwidth at 1 pF (GHz) | 2.2 | 2.24 |
+| THD (dBc) | -69.0 (HD2 and HD3) | -72.0 (harmonics 2 to 5) |
+| SNDR (dB) | 60 (transient noise) | 66.0 (SINAD 72.0 with 73 uVrms .noise) |
+| Power (mW) | 6.60 | 11.43 |
+| FOM-W (fJ) | 1.83 (recomputed 1.84) | 1.57 |
 <!-- end: comparison -->
 
 ## Layout
