@@ -425,7 +425,7 @@ Review of the offset fix, the bias DAC reference and the model's output stage
    * - F3
      - The faster output stage (M2 at L = 0.25 um, 25% more current) was set aside because the model missed the transistors by 4.1 dB.
      - moderate
-     - Taken back: M2 at L = 0.25 um, bias units of 10 elements in place of 8 so the core runs a quarter more current at every code, and M5A 360 um at 12:1 to a six-finger VBP1 diode so the first follower keeps its current (design note "The faster output stage"). Power at tt is 11.43 mW. The model, fitted to the clocked records at three codes, is 1.31 dB from the transistors at tt at the trimmed code and 0.80 dB at codes 0 and 15 (design run ``signoff sim signoff/beige_driver.toml model --corner tt``). On the extracted core at 97.66 MHz the stage reads -72.00, -67.93, -62.74, -75.10 and -62.99 dBc at tt, ss_cold, ss_hot, ff_cold and sf_hot, and -65.04 dBc at worst over six crossings. At 355.5 MHz it reads -54.92 dBc at sf_hot, where two more candidates were drawn and run, so thd_frequency stays listed; sample_instant stays listed at 0.73 dB.
+     - Taken back: M2 at L = 0.25 um, bias units of 10 elements in place of 8 so the core runs a quarter more current at every code, and M5A 360 um at 12:1 to a six-finger VBP1 diode so the first follower keeps its current (design note "The faster output stage"). Power at tt is 11.43 mW. The model, fitted to the clocked records at three codes, is 1.213 dB from the transistors at tt at the trimmed code and 0.783 dB at codes 0 and 15 in the CI run of 87a8242 (1.31 and 0.80 dB in a design run of ``signoff sim signoff/beige_driver.toml model --corner tt``), and the stretch row reads -62.74 dBc at worst (ss_hot) in that run. On the extracted core at 97.66 MHz the stage reads -72.00, -67.93, -62.74, -75.10 and -62.99 dBc at tt, ss_cold, ss_hot, ff_cold and sf_hot, and -65.04 dBc at worst over six crossings. At 355.5 MHz it reads -54.92 dBc at sf_hot, where two more candidates were drawn and run, so thd_frequency stays listed; sample_instant stays listed at 0.73 dB.
      - thd_stretch in every sign-off run; ``make thd-frequency``; ``make model``; the thd bench at the six crossings with ``--process``, ``--passives``, ``--temp`` and ``--vdd``.
      - yes
    * - F4

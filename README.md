@@ -149,7 +149,7 @@ Other targets:
 | netlist/ | one block a file, hand-written SPICE |
 | layout/ | the gdstk script that draws csf_core and the script that plots it |
 | benches/ | the stab, bias_stab, startup and core_ac decks and the bench load (switch, kit clock buffer, 1 pF, the PMOS mirror that feeds IREF) |
-| beige/ | gm/ID tables, the ngspice session, the trim and the command benches, the measurements |
+| beige/ | gm/ID tables, the ngspice session, the die and its trim (die.py, trim.py), the command benches (bench.py, benches.py, sampling.py, modelfit.py, modelbench.py, workers.py), the datasheet (datasheet.py, runs.py, tables.py, curves.py, modelsweep.py, sheet.py), the measurements |
 | model/ | the Verilog-A behavioural model, compiled by OpenVAF |
 | signoff/ | the models configuration of the whole buffer, the analog configuration of csf_core, the copy of the locked limits, the open items |
 | tests/ | unit tests and planted faults (tests/faults) |
