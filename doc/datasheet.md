@@ -294,6 +294,16 @@ Made by `build/venv/bin/python -m beige.datasheet all --jobs 7`, which runs thes
 | sf_hot | 7 | 16 | 2.128 | 1.348 | -64.90 | -60.65 |
 <!-- end: curves -->
 
+On the extracted core at the trimmed codes (`make thd-frequency`, records in doc/records/thd_frequency.json) the transistor THD stays under -56 dBc up to about 414 MHz at tt, 424 MHz at ss_cold and 339 MHz at sf_hot, and up to 496.1 MHz, the highest recorded bin, at ss_hot and ff_cold:
+
+| Corner | 97.66 MHz (dBc) | 355.5 MHz (dBc) | 496.1 MHz (dBc) | -56 dBc crossed near |
+| --- | ---: | ---: | ---: | --- |
+| tt | -72.00 | -58.77 | -52.16 | 414 MHz |
+| ss_cold | -67.93 | -56.34 | -55.64 | 424 MHz |
+| ss_hot | -62.74 | -61.09 | -59.91 | above 496 MHz |
+| ff_cold | -75.10 | -60.98 | -56.59 | above 496 MHz |
+| sf_hot | -62.99 | -54.91 | -47.52 | 339 MHz |
+
 ## Behavioural model
 
 model/beige_driver.va is a Verilog-A model compiled by OpenVAF, with the same pins as the transistor macro. It applies the input-referred offset, a third-order polynomial and a pole pair, and drives each output through an output stage, so the testbench's own switch and capacitor draw the load current:
