@@ -7,7 +7,7 @@ import numpy as np
 from PIL import Image, PngImagePlugin
 
 from beige.die import ROOT, TONE_BIN
-from beige.modelsweep import AMPLITUDES_VPPD, FIT_VPPD, MAX_INPUT_VPPD, bin_frequency
+from beige.modelsweep import AMPLITUDES_VPPD, FIT_VPPD, MAX_INPUT_VPPD, bin_frequency, extrapolated
 from beige.runs import MODEL_FOLDER, RUN_FOLDER, DatasheetError, relative
 
 matplotlib.use("Agg")
@@ -71,7 +71,7 @@ def plot_model(data):
     left, right = AMPLITUDES_VPPD[0] - 0.04, MAX_INPUT_VPPD + 0.04
     axes.axvline(FIT_VPPD, color="0.5", linestyle="--", linewidth=0.8)
     note = f"cubic fitted at {FIT_VPPD:g} Vppd"
-    if MAX_INPUT_VPPD > FIT_VPPD + 1e-9:
+    if extrapolated(MAX_INPUT_VPPD):
         axes.axvspan(FIT_VPPD, right, color="0.9", zorder=0)
         note += ", extrapolated to the right"
     axes.text(FIT_VPPD - 0.01, 0.97, note, fontsize=8, transform=axes.get_xaxis_transform(), va="top", ha="right")

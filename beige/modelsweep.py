@@ -6,7 +6,7 @@ import numpy as np
 
 from beige import measure, sweep
 from beige import model as beige_model
-from beige.die import (AMPLITUDE, CLOCK, LEAD, OSDI, ROOT, SAMPLES, TONE, TONE_BIN, die_deck, set_code,
+from beige.die import (AMPLITUDE, CLOCK, LEAD, MODEL_DUT, OSDI, ROOT, SAMPLES, TONE, TONE_BIN, die_deck, set_code,
                        set_supply, standalone_header)
 from beige.modelbench import compile_model
 from beige.ngspice import Session
@@ -216,8 +216,7 @@ def measure_model(corner, record_path, folder):
 
     session = Session(osdi=OSDI + [osdi])
     session.log_to(folder / "ngspice.log")
-    dut = "ndut vdd 0 inp inn outp outn iref b3 b2 b1 b0 o4 o3 o2 o1 o0 beige_model"
-    session.load(die_deck(header, None, card, ROOT / "benches/load.spice", dut, "beige-driver model"))
+    session.load(die_deck(header, None, card, ROOT / "benches/load.spice", MODEL_DUT, "beige-driver model"))
     set_conditions(session, vdd, temp, record["bias_code"], record["offset_code"])
     reference = thd_run(session, vdd, LEAD)
 
@@ -269,8 +268,12 @@ def collect_model(results, corners, command, transistor, signoff):
 
 # model section of the tables file
 
+def extrapolated(vppd):
+    return vppd > FIT_VPPD + 1e-9
+
+
 def extrapolation_sentence():
-    beyond = [vppd for vppd in AMPLITUDES_VPPD if vppd > FIT_VPPD + 1e-9]
+    beyond = [vppd for vppd in AMPLITUDES_VPPD if extrapolated(vppd)]
     if not beyond:
         return f"The cubic was fitted at {FIT_VPPD:g} Vppd, so no row is an extrapolation."
     rows = ", ".join(f"{vppd:g}" for vppd in beyond)
@@ -313,7 +316,7 @@ def model_section(data):
               f"the thd row of the sign-off run (`{signoff['command']}`, {signoff['values']}).", ""]
     rows = []
     for index, vppd in enumerate(AMPLITUDES_VPPD):
-        mark = " (e)" if vppd > FIT_VPPD + 1e-9 else ""
+        mark = " (e)" if extrapolated(vppd) else ""
         rows.append([f"{vppd:g}{mark}"] + [f"{entry['amplitude'][index]['thd_dbc']:.2f}" for entry in corners])
     rows.append([f"{FIT_VPPD:g}, transistors"] + [f"{signoff['points'][name]:.2f}" for name in names])
     lines += ["![THD over amplitude](figures/thd_amplitude.png)", ""]
