@@ -13,3 +13,11 @@
 ## Fault patch left behind by a renamed node
 
 When bias_dac brought its mirror gate out as the ports VM and VMG, the planted fault tests/faults/fixed_leg_elements.patch still quoted the fixed leg's line with the old node name vmirror, so it no longer applied and its fault would have failed to run in sign-off. `git apply --check` on every patch in tests/faults showed it before any CI run. The patch was made again from the renamed line, keeping its description, and with it applied `signoff sim signoff/beige_driver.toml startup --corner ss_cold` reads 0.78 mA against the 2 mA of the start-up current row. Every patch in tests/faults is checked with `git apply --check` after a netlist edit.
+
+## Trim target ignored by the thd bench
+
+While the faster output stage was sized, `python3 -m beige.bench thd --target T` trimmed to the netlist's own target and printed it, because `--target` applies to the trim bench alone. The first candidate runs were therefore trimmed to the landed circuit's target, not their own, and were stopped before they finished. Candidates are now trimmed with `python3 -m beige.bench trim --target T` and run with `thd --codes B O`, which the design note "The faster output stage" records for every candidate.
+
+## Datasheet tables without a core sign-off run
+
+`signoff run signoff/csf_core.toml --only drc,lvs`, run in the work tree to check a candidate layout, empties build/signoff/csf_core, so the following `make datasheet` made every curve and then stopped at its tables part ("build/signoff/csf_core/spec/values.csv is missing"). The tables were generated afterwards by `python3 -m beige.datasheet tables` from the CI run's build/signoff, copied into the work tree. The CI run's build/signoff is copied in after any such check, and the datasheet is made from it then.
