@@ -33,7 +33,7 @@ The sign-off corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14
 
 ## Start-up
 
-The buffer needs no enable. Once VDD and the reference current have ramped, the supply current settles within 2% of its operating point in at most 0.86 us at every corner and at the crossings of `make crossings`, from a PMOS mirror or an ideal source with 10 pF at IREF, and with the reference arriving 4 us after VDD. A start-up kick in the bias DAC drives IREF while it sits more than about 30 to 40 mV below its running level after power-up and is off in operation, where it leaks at most 7.3 nA into IREF (ff, 125 C, 1.32 V).
+The buffer needs no enable. Once VDD and the reference current have ramped together over 1 us, the supply current settles within 2% of its operating point in at most 0.86 us after the end of the ramp at every corner and at the crossings of `make crossings`, from a PMOS mirror or an ideal source with 10 pF at IREF, and with the reference arriving 4 us after VDD, over its own 1 us ramp. The figure holds for that 1 us ramp only: a faster supply ramp leaves more of the settling after its end, and with a 10 ns ramp the settling exceeds 0.86 us (a copy of the startup deck with that ramp, run once at tt outside the sign-off), so a system that ramps VDD faster must allow more time before it samples. A start-up kick in the bias DAC drives IREF while it sits more than about 30 to 40 mV below its running level after power-up and is off in operation, where it leaks at most 7.3 nA into IREF (ff, 125 C, 1.32 V).
 
 ## Trim
 
